@@ -1,0 +1,48 @@
+# abeam-drive
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/abeam_drive.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM := build/signoff/abeam_drive.sim
+
+export OPENBLAS_NUM_THREADS := 1
+
+.PHONY: all venv check gmid plots run ci clean
+
+all: check
+
+# Python environment with the pinned packages
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Unit tests of the measurements and the lookup
+check: venv
+	$(PY) -m pytest -q tests
+
+# gm/ID tables and their plot
+gmid: venv
+	$(PY) -m sizing.gmid
+	$(PY) -m sizing.plot_gmid
+
+# Datasheet plots from the typical runs
+plots: venv
+	$(PY) doc/plots.py
+
+# Whole amplifier at typical: calibration, S-parameters, drive sweeps
+run: venv
+	signoff sim $(CONFIG) calibration --corner tt --samples 0
+	signoff sim $(CONFIG) sparam --corner tt
+	signoff sim $(CONFIG) power --corner tt
+	@for bench in calibration sparam power; do cat $(SIM).$$bench/spec/table.md; echo; done
+
+# Everything that CI runs
+ci: check
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

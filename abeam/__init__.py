@@ -1,0 +1,1 @@
+# abeam-drive measurements

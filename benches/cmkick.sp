@@ -1,0 +1,84 @@
+abeam-drive common-mode kick at calibrated bias
+
+.include $ROOT/circuits/abeam_drive.spice
+.include $ROOT/circuits/balun_in.spice
+.include $ROOT/circuits/xfmr_out.spice
+
+* supplies, VDDPA stepped by 50 mV in 20 ps at 2 ns
+vpa vddpa 0 dc {vdd} pwl(0 {vdd} 2n {vdd} 2.02n {vdd+0.05})
+vdd vdd 0 {vdd}
+
+* reference current with 1 Mohm source resistance
+iref vdd nref 100u
+rref vdd nref 1meg
+vref nref iref 0
+
+* code pins driven through 1 kohm
+vc4 nc4 0 0
+vc3 nc3 0 0
+vc2 nc2 0 0
+vc1 nc1 0 0
+vc0 nc0 0 0
+vdh ndh 0 0
+rc4 nc4 c4 1k
+rc3 nc3 c3 1k
+rc2 nc2 c2 1k
+rc1 nc1 c1 1k
+rc0 nc0 c0 1k
+rdh ndh dh 1k
+
+* 50 ohm terminations, no drive
+rs rfin 0 50
+rl rfout 0 50
+
+xdut rfin rfout vddpa vdd 0 iref c4 c3 c2 c1 c0 dh cmp abeam_drive
+ccmp cmp 0 10f
+
+.control
+set num_threads=1
+option numdgt=9
+
+* search the bias code, MSB first, then add the half step
+op
+let vh = v(vdd)
+set vhigh = "$&vh"
+set code = 0
+set weight = 16
+foreach pin vc4 vc3 vc2 vc1 vc0
+  alter $pin dc=$vhigh
+  op
+  let trial = $code+$weight
+  let half = $weight/2
+  if v(cmp) < 0.5*$vhigh
+    set code = "$&trial"
+  else
+    alter $pin dc=0
+  end
+  set weight = "$&half"
+end
+alter vdh dc=$vhigh
+echo "cal_code = $code"
+
+* kick and watch the drains
+save v(xdut.da) v(xdut.db) v(rfout) i(vpa)
+tran 5p 22n 0 5p
+let cm = (v(xdut.da)+v(xdut.db))/2
+let dm = v(xdut.da)-v(xdut.db)
+meas tran cm_settled avg cm from=20n to=22n
+let dev = abs(cm-cm_settled)
+meas tran cm_early max dev from=2n to=6n
+meas tran cm_late max dev from=18n to=22n
+meas tran dm_before max dm from=0.5n to=2n
+meas tran dm_min_before min dm from=0.5n to=2n
+meas tran idd_before avg i(vpa) from=0.5n to=2n
+let ratio = cm_late/cm_early
+let kick = 1000*cm_early
+let iq = -1000*idd_before
+let dm_pp = 1000*(dm_before-dm_min_before)
+echo "cm_kick_mv = $&kick"
+echo "cm_decay_ratio = $&ratio"
+echo "dm_idle_pp_mv = $&dm_pp"
+echo "iq_core_idle_ma = $&iq"
+.endc
+
+.end

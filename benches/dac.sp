@@ -1,0 +1,140 @@
+abeam-drive VG DAC and IRF copy testbench
+
+* supply
+vsup vdd 0 {vdd}
+vbgsup vdd vddbg 0
+vcmpsup vdd vddcmp 0
+
+* 100 uA reference with 1 Mohm output resistance
+iref vdd nref 100u
+rrefout vdd nref 1meg
+vref nref iref 0
+
+* code inputs, setting index = 2*code + DH
+* The step input raises every bit at once for the settling transient.
+vcode code 0 dc 0
+vstep step 0 dc 0 pwl(0 0 100n 0 101n 1 700n 1 701n 0)
+bdh ndh 0 v=v(vdd)*max(floor(v(code)+0.5)-2*floor((v(code)+0.5)/2), v(step))
+bd0 nd0 0 v=v(vdd)*max(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4), v(step))
+bd1 nd1 0 v=v(vdd)*max(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8), v(step))
+bd2 nd2 0 v=v(vdd)*max(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16), v(step))
+bd3 nd3 0 v=v(vdd)*max(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32), v(step))
+bd4 nd4 0 v=v(vdd)*max(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64), v(step))
+rdh ndh dh 1k
+rd0 nd0 d0 1k
+rd1 nd1 d1 1k
+rd2 nd2 d2 1k
+rd3 nd3 d3 1k
+rd4 nd4 d4 1k
+
+* device under test
+xbias iref d0 d1 d2 d3 d4 dh vg vgb vsg irf biasn vddbg 0 bias_gen
+
+* PA core bias replica on VG
+vvg vg vgl 0
+xload1 vgl vgl 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xload2 vgl vgl 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
+
+* balun centre tap and sense replica gate
+cvgb vgb 0 6p
+cvsg vsg 0 1p
+
+* comparator as the IRF load, sense replica near its target
+xcmp isns irfc biasn cmp vddcmp 0 comparator
+virf irfc irf 0
+isns isns 0 2.25m
+rsns isns 0 20k
+ccmp cmp 0 10f
+
+.control
+set num_threads=1
+
+* transfer over all 64 settings
+echo "dac: sweeping 64 code settings"
+dc vcode 0 63 1
+let iout = i(vvg)
+let iin = i(vref)
+let inom = 31*iin/11
+let lsb = (iout[62]-iout[0])/31
+let ratio_lo = iout[0]/inom[0]
+let ratio_hi = iout[63]/inom[63]
+let dnl = 0
+let mono = 1
+let half = 0
+let k = 0
+while k < 31
+  let step_lsb = (iout[2*k+2]-iout[2*k])/lsb
+  if abs(step_lsb-1) > dnl
+    let dnl = abs(step_lsb-1)
+  end
+  let half = half+(iout[2*k+1]-iout[2*k])/lsb/31
+  let k = k+1
+end
+let k = 0
+while k < 63
+  if iout[k+1] <= iout[k]
+    let mono = 0
+  end
+  let k = k+1
+end
+let irferr = 100*(i(virf)[32]/iin[32]-1)
+let ilsb_ua = 1e6*iin[0]/11
+echo "dac_ratio_lo = $&ratio_lo"
+echo "dac_ratio_hi = $&ratio_hi"
+echo "dac_dnl_max_lsb = $&dnl"
+echo "dac_monotonic = $&mono"
+echo "dac_half_step_lsb = $&half"
+echo "dac_lsb_ua = $&ilsb_ua"
+echo "irf_error_pct = $&irferr"
+
+* supply dependence at the top setting, both against the IREF pin current
+echo "dac: sweeping VDD 1.35 to 1.65 V"
+let vnom = v(vdd)[0]
+set vnom = "$&vnom"
+alter vcode dc=63
+dc vsup 1.35 1.65 0.01
+let itop = i(vvg)/i(vref)
+let icopy = 100*(i(virf)/i(vref)-1)
+let dac_vdd = 100*(vecmax(itop)-vecmin(itop))/mean(itop)
+let irf_worst = vecmax(abs(icopy))
+echo "dac_vdd_pct = $&dac_vdd"
+echo "irf_error_max_pct = $&irf_worst"
+
+* supply current beside the DAC output, top setting
+alter vsup dc=$vnom
+op
+let overhead = 1e6*(i(vbgsup)-i(vvg))
+echo "bias_overhead_ua = $&overhead"
+
+* full-scale step up at 100 ns and down at 700 ns
+echo "dac: settling transient"
+alter vcode dc=0
+tran 0.2n 1300n
+let vgb0 = v(vgb)[0]
+meas tran vgb_hi find v(vgb) at=690n
+meas tran vgb_lo find v(vgb) at=1290n
+meas tran vsg_hi find v(vsg) at=690n
+meas tran vsg_lo find v(vsg) at=1290n
+let tol = 0.01*(vgb_hi-vgb_lo)
+let tols = 0.01*(vsg_hi-vsg_lo)
+let eup = abs(v(vgb)-vgb_hi)/tol
+let edn = abs(v(vgb)-vgb_lo)/tol
+let sup = abs(v(vsg)-vsg_hi)/tols
+let sdn = abs(v(vsg)-vsg_lo)/tols
+meas tran tgb_up when eup=1 fall=last from=100n to=690n
+meas tran tgb_dn when edn=1 fall=last from=700n to=1290n
+meas tran tsg_up when sup=1 fall=last from=100n to=690n
+meas tran tsg_dn when sdn=1 fall=last from=700n to=1290n
+let settle_gb = 1e9*(tgb_up-100n)
+if tgb_dn-700n > tgb_up-100n
+  let settle_gb = 1e9*(tgb_dn-700n)
+end
+let settle_sg = 1e9*(tsg_up-100n)
+if tsg_dn-700n > tsg_up-100n
+  let settle_sg = 1e9*(tsg_dn-700n)
+end
+echo "vgb_settle_ns = $&settle_gb"
+echo "vsg_settle_ns = $&settle_sg"
+.endc
+
+.end

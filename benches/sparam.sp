@@ -1,0 +1,94 @@
+abeam-drive small-signal S-parameters
+
+.include $ROOT/circuits/abeam_drive.spice
+.include $ROOT/circuits/balun_in.spice
+.include $ROOT/circuits/xfmr_out.spice
+
+* supplies
+vpa vddpa 0 {vdd}
+vdd vdd 0 {vdd}
+
+* reference current with 1 Mohm source resistance
+iref vdd nref 100u
+rref vdd nref 1meg
+vref nref iref 0
+
+* code pins driven through 1 kohm
+vc4 nc4 0 0
+vc3 nc3 0 0
+vc2 nc2 0 0
+vc1 nc1 0 0
+vc0 nc0 0 0
+vdh ndh 0 0
+rc4 nc4 c4 1k
+rc3 nc3 c3 1k
+rc2 nc2 c2 1k
+rc1 nc1 c1 1k
+rc0 nc0 c0 1k
+rdh ndh dh 1k
+
+* 50 ohm ports, 1 V EMF so that S11 = 2 V1 - 1 and S21 = 2 V2
+vs1 ns1 0 dc 0 ac 1
+rs1 ns1 rfin 50
+vs2 ns2 0 dc 0 ac 0
+rs2 ns2 rfout 50
+
+xdut rfin rfout vddpa vdd 0 iref c4 c3 c2 c1 c0 dh cmp abeam_drive
+ccmp cmp 0 10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* search the bias code, MSB first, then add the half step
+op
+let vh = v(vdd)
+set vhigh = "$&vh"
+set code = 0
+set weight = 16
+foreach pin vc4 vc3 vc2 vc1 vc0
+  alter $pin dc=$vhigh
+  op
+  let trial = $code+$weight
+  let half = $weight/2
+  if v(cmp) < 0.5*$vhigh
+    set code = "$&trial"
+  else
+    alter $pin dc=0
+  end
+  set weight = "$&half"
+end
+alter vdh dc=$vhigh
+op
+let iq_core = -1000*i(vpa)
+echo "cal_code = $code"
+echo "iq_core_ma = $&iq_core"
+
+* drive port 1, then port 2
+ac dec 100 0.1e9 6e9
+let s11 = 2*v(rfin)-1
+let s21 = 2*v(rfout)
+set first = $curplot
+alter vs1 ac=0
+alter vs2 ac=1
+ac dec 100 0.1e9 6e9
+
+* gather both runs and write them for the post script
+let s11 = {$first}.s11
+let s21 = {$first}.s21
+let s12 = 2*v(rfin)
+let s22 = 2*v(rfout)-1
+let s11r = real(s11)
+let s11i = imag(s11)
+let s21r = real(s21)
+let s21i = imag(s21)
+let s12r = real(s12)
+let s12i = imag(s12)
+let s22r = real(s22)
+let s22i = imag(s22)
+wrdata sparams.txt s11r s11i s21r s21i s12r s12i s22r s22i
+.endc
+
+.end

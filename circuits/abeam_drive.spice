@@ -1,0 +1,21 @@
+* abeam-drive top level
+
+.subckt abeam_drive RFIN RFOUT VDDPA VDD VSS IREF CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 DH_IN CMP
+
+* input balun, gates biased from VGB through its centre tap
+xbalun RFIN ga gb vgb VSS balun_in
+
+* core with replicas, feedback and tuning capacitors
+* The secondaries are in series, so Cs1 sits across S1 and Cs2 from the middle node to VSS.
+xcore da db ga gb vg vsg isns s1 sm sm VSS VDD VSS pa_core
+
+* output transformer, primary centre tap on VDDPA
+xout da db VDDPA s1 sm RFOUT VSS xfmr_out
+
+* bias generator, code from the pins
+xbias IREF CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 DH_IN vg vgb vsg irf biasn VDD VSS bias_gen
+
+* sense comparator
+xcmp isns irf biasn CMP VDD VSS comparator
+
+.ends abeam_drive

@@ -1,0 +1,223 @@
+* abeam-drive bias generator and VG DAC
+
+.subckt bias_gen IREF D0 D1 D2 D3 D4 DH VG VGB VSG IRF BIASN VDD VSS
+
+* input mirror, four 25 uA units
+* L=4u keeps the 1:1 IRF copy and the feed ratio within 0.1 % of each other
+xmin1 IREF IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmin2 IREF IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmin3 IREF IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmin4 IREF IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+
+* NMOS cascode bias, replica of the input diode
+* The replica runs from its own PMOS mirror so that VBNC has no loop through the DAC reference
+* and cannot rest at zero. The cascoded outputs then sit at the input diode's drain voltage.
+xmrf nrf IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmrp nrf nrf VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+xmrm vbnc nrf VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+xmrc vbnc vbnc nrd VSS sg13_lv_nmos w=8u l=0.5u ng=1
+xmrd nrd nrd VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+
+* IRF copy, 1:1 with cascode
+xmirf1 nirf IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmirf2 nirf IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmirf3 nirf IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmirf4 nirf IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmirfc IRF vbnc nirf VSS sg13_lv_nmos w=32u l=0.5u ng=4
+
+* DAC reference feed, 50 uA
+xmfd1 nfd IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmfd2 nfd IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmfdc vbp vbnc nfd VSS sg13_lv_nmos w=16u l=0.5u ng=2
+
+* PMOS reference, eleven units with wide-swing cascode
+xmpr1 npr vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmpr2 npr vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmpr3 npr vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmpr4 npr vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmpr5 npr vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmpr6 npr vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmpr7 npr vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmpr8 npr vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmpr9 npr vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmpr10 npr vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmpr11 npr vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmprc vbp vbc npr VDD sg13_lv_pmos w=44u l=0.5u ng=11
+
+* PMOS cascode bias
+* The diode is sized for about 0.3 V across the unit sources at every corner.
+xmbcn vbc IREF VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+xmbcp vbc vbc VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+
+* BIASN, NMOS diode carrying IREF/11
+xmbn1 nbn vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmbn2 nbn vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmbnc BIASN vbc nbn VDD sg13_lv_pmos w=8u l=0.5u ng=2
+xmbnd BIASN BIASN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+
+* code decoding
+xid0n d0b D0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xid0p d0b D0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xid1n d1b D1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xid1p d1b D1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xid2n d2b D2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xid2p d2b D2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xid4n d4b D4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xid4p d4b D4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xidhn dhb DH VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xidhp dhb DH VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xnor1 t1b D4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnor2 t1b D3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnor3 nnor D4 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xnor4 t1b D3 nnor VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xit1n t1 t1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xit1p t1 t1b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xnand1 t3b D4 nnand VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xnand2 nnand D3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xnand3 t3b D4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xnand4 t3b D3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xit3n t3 t3b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xit3p t3 t3b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* fixed part, 17 LSB
+xmfx1 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx2 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx3 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx4 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx5 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx6 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx7 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx8 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx9 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx10 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx11 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx12 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx13 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx14 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx15 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx16 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx17 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx18 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx19 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx20 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx21 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx22 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx23 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx24 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx25 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx26 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx27 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx28 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx29 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx30 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx31 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx32 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx33 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfx34 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmfxc VG vbc nfx VDD sg13_lv_pmos w=136u l=0.5u ng=34
+
+* half LSB
+xmh_1 nh vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmhc ch vbc nh VDD sg13_lv_pmos w=4u l=0.5u ng=1
+xmhon VG DH ch VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmhoff VSS dhb ch VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* D0, 1 LSB
+xmb0_1 nb0 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmb0_2 nb0 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmb0c cb0 vbc nb0 VDD sg13_lv_pmos w=8u l=0.5u ng=2
+xmb0on VG D0 cb0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmb0off VSS d0b cb0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* D1, 2 LSB
+xmb1_1 nb1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmb1_2 nb1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmb1_3 nb1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmb1_4 nb1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmb1c cb1 vbc nb1 VDD sg13_lv_pmos w=16u l=0.5u ng=4
+xmb1on VG D1 cb1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmb1off VSS d1b cb1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* D2, 4 LSB
+xmb2_1 nb2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmb2_2 nb2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmb2_3 nb2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmb2_4 nb2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmb2_5 nb2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmb2_6 nb2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmb2_7 nb2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmb2_8 nb2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmb2c cb2 vbc nb2 VDD sg13_lv_pmos w=32u l=0.5u ng=8
+xmb2on VG D2 cb2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmb2off VSS d2b cb2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* MSB segment 1, D4 or D3
+xmt1_1 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1_2 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1_3 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1_4 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1_5 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1_6 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1_7 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1_8 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1_9 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1_10 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1_11 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1_12 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1_13 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1_14 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1_15 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1_16 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt1c ct1 vbc nt1 VDD sg13_lv_pmos w=64u l=0.5u ng=16
+xmt1on VG t1 ct1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xmt1off VSS t1b ct1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+
+* MSB segment 2, D4
+xmt2_1 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2_2 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2_3 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2_4 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2_5 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2_6 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2_7 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2_8 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2_9 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2_10 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2_11 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2_12 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2_13 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2_14 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2_15 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2_16 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt2c ct2 vbc nt2 VDD sg13_lv_pmos w=64u l=0.5u ng=16
+xmt2on VG D4 ct2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xmt2off VSS d4b ct2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+
+* MSB segment 3, D4 and D3
+xmt3_1 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3_2 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3_3 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3_4 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3_5 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3_6 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3_7 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3_8 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3_9 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3_10 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3_11 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3_12 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3_13 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3_14 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3_15 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3_16 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+xmt3c ct3 vbc nt3 VDD sg13_lv_pmos w=64u l=0.5u ng=16
+xmt3on VG t3 ct3 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xmt3off VSS t3b ct3 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+
+* VG decoupling and gate feeds
+xcdec1 VG VSS cap_cmim w=50u l=50u
+xcdec2 VG VSS cap_cmim w=50u l=50u
+xrgb VG VGB VSS rhigh w=1u l=2.1u b=0
+xrsg VG VSG VSS rhigh w=1u l=13u b=0
+
+.ends bias_gen

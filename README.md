@@ -1,0 +1,107 @@
+# abeam-drive
+
+abeam-drive is a self-calibrating differential cascode RF power-amplifier driver on IHP SG13G2 for the transmit
+path of a multiband LTE handset. It takes a single-ended 50 Ω input and delivers at least 14 dBm saturated into
+50 Ω from 1.4 to 2.1 GHz, from a 1.35 to 1.65 V supply and from −40 to 105 °C. The band is held flat by a
+single-primary, double-secondary output transformer whose two secondaries are tuned by cap_cmim capacitors to
+two resonances on either side of the band centre. A class-AB bias generator with a 5-bit current DAC and a
+half-step cell sets the core to 18 mA, trimmed against a sense replica by a comparator.
+
+```
+            balun_in (1:2)                pa_core                             xfmr_out
+RFIN ──► P ║ S+ ───────────── GA ─ M1 lv ─ M2 hv ─ DA ─ P+ ║ S1 ‖ Cs1 ─┐
+           ║ CT ◄─ rhigh ─ VG            Rf-Cf A and B        ║ CT ◄─ VDDPA ├─ Cb ─► RFOUT
+           ║ S− ───────────── GB ─ M3 lv ─ M4 hv ─ DB ─ P− ║ S2 ‖ Cs2 ─┘
+                                         M2, M4 gates at VDD, bypassed
+IREF ─► bias_gen: mirror, 5-bit DAC + half step ─► bias replica (diode, in pa_core) ─► VG
+VDD ── Rsense ── sense replica (16 slices of the core cells) ──┐
+VDD ── Rref ──── IREF copy ────────────────────────────────────┴► comparator ─► CMP
+CODE_IN[4:0], DH_IN ─► DAC   (the search logic that will drive them is not built yet)
+```
+
+## Results
+
+Every figure below comes from the schematic transistors with estimated wire loads (no layout is drawn yet) and
+from `signoff run signoff/abeam_drive.toml`, which runs each bench at the four corners of the specification
+(tt 1.5 V 27 °C, ss_cold 1.35 V −40 °C, ss_hot 1.35 V 105 °C, ff_cold 1.65 V −40 °C). The calibrated rows use
+the same five-bit search with the half step as the planned logic, run over operating points in each bench.
+
+| Figure | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| S21 at 1.9 GHz | ≥ 10 dB | 12.85 dB | 11.86 dB (ss_hot) | met |
+| S21 drop, 1.4 to 2.1 GHz | ≤ 3 dB | 0.87 dB | 1.34 dB (ss_cold) | met |
+| K, 0.1 to 6 GHz | > 1 | 2.86 | 2.41 (ff_cold) | met |
+| B1, 0.1 to 6 GHz | > 0 | 0.217 | 0.203 (ss_hot) | met |
+| Output P1dB at 1.9 GHz | ≥ 11 dBm | 14.80 dBm | 12.80 dBm (ss_hot) | met |
+| Psat at 1.9 GHz | ≥ 14 dBm | 16.60 dBm | 14.72 dBm (ss_hot) | met |
+| Least Psat at 1.4, 1.75, 1.9, 2.1 GHz | ≥ 14 dBm | 15.97 dBm | 14.06 dBm (ss_hot) | met |
+| PAE at Psat, 1.9 GHz | ≥ 25 % | 28.4 % | 24.4 % (ss_hot) | missed at ss_hot, pending |
+| Core current after calibration | 16.2 to 19.8 mA | 18.33 mA | 17.86 to 18.87 mA (80 mismatch samples) | met |
+| Total quiescent current | ≤ 40 mA | 21.5 mA | | met |
+| Core current at code 16, before trim | reported | 21.7 mA | 16.8 to 26.3 mA (80 samples) | stretch |
+| Winding Q at 1.9 GHz | 9.5 to 10.5 | 9.63 to 10.08 | | met |
+| 3 dB band 1.0 to 2.3 GHz | ≤ 3 dB drop | 6.35 dB | 6.77 dB (ff_cold) | stretch, missed |
+
+The project adds its own rows for the budgets that these rest on: output network loss (1.77 dB at 1.9 GHz,
+2.41 dB at worst in band), common-mode ring-down after a supply kick (the deviation falls to 0.44 % of its first
+peak within 16 ns at worst), comparator decision time (45 ns at worst against 200 ns) and current (79 µA), and
+the DAC range, step error and settling. What is not met yet, and every part not built yet, is listed in
+`signoff/pending` with its figure and reason.
+
+![S-parameters at tt](doc/sparam.png)
+
+![Drive sweeps at tt](doc/power.png)
+
+## Getting started
+
+The project needs these tools on the machine:
+
+- `signoff`, the sign-off command. It judges every row of the specification. Only a last line of
+  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+- ngspice 45 and the IHP SG13G2 PDK under `$PDK_ROOT`.
+- Python 3.11 with `venv`. The pinned packages are in `requirements.txt`.
+
+Two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make run` | runs the whole amplifier at tt (calibration, S-parameters, drive sweeps at 1.4, 1.75, 1.9 and 2.1 GHz) and prints its table |
+| `make check` | runs the unit tests of the measurements and the gm/ID lookup |
+
+The test command that CI runs is `make ci`. It runs the tests and then `signoff run` on every configuration in
+`signoff/`. `.ci/run` installs the system packages, builds the Python environment and calls `make ci` with an
+empty home folder. A whole CI run took 25 minutes of wall time on 8 cores.
+
+Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos in
+`build/gmid` and redraws `doc/gmid.png`, and `make plots` redraws the datasheet plots from the runs of `make run`.
+
+## Design
+
+| Block | File | Contents |
+|---|---|---|
+| pa_core | `circuits/pa_core.spice` | 64 slices a half of sg13_lv_nmos 16 µm / 0.13 µm under sg13_hv_nmos 64 µm / 0.45 µm, the bias replica (two lv slices as a diode), the sense replica (16 slices), two feedback networks, Cs1 and Cs2, the cascode gate bypass |
+| pa_feedback | `circuits/pa_feedback.spice` | Rf 2.6 kΩ in rppd and Cf 2.2 pF in cap_cmim, drain to gate |
+| bias_gen | `circuits/bias_gen.spice` | IREF mirror, PMOS unit-current DAC with segmented MSBs and a half-step cell, IRF copy, rhigh feeds to the balun centre tap and the sense replica |
+| comparator | `circuits/comparator.spice` | Rsense and Rref (ratio 22.5 of rppd units), folded-cascode input stage, second stage and output inverter |
+| balun_in | `circuits/balun_in.spice` | lumped 1:2 balun, primary 5.98 nH, secondary 12.0 nH with kh = 0.5, k = 0.75, Q = 10 at 1.9 GHz |
+| xfmr_out | `circuits/xfmr_out.spice` | lumped primary of two 1.053 nH halves with kh = 0.6, S1 0.708 nH with kp1 = 0.31, S2 5.0 nH with kp2 = 0.743, both aiding and in series, Q = 10 at 1.9 GHz, Cb |
+| abeam_drive | `circuits/abeam_drive.spice` | top level, included by the benches |
+
+The devices are sized from the gm/ID tables made by `sizing/gmid.py` and read by `sizing/lookup.py`. The core
+runs its lv devices near gm/ID = 13 at 9 mA a half. The output network was chosen by a search over the whole
+coupled network with the core's drain capacitance, for the least loss with a drain load of 33 to 40 Ω and two
+peaks on either side of the band centre. The review of the plan and the cases found during design are in
+`doc/design_review.rst`, and each design failure is noted in `doc/failures/`.
+
+| Bench | File | Figures |
+|---|---|---|
+| sparam | `benches/sparam.sp`, `benches/sparam_post.py` | S21 at 1.9 GHz, in-band and wide drops, K, B1, Touchstone file |
+| power | `benches/power.sp`, `benches/power_post.py` | P1dB, Psat and PAE at each frequency, least Psat, peak drain voltages |
+| calibration | `benches/calibration.sp` | core and total current after the search, current at code 16 before it |
+| xfmr | `benches/xfmr.sp`, `benches/xfmr_post.py` | L, Q and k of every winding, half-to-half coupling, common-mode impedance at the second harmonic, loaded network peaks, dip and loss |
+| cmkick | `benches/cmkick.sp` | common-mode ring-down after a VDDPA step |
+| dac | `benches/dac.sp` | DAC range, step error, half step, IRF copy error, settling |
+| comparator | `benches/comparator.sp` | trip error, decision time, current, Rsense drop |
+
+A planted fault, `tests/faults/xfmr_s2_reversed.patch`, winds the output secondary S2 against the primary.
+`signoff run` applies it to a copy of the project and expects row s21_1g9 to fail.
