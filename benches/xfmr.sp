@@ -2,6 +2,7 @@ abeam-drive transformer windings and loaded output network
 
 .include $ROOT/circuits/balun_in.spice
 .include $ROOT/circuits/xfmr_out.spice
+.include $ROOT/circuits/trap_2f.spice
 
 * output transformer, primary end to end
 io1 0 a1 dc 0 ac 1
@@ -39,11 +40,13 @@ io6b 0 db6 dc 0 ac 1
 rl6 o6 0 1e9
 xo6 da6 db6 0 s16 sm6 o6 0 xfmr_out
 
-* the same with the core's drain capacitance, 1.9 pF a half from its Y22 at typical
+* the same with the core's drain capacitance, 1.9 pF a half from its Y22 at typical, and the traps
 io7 0 da7 dc 0 ac 1
 io7b 0 db7 dc 0 ac 1
 cd7a da7 0 1.9p
 cd7b db7 0 1.9p
+xt7a da7 0 trap_2f
+xt7b db7 0 trap_2f
 rl7 o7 0 1e9
 xo7 da7 db7 0 s17 sm7 o7 0 xfmr_out
 
@@ -67,6 +70,8 @@ vmda dac dan 0
 vmdb dbc dbn 0
 xcore dac dbc ga gb vgdc vgdc vdd s1n smn smn 0 vdd 0 pa_core
 xout dan dbn vdd s1n smn outn 0 xfmr_out
+xtrapa dan 0 trap_2f
+xtrapb dbn 0 trap_2f
 rload outn 0 50
 
 .control

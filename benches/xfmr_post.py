@@ -43,6 +43,7 @@ def figures(data):
         raise ValueError("the sweep does not reach the second-harmonic band")
     result["zcm_2f_ohm"] = float(np.max(np.abs(data["zcm"][harmonic])))
     result["zcm_2f_loaded_ohm"] = float(np.max(np.abs(data["zcm_loaded"][harmonic])))
+    result["zcm_3g8_loaded_ohm"] = abs(winding.at(frequency, data["zcm_loaded"], 2 * CENTRE))
 
     # Loaded network, peaks, dip and loss
     gain = 20 * np.log10(np.abs(data["vout"]))

@@ -12,6 +12,10 @@ xcore da db ga gb vg vsg isns s1 sm sm VSS VDD VSS pa_core
 * output transformer, primary centre tap on VDDPA
 xout da db VDDPA s1 sm RFOUT VSS xfmr_out
 
+* second-harmonic traps, one a drain
+xtrapa da VSS trap_2f
+xtrapb db VSS trap_2f
+
 * bias generator, code from the pins
 xbias IREF CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 DH_IN vg vgb vsg irf biasn VDD VSS bias_gen
 

@@ -3,32 +3,52 @@
 .subckt bias_gen IREF D0 D1 D2 D3 D4 DH VG VGB VSG IRF BIASN VDD VSS
 
 * input mirror, four 25 uA units
-* L=4u keeps the 1:1 IRF copy and the feed ratio within 0.1 % of each other
 xmin1 IREF IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 xmin2 IREF IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 xmin3 IREF IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 xmin4 IREF IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 
 * NMOS cascode bias, replica of the input diode
-* The replica runs from its own PMOS mirror so that VBNC has no loop through the DAC reference
-* and cannot rest at zero. The cascoded outputs then sit at the input diode's drain voltage.
+* The replica runs from its own PMOS mirror so that vbnc has no loop through the DAC reference
+* and cannot rest at zero. vbnc biases only the cascodes of the load copy and the two amplifiers,
+* where its few mV of error do not reach an output.
 xmrf nrf IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 xmrp nrf nrf VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 xmrm vbnc nrf VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 xmrc vbnc vbnc nrd VSS sg13_lv_nmos w=8u l=0.5u ng=1
 xmrd nrd nrd VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 
-* IRF copy, 1:1 with cascode
+* amplifier loads, cascoded copy of one input unit
+* xmrf has its drain near VDD-Vsg and runs up to 9 % high, so the amplifier loads are set from this
+* copy instead. Its cascode on vbnc keeps it within 0.6 % of IREF/4. Because vbnc comes from xmrf
+* alone, the copy has no zero-current state.
+xmla load_copy IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmlac load_bias vbnc load_copy VSS sg13_lv_nmos w=8u l=0.5u ng=1
+xmlap load_bias load_bias VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+
+* IRF copy, 1:1, regulated cascode
+* With its gate on vbnc the cascode left nirf 7-35 mV above V(IREF), because its source follows
+* the 0.7-1.1 V across it. xmirfa, one input unit at 25 uA, drives the gate instead and holds nirf
+* at the input diode's Vgs at every corner and supply.
 xmirf1 nirf IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 xmirf2 nirf IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 xmirf3 nirf IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 xmirf4 nirf IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
-xmirfc IRF vbnc nirf VSS sg13_lv_nmos w=32u l=0.5u ng=4
+xmirfc IRF irf_gate nirf VSS sg13_lv_nmos w=32u l=0.5u ng=4
+xmirfa irf_sense nirf VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmirfac irf_gate vbnc irf_sense VSS sg13_lv_nmos w=8u l=0.5u ng=1
+xmirfal irf_gate load_bias VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+* 1 pF keeps the loop well damped. It rings below about 0.2 pF and oscillates at 40 fF.
+xcirfg irf_gate VSS cap_cmim w=26u l=26u
 
-* DAC reference feed, 50 uA
+* DAC reference feed, 50 uA, regulated cascode like the IRF copy
 xmfd1 nfd IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 xmfd2 nfd IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
-xmfdc vbp vbnc nfd VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmfdc vbp feed_gate nfd VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xmfda feed_sense nfd VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmfdac feed_gate vbnc feed_sense VSS sg13_lv_nmos w=8u l=0.5u ng=1
+xmfdal feed_gate load_bias VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+xcfdg feed_gate VSS cap_cmim w=26u l=26u
 
 * PMOS reference, eleven units with wide-swing cascode
 xmpr1 npr vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
@@ -117,17 +137,21 @@ xmfx34 nfx vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmfxc VG vbc nfx VDD sg13_lv_pmos w=136u l=0.5u ng=34
 
 * half LSB
+* PMOS switches, on-switch gate on the inverted bit. VG reaches 0.63 V at ss_cold, where an NMOS
+* switch with only VDD on its gate cannot pass a segment's current and the top codes compress.
+* Every switch carries about 9 uA per um, so all cells see the same drop and every cascode keeps
+* at least 0.26 V at the top code.
 xmh_1 nh vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmhc ch vbc nh VDD sg13_lv_pmos w=4u l=0.5u ng=1
-xmhon VG DH ch VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmhoff VSS dhb ch VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmhon VG dhb ch VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmhoff VSS DH ch VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * D0, 1 LSB
 xmb0_1 nb0 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmb0_2 nb0 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmb0c cb0 vbc nb0 VDD sg13_lv_pmos w=8u l=0.5u ng=2
-xmb0on VG D0 cb0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmb0off VSS d0b cb0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmb0on VG d0b cb0 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xmb0off VSS D0 cb0 VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * D1, 2 LSB
 xmb1_1 nb1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
@@ -135,8 +159,8 @@ xmb1_2 nb1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmb1_3 nb1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmb1_4 nb1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmb1c cb1 vbc nb1 VDD sg13_lv_pmos w=16u l=0.5u ng=4
-xmb1on VG D1 cb1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xmb1off VSS d1b cb1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmb1on VG d1b cb1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xmb1off VSS D1 cb1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * D2, 4 LSB
 xmb2_1 nb2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
@@ -148,8 +172,8 @@ xmb2_6 nb2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmb2_7 nb2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmb2_8 nb2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmb2c cb2 vbc nb2 VDD sg13_lv_pmos w=32u l=0.5u ng=8
-xmb2on VG D2 cb2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xmb2off VSS d2b cb2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmb2on VG d2b cb2 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xmb2off VSS D2 cb2 VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 * MSB segment 1, D4 or D3
 xmt1_1 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
@@ -169,8 +193,8 @@ xmt1_14 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmt1_15 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmt1_16 nt1 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmt1c ct1 vbc nt1 VDD sg13_lv_pmos w=64u l=0.5u ng=16
-xmt1on VG t1 ct1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-xmt1off VSS t1b ct1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xmt1on VG t1b ct1 VDD sg13_lv_pmos w=8u l=0.13u ng=2
+xmt1off VSS t1 ct1 VDD sg13_lv_pmos w=8u l=0.13u ng=2
 
 * MSB segment 2, D4
 xmt2_1 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
@@ -190,8 +214,8 @@ xmt2_14 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmt2_15 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmt2_16 nt2 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmt2c ct2 vbc nt2 VDD sg13_lv_pmos w=64u l=0.5u ng=16
-xmt2on VG D4 ct2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-xmt2off VSS d4b ct2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xmt2on VG d4b ct2 VDD sg13_lv_pmos w=8u l=0.13u ng=2
+xmt2off VSS D4 ct2 VDD sg13_lv_pmos w=8u l=0.13u ng=2
 
 * MSB segment 3, D4 and D3
 xmt3_1 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
@@ -211,8 +235,8 @@ xmt3_14 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmt3_15 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmt3_16 nt3 vbp VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 xmt3c ct3 vbc nt3 VDD sg13_lv_pmos w=64u l=0.5u ng=16
-xmt3on VG t3 ct3 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-xmt3off VSS t3b ct3 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xmt3on VG t3b ct3 VDD sg13_lv_pmos w=8u l=0.13u ng=2
+xmt3off VSS t3 ct3 VDD sg13_lv_pmos w=8u l=0.13u ng=2
 
 * VG decoupling and gate feeds
 xcdec1 VG VSS cap_cmim w=50u l=50u

@@ -316,14 +316,14 @@ xfba DA GA VSS pa_feedback
 xfbb DB GB VSS pa_feedback
 
 * tuning capacitors of the output secondaries
-* Cs1 is 13.5 pF for 0.708 nH at 1.63 GHz, four plates of 3.39 pF
+* Cs1 is 12.7 pF for 0.75 nH at 1.63 GHz, four plates of 3.18 pF
 * Both tanks sit 5 % above the unloaded placement, which centres the loaded peaks on the band.
-xcs1_1 C1P C1N cap_cmim w=47.4u l=47.4u
-xcs1_2 C1P C1N cap_cmim w=47.4u l=47.4u
-xcs1_3 C1P C1N cap_cmim w=47.4u l=47.4u
-xcs1_4 C1P C1N cap_cmim w=47.4u l=47.4u
-* Cs2 is 1.14 pF for 5.0 nH at 2.06 GHz
-xcs2 C2P C2N cap_cmim w=27.5u l=27.5u
+xcs1_1 C1P C1N cap_cmim w=46u l=46u
+xcs1_2 C1P C1N cap_cmim w=46u l=46u
+xcs1_3 C1P C1N cap_cmim w=46u l=46u
+xcs1_4 C1P C1N cap_cmim w=46u l=46u
+* Cs2 is 1.21 pF for 5.0 nH at 2.05 GHz
+xcs2 C2P C2N cap_cmim w=28.3u l=28.3u
 
 * wire loads until the core is drawn
 xwda DA VSS cparasitic c=120f

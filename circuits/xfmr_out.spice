@@ -4,31 +4,31 @@
 
 * primary halves, DA to the centre tap and the centre tap to DB
 * kh = 0.6 between the halves is what a two-turn interleaved primary reaches, so
-* the whole primary is 2 x 1.053 nH x 1.6 = 3.37 nH and each drain sees
-* 1.053 nH x 0.4 = 0.42 nH in common mode. R sets Q = 10 at 1.9 GHz for the whole primary.
-lpa DA npa 1.053n
-rpa npa VDDPA 2.01
-lpb VDDPA npb 1.053n
-rpb npb DB 2.01
+* the whole primary is 2 x 0.993 nH x 1.6 = 3.18 nH and each drain sees
+* 0.993 nH x 0.4 = 0.40 nH in common mode. R sets Q = 10 at 1.9 GHz for the whole primary.
+lpa DA npa 0.993n
+rpa npa VDDPA 1.897
+lpb VDDPA npb 0.993n
+rpb npb DB 1.897
 
-* secondary S1, S1 to SM, tuned by Cs1 to 1.63 GHz
-ls1 S1 ns1 0.708n
-rs1 ns1 SM 0.845
+* secondary S1, S1 to SM, tuned by Cs1
+ls1 S1 ns1 0.75n
+rs1 ns1 SM 0.896
 
-* secondary S2, SM to VSS, tuned by Cs2 to 2.06 GHz
+* secondary S2, SM to VSS, tuned by Cs2
 ls2 SM ns2 5.0n
 rs2 ns2 VSS 5.97
 
 * couplings, every winding dotted at its first node
-* kp1 = 0.31 and kp2 = 0.743 to the whole primary, scaled by sqrt((1 + kh)/2) for one half.
+* kp1 = 0.301 and kp2 = 0.701 to the whole primary, scaled by sqrt((1 + kh)/2) for one half.
 * Both secondaries aid the primary. S1 and S2 sit on opposite sides of the primary,
-* so k12 is taken as zero. With the drain capacitance the network peaks at 1.51 and
-* 2.01 GHz, equidistant from 1.76 GHz, with a 0.7 dB dip and no zero in band.
+* so k12 is taken as zero. With Cs1 at 1.63 GHz, Cs2 at 2.05 GHz, the drain capacitance and
+* the traps, the loaded network peaks at 1.52 and 2.00 GHz with a 0.5 dB dip.
 kh lpa lpb 0.6
-kp1a lpa ls1 0.277
-kp1b lpb ls1 0.277
-kp2a lpa ls2 0.665
-kp2b lpb ls2 0.665
+kp1a lpa ls1 0.269
+kp1b lpb ls1 0.269
+kp2a lpa ls2 0.627
+kp2b lpb ls2 0.627
 
 * winding capacitance
 cwpa DA VDDPA 25f

@@ -83,6 +83,7 @@ def test_known_network(tmp_path):
     assert values["k_h"] == pytest.approx(0.6, abs=1e-3)
     assert values["zcm_2f_ohm"] == pytest.approx(np.hypot(7, 4), rel=1e-6)
     assert values["zcm_2f_loaded_ohm"] == pytest.approx(20.0)
+    assert values["zcm_3g8_loaded_ohm"] == pytest.approx(20.0)
     assert values["loss_1g9_db"] == pytest.approx(1.5, abs=1e-6)
     assert values["peak_low_ghz"] == pytest.approx(1.5, abs=0.02)
     assert values["peak_high_ghz"] == pytest.approx(2.0, abs=0.02)

@@ -28,24 +28,27 @@ the same five-bit search with the half step as the planned logic, run over opera
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| S21 at 1.9 GHz | ≥ 10 dB | 12.85 dB | 11.86 dB (ss_hot) | met |
-| S21 drop, 1.4 to 2.1 GHz | ≤ 3 dB | 0.87 dB | 1.34 dB (ss_cold) | met |
-| K, 0.1 to 6 GHz | > 1 | 2.86 | 2.41 (ff_cold) | met |
-| B1, 0.1 to 6 GHz | > 0 | 0.217 | 0.203 (ss_hot) | met |
-| Output P1dB at 1.9 GHz | ≥ 11 dBm | 14.80 dBm | 12.80 dBm (ss_hot) | met |
-| Psat at 1.9 GHz | ≥ 14 dBm | 16.60 dBm | 14.72 dBm (ss_hot) | met |
-| Least Psat at 1.4, 1.75, 1.9, 2.1 GHz | ≥ 14 dBm | 15.97 dBm | 14.06 dBm (ss_hot) | met |
-| PAE at Psat, 1.9 GHz | ≥ 25 % | 28.4 % | 24.4 % (ss_hot) | missed at ss_hot, pending |
-| Core current after calibration | 16.2 to 19.8 mA | 18.33 mA | 17.86 to 18.87 mA (80 mismatch samples) | met |
+| S21 at 1.9 GHz | ≥ 10 dB | 12.84 dB | 11.85 dB (ss_hot) | met |
+| S21 drop, 1.4 to 2.1 GHz | ≤ 3 dB | 1.00 dB | 1.38 dB (ss_cold) | met |
+| K, 0.1 to 6 GHz | > 1 | 2.86 | 2.42 (ff_cold) | met |
+| B1, 0.1 to 6 GHz | > 0 | 0.229 | 0.207 (ss_hot) | met |
+| Output P1dB at 1.9 GHz | ≥ 11 dBm | 15.91 dBm | 13.16 dBm (ss_hot) | met |
+| Psat at 1.9 GHz | ≥ 14 dBm | 17.60 dBm | 15.26 dBm (ss_hot) | met |
+| Least Psat at 1.4, 1.75, 1.9, 2.1 GHz | ≥ 14 dBm | 16.26 dBm | 14.51 dBm (ss_hot) | met |
+| PAE at Psat, 1.9 GHz | ≥ 25 % | 33.0 % | 26.3 % (ss_hot) | met |
+| Core current after calibration | 16.2 to 19.8 mA | 18.29 mA | 17.79 to 18.80 mA (80 mismatch samples) | met |
 | Total quiescent current | ≤ 40 mA | 21.5 mA | | met |
-| Core current at code 16, before trim | reported | 21.7 mA | 16.8 to 26.3 mA (80 samples) | stretch |
-| Winding Q at 1.9 GHz | 9.5 to 10.5 | 9.63 to 10.08 | | met |
-| 3 dB band 1.0 to 2.3 GHz | ≤ 3 dB drop | 6.35 dB | 6.77 dB (ff_cold) | stretch, missed |
+| Core current at code 16, before trim | reported | 21.7 mA | 16.6 to 26.4 mA (80 samples) | stretch |
+| Winding Q at 1.9 GHz | 9.5 to 10.5 | 9.62 to 10.06 | | met |
+| 3 dB band 1.0 to 2.3 GHz | ≤ 3 dB drop | 6.84 dB | 7.04 dB (ff_cold) | stretch, missed |
 
-The project adds its own rows for the budgets that these rest on: output network loss (1.77 dB at 1.9 GHz,
-2.41 dB at worst in band), common-mode ring-down after a supply kick (the deviation falls to 0.44 % of its first
-peak within 16 ns at worst), comparator decision time (45 ns at worst against 200 ns) and current (79 µA), and
-the DAC range, step error and settling. What is not met yet, and every part not built yet, is listed in
+The project adds its own rows for the budgets that these rest on: output network loss (1.98 dB at 1.9 GHz and
+2.44 dB at worst in band, at the worst corner), common-mode ring-down after a supply kick (the deviation falls to
+0.42 % of its first peak within 16 ns at worst), comparator decision time (45 ns at worst against 200 ns) and
+current (79 µA), and the DAC range, step error and settling (144 ns at ss_cold against 150 ns). The searched code
+is 10 at tt, 17 at ss_cold, 15 at ss_hot and 6 at ff_cold. At the top of the drive sweep (10 dBm available, deep in
+compression) the hv drain peaks at 4.14 V at ff_cold, above the plan's 3.6 V budget, which stays open.
+What is not met yet, and every part not built yet, is listed in
 `signoff/pending` with its figure and reason.
 
 ![S-parameters at tt](doc/sparam.png)
@@ -81,16 +84,18 @@ Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos
 |---|---|---|
 | pa_core | `circuits/pa_core.spice` | 64 slices a half of sg13_lv_nmos 16 µm / 0.13 µm under sg13_hv_nmos 64 µm / 0.45 µm, the bias replica (two lv slices as a diode), the sense replica (16 slices), two feedback networks, Cs1 and Cs2, the cascode gate bypass |
 | pa_feedback | `circuits/pa_feedback.spice` | Rf 2.6 kΩ in rppd and Cf 2.2 pF in cap_cmim, drain to gate |
-| bias_gen | `circuits/bias_gen.spice` | IREF mirror, PMOS unit-current DAC with segmented MSBs and a half-step cell, IRF copy, rhigh feeds to the balun centre tap and the sense replica |
+| bias_gen | `circuits/bias_gen.spice` | IREF mirror, PMOS unit-current DAC with segmented MSBs, PMOS switches and a half-step cell, IRF copy with a regulated cascode, rhigh feeds to the balun centre tap and the sense replica |
 | comparator | `circuits/comparator.spice` | Rsense and Rref (ratio 22.5 of rppd units), folded-cascode input stage, second stage and output inverter |
 | balun_in | `circuits/balun_in.spice` | lumped 1:2 balun, primary 5.98 nH, secondary 12.0 nH with kh = 0.5, k = 0.75, Q = 10 at 1.9 GHz |
-| xfmr_out | `circuits/xfmr_out.spice` | lumped primary of two 1.053 nH halves with kh = 0.6, S1 0.708 nH with kp1 = 0.31, S2 5.0 nH with kp2 = 0.743, both aiding and in series, Q = 10 at 1.9 GHz, Cb |
+| xfmr_out | `circuits/xfmr_out.spice` | lumped primary of two 0.993 nH halves with kh = 0.6, S1 0.75 nH with kp1 = 0.30, S2 5.0 nH with kp2 = 0.70, both aiding and in series, Q = 10 at 1.9 GHz, Cb |
+| trap_2f | `circuits/trap_2f.spice` | lumped series trap at 3.8 GHz on each drain (2.5 nH and a 0.70 pF cap_cmim), which shorts the common mode at the second harmonic |
 | abeam_drive | `circuits/abeam_drive.spice` | top level, included by the benches |
 
 The devices are sized from the gm/ID tables made by `sizing/gmid.py` and read by `sizing/lookup.py`. The core
 runs its lv devices near gm/ID = 13 at 9 mA a half. The output network was chosen by a search over the whole
-coupled network with the core's drain capacitance, for the least loss with a drain load of 33 to 40 Ω and two
-peaks on either side of the band centre. The review of the plan and the cases found during design are in
+coupled network with the core's drain capacitance and the traps, for the least loss with a drain load of 33 to
+40 Ω and two peaks on either side of the band centre. The loaded network peaks at 1.52 and 2.00 GHz at tt, and
+moves to 1.42 and 1.81 GHz at the wcs capacitor corner and to 1.60 and 2.16 GHz at bcs. The review of the plan and the cases found during design are in
 `doc/design_review.rst`, and each design failure is noted in `doc/failures/`.
 
 | Bench | File | Figures |
