@@ -34,15 +34,19 @@ plots: venv
 	$(PY) doc/plots.py
 
 # Whole amplifier at typical: calibration, S-parameters, drive sweeps
+# signoff sim exits non-zero while a row is unmet or not measured (cal_cycles waits for
+# the search logic), so each bench runs to the end and its verdict is printed with the tables.
 run: venv
-	signoff sim $(CONFIG) calibration --corner tt --samples 0
-	signoff sim $(CONFIG) sparam --corner tt
-	signoff sim $(CONFIG) power --corner tt
+	@for bench in calibration sparam power; do \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || echo "run: $$bench has rows unmet or not measured at tt"; \
+	done
 	@for bench in calibration sparam power; do cat $(SIM).$$bench/spec/table.md; echo; done
 
 # Everything that CI runs
 ci: check
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "Open items in signoff/pending:"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -13,6 +13,7 @@ RFIN ──► P ║ S+ ───────────── GA ─ M1 lv ─
            ║ CT ◄─ rhigh ─ VG            Rf-Cf A and B        ║ CT ◄─ VDDPA ├─ Cb ─► RFOUT
            ║ S− ───────────── GB ─ M3 lv ─ M4 hv ─ DB ─ P− ║ S2 ‖ Cs2 ─┘
                                          M2, M4 gates at VDD, bypassed
+                                         trap_2f on DA and DB, series resonant at 3.8 GHz
 IREF ─► bias_gen: mirror, 5-bit DAC + half step ─► bias replica (diode, in pa_core) ─► VG
 VDD ── Rsense ── sense replica (16 slices of the core cells) ──┐
 VDD ── Rref ──── IREF copy ────────────────────────────────────┴► comparator ─► CMP
@@ -47,9 +48,8 @@ The project adds its own rows for the budgets that these rest on: output network
 0.42 % of its first peak within 16 ns at worst), comparator decision time (45 ns at worst against 200 ns) and
 current (79 µA), and the DAC range, step error and settling (144 ns at ss_cold against 150 ns). The searched code
 is 10 at tt, 17 at ss_cold, 15 at ss_hot and 6 at ff_cold. At the top of the drive sweep (10 dBm available, deep in
-compression) the hv drain peaks at 4.14 V at ff_cold, above the plan's 3.6 V budget, which stays open.
-What is not met yet, and every part not built yet, is listed in
-`signoff/pending` with its figure and reason.
+compression) the hv drain peaks at 4.14 V at ff_cold, above the plan's 3.6 V budget, which stays open. What is
+not met yet, and every part not built yet, is listed in `signoff/pending` with its figure and reason.
 
 ![S-parameters at tt](doc/sparam.png)
 
@@ -73,7 +73,8 @@ Two commands do all the set-up:
 
 The test command that CI runs is `make ci`. It runs the tests and then `signoff run` on every configuration in
 `signoff/`. `.ci/run` installs the system packages, builds the Python environment and calls `make ci` with an
-empty home folder. A whole CI run took 25 minutes of wall time on 8 cores.
+empty home folder and prints the open items of `signoff/pending` at the end. A whole CI run from a clean clone
+took 8 minutes 20 seconds of wall time on 8 cores (55 CPU minutes).
 
 Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos in
 `build/gmid` and redraws `doc/gmid.png`, and `make plots` redraws the datasheet plots from the runs of `make run`.
