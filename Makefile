@@ -38,7 +38,7 @@ plots: venv
 # the search logic), so each bench runs to the end and its verdict is printed with the tables.
 run: venv
 	@for bench in calibration sparam power; do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || echo "run: $$bench has rows unmet or not measured at tt"; \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || echo "run: signoff sim $$bench ended non-zero, its verdict is above"; \
 	done
 	@for bench in calibration sparam power; do cat $(SIM).$$bench/spec/table.md; echo; done
 

@@ -1,9 +1,6 @@
 abeam-drive bias calibration from power-up
 
 .include $ROOT/circuits/abeam_drive.spice
-.include $ROOT/circuits/balun_in.spice
-.include $ROOT/circuits/xfmr_out.spice
-.include $ROOT/circuits/trap_2f.spice
 
 * supplies ramped from zero in 200 ns, held at their DC value for operating points
 vpa vddpa 0 dc {vdd} pwl(0 0 200n {vdd})

@@ -1,9 +1,6 @@
 abeam-drive common-mode kick at calibrated bias
 
 .include $ROOT/circuits/abeam_drive.spice
-.include $ROOT/circuits/balun_in.spice
-.include $ROOT/circuits/xfmr_out.spice
-.include $ROOT/circuits/trap_2f.spice
 
 * supplies, VDDPA stepped by 50 mV in 20 ps at 2 ns
 vpa vddpa 0 dc {vdd} pwl(0 {vdd} 2n {vdd} 2.02n {vdd+0.05})

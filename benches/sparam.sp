@@ -1,9 +1,6 @@
 abeam-drive small-signal S-parameters
 
 .include $ROOT/circuits/abeam_drive.spice
-.include $ROOT/circuits/balun_in.spice
-.include $ROOT/circuits/xfmr_out.spice
-.include $ROOT/circuits/trap_2f.spice
 
 * supplies
 vpa vddpa 0 {vdd}

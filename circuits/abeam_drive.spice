@@ -1,5 +1,10 @@
 * abeam-drive top level
 
+* lumped passives outside the drawn core
+.include $ROOT/circuits/balun_in.spice
+.include $ROOT/circuits/xfmr_out.spice
+.include $ROOT/circuits/trap_2f.spice
+
 .subckt abeam_drive RFIN RFOUT VDDPA VDD VSS IREF CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 DH_IN CMP
 
 * input balun, gates biased from VGB through its centre tap

@@ -90,7 +90,7 @@ Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos
 | balun_in | `circuits/balun_in.spice` | lumped 1:2 balun, primary 5.98 nH, secondary 12.0 nH with kh = 0.5, k = 0.75, Q = 10 at 1.9 GHz |
 | xfmr_out | `circuits/xfmr_out.spice` | lumped primary of two 0.993 nH halves with kh = 0.6, S1 0.75 nH with kp1 = 0.30, S2 5.0 nH with kp2 = 0.70, both aiding and in series, Q = 10 at 1.9 GHz, Cb |
 | trap_2f | `circuits/trap_2f.spice` | lumped series trap at 3.8 GHz on each drain (2.5 nH and a 0.70 pF cap_cmim), which shorts the common mode at the second harmonic |
-| abeam_drive | `circuits/abeam_drive.spice` | top level, included by the benches |
+| abeam_drive | `circuits/abeam_drive.spice` | top level, which includes the lumped balun, transformer and traps, included by the benches |
 
 The devices are sized from the gm/ID tables made by `sizing/gmid.py` and read by `sizing/lookup.py`. The core
 runs its lv devices near gm/ID = 13 at 9 mA a half. The output network was chosen by a search over the whole
