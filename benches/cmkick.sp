@@ -3,8 +3,20 @@ abeam-drive common-mode kick at calibrated bias
 .include $ROOT/circuits/abeam_drive.spice
 
 * supplies, VDDPA stepped by 50 mV in 20 ps at 2 ns
+* chip = 1 feeds the supplies through bond wires and the ground through the package
+.param chip=0
+.if (chip == 1)
+vpa pa_pin 0 dc {vdd} pwl(0 {vdd} 2n {vdd} 2.02n {vdd+0.05})
+lpa pa_pin pa_wire 1n
+rpa pa_wire vddpa 0.1
+vdd dd_pin 0 {vdd}
+ldd dd_pin vdd 1n
+lss vss 0 0.25n
+.else
 vpa vddpa 0 dc {vdd} pwl(0 {vdd} 2n {vdd} 2.02n {vdd+0.05})
 vdd vdd 0 {vdd}
+vss vss 0 0
+.endif
 
 * reference current with 1 Mohm source resistance
 iref vdd nref 100u
@@ -25,11 +37,11 @@ rc1 nc1 c1 1k
 rc0 nc0 c0 1k
 rdh ndh dh 1k
 
-* 50 ohm terminations, no drive
-rs rfin 0 50
-rl rfout 0 50
+* 50 ohm terminations on the IP's VSS, no drive
+rs rfin vss 50
+rl rfout vss 50
 
-xdut rfin rfout vddpa vdd 0 iref c4 c3 c2 c1 c0 dh cmp abeam_drive
+xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp abeam_drive
 ccmp cmp 0 10f
 
 .control

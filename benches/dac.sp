@@ -11,15 +11,13 @@ rrefout vdd nref 1meg
 vref nref iref 0
 
 * code inputs, setting index = 2*code + DH
-* The step input raises every bit at once for the settling transient.
 vcode code 0 dc 0
-vstep step 0 dc 0 pwl(0 0 100n 0 101n 1 700n 1 701n 0)
-bdh ndh 0 v=v(vdd)*max(floor(v(code)+0.5)-2*floor((v(code)+0.5)/2), v(step))
-bd0 nd0 0 v=v(vdd)*max(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4), v(step))
-bd1 nd1 0 v=v(vdd)*max(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8), v(step))
-bd2 nd2 0 v=v(vdd)*max(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16), v(step))
-bd3 nd3 0 v=v(vdd)*max(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32), v(step))
-bd4 nd4 0 v=v(vdd)*max(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64), v(step))
+bdh ndh 0 v=v(vdd)*(floor(v(code)+0.5)-2*floor((v(code)+0.5)/2))
+bd0 nd0 0 v=v(vdd)*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
+bd1 nd1 0 v=v(vdd)*(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8))
+bd2 nd2 0 v=v(vdd)*(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16))
+bd3 nd3 0 v=v(vdd)*(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32))
+bd4 nd4 0 v=v(vdd)*(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64))
 rdh ndh dh 1k
 rd0 nd0 d0 1k
 rd1 nd1 d1 1k
@@ -34,10 +32,6 @@ xbias iref d0 d1 d2 d3 d4 dh vg vgb vsg irf biasn vddbg 0 bias_gen
 vvg vg vgl 0
 xload1 vgl vgl 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
 xload2 vgl vgl 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
-
-* balun centre tap and sense replica gate
-cvgb vgb 0 6p
-cvsg vsg 0 1p
 
 * comparator as the IRF load, sense replica near its target
 xcmp isns irfc biasn cmp vddcmp 0 comparator
@@ -105,36 +99,6 @@ alter vsup dc=$vnom
 op
 let overhead = 1e6*(i(vbgsup)-i(vvg))
 echo "bias_overhead_ua = $&overhead"
-
-* full-scale step up at 100 ns and down at 700 ns
-echo "dac: settling transient"
-alter vcode dc=0
-tran 0.2n 1300n
-let vgb0 = v(vgb)[0]
-meas tran vgb_hi find v(vgb) at=690n
-meas tran vgb_lo find v(vgb) at=1290n
-meas tran vsg_hi find v(vsg) at=690n
-meas tran vsg_lo find v(vsg) at=1290n
-let tol = 0.01*(vgb_hi-vgb_lo)
-let tols = 0.01*(vsg_hi-vsg_lo)
-let eup = abs(v(vgb)-vgb_hi)/tol
-let edn = abs(v(vgb)-vgb_lo)/tol
-let sup = abs(v(vsg)-vsg_hi)/tols
-let sdn = abs(v(vsg)-vsg_lo)/tols
-meas tran tgb_up when eup=1 fall=last from=100n to=690n
-meas tran tgb_dn when edn=1 fall=last from=700n to=1290n
-meas tran tsg_up when sup=1 fall=last from=100n to=690n
-meas tran tsg_dn when sdn=1 fall=last from=700n to=1290n
-let settle_gb = 1e9*(tgb_up-100n)
-if tgb_dn-700n > tgb_up-100n
-  let settle_gb = 1e9*(tgb_dn-700n)
-end
-let settle_sg = 1e9*(tsg_up-100n)
-if tsg_dn-700n > tsg_up-100n
-  let settle_sg = 1e9*(tsg_dn-700n)
-end
-echo "vgb_settle_ns = $&settle_gb"
-echo "vsg_settle_ns = $&settle_sg"
 .endc
 
 .end

@@ -3,8 +3,20 @@ abeam-drive small-signal S-parameters
 .include $ROOT/circuits/abeam_drive.spice
 
 * supplies
+* chip = 1 feeds the supplies through bond wires and the ground through the package
+.param chip=0
+.if (chip == 1)
+vpa pa_pin 0 {vdd}
+lpa pa_pin pa_wire 1n
+rpa pa_wire vddpa 0.1
+vdd dd_pin 0 {vdd}
+ldd dd_pin vdd 1n
+lss vss 0 0.25n
+.else
 vpa vddpa 0 {vdd}
 vdd vdd 0 {vdd}
+vss vss 0 0
+.endif
 
 * reference current with 1 Mohm source resistance
 iref vdd nref 100u
@@ -26,12 +38,13 @@ rc0 nc0 c0 1k
 rdh ndh dh 1k
 
 * 50 ohm ports, 1 V EMF so that S11 = 2 V1 - 1 and S21 = 2 V2
-vs1 ns1 0 dc 0 ac 1
+* The ports return to the IP's VSS, as ground-signal-ground probes on its pads do.
+vs1 ns1 vss dc 0 ac 1
 rs1 ns1 rfin 50
-vs2 ns2 0 dc 0 ac 0
+vs2 ns2 vss dc 0 ac 0
 rs2 ns2 rfout 50
 
-xdut rfin rfout vddpa vdd 0 iref c4 c3 c2 c1 c0 dh cmp abeam_drive
+xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp abeam_drive
 ccmp cmp 0 10f
 
 .control
@@ -66,8 +79,8 @@ echo "iq_core_ma = $&iq_core"
 
 * drive port 1, then port 2
 ac dec 100 0.1e9 6e9
-let s11 = 2*v(rfin)-1
-let s21 = 2*v(rfout)
+let s11 = 2*v(rfin,vss)-1
+let s21 = 2*v(rfout,vss)
 set first = $curplot
 alter vs1 ac=0
 alter vs2 ac=1
@@ -76,8 +89,8 @@ ac dec 100 0.1e9 6e9
 * gather both runs and write them for the post script
 let s11 = {$first}.s11
 let s21 = {$first}.s21
-let s12 = 2*v(rfin)
-let s22 = 2*v(rfout)-1
+let s12 = 2*v(rfin,vss)
+let s22 = 2*v(rfout,vss)-1
 let s11r = real(s11)
 let s11i = imag(s11)
 let s21r = real(s21)

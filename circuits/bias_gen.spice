@@ -239,9 +239,12 @@ xmt3on VG t3b ct3 VDD sg13_lv_pmos w=8u l=0.13u ng=2
 xmt3off VSS t3 ct3 VDD sg13_lv_pmos w=8u l=0.13u ng=2
 
 * VG decoupling and gate feeds
-xcdec1 VG VSS cap_cmim w=50u l=50u
-xcdec2 VG VSS cap_cmim w=50u l=50u
-xrgb VG VGB VSS rhigh w=1u l=2.1u b=0
+* The centre-tap feed is 125 ohm, not kilohms. When the drive drops, the gates return about
+* 0.5 pC through it, and the tap (8 pF with both gates and Cf) must be back within 1 mV in 25 ns.
+* The replica's 270 ohm sets the rest of the time constant, so the VG decoupling is kept small.
+xcdec1 VG VSS cap_cmim w=30u l=30u
+xcdec2 VG VSS cap_cmim w=30u l=30u
+xrgb VG VGB VSS rhigh w=10.8u l=1u b=0
 xrsg VG VSG VSS rhigh w=1u l=13u b=0
 
 .ends bias_gen

@@ -4,7 +4,9 @@
 
 * cascode gate, one node for both halves and both replicas
 * The rppd feed isolates the VDD rail from the RF common mode, and the bypass carries it.
-xrcas VDD vcas VSS rppd w=4u l=4u b=0
+* 52 ohm keeps the node within 1 mV of VDD 25 ns after a drive step, against the charge that
+* the cascode gates return when the drive drops (260 ohm took about 40 ns).
+xrcas VDD vcas VSS rppd w=20u l=4u b=0
 xccas1 vcas VSS cap_cmim w=58u l=58u
 xccas2 vcas VSS cap_cmim w=58u l=58u
 xccas3 vcas VSS cap_cmim w=58u l=58u

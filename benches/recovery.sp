@@ -1,0 +1,121 @@
+abeam-drive bias recovery after a drive step
+
+.include $ROOT/circuits/abeam_drive.spice
+
+* supplies
+vpa vddpa 0 {vdd}
+vdd vdd 0 {vdd}
+
+* reference current with 1 Mohm source resistance
+iref vdd nref 100u
+rref vdd nref 1meg
+vref nref iref 0
+
+* code pins driven through 1 kohm
+vc4 nc4 0 0
+vc3 nc3 0 0
+vc2 nc2 0 0
+vc1 nc1 0 0
+vc0 nc0 0 0
+vdh ndh 0 0
+rc4 nc4 c4 1k
+rc3 nc3 c3 1k
+rc2 nc2 c2 1k
+rc1 nc1 c1 1k
+rc0 nc0 c0 1k
+rdh ndh dh 1k
+
+* drive at 1.9 GHz: idle, then the top of the power sweep, then -20 dBm available
+* Steps fall on whole periods, where the sine crosses zero.
+.param fdrive=1.9e9 ptop=8 plow=-20
+.param ton={6/fdrive} toff={70/fdrive}
+bamp namp 0 v=time < ton ? 0 : (time < toff ? 0.63246*pow(10, ptop/20) : 0.63246*pow(10, plow/20))
+bsrc nsrc 0 v=v(namp)*sin(2*pi*fdrive*time)
+rs nsrc rfin 50
+rl rfout 0 50
+
+xdut rfin rfout vddpa vdd 0 iref c4 c3 c2 c1 c0 dh cmp abeam_drive
+ccmp cmp 0 10f
+
+.control
+set num_threads=1
+option numdgt=9
+
+* search the bias code, MSB first, then add the half step
+op
+let vh = v(vdd)
+set vhigh = "$&vh"
+set code = 0
+set weight = 16
+foreach pin vc4 vc3 vc2 vc1 vc0
+  alter $pin dc=$vhigh
+  op
+  let trial = $code+$weight
+  let half = $weight/2
+  if v(cmp) < 0.5*$vhigh
+    set code = "$&trial"
+  else
+    alter $pin dc=0
+  end
+  set weight = "$&half"
+end
+alter vdh dc=$vhigh
+echo "cal_code = $code"
+
+* drive step, 35 ns of recovery
+echo "recovery: +8 dBm for 64 periods, then -20 dBm"
+save v(xdut.vgb) v(xdut.xcore.vcas)
+let tstop = 70/1.9e9+35n
+let tmax = 1/(40*1.9e9)
+set tstop = "$&tstop"
+set tmax = "$&tmax"
+tran $tmax $tstop 0 $tmax
+
+* the transient is a new plot, so the times are made again here
+let period = 1/1.9e9
+let ton = 6*period
+let toff = 70*period
+let tend = toff+35n
+
+* idle values over the last period before the drive, drive values over the last period of it
+let t1 = ton-period
+let t2 = toff-period
+set t1 = "$&t1"
+set ton = "$&ton"
+set t2 = "$&t2"
+set toff = "$&toff"
+meas tran gb_idle avg v(xdut.vgb) from=$t1 to=$ton
+meas tran cas_idle avg v(xdut.xcore.vcas) from=$t1 to=$ton
+meas tran gb_drive avg v(xdut.vgb) from=$t2 to=$toff
+meas tran cas_drive avg v(xdut.xcore.vcas) from=$t2 to=$toff
+
+* largest one-period average deviation from 25 ns after the step to the end
+let gb_worst = 0
+let cas_worst = 0
+let start = toff+25n
+while start+period <= tend
+  let stop = start+period
+  set from = "$&start"
+  set to = "$&stop"
+  meas tran gb_win avg v(xdut.vgb) from=$from to=$to
+  meas tran cas_win avg v(xdut.xcore.vcas) from=$from to=$to
+  if abs(gb_win-gb_idle) > gb_worst
+    let gb_worst = abs(gb_win-gb_idle)
+  end
+  if abs(cas_win-cas_idle) > cas_worst
+    let cas_worst = abs(cas_win-cas_idle)
+  end
+  let start = stop
+end
+
+let vgb_shift = 1000*(gb_drive-gb_idle)
+let vcas_shift = 1000*(cas_drive-cas_idle)
+let vgb_rec = 1000*gb_worst
+let vcas_rec = 1000*cas_worst
+echo "vgb_drive_shift_mv = $&vgb_shift"
+echo "vcas_drive_shift_mv = $&vcas_shift"
+echo "vgb_recovery_mv = $&vgb_rec"
+echo "vcas_recovery_mv = $&vcas_rec"
+.endc
+
+.end
