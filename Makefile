@@ -9,7 +9,7 @@ SIM := build/signoff/abeam_drive.sim
 
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all venv check gmid plots run ci clean
+.PHONY: all venv check gmid plots run crossings ci clean
 
 all: check
 
@@ -41,6 +41,10 @@ run: venv
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || echo "run: signoff sim $$bench ended non-zero, its verdict is above"; \
 	done
 	@for bench in calibration sparam power; do cat $(SIM).$$bench/spec/table.md; echo; done
+
+# Crossing corners outside CI, recorded in doc/crossings.md
+crossings: venv
+	$(PY) doc/crossings.py
 
 # Everything that CI runs
 ci: check
