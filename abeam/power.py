@@ -18,6 +18,7 @@ POINTS_PER_PERIOD = 64
 @dataclass
 class Step:
     amp: float
+    begin: float
     start: float
     stop: float
     pavs_w: float
@@ -49,12 +50,13 @@ def frequency_from_tag(tag):
     return float(f"{match[1]}.{match[2] or 0}") * 1e9
 
 
-def segment(data, frequency):
-    """Rows of a combined sweep file whose freq column (GHz) equals frequency (Hz)."""
-    inside = np.abs(np.asarray(data["freq"], dtype=float) * 1e9 - frequency) < 1e-6 * frequency
-    if not inside.any():
-        raise ValueError(f"the combined sweep holds no rows at {frequency / 1e9:g} GHz")
-    return {name: np.asarray(values)[inside] for name, values in data.items()}
+def s21_at(table, frequency):
+    """S21 in dB at frequency from an AC table with frequency and s21db columns."""
+    frequencies = np.real(np.asarray(table["frequency"]))
+    match = np.flatnonzero(np.abs(frequencies - frequency) < 1e-6 * frequency)
+    if not match.size:
+        raise ValueError(f"the S21 table holds no point at {frequency / 1e9:g} GHz")
+    return float(np.real(table["s21db"][match[0]]))
 
 
 def find_steps(time, amp):
@@ -112,8 +114,8 @@ def measure_steps(data, frequency, periods=PERIODS, settle_periods=SETTLE_PERIOD
         pdc = float(np.mean(resample(time[selected], supply_power[selected], start, periods, frequency)))
         if pdc <= 0:
             raise ValueError(f"the step at {amp:g} V draws no DC power ({pdc:g} W)")
-        steps.append(Step(amp=abs(amp), start=start, stop=float(time[last]), pavs_w=amp ** 2 / (8 * Z0),
-                          pout_w=abs(vout) ** 2 / (2 * Z0), pdc_w=pdc))
+        steps.append(Step(amp=abs(amp), begin=float(time[first]), start=start, stop=float(time[last]),
+                          pavs_w=amp ** 2 / (8 * Z0), pout_w=abs(vout) ** 2 / (2 * Z0), pdc_w=pdc))
 
     if len(steps) < 2:
         raise ValueError(f"the sweep holds {len(steps)} drive steps, too few to compress")

@@ -25,15 +25,16 @@ rc1 nc1 c1 1k
 rc0 nc0 c0 1k
 rdh ndh dh 1k
 
-* drive staircases at 1.4, 1.75, 1.9 and 2.1 GHz in turn, 70 periods each
-* Each holds nine 2 dB steps from -6 dBm available for 7 periods, the first twice as long to
-* settle the bias. Steps and segments change at whole periods, where the sine crosses zero.
-.param t1 = {70/1.4e9} t2 = {t1+70/1.75e9} t3 = {t2+70/1.9e9} t4 = {t3+70/2.1e9}
-bfreq nfreq 0 v=time < t1 ? 1.4 : (time < t2 ? 1.75 : (time < t3 ? 1.9 : 2.1))
-bstart nstart 0 v=time < t1 ? 0 : (time < t2 ? t1 : (time < t3 ? t2 : t3))
-bamp namp 0 v=0.63246*pow(10, (-6+2*min(max(floor((time-v(nstart))*v(nfreq)*1e9/7)-1, 0), 8))/20)
-bsrc nsrc 0 v=v(namp)*sin(2*pi*1e9*v(nfreq)*(time-v(nstart)))
-rs nsrc rfin 50
+* drive staircase at fdrive, one transient for each frequency
+* A small-signal step at psmall for 14 periods, then nsteps steps of pstep dB ending at ptop, 7 periods each.
+* The control block sets every parameter with alterparam before each reset.
+.param fdrive=1.9e9 psmall=-20 pstep=2 ptop=10 nsteps=9
+bamp namp 0 v=sqrt(0.4)*pow(10, (floor(time*fdrive) < 14 ? psmall : ptop-pstep*(nsteps-1-min(floor((floor(time*fdrive)-14)/7), nsteps-1)))/20)
+bsrc nsrc 0 v=v(namp)*sin(2*pi*fdrive*time)
+
+* small-signal source for the AC reference, 0 V in the transients
+vac nin nsrc dc 0 ac 1
+rs nin rfin 50
 rl rfout 0 50
 
 xdut rfin rfout vddpa vdd 0 iref c4 c3 c2 c1 c0 dh cmp abeam_drive
@@ -45,12 +46,19 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* set the drive grid, in dBm of available power
+set psmall = -20
+set pstep = 2
+set ptop = 10
+set nsteps = 9
+
 * search the bias code, MSB first, then add the half step
 op
 let vh = v(vdd)
 set vhigh = "$&vh"
 set code = 0
 set weight = 16
+set pins = ( vdh )
 foreach pin vc4 vc3 vc2 vc1 vc0
   alter $pin dc=$vhigh
   op
@@ -58,6 +66,7 @@ foreach pin vc4 vc3 vc2 vc1 vc0
   let half = $weight/2
   if v(cmp) < 0.5*$vhigh
     set code = "$&trial"
+    set pins = ( $pins $pin )
   else
     alter $pin dc=0
   end
@@ -66,34 +75,63 @@ end
 alter vdh dc=$vhigh
 echo "cal_code = $code"
 
-* sweep the drive, one transient for all four frequencies
-* A second transient in the same run does not start from a clean state, so every sweep is in this one.
-echo "power: sweeping the drive at 1.4, 1.75, 1.9 and 2.1 GHz"
-save v(namp) v(nfreq) v(rfout) i(vpa) i(vdd) v(vdd) v(xdut.da) v(xdut.db) v(xdut.xcore.xa) v(xdut.xcore.xb)
-let tstop = 70/1.4e9+70/1.75e9+70/1.9e9+70/2.1e9
-let tmax = 1/(64*2.1e9)
-set tstop = "$&tstop"
-set tmax = "$&tmax"
-tran $tmax $tstop 0 $tmax
-let amp = v(namp)
-let freq = v(nfreq)
-let vout = v(rfout)
-let ivddpa = -i(vpa)
-let ivdd = -i(vdd)
-let vsup = v(vdd)
-wrdata power.txt amp vout ivddpa ivdd vsup freq
+* take S21 at calibrated bias on a grid that holds the four drive frequencies
+echo "power: S21 from 1.4 to 2.1 GHz for the small-signal reference"
+ac lin 15 1.4e9 2.1e9
+let s21db = db(2*v(rfout))
+wrdata power_s21.txt s21db
 
-* peak drain voltages over every sweep
-let hv_peak = vecmax(v(xdut.da))
-if vecmax(v(xdut.db)) > hv_peak
-  let hv_peak = vecmax(v(xdut.db))
+* sweep each frequency from the calibrated idle state
+* A second tran in one run starts from the state that the first one left, so the circuit is reset
+* before every transient and the searched code is applied again, because reset drops every alter.
+set tags = ( "1g4" "1g75" "1g9" "2g1" )
+set freqs = ( 1.4e9 1.75e9 1.9e9 2.1e9 )
+set suffix = ".txt"
+set index = 1
+foreach tag $tags
+  set freq = $freqs[$index]
+  echo "power: sweeping the drive at $freq Hz from idle, $psmall dBm, then $nsteps steps to $ptop dBm"
+  alterparam fdrive = $freq
+  alterparam psmall = $psmall
+  alterparam pstep = $pstep
+  alterparam ptop = $ptop
+  alterparam nsteps = $nsteps
+  reset
+  foreach pin $pins
+    alter $pin dc=$vhigh
+  end
+
+  * run the staircase
+  * Inductor currents run from the first node of each element to its second, so lpa carries
+  * current away from DA, lpb into DB, and each trap away from its drain.
+  save v(namp) v(rfout) i(vpa) i(vdd) v(vdd) v(xdut.ga) v(xdut.gb) v(xdut.xcore.xa) v(xdut.xcore.xb) v(xdut.da) v(xdut.db) v(xdut.xcore.vcas) l.xdut.xout.lpa#branch l.xdut.xout.lpb#branch l.xdut.xtrapa.lt#branch l.xdut.xtrapb.lt#branch
+  let tstop = (14+7*$nsteps)/$freq
+  let tmax = 1/(64*$freq)
+  set tstop = "$&tstop"
+  set tmax = "$&tmax"
+  tran $tmax $tstop 0 $tmax
+
+  * write the sweep for the post script
+  let amp = v(namp)
+  let vout = v(rfout)
+  let ivddpa = -i(vpa)
+  let ivdd = -i(vdd)
+  let vsup = v(vdd)
+  let ga = v(xdut.ga)
+  let gb = v(xdut.gb)
+  let xa = v(xdut.xcore.xa)
+  let xb = v(xdut.xcore.xb)
+  let da = v(xdut.da)
+  let db = v(xdut.db)
+  let vcas = v(xdut.xcore.vcas)
+  let ipa = l.xdut.xout.lpa#branch
+  let ipb = l.xdut.xout.lpb#branch
+  let itrapa = l.xdut.xtrapa.lt#branch
+  let itrapb = l.xdut.xtrapb.lt#branch
+  wrdata power_$tag$suffix amp vout ivddpa ivdd vsup ga gb xa xb da db vcas ipa ipb itrapa itrapb
+  let next = $index+1
+  set index = "$&next"
 end
-let lv_peak = vecmax(v(xdut.xcore.xa))
-if vecmax(v(xdut.xcore.xb)) > lv_peak
-  let lv_peak = vecmax(v(xdut.xcore.xb))
-end
-echo "hv_drain_peak_v = $&hv_peak"
-echo "lv_drain_peak_v = $&lv_peak"
 .endc
 
 .end

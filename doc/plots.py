@@ -20,7 +20,7 @@ from abeam.wrdata import read_wrdata  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff"
 SPARAM = RUNS / "abeam_drive.sim.sparam" / "spec" / "sparam" / "tt" / "sparams.txt"
-POWER = RUNS / "abeam_drive.sim.power" / "spec" / "power" / "tt" / "power.txt"
+POWER = RUNS / "abeam_drive.sim.power" / "spec" / "power" / "tt"
 TAGS = ("1g4", "1g75", "1g9", "2g1")
 
 
@@ -41,11 +41,10 @@ def plot_sparams(target):
 
 
 def plot_power(target):
-    combined = read_wrdata(POWER, power.COLUMNS + ("freq",))
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
     for tag in TAGS:
         frequency = power.frequency_from_tag(tag)
-        steps = power.measure_steps(power.segment(combined, frequency), frequency)
+        steps = power.measure_steps(read_wrdata(POWER / f"power_{tag}.txt", power.COLUMNS), frequency)
         drive = [step.pavs_dbm for step in steps]
         left.plot(drive, [step.pout_dbm for step in steps], marker="o", ms=3, label=f"{frequency / 1e9:g} GHz")
         right.plot(drive, [100 * step.pae for step in steps], marker="o", ms=3, label=f"{frequency / 1e9:g} GHz")

@@ -73,6 +73,41 @@ def knee_sweep(frequency, gain_ss=12.0, slope=0.4, pae_offset=12.0):
     return staircase(frequency, amp_for(drive), np.sqrt(2 * power.Z0 * pout), currents)
 
 
+def device_columns(data, frequency, scale=1.0, swing=40e-3, trap=25e-3):
+    """Add node voltages and inductor currents that follow the drive, with known peaks at the top step.
+
+    The swings grow with the drive amplitude and reach their full size at the top step. There the
+    terminal peaks are hv VDS 0.8 + 1.2 scale, hv VDG 1.2 scale, lv VGS 0.5 + 1.4 scale,
+    lv VGD 0.2 + 1.4 scale (negative side) and lv VDS 0.7 V in half A, and a tenth less swing in half B.
+    Each half draws half the VDDPA current plus swing sin(wt), in antiphase.
+    """
+    time, amp = data["time"], data["amp"]
+    size = amp / np.max(amp)
+    phase = 2 * np.pi * frequency * time
+    clipped = np.clip(1.5 * np.sin(phase), -1, 1)
+    data["vcas"] = np.full(time.size, 1.5)
+    for half, share, sign in (("a", 1.0, 1.0), ("b", 0.9, -1.0)):
+        data["d" + half] = 1.5 + 1.2 * scale * share * sign * size * clipped
+        data["x" + half] = np.full(time.size, 0.7)
+        data["g" + half] = 0.5 - 1.4 * scale * share * sign * size * clipped
+    fundamental = swing * size * np.sin(phase)
+    trap_current = trap * size * np.sin(2 * phase)
+    data["ipa"] = -(data["ivddpa"] / 2 + fundamental) - trap_current
+    data["ipb"] = data["ivddpa"] / 2 - fundamental + trap_current
+    data["itrapa"] = trap_current
+    data["itrapb"] = trap_current
+    return data
+
+
+def s21_table(values):
+    """An AC table on the bench's grid, 1.4 to 2.1 GHz in 50 MHz steps, with S21 from {tag: dB}."""
+    frequency = np.linspace(1.4e9, 2.1e9, 15)
+    s21 = np.full(frequency.size, 30.0)
+    for tag, value in values.items():
+        s21[np.argmin(np.abs(frequency - power.frequency_from_tag(tag)))] = value
+    return {"frequency": frequency, "s21db": s21}
+
+
 def test_tags():
     assert power.frequency_from_tag("1g75") == pytest.approx(1.75e9)
     assert power.frequency_from_tag("1g9") == pytest.approx(1.9e9)
@@ -186,6 +221,24 @@ def test_short_or_broken_sweeps():
         power.measure_steps(data, frequency)
 
 
+def test_s21_lookup():
+    table = s21_table({"1g75": 12.5, "2g1": 11.0})
+    assert power.s21_at(table, 1.75e9) == 12.5
+    assert power.s21_at(table, 2.1e9) == 11.0
+    with pytest.raises(ValueError, match="no point at 1.92 GHz"):
+        power.s21_at(table, 1.92e9)
+
+
+def test_top_step_edges():
+    # Check that the top step begins at its first sample and ends at the last one
+    frequency = 1.9e9
+    steps = power.measure_steps(knee_sweep(frequency), frequency)
+    length = 8 / frequency
+    assert steps[-1].begin == pytest.approx(10 * length + 1e-12, abs=1e-15)
+    assert steps[-1].stop == pytest.approx(11 * length)
+    assert steps[0].begin == 0.0
+
+
 def test_file_errors(tmp_path):
     data = knee_sweep(1.9e9)
     del data["ivdd"]
@@ -204,19 +257,34 @@ def run_post(folder, *tags):
     return done.returncode, values, done.stderr
 
 
+def write_run(folder, gains, scales=None, s21=None, **options):
+    """Write one sweep file for each tag and the S21 table, as the bench leaves them."""
+    scales = scales or {}
+    for tag, gain in gains.items():
+        frequency = power.frequency_from_tag(tag)
+        data = device_columns(knee_sweep(frequency, gain_ss=gain, **options), frequency, scales.get(tag, 1.0))
+        write_wrdata(folder / f"power_{tag}.txt", data)
+    write_wrdata(folder / "power_s21.txt", s21_table(s21 if s21 is not None else gains))
+
+
 @pytest.mark.parametrize("weakest", ["1g4", "2g1"])
 def test_post_script(tmp_path, weakest):
-    # Give every tag its own gain so that psat moves with it, the weakest 2 dB down
+    # Give every tag its own gain so that psat moves with it, the weakest 2 dB down and
+    # under the most stress, and S21 furthest from the lowest step there
     print(f"running power_post with {weakest} weakest")
     tags = ["1g4", "1g75", "1g9", "2g1"]
     gains = {"1g4": 11.0, "1g75": 12.5, "1g9": 12.0, "2g1": 11.5}
     gains[weakest] = 10.0
-    for tag in tags:
-        write_wrdata(tmp_path / f"power_{tag}.txt", knee_sweep(power.frequency_from_tag(tag), gain_ss=gains[tag]))
+    scales = {tag: 1.0 for tag in tags}
+    scales[weakest] = 1.2
+    s21 = {tag: gain - 0.05 for tag, gain in gains.items()}
+    s21[weakest] = gains[weakest] + 0.15
+    write_run(tmp_path, gains, scales, s21)
     code, values, _ = run_post(tmp_path, *tags)
     assert code == 0
     for tag in tags:
         assert values[f"gain_ss_{tag}_db"] == pytest.approx(gains[tag], abs=0.01)
+        assert values[f"s21_{tag}_db"] == pytest.approx(s21[tag], abs=1e-4)
         assert values[f"op1db_{tag}_dbm"] == pytest.approx(gains[tag] + 1.5, abs=0.02)
         assert values[f"psat_{tag}_dbm"] == pytest.approx(gains[tag] + 4.5, abs=0.02)
         assert values[f"pae_sat_{tag}_pct"] == pytest.approx(39.0, abs=0.1)
@@ -224,24 +292,55 @@ def test_post_script(tmp_path, weakest):
     assert values["psat_dbm"] == pytest.approx(16.5, abs=0.02)
     assert values["pae_sat_pct"] == pytest.approx(39.0, abs=0.1)
     assert values["psat_band_dbm"] == pytest.approx(14.5, abs=0.02)
+    assert values["gain_ss_error_db"] == pytest.approx(0.15, abs=0.01)
+    assert values["drive_max_dbm"] == pytest.approx(10.0, abs=1e-4)
+
+    # Check the stress of the weakest tag, which has the largest swing
+    assert values["hv_vds_peak_v"] == pytest.approx(0.8 + 1.2 * 1.2, abs=1e-4)
+    assert values["hv_vdg_peak_v"] == pytest.approx(1.2 * 1.2, abs=1e-4)
+    assert values["lv_vgs_peak_v"] == pytest.approx(0.5 + 1.4 * 1.2, abs=1e-4)
+    assert values["lv_vgd_peak_v"] == pytest.approx(0.2 + 1.4 * 1.2, abs=1e-4)
+    assert values["lv_vds_peak_v"] == pytest.approx(0.7, abs=1e-4)
+
+
+def test_post_script_currents(tmp_path):
+    # Check the drain currents at 1.9 GHz against the closed forms of the top step
+    write_run(tmp_path, {"1g9": 12.0, "2g1": 11.0}, scales={"2g1": 1.3})
+    code, values, _ = run_post(tmp_path, "1g9", "2g1")
+    assert code == 0
+    data = knee_sweep(1.9e9)
+    supply = data["ivddpa"][-1] / (1 + 0.3 * np.cos(2 * 2 * np.pi * 1.9e9 * data["time"][-1]))
+    phase = np.linspace(0, 2 * np.pi, 200001)
+    half = supply / 2 * (1 + 0.3 * np.cos(2 * phase)) + 40e-3 * np.sin(phase)
+    print(f"top step VDDPA current {1e3 * supply:.3f} mA")
+    assert values["id_half_peak_ma"] == pytest.approx(1e3 * np.max(np.abs(half)), rel=1e-3)
+    assert values["id_half_mean_ma"] == pytest.approx(1e3 * supply / 2, rel=1e-3)
+    assert values["id_half_rms_ma"] == pytest.approx(1e3 * np.sqrt(np.mean(half ** 2)), rel=1e-3)
+    assert values["id_sum_peak_ma"] == pytest.approx(1e3 * 1.3 * supply, rel=1e-3)
+    assert values["id_sum_mean_ma"] == pytest.approx(1e3 * supply, rel=1e-3)
+    assert values["id_sum_rms_ma"] == pytest.approx(1e3 * supply * np.sqrt(1 + 0.3 ** 2 / 2), rel=1e-3)
 
 
 def test_post_script_one_tag(tmp_path):
-    write_wrdata(tmp_path / "power_1g9.txt", knee_sweep(1.9e9))
+    write_run(tmp_path, {"1g9": 12.0})
     code, values, _ = run_post(tmp_path, "1g9")
     assert code == 0
-    assert set(values) == {"op1db_1g9_dbm", "psat_1g9_dbm", "pae_sat_1g9_pct", "gain_ss_1g9_db",
-                           "op1db_dbm", "psat_dbm", "pae_sat_pct", "psat_band_dbm"}
+    assert set(values) == {"op1db_1g9_dbm", "psat_1g9_dbm", "pae_sat_1g9_pct", "gain_ss_1g9_db", "s21_1g9_db",
+                           "op1db_dbm", "psat_dbm", "pae_sat_pct", "psat_band_dbm", "gain_ss_error_db",
+                           "drive_max_dbm", "hv_vds_peak_v", "hv_vdg_peak_v", "lv_vgs_peak_v", "lv_vgd_peak_v",
+                           "lv_vds_peak_v", "id_half_peak_ma", "id_half_mean_ma", "id_half_rms_ma", "id_sum_peak_ma",
+                           "id_sum_mean_ma", "id_sum_rms_ma"}
     assert values["psat_band_dbm"] == pytest.approx(16.5, abs=0.02)
+    assert values["gain_ss_error_db"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_post_script_fails(tmp_path):
-    print("running power_post on missing, uncompressed and unlisted sweeps")
-    write_wrdata(tmp_path / "power_1g9.txt", knee_sweep(1.9e9))
+    print("running power_post on missing, uncompressed, unlisted and incomplete sweeps")
+    write_run(tmp_path, {"1g9": 12.0})
     code, values, message = run_post(tmp_path, "1g9", "2g1")
     assert code != 0 and not values and "power_2g1.txt" in message
 
-    write_wrdata(tmp_path / "power_2g1.txt", knee_sweep(2.1e9, slope=0.2))
+    write_wrdata(tmp_path / "power_2g1.txt", device_columns(knee_sweep(2.1e9, slope=0.2), 2.1e9))
     code, values, message = run_post(tmp_path, "1g9", "2g1")
     assert code != 0 and not values and "never falls 3 dB" in message
 
@@ -253,24 +352,35 @@ def test_post_script_fails(tmp_path):
     assert code != 0 and not values
 
 
-def test_post_script_combined(tmp_path):
-    # Join two sweeps in one file, the weaker one first, and a third frequency missing
-    print("running power_post on one combined file")
-    parts = []
-    offset = 0.0
-    for frequency, gain in ((1.4e9, 10.0), (1.9e9, 12.0)):
-        data = knee_sweep(frequency, gain_ss=gain)
-        data["time"] = data["time"] + offset
-        data["freq"] = np.full(data["time"].size, frequency / 1e9)
-        offset = data["time"][-1] + 1e-12
-        parts.append(data)
-    joined = {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
-    write_wrdata(tmp_path / "power.txt", joined)
-    code, values, _ = run_post(tmp_path, "--combined", "power.txt", "1g4", "1g9")
-    assert code == 0
-    assert values["psat_1g4_dbm"] == pytest.approx(14.5, abs=0.02)
-    assert values["psat_dbm"] == pytest.approx(16.5, abs=0.02)
-    assert values["psat_band_dbm"] == pytest.approx(14.5, abs=0.02)
+@pytest.mark.parametrize("column", ["vcas", "xb", "itrapa", "ivdd"])
+def test_post_script_missing_column(tmp_path, column):
+    write_run(tmp_path, {"1g9": 12.0})
+    data = device_columns(knee_sweep(1.9e9), 1.9e9)
+    del data[column]
+    write_wrdata(tmp_path / "power_1g9.txt", data)
+    code, values, message = run_post(tmp_path, "1g9")
+    assert code != 0 and not values and f"no column {column}" in message
 
-    code, values, message = run_post(tmp_path, "--combined", "power.txt", "1g4", "1g9", "2g1")
-    assert code != 0 and not values and "2.1 GHz" in message
+
+def test_post_script_reference_missing(tmp_path):
+    write_run(tmp_path, {"1g9": 12.0, "2g1": 11.0})
+    (tmp_path / "power_s21.txt").unlink()
+    code, values, message = run_post(tmp_path, "1g9", "2g1")
+    assert code != 0 and not values and "power_s21.txt" in message
+
+    table = s21_table({"1g9": 12.0})
+    keep = np.abs(table["frequency"] - 2.1e9) > 1e6
+    write_wrdata(tmp_path / "power_s21.txt", {name: values[keep] for name, values in table.items()})
+    code, values, message = run_post(tmp_path, "1g9", "2g1")
+    assert code != 0 and not values and "no point at 2.1 GHz" in message
+
+
+def test_post_script_unequal_tops(tmp_path):
+    # Check that sweeps ending at different drives fail
+    write_run(tmp_path, {"1g9": 12.0})
+    data = knee_sweep(2.1e9)
+    keep = data["time"] <= 10 * 8 / 2.1e9
+    data = device_columns({name: values[keep] for name, values in data.items()}, 2.1e9)
+    write_wrdata(tmp_path / "power_2g1.txt", data)
+    code, values, message = run_post(tmp_path, "1g9", "2g1")
+    assert code != 0 and not values and "different drives" in message
