@@ -24,8 +24,10 @@ CODE_IN[4:0], DH_IN ─► DAC   (the search logic that will drive them is not b
 
 Every figure below comes from the schematic transistors with estimated wire loads (no layout is drawn yet) and
 from `signoff run signoff/abeam_drive.toml`, which runs each bench at the four corners of the specification
-(tt 1.5 V 27 °C, ss_cold 1.35 V −40 °C, ss_hot 1.35 V 105 °C, ff_cold 1.65 V −40 °C). The calibrated rows use
-the same five-bit search with the half step as the planned logic, run over operating points in each bench.
+(tt 1.5 V 27 °C, ss_cold 1.35 V −40 °C, ss_hot 1.35 V 105 °C, ff_cold 1.65 V −40 °C). The drive-sweep figures
+come from `signoff sim signoff/abeam_drive.toml power --corner CORNER`, run once at each of the four corners with
+the same deck. The calibrated rows use the same five-bit search with the half step as the planned logic, run over
+operating points in each bench.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -33,10 +35,10 @@ the same five-bit search with the half step as the planned logic, run over opera
 | S21 drop, 1.4 to 2.1 GHz | ≤ 3 dB | 1.00 dB | 1.38 dB (ss_cold) | met |
 | K, 0.1 to 6 GHz | > 1 | 2.86 | 2.42 (ff_cold) | met |
 | B1, 0.1 to 6 GHz | > 0 | 0.229 | 0.207 (ss_hot) | met |
-| Output P1dB at 1.9 GHz | ≥ 11 dBm | 15.91 dBm | 13.16 dBm (ss_hot) | met |
-| Psat at 1.9 GHz | ≥ 14 dBm | 17.60 dBm | 15.26 dBm (ss_hot) | met |
-| Least Psat at 1.4, 1.75, 1.9, 2.1 GHz | ≥ 14 dBm | 16.26 dBm | 14.51 dBm (ss_hot) | met |
-| PAE at Psat, 1.9 GHz | ≥ 25 % | 33.0 % | 26.3 % (ss_hot) | met |
+| Output P1dB at 1.9 GHz | ≥ 11 dBm | 17.66 dBm | 14.82 dBm (ss_hot) | met |
+| Psat at 1.9 GHz | ≥ 14 dBm | 18.25 dBm | 15.86 dBm (ss_hot) | met |
+| Least Psat at 1.4, 1.75, 1.9, 2.1 GHz | ≥ 14 dBm | 17.11 dBm | 14.71 dBm (ss_hot) | met |
+| PAE at Psat, 1.9 GHz | ≥ 25 % | 33.6 % | 26.7 % (ss_hot) | met |
 | Core current after calibration | 16.2 to 19.8 mA | 18.29 mA | 17.79 to 18.80 mA (80 mismatch samples) | met |
 | Total quiescent current | ≤ 40 mA | 21.5 mA | | met |
 | Core current at code 16, before trim | reported | 21.7 mA | 16.6 to 26.4 mA (80 samples) | stretch |
@@ -47,9 +49,37 @@ The project adds its own rows for the budgets that these rest on: output network
 2.44 dB at worst in band, at the worst corner), common-mode ring-down after a supply kick (the deviation falls to
 0.42 % of its first peak within 16 ns at worst), comparator decision time (45 ns at worst against 200 ns) and
 current (79 µA), and the DAC range, step error and settling (144 ns at ss_cold against 150 ns). The searched code
-is 10 at tt, 17 at ss_cold, 15 at ss_hot and 6 at ff_cold. At the top of the drive sweep (10 dBm available, deep in
-compression) the hv drain peaks at 4.14 V at ff_cold, above the plan's 3.6 V budget, which stays open. What is
-not met yet, and every part not built yet, is listed in `signoff/pending` with its figure and reason.
+is 10 at tt, 17 at ss_cold, 15 at ss_hot and 6 at ff_cold. What is not met yet, and every part not built yet, is
+listed in `signoff/pending` with its figure and reason.
+
+Each drive sweep starts from the calibrated idle state with 14 periods at −20 dBm available, whose gain is within
+0.1 dB of S21 at every frequency and corner, followed by 2 dB steps from −6 to +10 dBm. P1dB and Psat are judged
+against the gain of that lowest step. The table below gives the device stress over the top step (+10 dBm
+available, the worst of both halves and of the four frequencies) and the drain currents at the DA and DB ports over
+the last four periods of the top step at 1.9 GHz. The half figures are for the worse half, and the sum is taken
+sample by sample. The port currents contain the drain capacitance and feedback currents of the core as well as
+the channel current, so they size the drain straps.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| hv VDS peak | ≤ 3.6 V | 2.64 V | 2.40 V | 2.02 V | 3.12 V |
+| hv VDG peak | ≤ 3.6 V | 1.85 V | 1.55 V | 1.19 V | 2.37 V |
+| lv VGS peak | ≤ 1.65 V | 1.95 V | 2.11 V | 2.03 V | 1.87 V |
+| lv VGD peak | ≤ 1.65 V | 1.89 V | 2.06 V | 1.97 V | 2.05 V |
+| lv VDS peak | ≤ 1.65 V | 1.01 V | 0.79 V | 0.80 V | 1.22 V |
+| drain current a half, peak | reported | 156 mA | 142 mA | 125 mA | 178 mA |
+| drain current a half, mean | reported | 62 mA | 58 mA | 52 mA | 68 mA |
+| drain current a half, rms | reported | 96 mA | 89 mA | 78 mA | 108 mA |
+| drain current of both halves, peak | reported | 184 mA | 175 mA | 147 mA | 196 mA |
+| drain current of both halves, mean | reported | 123 mA | 114 mA | 103 mA | 136 mA |
+| drain current of both halves, rms | reported | 127 mA | 119 mA | 105 mA | 139 mA |
+
+The lv gate is overstressed at the top of the sweep at every corner. Because the sweep is causal, its lower steps
+show what a sweep that stopped there would give. Every stress figure holds at every corner at +6 dBm, and the lv
+gate passes 1.65 V at +8 dBm (VGS 1.78 V at ss_cold and 1.75 GHz, VGD 1.78 V at ff_cold and 1.9 GHz). Psat is
+reached at every corner and frequency only at +10 dBm, with 3.01 dB of compression at ff_cold and 2.1 GHz, and
+at +8 dBm seven of the sixteen sweeps have not yet compressed by 3 dB. No maximum input power therefore meets
+both, and the sweep stays at +10 dBm so that Psat is measured. Both lv rows are open in `signoff/pending`.
 
 ![S-parameters at tt](doc/sparam.png)
 
@@ -102,7 +132,7 @@ moves to 1.42 and 1.81 GHz at the wcs capacitor corner and to 1.60 and 2.16 GHz 
 | Bench | File | Figures |
 |---|---|---|
 | sparam | `benches/sparam.sp`, `benches/sparam_post.py` | S21 at 1.9 GHz, in-band and wide drops, K, B1, Touchstone file |
-| power | `benches/power.sp`, `benches/power_post.py` | P1dB, Psat and PAE at each frequency, least Psat, peak drain voltages |
+| power | `benches/power.sp`, `benches/power_post.py` | P1dB, Psat and PAE at each frequency, least Psat, lowest-step gain against S21, peak terminal voltages of the lv and hv devices, drain currents of each half at 1.9 GHz |
 | calibration | `benches/calibration.sp` | core and total current after the search, current at code 16 before it |
 | xfmr | `benches/xfmr.sp`, `benches/xfmr_post.py` | L, Q and k of every winding, half-to-half coupling, common-mode impedance at the second harmonic, loaded network peaks, dip and loss |
 | cmkick | `benches/cmkick.sp` | common-mode ring-down after a VDDPA step |
