@@ -9,7 +9,7 @@ SIM := build/signoff/abeam_drive.sim
 
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all venv check gmid plots run ci clean
+.PHONY: all venv check gmid plots layout layout-plot run ci clean
 
 all: check
 
@@ -33,6 +33,14 @@ gmid: venv
 plots: venv
 	$(PY) doc/plots.py
 
+# Drawn core: the PCells run in $PYTHON_EXE (KLayout), the script itself in the environment
+layout: venv
+	$(PY) layout/pa_core.py
+
+# Picture of the drawn core for the documents
+layout-plot: layout
+	$(PY) layout/plot_layout.py
+
 # Whole amplifier at typical: calibration, S-parameters, drive sweeps
 # signoff sim exits non-zero while a row is unmet or not measured (cal_cycles waits for
 # the search logic), so each bench runs to the end and its verdict is printed with the tables.
@@ -43,7 +51,7 @@ run: venv
 	@for bench in calibration sparam power; do cat $(SIM).$$bench/spec/table.md; echo; done
 
 # Everything that CI runs
-ci: check
+ci: check layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending

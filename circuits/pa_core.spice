@@ -327,16 +327,4 @@ xcs1_4 C1N C1P cap_cmim w=46u l=46u
 * Cs2 is 1.21 pF for 5.0 nH at 2.05 GHz
 xcs2 C2P C2N cap_cmim w=28.3u l=28.3u
 
-* wire loads until the core is drawn
-xwda DA VSS cparasitic c=120f
-xwdb DB VSS cparasitic c=120f
-xwga GA VSS cparasitic c=80f
-xwgb GB VSS cparasitic c=80f
-xwxa xa VSS cparasitic c=60f
-xwxb xb VSS cparasitic c=60f
-xwcas vcas VSS cparasitic c=100f
-xwvg VG VSS cparasitic c=30f
-xwsg VSG VSS cparasitic c=30f
-xwsn ISNS VSS cparasitic c=30f
-
 .ends pa_core

@@ -1,0 +1,485 @@
+#!/usr/bin/env python3
+# pa_core layout
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "build" / "layout"
+GDS = ROOT / "build" / "gds" / "pa_core.gds"
+KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+# Cascode gate feed xrcas (rppd), to be widened to about 50 to 100 ohm
+RCAS_W, RCAS_L = 4.0, 4.0
+
+DEVICES = {
+    "lv": ("nmos", {"w": "16u", "l": "0.13u", "ng": "4"}),
+    "hv": ("nmosHV", {"w": "64u", "l": "0.45u", "ng": "16"}),
+    "tap": ("ptap1", {"w": "1u", "l": "1u"}),
+    "cbyp": ("cmim", {"w": "58u", "l": "58u"}),
+    "cs1": ("cmim", {"w": "46u", "l": "46u"}),
+    "cs2": ("cmim", {"w": "28.3u", "l": "28.3u"}),
+    "cf": ("cmim", {"w": "38u", "l": "38u"}),
+    "rf": ("rppd", {"w": "4u", "l": "40u", "b": "0"}),
+    "rcas": ("rppd", {"w": f"{RCAS_W:g}u", "l": f"{RCAS_L:g}u", "b": "0"}),
+}
+
+# Array: 9 core rows of 8 slices a half, with a ring of dummy slices
+ROWS, COLS = 9, 8
+PITCH_X, PITCH_Y = 15.0, 13.6
+INNER = 5.0
+OUTER = INNER + PITCH_X * (COLS + 2)
+SENSE = {(1, 0), (7, 7), (5, 1), (3, 6), (2, 2), (6, 5), (0, 3), (8, 4)}
+BIAS = (4, 3)
+
+# Row tracks in Metal2 (row y), and their spines in Metal3 outside the array (x of half A)
+TRACK = {"VG": (0.3, 0.7), "VSG": (1.0, 1.4), "G": (1.7, 2.5), "X": (7.1, 7.4), "xs": (7.7, 8.0),
+         "vcas": (12.5, 12.9), "ISNS": (13.2, 13.5)}
+SHARED = {"VG", "VSG", "xs", "vcas", "ISNS"}
+SPINE = {"X": (-155.9, -155.5), "xs": (-156.8, -156.4), "ISNS": (-157.7, -157.3), "VSG": (-158.6, -158.2),
+         "VG": (-159.5, -159.1), "vcas": (-161.0, -160.0), "G": (-163.5, -161.5)}
+LV_Y, HV_Y = 2.8, 8.3
+LV_BANDS = {"S": [(-0.05, 0.71), (2.25, 3.01)], "D": [(0.95, 1.71), (3.25, 4.01)]}
+HV_BANDS = {"S": (0.1, 1.8), "D": (2.2, 3.9)}
+SLIT = (4.0, 2.8, 28.0, 3.5)
+VSS_STRIP = (0.45, 8.6)
+ISLAND = (10.35, 12.35)
+PORT_Y = -6.0
+TUNING_Y = 160.0
+
+METAL = [None, "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIA = [None, "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+VIA_SIZE = {1: (0.19, 0.48), 2: (0.19, 0.48), 3: (0.19, 0.48), 4: (0.19, 0.48), 5: (0.42, 0.84), 6: (0.9, 1.96)}
+VIA_EDGE = {1: 0.05, 2: 0.05, 3: 0.05, 4: 0.05, 5: 0.42, 6: 0.5}
+
+# Currents at the worst corner (1.65 V) from the power bench, per half, in mA
+HALF_PEAK, HALF_MEAN, HALF_RMS = 150.0, 45.0, 70.0
+# The straps are sized by the peak. The trunk is sized for both halves' peaks at once,
+# although the halves conduct in turn, which leaves it twice the margin.
+TRUNK_PEAK = 2 * HALF_PEAK
+SLICE_PEAK = HALF_PEAK / (COLS * ROWS - len(SENSE))
+
+# SG13G2 Process Specification, section 2.15 (11 years at 105 C): mA/um of width, or mA a cut
+JMAX = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0, "TopMetal2": 16.0}
+NARROW = {"Metal1": (0.36, 0.36), "Metal2": (0.3, 0.6), "Metal3": (0.3, 0.6)}
+CUT = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
+# Same document, section 2.13 (typical, ohm/sq) and section 2.14 (typical, ohm a cut)
+SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
+         "TopMetal1": 0.018, "TopMetal2": 0.011}
+CUT_OHM = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
+
+
+def pcell(name, params, out):
+    """Draw one kit device in KLayout's Python and write it flat."""
+    sys.path[:0] = [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
+    import pya
+    import sg13g2_pycell_lib  # noqa: F401
+
+    layout = pya.Layout()
+    device = layout.create_cell(name, "SG13_dev", params)
+    if device is None:
+        sys.exit(f"pa_core: the kit has no PCell {name} for {params}")
+    cell = layout.create_cell(Path(out).stem)
+    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+    cell.flatten(True)
+    layout.write(out)
+
+
+if __name__ == "__main__" and sys.argv[1:2] == ["--pcell"]:
+    pcell(sys.argv[2], json.loads(sys.argv[3]), sys.argv[4])
+    sys.exit(0)
+
+import gdstk  # noqa: E402
+
+
+def kit_layers():
+    text = (KLAYOUT / "tech" / "sg13g2.lyp").read_text()
+    return {name: (int(layer), int(kind)) for name, layer, kind in
+            re.findall(r"<name>([\w.]+)</name>\s*<source>(\d+)/(\d+)", text)}
+
+
+LAYER = kit_layers()
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(cell, name, x0, y0, x1, y1):
+    layer, kind = LAYER[name if "." in name else name + ".drawing"]
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer, datatype=kind))
+
+
+def label(cell, name, text, x, y):
+    layer, kind = LAYER[name + ".text"]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=kind))
+
+
+def vias(cell, level, x0, y0, x1, y1, mx=None, my=None, pitch=None):
+    """Fill a box with cuts of one via layer, centred; returns the count."""
+    size, step = VIA_SIZE[level]
+    step = pitch or step
+    mx = VIA_EDGE[level] if mx is None else mx
+    my = VIA_EDGE[level] if my is None else my
+    nx = math.floor((x1 - x0 - 2 * mx - size) / step + 1e-6) + 1
+    ny = math.floor((y1 - y0 - 2 * my - size) / step + 1e-6) + 1
+    if nx < 1 or ny < 1:
+        return 0
+    ox = snap((x0 + x1 - (nx - 1) * step - size) / 2)
+    oy = snap((y0 + y1 - (ny - 1) * step - size) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            box(cell, VIA[level], ox + i * step, oy + j * step, ox + i * step + size, oy + j * step + size)
+    return nx * ny
+
+
+def stack(cell, low, high, x0, y0, x1, y1):
+    """Metal from level low to high over one box, with vias between; returns the cut counts."""
+    for level in range(low, high + 1):
+        box(cell, METAL[level], x0, y0, x1, y1)
+    return Counter({VIA[level]: vias(cell, level, x0, y0, x1, y1) for level in range(low, high)})
+
+
+def device(library, key):
+    name, params = DEVICES[key]
+    out = CELLS / f"{key}.gds"
+    print(f"pa_core: PCell {name} {params}", flush=True)
+    if not os.environ.get("PYTHON_EXE"):
+        sys.exit("pa_core: PYTHON_EXE must name a Python that has the klayout module")
+    subprocess.run([os.environ["PYTHON_EXE"], __file__, "--pcell", name, json.dumps(params), str(out)], check=True)
+    cell = gdstk.read_gds(str(out)).top_level()[0]
+    library.add(cell)
+    return cell
+
+
+def extent(cell, name):
+    (x0, y0), (x1, y1) = gdstk.Cell("probe").add(*cell.get_polygons(layer=LAYER[name][0], datatype=LAYER[name][1])).bounding_box()
+    return x0, y0, x1, y1
+
+
+def heads(cell, origin, rotation):
+    """Metal1 terminals of a resistor placed at origin, turned by rotation."""
+    layer, kind = LAYER["Metal1.drawing"]
+    placed = gdstk.Reference(cell, origin, rotation)
+    found = []
+    for polygon in placed.get_polygons(layer=layer, datatype=kind):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append((x0, y0, x1, y1))
+    return sorted(found)
+
+
+# Slice pieces
+
+def lv(cell, x, y, gate, drain, drain_vias, dummy, tap, count):
+    """One lv slice with its active corner at (x, y), strapped for its peak current."""
+    cell.add(gdstk.Reference(DEV["lv"], (x, y)))
+    stripes = [x + 0.15 + 0.51 * k for k in range(5)]
+    for cx in stripes:
+        box(cell, "Metal1", cx - 0.13, y, cx + 0.13, y + 4.0)
+
+    # Interleave source and drain bands, so no Metal1 finger carries its whole current
+    for net, rows in LV_BANDS.items():
+        for b0, b1 in rows:
+            box(cell, "Metal2", x - 1.8, y + b0, x + 4.1, y + b1)
+            c0, c1 = max(b0 + 0.08, 0.05), min(b1 - 0.08, 3.93)
+            for k in range(0 if net == "S" else 1, 5, 2):
+                count["lv Via1 " + net] += vias(cell, 1, stripes[k] - 0.13, y + c0, stripes[k] + 0.13, y + c1,
+                                                 mx=0.01, my=0, pitch=0.41)
+
+    # Gate bar below the fingers
+    box(cell, "GatPoly", x + 0.34, y - 0.56, x + 2.0, y - 0.18)
+    for k in range(5):
+        box(cell, "Cont", x + 0.41 + 0.34 * k, y - 0.45, x + 0.57 + 0.34 * k, y - 0.29)
+    box(cell, "Metal1", x + 0.36, y - 0.52, x + 1.98, y - 0.22)
+    if dummy:
+        box(cell, "Metal1", x + 0.07, y - 0.52, x + 2.27, y)
+    else:
+        box(cell, "Metal1", x + 1.02, gate[0], x + 1.32, y - 0.22)
+        vias(cell, 1, x + 1.02, gate[0], x + 1.32, gate[1], mx=0.055)
+
+    # Source strip up to TopMetal1
+    box(cell, "Metal3", x - 1.8, y - 0.05, x - 0.4, y + 3.01)
+    for b0, b1 in LV_BANDS["S"]:
+        count["lv Via2 S"] += vias(cell, 2, x - 1.8, y + b0, x - 0.4, y + b1, my=0.08, pitch=0.41)
+    count.update({key + " S": value for key, value in stack(cell, 3, 5, x - 1.8, y - 0.05, x - 0.4, y + 3.01).items()})
+    count["TopVia1 S"] += vias(cell, 5, x - 1.8, y - 0.05, x - 0.4, y + 3.01, mx=0.1, my=0.1)
+
+    # Drain strip to the middle node
+    box(cell, "Metal3", x + 2.7, min(drain[0], y + 0.95), x + 4.1, max(drain[1], y + 4.01))
+    for b0, b1 in LV_BANDS["D"]:
+        count["lv Via2 D"] += vias(cell, 2, x + 2.7, y + b0, x + 4.1, y + b1, my=0.08, pitch=0.41)
+    for y0, y1 in drain_vias:
+        count["Via2 to " + ("hv" if y1 - y0 > 1 else "track")] += vias(cell, 2, x + 2.7, y0, x + 4.1, y1)
+
+    if tap:
+        cell.add(gdstk.Reference(DEV["tap"], (x - 1.6, y + 2.0)))
+        vias(cell, 1, x - 1.52, y + 2.29, x - 0.68, y + 2.97, pitch=0.41)
+
+
+def hv(cell, x, y, kind, isns, count):
+    """One hv slice with its active corner at (x, y); kind is core, sense or dummy."""
+    cell.add(gdstk.Reference(DEV["hv"], (x, y)))
+    stripes = [x + 0.15 + 0.83 * k for k in range(17)]
+    for cx in stripes:
+        box(cell, "Metal1", cx - 0.13, y, cx + 0.13, y + 4.0)
+    box(cell, "ThickGateOx", x - 0.27, y - 0.52, x + 13.85, y + 4.8)
+
+    # Source band, and drain band over the upper half
+    (s0, s1), (d0, d1) = HV_BANDS["S"], HV_BANDS["D"]
+    box(cell, "Metal2", x, y + s0, x + 13.58, y + s1)
+    for cx in stripes[0::2]:
+        count["hv Via1 S"] += vias(cell, 1, cx - 0.13, y + s0, cx + 0.13, y + s1, mx=0.01)
+    if kind != "dummy":
+        box(cell, "Metal2", x, y + d0, x + 13.58, y + d1)
+        for cx in stripes[1::2]:
+            count["hv Via1 D"] += vias(cell, 1, cx - 0.13, y + d0, cx + 0.13, y + d1, mx=0.01)
+
+    # Gate bar above the fingers, onto the cascode gate track
+    box(cell, "GatPoly", x + 0.34, y + 4.18, x + 13.24, y + 4.56)
+    box(cell, "Metal1", x + 0.435, y + 4.22, x + 13.145, y + 4.52)
+    for k in range(16):
+        cx = x + 0.565 + 0.83 * k
+        box(cell, "Cont", cx - 0.08, y + 4.29, cx + 0.08, y + 4.45)
+        if kind != "dummy":
+            box(cell, "Via1", cx - 0.095, y + 4.275, cx + 0.095, y + 4.465)
+    if kind == "dummy":
+        box(cell, "Metal1", x + 0.07, y + 3.9, x + 13.51, y + 4.52)
+
+    # Drain up to TopMetal2 for a core slice, to the ISNS track for a sense slice
+    if kind == "core":
+        count.update({key + " D": value for key, value in stack(cell, 2, 5, x, y + d0, x + 13.58, y + d1).items()})
+        island = (x + 0.13, y - HV_Y + ISLAND[0], x + 13.45, y - HV_Y + ISLAND[1])
+        box(cell, "TopMetal1", *island)
+        count["TopVia1 D"] += vias(cell, 5, *island)
+        count["TopVia2 D"] += vias(cell, 6, *island)
+    elif kind == "sense":
+        box(cell, "Metal3", x + 9.3, y + d0, x + 9.9, isns[1])
+        vias(cell, 2, x + 9.3, y + d0, x + 9.9, y + d1)
+        vias(cell, 2, x + 9.3, isns[0], x + 9.9, isns[1])
+
+
+def slot(cell, x, y, kind, bias, count):
+    track = {name: (y + a, y + b) for name, (a, b) in TRACK.items()}
+    hv_band = (y + HV_Y + HV_BANDS["S"][0], y + HV_Y + HV_BANDS["S"][1])
+    gate = {"core": track["G"], "sense": track["VSG"]}.get(kind)
+    mid = {"core": [track["X"]], "sense": [track["xs"]], "dummy": []}[kind]
+    lv(cell, x + 4.2, y + LV_Y, gate, hv_band, mid + [hv_band], kind == "dummy", True, count if kind == "core" else Counter())
+    hv(cell, x + 0.71, y + HV_Y, kind, track["ISNS"], count if kind == "core" else Counter())
+    if bias:
+        lv(cell, x + 10.5, y + LV_Y, track["VG"], track["VG"], [track["VG"]], False, False, Counter())
+
+
+# Half A, drawn at negative x; half B is its mirror image
+
+def half(library, count):
+    cell = library.new_cell("pa_core_half")
+    for i in range(ROWS + 2):
+        y = PITCH_Y * i
+        core = 1 <= i <= ROWS
+        print(f"pa_core: row {i}", flush=True)
+        for j in range(COLS + 2):
+            position = (i - 1, j - 1)
+            kind = "dummy" if not core or j in (0, COLS + 1) else ("sense" if position in SENSE else "core")
+            slot(cell, -INNER - PITCH_X * (j + 1), y, kind, position == BIAS, count if position == (0, 0) else Counter())
+        box(cell, "TopMetal1", -OUTER - 12.45, y + VSS_STRIP[0], 0, y + VSS_STRIP[1])
+        if not core:
+            continue
+
+        # Tracks to the spines, the shared ones across the centre line
+        for name, (a, b) in TRACK.items():
+            if name == "VG" and i - 1 != BIAS[0]:
+                continue
+            box(cell, "Metal2", SPINE[name][0], y + a, 0 if name in SHARED else -INNER - 1, y + b)
+            vias(cell, 2, SPINE[name][0], y + a, SPINE[name][1], y + b)
+
+        # Cascode gate spine up to the bypass strips in TopMetal2
+        x0, x1 = SPINE["vcas"]
+        stack(cell, 3, 5, x0, y + HV_Y + HV_BANDS["D"][0], x1, y + HV_Y + HV_BANDS["D"][1])
+        box(cell, "TopMetal1", x0 - 0.45, y + ISLAND[0], x1 + 0.45, y + ISLAND[1])
+        vias(cell, 5, x0, y + ISLAND[0], x1, y + ISLAND[1], mx=0.1, my=0.42)
+        vias(cell, 6, x0 - 0.45, y + ISLAND[0], x1 + 0.45, y + ISLAND[1])
+
+    # Spines
+    top = PITCH_Y * ROWS + TRACK["ISNS"][1]
+    for name, (x0, x1) in SPINE.items():
+        bottom = PORT_Y if name in {"G", "VG", "VSG", "ISNS"} else PITCH_Y
+        box(cell, "Metal3", x0, bottom, x1, top if name != "G" else 186.0)
+    stack(cell, 3, 5, SPINE["G"][0], PORT_Y, SPINE["G"][1], 186.0)
+
+    # Cascode bypass, top plates on vcas through TopMetal2, bottom plates on the VSS strips
+    plates = [(-227.1, 16.0 + 60.4 * k) for k in range(2)]
+    for x, y in plates:
+        cell.add(gdstk.Reference(DEV["cbyp"], (x, y)))
+    box(cell, "Metal5", -169.0, 15.4, -164.5, 135.0)
+    for i in range(1, ROWS + 1):
+        y = PITCH_Y * i
+        vias(cell, 5, -167.45, y + VSS_STRIP[0], -164.5, y + VSS_STRIP[1], mx=0.42, my=0.42)
+        box(cell, "TopMetal2", -227.5, y + ISLAND[0] - 0.5, SPINE["vcas"][1] + 0.45, y + ISLAND[1] + 0.5)
+        for x0, y0 in plates:
+            y1, y2 = max(y0 + 0.02, y + ISLAND[0] - 0.5), min(y0 + 57.98, y + ISLAND[1] + 0.5)
+            vias(cell, 6, x0 + 0.02, y1, x0 + 57.98, y2)
+
+    # Drain plate over the core columns, with its tab out past the tuning capacitors
+    plate = (-INNER - PITCH_X * (COLS + 1), PITCH_Y + ISLAND[0], -INNER - PITCH_X, PITCH_Y * ROWS + ISLAND[1])
+    tab = (plate[0], plate[3] - 1.0, plate[0] + 26.0, TUNING_Y + 47.2)
+    box(cell, "TopMetal2", *plate)
+    box(cell, "TopMetal2", *tab)
+
+    # Slit the plate over the source strips, so that no 30 um square of it is solid
+    length, height, step, offset = SLIT
+    for i in range(2, ROWS + 1):
+        x0 = plate[0] + 1.0
+        while x0 + length <= plate[2] - 1.0:
+            box(cell, "TopMetal2.slit", x0, PITCH_Y * i + offset, x0 + length, PITCH_Y * i + offset + height)
+            x0 += step
+
+    # Feedback: Cf above the bypass, Rf across to the drain tab
+    cell.add(gdstk.Reference(DEV["cf"], (-208.0, 153.0)))
+    box(cell, "Metal5", -169.4, 180.0, SPINE["G"][1], 186.0)
+    rf = heads(DEV["rf"], (-125.0, 151.2), math.pi / 2)
+    cell.add(gdstk.Reference(DEV["rf"], (-125.0, 151.2), math.pi / 2))
+    (l0, ly0, l1, ly1), (r0, ry0, r1, ry1) = rf
+    stack(cell, 1, 6, l0 - 2.5, ly0, l1, ly1)
+    box(cell, "TopMetal1", -180.0, ly0, l1, ly1)
+    stack(cell, 1, 7, r0, ry0, r1 + 2.5, ry1)
+    return cell, plate, tab
+
+
+def cuts_per_finger(key):
+    layer, kind = LAYER["Cont.drawing"]
+    return len(DEV[key].get_polygons(layer=layer, datatype=kind)) // {"lv": 5, "hv": 17}[key]
+
+
+def sizing(count, plate, tab, trunk_top):
+    """Check every piece of the drain and source paths against its peak current, and report resistances."""
+    checks = []
+
+    def need(name, capacity, current):
+        checks.append((name, capacity, current))
+
+    def width(metal, microns):
+        low, narrow = NARROW.get(metal, (0, 0))
+        return narrow if microns <= low else JMAX[metal] * microns
+
+    # One slice, carrying a 64th of its half
+    lv_finger = max(LV_BANDS["D"][0][0] + 0.08, 4.0 - LV_BANDS["S"][-1][1] + 0.08) / 4.0
+    need("lv source contacts", 3 * cuts_per_finger("lv") * CUT["Cont"], SLICE_PEAK)
+    need("lv Metal1 finger, longest run to a cut", width("Metal1", 0.26), lv_finger * SLICE_PEAK / 2)
+    need("lv Via1 to the source bands", count["lv Via1 S"] * CUT["Via1"], SLICE_PEAK)
+    need("lv Via1 to the drain bands", count["lv Via1 D"] * CUT["Via1"], SLICE_PEAK)
+    need("lv Metal2 band", width("Metal2", 0.76), SLICE_PEAK / 2)
+    need("lv Via2 to the source strip", count["lv Via2 S"] * CUT["Via2"], SLICE_PEAK)
+    need("lv Via3 source", count["Via3 S"] * CUT["Via3"], SLICE_PEAK)
+    need("lv Via4 source", count["Via4 S"] * CUT["Via4"], SLICE_PEAK)
+    need("lv TopVia1 source", count["TopVia1 S"] * CUT["TopVia1"], SLICE_PEAK)
+    need("lv Metal3 strips", width("Metal3", 1.4), SLICE_PEAK)
+    need("lv Via2 to the drain strip", count["lv Via2 D"] * CUT["Via2"], SLICE_PEAK)
+    need("Via2 into the hv source band", count["Via2 to hv"] * CUT["Via2"], SLICE_PEAK)
+    need("hv Via1 source", count["hv Via1 S"] * CUT["Via1"], SLICE_PEAK)
+    need("hv Metal2 bands", width("Metal2", HV_BANDS["D"][1] - HV_BANDS["D"][0]), SLICE_PEAK)
+    need("hv drain contacts", 8 * cuts_per_finger("hv") * CUT["Cont"], SLICE_PEAK)
+    need("hv Metal1 finger, longest run to a cut", width("Metal1", 0.26), (HV_BANDS["D"][0] + 0.3) / 4.0 * SLICE_PEAK / 8)
+    for via in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
+        key = "hv Via1 D" if via == "Via1" else via + " D"
+        need(f"hv {via} drain", count[key] * CUT[via], SLICE_PEAK)
+
+    # Straps: source strip of a row, drain plate and tab of a half, source trunk of both halves
+    strip = VSS_STRIP[1] - VSS_STRIP[0]
+    plate_width, plate_height = plate[2] - plate[0], plate[3] - plate[1]
+    tab_width, tab_length = tab[2] - tab[0], tab[3] - plate[3]
+    need("TopMetal1 source strip of a row", width("TopMetal1", strip), (COLS + 1) * SLICE_PEAK)
+    need("TopMetal2 drain plate", width("TopMetal2", min(plate_width, plate_height)), HALF_PEAK)
+    need("TopMetal2 drain tab", width("TopMetal2", tab_width), HALF_PEAK)
+    need("TopMetal1 source trunk", width("TopMetal1", 28.0), TRUNK_PEAK)
+    need("TopMetal2 source trunk", width("TopMetal2", 20.0), TRUNK_PEAK)
+
+    print(f"pa_core: current checks at {HALF_PEAK:g} mA peak a half ({SLICE_PEAK:.2f} mA a slice), {TRUNK_PEAK:g} mA in the trunk;"
+          f" the mean is {HALF_MEAN:g} mA and the rms {HALF_RMS:g} mA a half")
+    for name, capacity, current in checks:
+        print(f"  {name:40s} {capacity:8.2f} mA for {current:7.2f} mA")
+    failed = [name for name, capacity, current in checks if capacity < current]
+    assert not failed, f"under-sized for the peak current: {failed}"
+
+    # Resistance of each strap, end to end, from its sheet resistance; slits narrow the plate where they run
+    length, height, step, _ = SLIT
+    slit_rows = ROWS - 1
+    plate_squares = ((plate_height - slit_rows * height) / plate_width
+                     + slit_rows * height / (plate_width * (1 - length / step)))
+    lateral = plate[2] - (tab[0] + tab[2]) / 2
+    strap = SHEET["TopMetal2"] * (plate_squares + lateral / plate_height + tab_length / tab_width)
+    slice_cuts = sum(CUT_OHM[via] / count[("hv Via1 D" if via == "Via1" else via + " D")] for via in CUT_OHM)
+    trunk = (trunk_top - PORT_Y) / (28.0 / SHEET["TopMetal1"] + 20.0 / SHEET["TopMetal2"])
+    row = SHEET["TopMetal1"] * (OUTER + 12.45) / strip
+    print(f"pa_core: drain strap DA (and DB) {strap * 1e3:.1f} mOhm end to end, about {strap:.2f} dB of Psat")
+    print(f"pa_core: drain cuts of a half, slices in parallel {slice_cuts / (ROWS * COLS - len(SENSE)) * 1e3:.1f} mOhm")
+    print(f"pa_core: source trunk {trunk * 1e3:.1f} mOhm end to end, source strip of a row {row * 1e3:.0f} mOhm end to end")
+    assert strap < 0.1, "drain strap over 0.1 ohm"
+    return strap, trunk
+
+
+def main():
+    CELLS.mkdir(parents=True, exist_ok=True)
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library("pa_core", unit=1e-6, precision=5e-9)
+    global DEV
+    DEV = {key: device(library, key) for key in DEVICES}
+
+    # Check that every capacitor came out at the size asked for
+    for key in ("cbyp", "cs1", "cs2", "cf"):
+        x0, y0, x1, y1 = extent(DEV[key], "MIM.drawing")
+        asked = float(DEVICES[key][1]["w"][:-1])
+        assert abs(x1 - x0 - asked) < 1e-6 and abs(y1 - y0 - asked) < 1e-6, f"{key} drawn {x1 - x0} x {y1 - y0}"
+
+    count = Counter()
+    cell, plate, tab = half(library, count)
+    top = library.new_cell("pa_core")
+    top.add(gdstk.Reference(cell, (0, 0)))
+    top.add(gdstk.Reference(cell, (0, 0), math.pi, x_reflection=True))
+
+    # Source trunk on the centre line, TopMetal1 and TopMetal2 in parallel
+    trunk_top = PITCH_Y * (ROWS + 1) + VSS_STRIP[1]
+    box(top, "TopMetal1", -14.0, PORT_Y, 14.0, trunk_top)
+    box(top, "TopMetal2", -10.0, PORT_Y, 10.0, trunk_top)
+    vias(top, 6, -10.0, PORT_Y, 10.0, trunk_top)
+
+    # Cascode gate feed from VDD, at the top of the centre line
+    feed_y = 152.0
+    (b0, by0, b1, by1), (t0, ty0, t1, ty1) = sorted(heads(DEV["rcas"], (-RCAS_W / 2, feed_y), 0), key=lambda h: h[1])
+    top.add(gdstk.Reference(DEV["rcas"], (-RCAS_W / 2, feed_y)))
+    stack(top, 1, 3, b0, by0 - 1.2, b1, by1)
+    box(top, "Metal3", -0.5, PITCH_Y * ROWS + TRACK["vcas"][0], 0.5, by1)
+    vias(top, 2, -0.5, PITCH_Y * ROWS + TRACK["vcas"][0], 0.5, PITCH_Y * ROWS + TRACK["vcas"][1])
+    stack(top, 1, 2, t0, ty0, t1, ty1 + 1.2)
+
+    # Tuning capacitors along the drain edge
+    for k in range(4):
+        top.add(gdstk.Reference(DEV["cs1"], (-111.6 + 48.4 * k, TUNING_Y + 0.6)))
+    box(top, "TopMetal1", -110.6, TUNING_Y + 20.0, 78.6, TUNING_Y + 26.0)
+    box(top, "Metal5", -112.2, TUNING_Y + 20.0, 80.2, TUNING_Y + 26.0)
+    top.add(gdstk.Reference(DEV["cs2"], (81.8, TUNING_Y + 0.6)))
+
+    # Ports and probed nets
+    for name, text, x, y in [
+        ("TopMetal2", "DA", tab[0] + 14.0, tab[3] - 2.0), ("TopMetal2", "DB", -tab[0] - 14.0, tab[3] - 2.0),
+        ("Metal3", "GA", sum(SPINE["G"]) / 2, PORT_Y + 1.0), ("Metal3", "GB", -sum(SPINE["G"]) / 2, PORT_Y + 1.0),
+        ("Metal3", "VG", sum(SPINE["VG"]) / 2, PORT_Y + 1.0), ("Metal3", "VSG", sum(SPINE["VSG"]) / 2, PORT_Y + 1.0),
+        ("Metal3", "ISNS", sum(SPINE["ISNS"]) / 2, PORT_Y + 1.0), ("TopMetal2", "VSS", 0.0, PORT_Y + 1.0),
+        ("Metal2", "VDD", (t0 + t1) / 2, ty1 + 0.6), ("Metal3", "vcas", 0.0, PITCH_Y * ROWS + 16.0),
+        ("Metal3", "xa", sum(SPINE["X"]) / 2, PITCH_Y * 5), ("Metal3", "xb", -sum(SPINE["X"]) / 2, PITCH_Y * 5),
+        ("TopMetal1", "C1N", -30.0, TUNING_Y + 23.0), ("Metal5", "C1P", -111.9, TUNING_Y + 10.0),
+        ("TopMetal1", "C2P", 95.95, TUNING_Y + 14.75), ("Metal5", "C2N", 110.4, TUNING_Y + 14.75)]:
+        label(top, name, text, x, y)
+
+    sizing(count, plate, tab, trunk_top)
+    library.write_gds(str(GDS))
+    print(f"pa_core: wrote {GDS.relative_to(ROOT)}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

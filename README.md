@@ -22,8 +22,8 @@ CODE_IN[4:0], DH_IN ─► DAC   (the search logic that will drive them is not b
 
 ## Results
 
-Every figure below comes from the schematic transistors with estimated wire loads (no layout is drawn yet) and
-from `signoff run signoff/abeam_drive.toml`, which runs each bench at the four corners of the specification
+Every figure below comes from the schematic transistors with the estimated wire loads that pa_core carried
+before it was drawn, and from `signoff run signoff/abeam_drive.toml`, which runs each bench at the four corners of the specification
 (tt 1.5 V 27 °C, ss_cold 1.35 V −40 °C, ss_hot 1.35 V 105 °C, ff_cold 1.65 V −40 °C). The calibrated rows use
 the same five-bit search with the half step as the planned logic, run over operating points in each bench.
 
@@ -78,6 +78,8 @@ took 7 minutes 44 seconds of wall time on 8 cores (53 CPU minutes).
 
 Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos in
 `build/gmid` and redraws `doc/gmid.png`, and `make plots` redraws the datasheet plots from the runs of `make run`.
+`make layout` draws the core into `build/gds/pa_core.gds` (CI runs it before sign-off), and `make layout-plot`
+redraws `doc/layout.png` from it.
 
 ## Design
 
@@ -111,3 +113,40 @@ moves to 1.42 and 1.81 GHz at the wcs capacitor corner and to 1.60 and 2.16 GHz 
 
 A planted fault, `tests/faults/xfmr_s2_reversed.patch`, winds the output secondary S2 against the primary.
 `signoff run` applies it to a copy of the project and expects row s21_1g9 to fail.
+
+## Drawn core
+
+pa_core is drawn by `layout/pa_core.py`, a gdstk script that takes every device from the kit's PCells (one
+KLayout process for each device cell, run in `$PYTHON_EXE`) and places and wires this core alone. Halves A and B
+are mirror images about the centre line. The gates come in from the south, where the ports GA, GB, VG, VSG,
+ISNS and VSS sit, and the drains leave to the north through TopMetal2 tabs past the tuning capacitors.
+Each half is 9 rows of 8 slices (an lv device under its hv cascode) inside a ring of dummy slices, whose every
+terminal is on VSS. The 16 sense-replica slices take one place in every column and in every row but the middle one of each half,
+point-symmetric about the half's centre, and the two bias-replica devices sit in the middle row next to the centre
+of each half. The cascode bypass and
+the feedback networks are at the outer sides, next to the cascode gate spine and the gate spine.
+
+![Layout of pa_core](doc/layout.png)
+
+The straps are sized by the peak current at 1.65 V (150 mA a half, 300 mA for the trunk of both halves) against
+the current densities of the SG13G2 Process Specification (section 2.15). The script asserts every cut count and
+width on the path from a finger to a port, and prints the resistances from the sheet resistances of section 2.13.
+
+| Figure | Value | Source |
+|---|---|---|
+| DRC errors, kit deck (density and antenna rules not run) | 0 | `signoff run signoff/pa_core.toml` |
+| LVS | match, 304 devices and 13 ports | same run |
+| Area | 97,091 µm² (455 µm x 213 µm) | same run |
+| Drain strap, DA and DB each, end to end | 51.8 mΩ | `make layout`, from the drawn geometry |
+| Drain vias of a half, slices in parallel | 16.0 mΩ | `make layout` |
+| Source trunk, end to end | 44.6 mΩ | `make layout` |
+| Wiring capacitance on DA and on DB | 1.28 pF | extracted layout, `signoff extract signoff/pa_core.toml pa_core` |
+| Devices in the extracted netlist | 4,422 (one a finger, 1,520 in dummy slices) | same extraction |
+| S21 at 1.9 GHz at tt, extracted core | 11.1 dB (13.0 dB on the schematic) | `signoff sim signoff/abeam_drive.toml sparam --corner tt` with the layout key |
+| S21 drop from 1.4 to 2.1 GHz at tt, extracted core | 3.10 dB, peak at 1.50 GHz | same run |
+| Wall time of that run | 187 s (5 s on the schematic) | same run |
+
+The extracted drain wiring moves the output network's band down, and one sparam run takes 35 times as long as on
+the schematic, so `signoff/abeam_drive.toml` keeps the schematic of pa_core until a merged-finger netlist and a
+retune exist (listed in `signoff/pending`). The planted layout fault `tests/faults/sense_gate_on_core_gate.patch`
+puts the sense-replica gates on the core gate track, and `signoff run signoff/pa_core.toml` expects LVS to fail.
