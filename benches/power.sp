@@ -28,7 +28,7 @@ rdh ndh dh 1k
 * drive staircase at fdrive, one transient for each frequency
 * A small-signal step at psmall for 14 periods, then nsteps steps of pstep dB ending at ptop, 7 periods each.
 * The control block sets every parameter with alterparam before each reset.
-.param fdrive=1.9e9 psmall=-20 pstep=2 ptop=10 nsteps=9
+.param fdrive=1.9e9 psmall=-20 pstep=2 ptop=12 nsteps=10
 bamp namp 0 v=sqrt(0.4)*pow(10, (floor(time*fdrive) < 14 ? psmall : ptop-pstep*(nsteps-1-min(floor((floor(time*fdrive)-14)/7), nsteps-1)))/20)
 bsrc nsrc 0 v=v(namp)*sin(2*pi*fdrive*time)
 
@@ -47,10 +47,12 @@ set wr_vecnames
 option numdgt=9
 
 * set the drive grid, in dBm of available power
+* The core expands by up to 3 dB before it compresses, so ff_cold at 2.1 GHz reaches 3 dB of
+* compression only near +10 dBm. The top step of +12 dBm is the stated maximum input power.
 set psmall = -20
 set pstep = 2
-set ptop = 10
-set nsteps = 9
+set ptop = 12
+set nsteps = 10
 
 * search the bias code, MSB first, then add the half step
 op
