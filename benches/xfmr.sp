@@ -3,6 +3,7 @@ abeam-drive transformer windings and loaded output network
 .include $ROOT/circuits/balun_in.spice
 .include $ROOT/circuits/xfmr_out.spice
 .include $ROOT/circuits/trap_2f.spice
+.include $ROOT/circuits/core_leads.spice
 
 * output transformer, primary end to end
 io1 0 a1 dc 0 ac 1
@@ -68,7 +69,8 @@ vga ga vgdc dc 0 ac 0.5
 vgb gb vgdc dc 0 ac -0.5
 vmda dac dan 0
 vmdb dbc dbn 0
-xcore dac dbc ga gb vgdc vgdc vdd s1n smn smn 0 vdd 0 pa_core
+xcore dac dbc ga gb vgdc vgdc vdd s1c smn smn 0 vdd 0 pa_core
+xleads s1c s1n core_leads
 xout dan dbn vdd s1n smn outn 0 xfmr_out
 xtrapa dan 0 trap_2f
 xtrapb dbn 0 trap_2f

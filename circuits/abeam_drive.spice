@@ -4,6 +4,7 @@
 .include $ROOT/circuits/balun_in.spice
 .include $ROOT/circuits/xfmr_out.spice
 .include $ROOT/circuits/trap_2f.spice
+.include $ROOT/circuits/core_leads.spice
 
 .subckt abeam_drive RFIN RFOUT VDDPA VDD VSS IREF CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 DH_IN CMP
 
@@ -12,7 +13,8 @@ xbalun RFIN ga gb vgb VSS balun_in
 
 * core with replicas, feedback and tuning capacitors
 * The secondaries are in series, so Cs1 sits across S1 and Cs2 from the middle node to VSS.
-xcore da db ga gb vg vsg isns s1 sm sm VSS VDD VSS pa_core
+xcore da db ga gb vg vsg isns s1c sm sm VSS VDD VSS pa_core
+xleads s1c s1 core_leads
 
 * output transformer, primary centre tap on VDDPA
 xout da db VDDPA s1 sm RFOUT VSS xfmr_out

@@ -12,21 +12,23 @@ lpb VDDPA npb 0.993n
 rpb npb DB 1.897
 
 * secondary S1, S1 to SM, tuned by Cs1
-ls1 S1 ns1 0.75n
-rs1 ns1 SM 0.896
+* S1 is 0.75 nH with its leads to the core, whose 75 pH sit in core_leads.
+ls1 S1 ns1 0.675n
+rs1 ns1 SM 0.806
 
 * secondary S2, SM to VSS, tuned by Cs2
 ls2 SM ns2 5.0n
 rs2 ns2 VSS 5.97
 
 * couplings, every winding dotted at its first node
-* kp1 = 0.301 and kp2 = 0.701 to the whole primary, scaled by sqrt((1 + kh)/2) for one half.
+* kp1 = 0.317 and kp2 = 0.701 to the whole primary, scaled by sqrt((1 + kh)/2) for one half.
+* kp1 keeps the mutual inductance of the 0.75 nH winding now that its leads sit outside.
 * Both secondaries aid the primary. S1 and S2 sit on opposite sides of the primary,
 * so k12 is taken as zero. With Cs1 at 1.63 GHz, Cs2 at 2.05 GHz, the drain capacitance and
 * the traps, the loaded network peaks at 1.52 and 2.00 GHz with a 0.5 dB dip.
 kh lpa lpb 0.6
-kp1a lpa ls1 0.269
-kp1b lpb ls1 0.269
+kp1a lpa ls1 0.284
+kp1b lpb ls1 0.284
 kp2a lpa ls2 0.627
 kp2b lpb ls2 0.627
 
