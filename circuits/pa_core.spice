@@ -318,15 +318,16 @@ xfba DA GA VSS pa_feedback
 xfbb DB GB VSS pa_feedback
 
 * tuning capacitors of the output secondaries
-* Cs1 is 12.7 pF for 0.75 nH at 1.63 GHz, four plates of 3.18 pF
-* Both tanks sit 5 % above the unloaded placement, which centres the loaded peaks on the band.
+* Cs1 is 12.3 pF for 0.75 nH at 1.65 GHz, four plates of 3.08 pF
+* Both tanks sit above the unloaded placement, because the drain capacitance and the mutual
+* inductance pull the loaded peaks down.
 * The top plate is on C1N and the bottom plate on C1P, because the bottom plate's 85 fF to the
 * substrate would sit across the small S2 tank if it were on the middle node.
-xcs1_1 C1N C1P cap_cmim w=46u l=46u
-xcs1_2 C1N C1P cap_cmim w=46u l=46u
-xcs1_3 C1N C1P cap_cmim w=46u l=46u
-xcs1_4 C1N C1P cap_cmim w=46u l=46u
-* Cs2 is 1.21 pF for 5.0 nH at 2.05 GHz
-xcs2 C2P C2N cap_cmim w=28.3u l=28.3u
+xcs1_1 C1N C1P cap_cmim w=45.3u l=45.3u
+xcs1_2 C1N C1P cap_cmim w=45.3u l=45.3u
+xcs1_3 C1N C1P cap_cmim w=45.3u l=45.3u
+xcs1_4 C1N C1P cap_cmim w=45.3u l=45.3u
+* Cs2 is 1.13 pF for 5.0 nH at 2.12 GHz
+xcs2 C2P C2N cap_cmim w=27.4u l=27.4u
 
 .ends pa_core

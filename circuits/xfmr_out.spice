@@ -21,16 +21,18 @@ ls2 SM ns2 5.0n
 rs2 ns2 VSS 5.97
 
 * couplings, every winding dotted at its first node
-* kp1 = 0.317 and kp2 = 0.701 to the whole primary, scaled by sqrt((1 + kh)/2) for one half.
+* kp1 = 0.317 and kp2 = 0.75 to the whole primary, scaled by sqrt((1 + kh)/2) for one half.
 * kp1 keeps the mutual inductance of the 0.75 nH winding now that its leads sit outside.
 * Both secondaries aid the primary. S1 and S2 sit on opposite sides of the primary,
-* so k12 is taken as zero. With Cs1 at 1.63 GHz, Cs2 at 2.05 GHz, the drain capacitance and
-* the traps, the loaded network peaks at 1.52 and 2.00 GHz with a 0.5 dB dip.
+* so k12 is taken as zero. S2 lies under the primary on the two top metals, which gives kp2 = 0.75.
+* The drawn core adds 1.3 pF of wiring to each drain, and kp2 = 0.70 then lost 2.13 dB at
+* 1.9 GHz at ff_cold. With the extracted core and the traps the loaded network peaks at 1.50 and
+* 1.90 GHz at tt, placed for the least loss at 1.9 GHz at ff_cold, where the peaks move up 5 %.
 kh lpa lpb 0.6
 kp1a lpa ls1 0.284
 kp1b lpb ls1 0.284
-kp2a lpa ls2 0.627
-kp2b lpb ls2 0.627
+kp2a lpa ls2 0.671
+kp2b lpb ls2 0.671
 
 * winding capacitance
 cwpa DA VDDPA 25f
