@@ -15,8 +15,9 @@ CELLS = ROOT / "build" / "layout"
 GDS = ROOT / "build" / "gds" / "pa_core.gds"
 KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
-# Cascode gate feed xrcas (rppd), to be widened to about 50 to 100 ohm
-RCAS_W, RCAS_L = 4.0, 4.0
+# Cascode gate feed xrcas (rppd, 52 ohm at 260 ohm/sq) and feedback capacitor Cf (cap_cmim, square)
+RCAS_W, RCAS_L = 20.0, 4.0
+CF = 20.0
 
 DEVICES = {
     "lv": ("nmos", {"w": "16u", "l": "0.13u", "ng": "4"}),
@@ -25,7 +26,7 @@ DEVICES = {
     "cbyp": ("cmim", {"w": "58u", "l": "58u"}),
     "cs1": ("cmim", {"w": "46u", "l": "46u"}),
     "cs2": ("cmim", {"w": "28.3u", "l": "28.3u"}),
-    "cf": ("cmim", {"w": "38u", "l": "38u"}),
+    "cf": ("cmim", {"w": f"{CF:g}u", "l": f"{CF:g}u"}),
     "rf": ("rppd", {"w": "4u", "l": "40u", "b": "0"}),
     "rcas": ("rppd", {"w": f"{RCAS_W:g}u", "l": f"{RCAS_L:g}u", "b": "0"}),
 }
@@ -52,6 +53,8 @@ VSS_STRIP = (0.45, 8.6)
 ISLAND = (10.35, 12.35)
 PORT_Y = -6.0
 TUNING_Y = 160.0
+# Cf's bottom plate reaches the gate spine in Metal5 here, above the Rf head stack
+CF_TAP = (160.0, 166.0)
 
 METAL = [None, "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIA = [None, "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
@@ -309,8 +312,8 @@ def half(library, count):
     top = PITCH_Y * ROWS + TRACK["ISNS"][1]
     for name, (x0, x1) in SPINE.items():
         bottom = PORT_Y if name in {"G", "VG", "VSG", "ISNS"} else PITCH_Y
-        box(cell, "Metal3", x0, bottom, x1, top if name != "G" else 186.0)
-    stack(cell, 3, 5, SPINE["G"][0], PORT_Y, SPINE["G"][1], 186.0)
+        box(cell, "Metal3", x0, bottom, x1, top if name != "G" else CF_TAP[1])
+    stack(cell, 3, 5, SPINE["G"][0], PORT_Y, SPINE["G"][1], CF_TAP[1])
 
     # Cascode bypass, top plates on vcas through TopMetal2, bottom plates on the VSS strips
     plates = [(-227.1, 16.0 + 60.4 * k) for k in range(2)]
@@ -340,8 +343,8 @@ def half(library, count):
             x0 += step
 
     # Feedback: Cf above the bypass, Rf across to the drain tab
-    cell.add(gdstk.Reference(DEV["cf"], (-208.0, 153.0)))
-    box(cell, "Metal5", -169.4, 180.0, SPINE["G"][1], 186.0)
+    cell.add(gdstk.Reference(DEV["cf"], (-170.0 - CF, 153.0)))
+    box(cell, "Metal5", -170.0, CF_TAP[0], SPINE["G"][1], CF_TAP[1])
     rf = heads(DEV["rf"], (-125.0, 151.2), math.pi / 2)
     cell.add(gdstk.Reference(DEV["rf"], (-125.0, 151.2), math.pi / 2))
     (l0, ly0, l1, ly1), (r0, ry0, r1, ry1) = rf
