@@ -1,0 +1,121 @@
+# Finger merge tests
+
+import importlib.util
+import re
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+SCRIPT = ROOT / "layout" / "merge_fingers.py"
+
+
+def merge(case, tmp_path, schematic="merge_schematic.spice", cell="pair"):
+    out = tmp_path / "merged.spice"
+    done = subprocess.run([sys.executable, str(SCRIPT), str(CASES / case), str(out), "--cell", cell,
+                           "--schematic", *(str(CASES / name) for name in schematic.split())],
+                          capture_output=True, text=True, timeout=60)
+    print(done.stdout + done.stderr)
+    return done, out
+
+
+def transistors(text):
+    found = []
+    for line in text.splitlines():
+        tokens = line.split()
+        if len(tokens) > 5 and tokens[5].startswith("sg13_"):
+            params = dict(token.split("=") for token in tokens[6:])
+            found.append((tokens[1:5], tokens[5], params))
+    return found
+
+
+def test_known_merge(tmp_path):
+    print("merging two lv slices and one hv slice from eight fingers")
+    done, out = merge("merge_known.spice", tmp_path)
+    assert done.returncode == 0
+    devices = transistors(out.read_text())
+    lv = [device for device in devices if device[1] == "sg13_lv_nmos"]
+    hv = [device for device in devices if device[1] == "sg13_hv_nmos"]
+    assert len(lv) == 2 and len(hv) == 1
+
+    # Check the schematic's orientation and the junctions summed over both sides of swapped fingers
+    for nodes, _, params in lv:
+        assert nodes == ["X", "G", "VSS", "VSS"]
+        assert params == {"w": "4u", "l": "0.13u", "ng": "2", "as": "0.8p", "ad": "0.6p", "ps": "4.6u", "pd": "4u",
+                          "pre_layout": "0"}
+    nodes, _, params = hv[0]
+    assert nodes == ["D", "VC", "X", "VSS"]
+    assert (params["w"], params["ng"], params["as"], params["ad"], params["ps"], params["pd"]) == \
+        ("8u", "4", "3.7p", "2.9p", "12u", "8.8u")
+    assert "m" not in params
+
+
+def test_other_elements_kept(tmp_path):
+    print("checking that capacitors, resistors and the frame pass through as written")
+    done, out = merge("merge_known.spice", tmp_path)
+    assert done.returncode == 0
+    kept = [line for line in (CASES / "merge_known.spice").read_text().splitlines()
+            if not re.search(r"sg13_|^\+", line)]
+    written = out.read_text().splitlines()
+    for line in kept:
+        assert line in written
+
+
+def test_dummy_dropped(tmp_path):
+    print("dropping the finger with every terminal on VSS")
+    done, out = merge("merge_known.spice", tmp_path)
+    assert done.returncode == 0
+    assert "dropped 1 device with every terminal on one net, 1 sg13_lv_nmos" in done.stdout
+    assert not re.search(r"(?m)^X0 ", out.read_text())
+    assert all(len(set(nodes)) > 1 for nodes, _, _ in transistors(out.read_text()))
+
+
+def test_bad_line(tmp_path):
+    print("refusing a length that is not a number")
+    done, out = merge("merge_bad_line.spice", tmp_path)
+    assert done.returncode != 0
+    assert "merge_bad_line.spice:6: '0.1.3u' is not a number" in done.stderr
+    assert not out.exists()
+
+
+def test_finger_count_not_a_multiple(tmp_path):
+    print("refusing three lv fingers against two a slice")
+    done, out = merge("merge_odd_fingers.spice", tmp_path)
+    assert done.returncode != 0
+    assert "3 fingers" in done.stderr and "not a whole multiple of the schematic's 2 fingers a slice" in done.stderr
+    assert not out.exists()
+
+
+def test_slice_count_differs(tmp_path):
+    print("refusing three lv slices against two in the schematic")
+    done, out = merge("merge_extra_slice.spice", tmp_path)
+    assert done.returncode != 0
+    assert "make 3 slices, the schematic has 2" in done.stderr
+    assert not out.exists()
+
+
+def test_missing_schematic_cell(tmp_path):
+    print("refusing a cell that the schematic does not hold")
+    done, _ = merge("merge_known.spice", tmp_path, cell="nocell")
+    assert done.returncode != 0
+    assert "no subcircuit nocell" in done.stderr
+
+
+def test_missing_netlist(tmp_path):
+    print("refusing a netlist that does not exist")
+    done, _ = merge("missing.spice", tmp_path)
+    assert done.returncode != 0
+    assert "cannot read" in done.stderr
+
+
+def test_pa_core_schematic():
+    print("counting the slices of the pa_core schematic")
+    spec = importlib.util.spec_from_file_location("merge_fingers", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    slices = module.read_schematic([ROOT / "circuits" / "pa_core.spice", ROOT / "circuits" / "pa_feedback.spice"], "pa_core")
+    kinds = Counter((item["model"], item["ng"], round(item["w"] * 1e12)) for item in slices)
+    assert kinds == {("sg13_lv_nmos", 4, 4_000_000): 146, ("sg13_hv_nmos", 16, 4_000_000): 144}
+    assert Counter(tuple(item["nets"]) for item in slices)[("xa", "ga", "vss", "vss")] == 64
