@@ -6,10 +6,12 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/abeam_drive.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/abeam_drive.sim
+MAGIC := build/extracted/magic/pa_core.spice
+MERGED := build/extracted/pa_core_merged.spice
 
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all venv check gmid plots layout layout-plot run crossings ci clean
+.PHONY: all venv check gmid plots layout layout-plot extract extract-check run crossings ci clean
 
 all: check
 
@@ -41,21 +43,32 @@ layout: venv
 layout-plot: layout
 	$(PY) layout/plot_layout.py
 
+# Netlist of the drawn core with its fingers merged into slices
+# The empty pa_core_netlist makes signoff write Magic's own netlist, which the merge reads.
+extract: layout
+	signoff extract signoff/pa_core.toml pa_core -D pa_core_netlist= --to $(dir $(MAGIC))
+	$(PY) layout/merge_fingers.py $(MAGIC) $(MERGED) --cell pa_core \
+		--schematic circuits/pa_core.spice circuits/pa_feedback.spice
+
+# sparam at tt on Magic's netlist and on the merged one, outside CI
+extract-check: extract
+	$(PY) layout/extract_check.py
+
 # Whole amplifier at typical: calibration, S-parameters, drive sweeps
 # signoff sim exits non-zero while a row is unmet or not measured (cal_cycles waits for
 # the search logic), so each bench runs to the end and its verdict is printed with the tables.
-run: venv
+run: extract
 	@for bench in calibration sparam power; do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || echo "run: signoff sim $$bench ended non-zero, its verdict is above"; \
 	done
 	@for bench in calibration sparam power; do cat $(SIM).$$bench/spec/table.md; echo; done
 
 # Crossing corners outside CI, recorded in doc/crossings.md
-crossings: venv
+crossings: extract
 	$(PY) doc/crossings.py
 
 # Everything that CI runs
-ci: check layout
+ci: check extract
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending

@@ -22,12 +22,13 @@ CODE_IN[4:0], DH_IN ─► DAC   (the search logic that will drive them is not b
 
 ## Results
 
-Every figure below comes from the schematic transistors with estimated wire loads (no layout is drawn yet) and
-from `signoff run signoff/abeam_drive.toml`, which runs each bench at the four corners of the specification
+Every figure below comes from the schematic transistors with estimated wire loads, from before the core was
+drawn, and from `signoff run signoff/abeam_drive.toml`, which runs each bench at the four corners of the specification
 (tt 1.5 V 27 °C, ss_cold 1.35 V −40 °C, ss_hot 1.35 V 105 °C, ff_cold 1.65 V −40 °C). The drive-sweep figures
 come from `signoff sim signoff/abeam_drive.toml power --corner CORNER`, run once at each of the four corners with
 the same deck. The calibrated rows use the same five-bit search with the half step as the planned logic, run over
-operating points in each bench.
+operating points in each bench. `signoff run` now simulates pa_core from its extracted layout, and the rows that
+this moves most are listed under Extracted netlist below.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -108,15 +109,17 @@ took 46 CPU minutes and 11 minutes 45 seconds of wall time on 8 cores that other
 
 Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos in
 `build/gmid` and redraws `doc/gmid.png`, and `make plots` redraws the datasheet plots from the runs of `make run`.
-`make layout` draws the core into `build/gds/pa_core.gds` (CI runs it before sign-off), and `make layout-plot`
-redraws `doc/layout.png` from it.
+`make layout` draws the core into `build/gds/pa_core.gds`, and `make layout-plot` redraws `doc/layout.png` from
+it. `make extract` draws the core, extracts it and writes the merged-finger netlist that the benches simulate (CI
+runs it before sign-off). `make extract-check` compares that netlist with Magic's at tt, which takes about
+9 minutes and is not part of CI.
 
 ## Design
 
 | Block | File | Contents |
 |---|---|---|
 | pa_core | `circuits/pa_core.spice` | 64 slices a half of sg13_lv_nmos 16 µm / 0.13 µm under sg13_hv_nmos 64 µm / 0.45 µm, the bias replica (two lv slices as a diode), the sense replica (16 slices), two feedback networks, Cs1 and Cs2, the cascode gate bypass |
-| pa_feedback | `circuits/pa_feedback.spice` | Rf 2.6 kΩ in rppd and Cf 2.2 pF in cap_cmim, drain to gate |
+| pa_feedback | `circuits/pa_feedback.spice` | Rf 2.6 kΩ in rppd and Cf 0.6 pF in cap_cmim, drain to gate |
 | bias_gen | `circuits/bias_gen.spice` | IREF mirror, PMOS unit-current DAC with segmented MSBs, PMOS switches and a half-step cell, IRF copy with a regulated cascode, rhigh feeds to the balun centre tap and the sense replica |
 | comparator | `circuits/comparator.spice` | Rsense and Rref (ratio 22.5 of rppd units), folded-cascode input stage, second stage and output inverter |
 | balun_in | `circuits/balun_in.spice` | lumped 1:2 balun, primary 5.98 nH, secondary 12.0 nH with kh = 0.5, k = 0.75, Q = 10 at 1.9 GHz |
@@ -170,13 +173,61 @@ width on the path from a finger to a port, and prints the resistances from the s
 | Drain strap, DA and DB each, end to end | 51.8 mΩ | `make layout`, from the drawn geometry |
 | Drain vias of a half, slices in parallel | 16.0 mΩ | `make layout` |
 | Source trunk, end to end | 44.6 mΩ | `make layout` |
-| Wiring capacitance on DA and on DB | 1.28 pF | extracted layout, `signoff extract signoff/pa_core.toml pa_core` |
-| Devices in the extracted netlist | 4,422 (one a finger, 1,520 in dummy slices) | same extraction |
-| S21 at 1.9 GHz at tt, extracted core | 11.1 dB (13.0 dB on the schematic) | `signoff sim signoff/abeam_drive.toml sparam --corner tt` with the layout key |
-| S21 drop from 1.4 to 2.1 GHz at tt, extracted core | 3.10 dB, peak at 1.50 GHz | same run |
-| Wall time of that run | 187 s (5 s on the schematic) | same run |
+| Wiring capacitance on DA and on DB | 1.28 pF | extracted layout, `make extract` |
+| Wiring capacitance on VSG | 0.72 pF | same extraction |
+| Devices in Magic's netlist | 4,422 (4,408 transistors, one a finger, 1,520 of them in dummy slices) | same extraction |
+| Devices in the merged netlist | 304 (290 transistors, one a slice) | same extraction |
 
-The extracted drain wiring moves the output network's band down, and one sparam run takes 35 times as long as on
-the schematic, so `signoff/abeam_drive.toml` keeps the schematic of pa_core until a merged-finger netlist and a
-retune exist (listed in `signoff/pending`). The planted layout fault `tests/faults/sense_gate_on_core_gate.patch`
-puts the sense-replica gates on the core gate track, and `signoff run signoff/pa_core.toml` expects LVS to fail.
+The planted layout fault `tests/faults/sense_gate_on_core_gate.patch` puts the sense-replica gates on the core
+gate track, and `signoff run signoff/pa_core.toml` expects LVS to fail.
+
+### Extracted netlist
+
+Magic writes one transistor for every gate finger. `layout/merge_fingers.py` turns that netlist back into the
+schematic's slices and writes `build/extracted/pa_core_merged.spice`, which both configurations name as the
+`extracted` netlist of pa_core, so every bench simulates the drawn core through it. The script drops every device
+whose terminals are all on one net (the dummy slices). It then groups the fingers that share model, w, l and
+nets, with drain and source taken as a pair, and writes exactly as many instances as the schematic has slices on
+those nets, each with its `ng` and an equal share of the group's junction areas and perimeters. Every slice is its
+own instance, so it keeps its own mismatch draw. Capacitors, resistors and the wiring capacitance pass through
+as Magic wrote them. The script stops with a message on a line it cannot parse, on a finger count that is no
+whole multiple of the schematic's fingers a slice, on a slice count that differs from the schematic's, and on a
+merged width that differs from the fingers'.
+
+`make extract-check` runs `signoff sim signoff/abeam_drive.toml sparam --corner tt` on three netlists of the same
+layout: Magic's, the merged one, and the merged one split back into single fingers. The table below is from one
+run of it.
+
+| Figure at tt | Magic, one device a finger | Merged slices | Merged slices split into fingers |
+|---|---|---|---|
+| S21 at 1.9 GHz | 11.19 dB | 13.07 dB | 11.19 dB |
+| S21 peak | 12.81 dB at 1.50 GHz | 13.26 dB at 1.80 GHz | 12.81 dB at 1.50 GHz |
+| S21 drop, 1.4 to 2.1 GHz | 3.06 dB | 1.27 dB | 3.06 dB |
+| K, least | 3.04 | 2.59 | 3.04 |
+| Wall time | 333 s | 20 s | 160 s |
+
+The split netlist gives Magic's S21 within 0.001 dB across the band, so the merge keeps the netlist. The 1.9 dB
+between Magic's netlist and the merged one comes from the kit's lv model, whose fringe capacitance parameter is
+divided by `ng`. A slice drawn as four one-finger devices therefore has four times the fringe capacitance of the
+same slice as one instance with `ng=4`. With Magic's netlist the gate node GA carries 2.08 pF at 1.9 GHz against
+1.68 pF with the merged one, while the drain node DA carries 2.45 pF in both (ngspice AC runs of pa_core alone at
+tt, gates at 0.5 V and drains at 1.5 V). The schematic gives 13.00 dB at 1.9 GHz and a 1.30 dB drop, so the band
+shift that Magic's netlist shows comes from the gate side and not from the drain wiring. `make extract-check`
+fails on the 0.05 dB tolerance between Magic's netlist and the merged one, and `signoff/pending` lists the choice
+between the two.
+
+With the merged netlist, one `signoff run signoff/abeam_drive.toml` took 9 minutes 33 seconds of wall time and
+65 CPU minutes on 8 cores. The rows that the drawn core moves most are below, from that run.
+
+| Row | Limit | tt | Worst corner |
+|---|---|---|---|
+| S21 at 1.9 GHz | ≥ 10 dB | 13.07 dB | 11.95 dB (ss_hot) |
+| S21 drop, 1.4 to 2.1 GHz | ≤ 3 dB | 1.27 dB | 1.73 dB (ss_cold) |
+| K, 0.1 to 6 GHz | > 1 | 2.59 | 2.19 (ff_cold) |
+| Psat at 1.9 GHz | ≥ 14 dBm | 18.62 dBm | 16.36 dBm (ss_hot) |
+| PAE at Psat, 1.9 GHz | ≥ 25 % | 33.4 % | 27.6 % (ss_hot) |
+| Sense replica gate settling | ≤ 150 ns | 104 ns | 153 ns (ss_cold), missed |
+
+The sense replica gate settles in 59 ns at ss_cold on the schematic. The VSG track of the drawn core runs through
+every row of both halves and adds 0.72 pF of wiring to the node that the rhigh feed from VG charges, so the row is
+missed on the drawn core and is listed in `signoff/pending`.
