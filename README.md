@@ -206,15 +206,14 @@ run of it.
 | K, least | 3.04 | 2.59 | 3.04 |
 | Wall time | 333 s | 20 s | 160 s |
 
-The split netlist gives Magic's S21 within 0.001 dB across the band, so the merge keeps the netlist. The 1.9 dB
-between Magic's netlist and the merged one comes from the kit's lv model, whose fringe capacitance parameter is
-divided by `ng`. A slice drawn as four one-finger devices therefore has four times the fringe capacitance of the
-same slice as one instance with `ng=4`. With Magic's netlist the gate node GA carries 2.08 pF at 1.9 GHz against
-1.68 pF with the merged one, while the drain node DA carries 2.45 pF in both (ngspice AC runs of pa_core alone at
-tt, gates at 0.5 V and drains at 1.5 V). The schematic gives 13.00 dB at 1.9 GHz and a 1.30 dB drop, so the band
-shift that Magic's netlist shows comes from the gate side and not from the drain wiring. `make extract-check`
-fails on the 0.05 dB tolerance between Magic's netlist and the merged one, and `signoff/pending` lists the choice
-between the two.
+The split netlist gives Magic's S21 within 0.001 dB across the band, so the merge keeps the netlist, and the
+1.9 dB between Magic's netlist and the merged one comes from the kit's models. They treat a slice as one instance
+with `ng` fingers differently from `ng` one-finger instances. The lv model's fringe capacitance parameter, for
+one, is divided by `ng`, so a slice drawn as four one-finger devices carries four times the fringe capacitance
+of the same slice with `ng=4`. The schematic gives 13.00 dB at 1.9 GHz and a 1.30 dB drop at tt (`signoff sim
+signoff/abeam_drive.toml sparam --corner tt --schematic`), close to the merged netlist, so the drawn wiring moves
+the band far less than Magic's netlist shows. `make extract-check` fails on the 0.05 dB tolerance between Magic's
+netlist and the merged one, and `signoff/pending` lists the choice between the two.
 
 With the merged netlist, one `signoff run signoff/abeam_drive.toml` took 9 minutes 33 seconds of wall time and
 65 CPU minutes on 8 cores. The rows that the drawn core moves most are below, from that run.
