@@ -245,6 +245,8 @@ xmt3off VSS t3 ct3 VDD sg13_lv_pmos w=8u l=0.13u ng=2
 xcdec1 VG VSS cap_cmim w=30u l=30u
 xcdec2 VG VSS cap_cmim w=30u l=30u
 xrgb VG VGB VSS rhigh w=10.8u l=1u b=0
-xrsg VG VSG VSS rhigh w=1u l=13u b=0
+* The sense replica gate carries about 1.5 pF with its track through both halves of the core,
+* so its feed is 8 kohm to settle within 150 ns at ss_cold.
+xrsg VG VSG VSS rhigh w=1u l=6u b=0
 
 .ends bias_gen

@@ -24,8 +24,8 @@ DEVICES = {
     "hv": ("nmosHV", {"w": "64u", "l": "0.45u", "ng": "16"}),
     "tap": ("ptap1", {"w": "1u", "l": "1u"}),
     "cbyp": ("cmim", {"w": "58u", "l": "58u"}),
-    "cs1": ("cmim", {"w": "46u", "l": "46u"}),
-    "cs2": ("cmim", {"w": "28.3u", "l": "28.3u"}),
+    "cs1": ("cmim", {"w": "45.3u", "l": "45.3u"}),
+    "cs2": ("cmim", {"w": "27.4u", "l": "27.4u"}),
     "cf": ("cmim", {"w": f"{CF:g}u", "l": f"{CF:g}u"}),
     "rf": ("rppd", {"w": "4u", "l": "40u", "b": "0"}),
     "rcas": ("rppd", {"w": f"{RCAS_W:g}u", "l": f"{RCAS_L:g}u", "b": "0"}),
@@ -61,12 +61,12 @@ VIA = [None, "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 VIA_SIZE = {1: (0.19, 0.48), 2: (0.19, 0.48), 3: (0.19, 0.48), 4: (0.19, 0.48), 5: (0.42, 0.84), 6: (0.9, 1.96)}
 VIA_EDGE = {1: 0.05, 2: 0.05, 3: 0.05, 4: 0.05, 5: 0.42, 6: 0.5}
 
-# Currents at the worst corner (1.65 V) from the power bench, per half, in mA
-HALF_PEAK, HALF_MEAN, HALF_RMS = 150.0, 45.0, 70.0
-# The straps are sized by the peak. The trunk is sized for both halves' peaks at once,
-# although the halves conduct in turn, which leaves it twice the margin.
-TRUNK_PEAK = 2 * HALF_PEAK
-SLICE_PEAK = HALF_PEAK / (COLS * ROWS - len(SENSE))
+# Currents at the worst corner (ff_cold, 1.65 V, +12 dBm available) from the power bench, in mA
+HALF_PEAK, HALF_MEAN, HALF_RMS = 185.0, 78.0, 121.0
+TRUNK_RMS = 160.0
+# The limits below hold for DC. Every path is sized by the rms current, which exceeds the mean
+# that sets electromigration and also bounds the self-heating of the RF current.
+SLICE_RMS = HALF_RMS / (COLS * ROWS - len(SENSE))
 
 # SG13G2 Process Specification, section 2.15 (11 years at 105 C): mA/um of width, or mA a cut
 JMAX = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0, "TopMetal2": 16.0}
@@ -372,42 +372,42 @@ def sizing(count, plate, tab, trunk_top):
 
     # One slice, carrying a 64th of its half
     lv_finger = max(LV_BANDS["D"][0][0] + 0.08, 4.0 - LV_BANDS["S"][-1][1] + 0.08) / 4.0
-    need("lv source contacts", 3 * cuts_per_finger("lv") * CUT["Cont"], SLICE_PEAK)
-    need("lv Metal1 finger, longest run to a cut", width("Metal1", 0.26), lv_finger * SLICE_PEAK / 2)
-    need("lv Via1 to the source bands", count["lv Via1 S"] * CUT["Via1"], SLICE_PEAK)
-    need("lv Via1 to the drain bands", count["lv Via1 D"] * CUT["Via1"], SLICE_PEAK)
-    need("lv Metal2 band", width("Metal2", 0.76), SLICE_PEAK / 2)
-    need("lv Via2 to the source strip", count["lv Via2 S"] * CUT["Via2"], SLICE_PEAK)
-    need("lv Via3 source", count["Via3 S"] * CUT["Via3"], SLICE_PEAK)
-    need("lv Via4 source", count["Via4 S"] * CUT["Via4"], SLICE_PEAK)
-    need("lv TopVia1 source", count["TopVia1 S"] * CUT["TopVia1"], SLICE_PEAK)
-    need("lv Metal3 strips", width("Metal3", 1.4), SLICE_PEAK)
-    need("lv Via2 to the drain strip", count["lv Via2 D"] * CUT["Via2"], SLICE_PEAK)
-    need("Via2 into the hv source band", count["Via2 to hv"] * CUT["Via2"], SLICE_PEAK)
-    need("hv Via1 source", count["hv Via1 S"] * CUT["Via1"], SLICE_PEAK)
-    need("hv Metal2 bands", width("Metal2", HV_BANDS["D"][1] - HV_BANDS["D"][0]), SLICE_PEAK)
-    need("hv drain contacts", 8 * cuts_per_finger("hv") * CUT["Cont"], SLICE_PEAK)
-    need("hv Metal1 finger, longest run to a cut", width("Metal1", 0.26), (HV_BANDS["D"][0] + 0.3) / 4.0 * SLICE_PEAK / 8)
+    need("lv source contacts", 3 * cuts_per_finger("lv") * CUT["Cont"], SLICE_RMS)
+    need("lv Metal1 finger, longest run to a cut", width("Metal1", 0.26), lv_finger * SLICE_RMS / 2)
+    need("lv Via1 to the source bands", count["lv Via1 S"] * CUT["Via1"], SLICE_RMS)
+    need("lv Via1 to the drain bands", count["lv Via1 D"] * CUT["Via1"], SLICE_RMS)
+    need("lv Metal2 band", width("Metal2", 0.76), SLICE_RMS / 2)
+    need("lv Via2 to the source strip", count["lv Via2 S"] * CUT["Via2"], SLICE_RMS)
+    need("lv Via3 source", count["Via3 S"] * CUT["Via3"], SLICE_RMS)
+    need("lv Via4 source", count["Via4 S"] * CUT["Via4"], SLICE_RMS)
+    need("lv TopVia1 source", count["TopVia1 S"] * CUT["TopVia1"], SLICE_RMS)
+    need("lv Metal3 strips", width("Metal3", 1.4), SLICE_RMS)
+    need("lv Via2 to the drain strip", count["lv Via2 D"] * CUT["Via2"], SLICE_RMS)
+    need("Via2 into the hv source band", count["Via2 to hv"] * CUT["Via2"], SLICE_RMS)
+    need("hv Via1 source", count["hv Via1 S"] * CUT["Via1"], SLICE_RMS)
+    need("hv Metal2 bands", width("Metal2", HV_BANDS["D"][1] - HV_BANDS["D"][0]), SLICE_RMS)
+    need("hv drain contacts", 8 * cuts_per_finger("hv") * CUT["Cont"], SLICE_RMS)
+    need("hv Metal1 finger, longest run to a cut", width("Metal1", 0.26), (HV_BANDS["D"][0] + 0.3) / 4.0 * SLICE_RMS / 8)
     for via in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
         key = "hv Via1 D" if via == "Via1" else via + " D"
-        need(f"hv {via} drain", count[key] * CUT[via], SLICE_PEAK)
+        need(f"hv {via} drain", count[key] * CUT[via], SLICE_RMS)
 
     # Straps: source strip of a row, drain plate and tab of a half, source trunk of both halves
     strip = VSS_STRIP[1] - VSS_STRIP[0]
     plate_width, plate_height = plate[2] - plate[0], plate[3] - plate[1]
     tab_width, tab_length = tab[2] - tab[0], tab[3] - plate[3]
-    need("TopMetal1 source strip of a row", width("TopMetal1", strip), (COLS + 1) * SLICE_PEAK)
-    need("TopMetal2 drain plate", width("TopMetal2", min(plate_width, plate_height)), HALF_PEAK)
-    need("TopMetal2 drain tab", width("TopMetal2", tab_width), HALF_PEAK)
-    need("TopMetal1 source trunk", width("TopMetal1", 28.0), TRUNK_PEAK)
-    need("TopMetal2 source trunk", width("TopMetal2", 20.0), TRUNK_PEAK)
+    need("TopMetal1 source strip of a row", width("TopMetal1", strip), (COLS + 1) * SLICE_RMS)
+    need("TopMetal2 drain plate", width("TopMetal2", min(plate_width, plate_height)), HALF_RMS)
+    need("TopMetal2 drain tab", width("TopMetal2", tab_width), HALF_RMS)
+    need("TopMetal1 source trunk", width("TopMetal1", 28.0), TRUNK_RMS)
+    need("TopMetal2 source trunk", width("TopMetal2", 20.0), TRUNK_RMS)
 
-    print(f"pa_core: current checks at {HALF_PEAK:g} mA peak a half ({SLICE_PEAK:.2f} mA a slice), {TRUNK_PEAK:g} mA in the trunk;"
-          f" the mean is {HALF_MEAN:g} mA and the rms {HALF_RMS:g} mA a half")
+    print(f"pa_core: current checks at {HALF_RMS:g} mA rms a half ({SLICE_RMS:.2f} mA a slice), {TRUNK_RMS:g} mA rms in the trunk;"
+          f" the peak is {HALF_PEAK:g} mA and the mean {HALF_MEAN:g} mA a half")
     for name, capacity, current in checks:
         print(f"  {name:40s} {capacity:8.2f} mA for {current:7.2f} mA")
     failed = [name for name, capacity, current in checks if capacity < current]
-    assert not failed, f"under-sized for the peak current: {failed}"
+    assert not failed, f"under-sized for the rms current: {failed}"
 
     # Resistance of each strap, end to end, from its sheet resistance; slits narrow the plate where they run
     length, height, step, _ = SLIT
@@ -466,6 +466,7 @@ def main():
     box(top, "TopMetal1", -110.6, TUNING_Y + 20.0, 78.6, TUNING_Y + 26.0)
     box(top, "Metal5", -112.2, TUNING_Y + 20.0, 80.2, TUNING_Y + 26.0)
     top.add(gdstk.Reference(DEV["cs2"], (81.8, TUNING_Y + 0.6)))
+    cs2 = float(DEVICES["cs2"][1]["w"][:-1])
 
     # Ports and probed nets
     for name, text, x, y in [
@@ -476,7 +477,8 @@ def main():
         ("Metal2", "VDD", (t0 + t1) / 2, ty1 + 0.6), ("Metal3", "vcas", 0.0, PITCH_Y * ROWS + 16.0),
         ("Metal3", "xa", sum(SPINE["X"]) / 2, PITCH_Y * 5), ("Metal3", "xb", -sum(SPINE["X"]) / 2, PITCH_Y * 5),
         ("TopMetal1", "C1N", -30.0, TUNING_Y + 23.0), ("Metal5", "C1P", -111.9, TUNING_Y + 10.0),
-        ("TopMetal1", "C2P", 95.95, TUNING_Y + 14.75), ("Metal5", "C2N", 110.4, TUNING_Y + 14.75)]:
+        ("TopMetal1", "C2P", 81.8 + cs2 / 2, TUNING_Y + 0.6 + cs2 / 2),
+        ("Metal5", "C2N", 81.8 + cs2 + 0.3, TUNING_Y + 0.6 + cs2 / 2)]:
         label(top, name, text, x, y)
 
     sizing(count, plate, tab, trunk_top)
