@@ -3,8 +3,23 @@ abeam-drive drive sweeps from a 50 ohm source into 50 ohm
 .include $ROOT/circuits/abeam_drive.spice
 
 * supplies
+* chip = 1 feeds the supplies through bond wires and the ground through the package
+.param chip=0
+.if (chip == 1)
+vpa pa_pin 0 {vdd}
+lpa pa_pin pa_wire 1n
+rpa pa_wire vddpa 0.1
+vdd dd_pin 0 {vdd}
+ldd dd_pin vdd 1n
+lss vss 0 0.25n
+.else
 vpa vddpa 0 {vdd}
 vdd vdd 0 {vdd}
+vss vss 0 0
+.endif
+
+* supply setting, for the DC power drawn from both sources
+bsupply supply 0 v={vdd}
 
 * reference current with 1 Mohm source resistance
 iref vdd nref 100u
@@ -30,14 +45,15 @@ rdh ndh dh 1k
 * The control block sets every parameter with alterparam before each reset.
 .param fdrive=1.9e9 psmall=-20 pstep=2 ptop=12 nsteps=10
 bamp namp 0 v=sqrt(0.4)*pow(10, (floor(time*fdrive) < 14 ? psmall : ptop-pstep*(nsteps-1-min(floor((floor(time*fdrive)-14)/7), nsteps-1)))/20)
-bsrc nsrc 0 v=v(namp)*sin(2*pi*fdrive*time)
+* The source and load return to the IP's VSS, as ground-signal-ground probes on its pads do.
+bsrc nsrc vss v=v(namp)*sin(2*pi*fdrive*time)
 
 * small-signal source for the AC reference, 0 V in the transients
 vac nin nsrc dc 0 ac 1
 rs nin rfin 50
-rl rfout 0 50
+rl rfout vss 50
 
-xdut rfin rfout vddpa vdd 0 iref c4 c3 c2 c1 c0 dh cmp abeam_drive
+xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp abeam_drive
 ccmp cmp 0 10f
 
 .control
@@ -80,7 +96,7 @@ echo "cal_code = $code"
 * take S21 at calibrated bias on a grid that holds the four drive frequencies
 echo "power: S21 from 1.4 to 2.1 GHz for the small-signal reference"
 ac lin 15 1.4e9 2.1e9
-let s21db = db(2*v(rfout))
+let s21db = db(2*v(rfout,vss))
 wrdata power_s21.txt s21db
 
 * sweep each frequency from the calibrated idle state
@@ -106,7 +122,7 @@ foreach tag $tags
   * run the staircase
   * Inductor currents run from the first node of each element to its second, so lpa carries
   * current away from DA, lpb into DB, and each trap away from its drain.
-  save v(namp) v(rfout) i(vpa) i(vdd) v(vdd) v(xdut.ga) v(xdut.gb) v(xdut.xcore.xa) v(xdut.xcore.xb) v(xdut.da) v(xdut.db) v(xdut.xcore.vcas) l.xdut.xout.lpa#branch l.xdut.xout.lpb#branch l.xdut.xtrapa.lt#branch l.xdut.xtrapb.lt#branch
+  save v(namp) v(rfout) v(vss) i(vpa) i(vdd) v(supply) v(xdut.ga) v(xdut.gb) v(xdut.xcore.xa) v(xdut.xcore.xb) v(xdut.da) v(xdut.db) v(xdut.xcore.vcas) l.xdut.xout.lpa#branch l.xdut.xout.lpb#branch l.xdut.xtrapa.lt#branch l.xdut.xtrapb.lt#branch
   let tstop = (14+7*$nsteps)/$freq
   let tmax = 1/(64*$freq)
   set tstop = "$&tstop"
@@ -115,17 +131,17 @@ foreach tag $tags
 
   * write the sweep for the post script
   let amp = v(namp)
-  let vout = v(rfout)
+  let vout = v(rfout)-v(vss)
   let ivddpa = -i(vpa)
   let ivdd = -i(vdd)
-  let vsup = v(vdd)
-  let ga = v(xdut.ga)
-  let gb = v(xdut.gb)
-  let xa = v(xdut.xcore.xa)
-  let xb = v(xdut.xcore.xb)
-  let da = v(xdut.da)
-  let db = v(xdut.db)
-  let vcas = v(xdut.xcore.vcas)
+  let vsup = v(supply)
+  let ga = v(xdut.ga)-v(vss)
+  let gb = v(xdut.gb)-v(vss)
+  let xa = v(xdut.xcore.xa)-v(vss)
+  let xb = v(xdut.xcore.xb)-v(vss)
+  let da = v(xdut.da)-v(vss)
+  let db = v(xdut.db)-v(vss)
+  let vcas = v(xdut.xcore.vcas)-v(vss)
   let ipa = l.xdut.xout.lpa#branch
   let ipb = l.xdut.xout.lpb#branch
   let itrapa = l.xdut.xtrapa.lt#branch

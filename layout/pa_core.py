@@ -61,9 +61,10 @@ VIA = [None, "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 VIA_SIZE = {1: (0.19, 0.48), 2: (0.19, 0.48), 3: (0.19, 0.48), 4: (0.19, 0.48), 5: (0.42, 0.84), 6: (0.9, 1.96)}
 VIA_EDGE = {1: 0.05, 2: 0.05, 3: 0.05, 4: 0.05, 5: 0.42, 6: 0.5}
 
-# Currents at the worst corner (ff_cold, 1.65 V, +12 dBm available) from the power bench, in mA
-HALF_PEAK, HALF_MEAN, HALF_RMS = 185.0, 78.0, 121.0
-TRUNK_RMS = 160.0
+# Currents at the worst corner (ff_cold, 1.65 V, +12 dBm available) from the power bench on the
+# extracted core, in mA
+HALF_PEAK, HALF_MEAN, HALF_RMS = 188.0, 88.0, 126.0
+TRUNK_RMS = 177.0
 # The limits below hold for DC. Every path is sized by the rms current, which exceeds the mean
 # that sets electromigration and also bounds the self-heating of the RF current.
 SLICE_RMS = HALF_RMS / (COLS * ROWS - len(SENSE))
