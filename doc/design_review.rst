@@ -5,9 +5,13 @@ The plan of abeam-drive was reviewed before design work by reading the
 specification and the plan and working concrete cases through them by hand.
 A second reading added two cases on the output transformer and on common-mode
 stability. The cases below are those that held, with the cases found while
-the first transistor-level circuit was built. Every figure names its run. All
-runs are on the schematic with estimated wire loads, none on an extracted
-layout, and none on the behavioural model, which does not exist yet.
+the first transistor-level circuit was built. A review of that circuit and of
+the plan for the drawn core added cases 21 to 27, and cases 28 to 35 were found
+while the core was drawn and the corners were closed. Every figure names its
+run. Cases 1 to 20 were run on the schematic with estimated wire loads. From
+case 21 on, "extracted" means pa_core simulated through its merged-finger
+netlist with the other blocks as schematics, and none of the figures come from
+the behavioural model, which does not exist yet.
 
 Cases and their cover
 ---------------------
@@ -148,10 +152,12 @@ Cases and their cover
      - A second transient in one ngspice run did not start clean and showed
        10 dB of false gain at the next frequency.
      - serious, bench
-     - The power bench runs all four drive sweeps in one transient, and the
+     - The power bench resets the circuit before each frequency's transient
+       and applies the searched code again. A transient after ``reset``
+       reproduced a first one at every time point (tt, 1.9 GHz). The
        calibration bench holds the untrimmed and the searched code in one
        transient.
-     - power and calibration benches
+     - power and calibration benches; own row gain_ss_match
    * - 18
      - A reversed output secondary (S2 wound against the primary) costs
        3.9 dB of S21 at 1.9 GHz but raises the in-band drop only to
@@ -178,6 +184,133 @@ Cases and their cover
        compression) the hv drain peaks at 4.14 V at ff_cold, above the
        plan's 3.6 V budget (power bench).
      - moderate
-     - Open. The drive range and the hv device's rating are set with the
-       corner work.
-     - listed as pending
+     - Stress is now judged between device terminals (case 23). The hv
+       device peaks at VDS 2.77 V and VDG 2.14 V at ff_cold at +12 dBm
+       available (power bench, extracted core).
+     - own rows hv_vds_stress and hv_vdg_stress at every corner
+   * - 21
+     - The power bench's sweeps at 1.75, 1.9 and 2.1 GHz began right after the
+       previous frequency's +10 dBm step, and its lowest step (-6 dBm) was
+       already expanded: at tt and 1.9 GHz it showed 15.6 dB of gain against
+       12.85 dB from idle at -20 dBm, so P1dB and Psat were judged against an
+       expanded gain.
+     - serious
+     - Each frequency starts from the calibrated idle state in its own
+       transient, and its lowest step is -20 dBm. The gain of that step is
+       within 0.12 dB of S21 at every frequency and corner (power bench,
+       extracted, worst ff_cold).
+     - own row gain_ss_match at every corner; rows op1db, psat, pae_sat, main
+   * - 22
+     - The gate and cascode bias recovered slowly after a drive step. From +8
+       to -20 dBm at tt the balun centre tap was still 24 mV off 25 ns after
+       the step and the cascode gate 4.8 mV, because the gates return their
+       drive charge through a 2.86 kohm feed into 11.7 pF.
+     - serious
+     - Centre-tap feed 125 ohm of rhigh, Cf 0.6 pF, VG decoupling 2.7 pF,
+       cascode feed 52 ohm of rppd. Within 0.25 mV (tap) and 0.06 mV
+       (cascode gate) from 25 ns after the step at every corner (recovery
+       bench, extracted, worst ss_cold). The code-step settling bench now
+       loads the tap with the real balun, gates and feedback (31 ns at worst
+       against 150 ns).
+     - own rows bias_recovery_tap and bias_recovery_cascode at every corner;
+       row vg_settle on the settle bench
+   * - 23
+     - Stress was judged at the hv drain node. Judged between the terminals,
+       the lv gate passes the 1.65 V that the thin oxide allows at every
+       corner: the expanding class-AB core compresses 3 dB at +6 dBm at
+       ss_cold and 1.4 GHz but only near +10 dBm at ff_cold and 2.1 GHz, and
+       the gate swing grows about 0.25 V for every 2 dB past compression.
+     - serious
+     - Three attempts (a lower maximum input power, twice the lv width,
+       heavier feedback) are recorded in the failure notes. None meets both
+       the stress and the Psat rows. The stated maximum input power is
+       +12 dBm, the top of the sweep. The lv gate reaches 2.57 V (VGS) and
+       2.52 V (VGD) at ss_cold (power bench, extracted). The hv device and
+       the lv drain hold.
+     - own rows lv_vgs_stress and lv_vgd_stress, out of reach and listed in
+       signoff/pending; rows hv_vds_stress, hv_vdg_stress, lv_vds_stress met
+   * - 24
+     - The DAC step error was judged without mismatch, where it is zero by
+       construction.
+     - moderate
+     - Step error and monotonicity over 20 fixed-seed samples at tt. The
+       largest step error is 0.040 LSB, and every sample is monotonic (dac
+       bench, schematic).
+     - own rows dac_dnl_mismatch and dac_monotonic_mismatch
+   * - 25
+     - The straps were sized for 115 mA at 1.35 V. At +12 dBm on the extracted
+       core each half carries 188 mA peak, 88 mA mean and 126 mA rms at
+       ff_cold, and the source trunk 177 mA rms.
+     - serious
+     - The power bench prints each half's peak, mean and rms drain current
+       and their sum. The layout script sizes every cut and width from the
+       finger to the port by the rms current against the current densities of
+       the SG13G2 Process Specification (section 2.15) and stops if one is
+       short.
+     - power bench; make layout
+   * - 26
+     - Cs1's bottom plate on the middle node would add about 85 fF across the
+       S2 tank, and the 50 to 100 pH of leads from the core to S1 are not
+       seen by a capacitance-only extraction.
+     - serious
+     - Cs1's top plate is on the middle node and its bottom plate on s1 in
+       the schematic and in the layout (LVS checks the plate order). A 75 pH
+       lead with Q = 30 sits in the top level (core_leads) and was taken out
+       of S1, whose coupling keeps the winding's mutual inductance. The tanks
+       were re-centred on the extracted core (case 29).
+     - row lvs of signoff/pa_core.toml; xfmr and sparam benches, extracted
+   * - 27
+     - A capacitance-only extraction does not see strap resistance, and
+       0.1 ohm a half costs about 0.1 dB of Psat.
+     - moderate
+     - The layout script prints each strap's resistance from its drawn
+       geometry and the sheet resistances of the same document (section
+       2.13) and stops above 0.1 ohm: 51.8 mohm for each drain strap end to
+       end, 16.0 mohm for a half's drain cuts and 44.6 mohm for the source
+       trunk, about 0.05 dB of Psat.
+     - make layout
+   * - 28
+     - Magic writes one transistor for every gate finger, 4,422 devices in
+       pa_core, and one sparam run took 333 s against 5 s on the schematic.
+       The kit's lv model divides its fringe capacitance by ng, so the
+       one-finger devices also carry 0.4 pF more on each gate than the drawn
+       four-finger devices: S21 at 1.9 GHz reads 11.19 dB on Magic's netlist
+       and 13.07 dB on the merged one at tt.
+     - serious
+     - The project's own extracted netlist merges each slice's fingers into
+       one instance with its ng and summed junction areas (290 transistors),
+       keeps every capacitor, and drops the all-VSS dummies. Split back into
+       single fingers it gives Magic's figures within 0.001 dB. The rows are
+       judged on the merged netlist, which simulates the drawn devices as the
+       kit models a multi-finger device.
+     - make extract-check, recorded in the README
+   * - 29
+     - The drawn core adds 1.28 pF of wiring to each drain. With the tanks
+       re-centred the output network lost 2.16 dB at 1.9 GHz at ff_cold,
+       where the bcs capacitors put 1.9 GHz in the dip, against the 2.0 dB
+       budget.
+     - moderate
+     - kp2 = 0.75 (S2 under the primary on the two top metals), Cs1 four
+       plates of 45.3 um and Cs2 27.4 um. The loss at 1.9 GHz is 1.93 dB at
+       ff_cold, and the in-band S21 drop at most 1.95 dB (xfmr and sparam
+       benches, extracted).
+     - own rows xfmr_loss_1g9 and xfmr_loss_band; rows s21_1g9, s21_flat
+   * - 30
+     - The drawn VSG track runs through every row of both halves and adds
+       0.72 pF to the sense replica gate, which then settled in 153 ns at
+       ss_cold against 150 ns.
+     - moderate
+     - The VSG feed is 8 kohm of rhigh instead of 17.7 kohm. It settles in
+       72 ns at ss_cold (settle bench, extracted).
+     - own row vsg_settle at every corner
+   * - 31
+     - The core's transconductance is below the plan's gain budget: 114 mS a
+       half at 9 mA at tt against 135 mS, and 104 mS at ss_hot against
+       115 mS (core bench, extracted).
+     - moderate
+     - None. The balun's resonance with the gates recovers the gain, S21 at
+       1.9 GHz is at least 11.8 dB at every corner, and twice the lv width
+       cost the input match its band (case 23). The drain capacitance, which
+       the layout sets, is held to its budget.
+     - row core_cdrain of signoff/pa_core.toml (2.49 pF at worst against
+       3.5 pF); stretch rows core_gm_tt and core_gm
