@@ -6,7 +6,7 @@ specification and the plan and working concrete cases through them by hand.
 A second reading added two cases on the output transformer and on common-mode
 stability. The cases below are those that held, with the cases found while
 the first transistor-level circuit was built. A review of that circuit and of
-the plan for the drawn core added cases 21 to 27, and cases 28 to 35 were found
+the plan for the drawn core added cases 21 to 27, and cases 28 to 33 were found
 while the core was drawn and the corners were closed. Every figure names its
 run. Cases 1 to 20 were run on the schematic with estimated wire loads. From
 case 21 on, "extracted" means pa_core simulated through its merged-finger
@@ -274,15 +274,17 @@ Cases and their cover
        pa_core, and one sparam run took 333 s against 5 s on the schematic.
        The kit's lv model divides its fringe capacitance by ng, so the
        one-finger devices also carry 0.4 pF more on each gate than the drawn
-       four-finger devices: S21 at 1.9 GHz reads 11.19 dB on Magic's netlist
-       and 13.07 dB on the merged one at tt.
+       four-finger devices: S21 at 1.9 GHz reads 11.07 dB on Magic's netlist
+       and 12.95 dB on the merged one at tt, and the in-band drop 3.64 dB
+       against 1.77 dB.
      - serious
      - The project's own extracted netlist merges each slice's fingers into
        one instance with its ng and summed junction areas (290 transistors),
        keeps every capacitor, and drops the all-VSS dummies. Split back into
        single fingers it gives Magic's figures within 0.001 dB. The rows are
        judged on the merged netlist, which simulates the drawn devices as the
-       kit models a multi-finger device.
+       kit models a multi-finger device. On Magic's netlist row s21_flat
+       would be missed at tt.
      - make extract-check, recorded in the README
    * - 29
      - The drawn core adds 1.28 pF of wiring to each drain. With the tanks
@@ -314,3 +316,30 @@ Cases and their cover
        the layout sets, is held to its budget.
      - row core_cdrain of signoff/pa_core.toml (2.49 pF at worst against
        3.5 pF); stretch rows core_gm_tt and core_gm
+   * - 32
+     - The corners of the specification never cross process, supply,
+       temperature and passives: fast and hot at 1.35 V, slow and cold at
+       1.65 V, and the passives against the transistors both ways.
+     - moderate
+     - Every block's bench was run at the four crossings (make crossings,
+       recorded in doc/crossings.md). Every row held: S21 at 1.9 GHz at
+       least 11.58 dB (ff, 1.35 V, 105 C), least band Psat 15.13 dBm and
+       PAE 27.7 % (ss, 105 C, bcs passives), output network loss at most
+       1.93 dB, calibrated core current 18.00 to 18.41 mA, bias recovery at
+       most 0.61 mV. The lv gate rows stay out of reach as in case 23.
+     - make crossings, outside CI
+   * - 33
+     - Ideal supplies hide the bond wires. The IP has no VDDPA decoupling of
+       its own, and its VSS returns the input balun, the output secondary
+       and the core together.
+     - moderate
+     - With VDDPA through 1 nH and 0.1 ohm, VDD through 1 nH and VSS through
+       0.25 nH, and the RF ports on the IP's VSS pads, every row held at tt
+       and ss_hot (S21 at least 11.82 dB, K at least 2.41, Psat at least
+       16.43 dBm, PAE at least 26.9 %), and the common-mode kick at ff_cold
+       decayed to 0.03 % of its first peak. The centre tap carries only the
+       even harmonics, which the traps return, so no VDDPA decoupling was
+       added. With the RF source and load returned to the board through the
+       same 0.25 nH, K fell to 0.43 at 4.65 GHz at tt (sparam bench), so the
+       RF ports need ground pads of their own in the package.
+     - make crossings, corners tt_chip, ss_hot_chip and ff_cold_chip

@@ -22,65 +22,68 @@ CODE_IN[4:0], DH_IN ─► DAC   (the search logic that will drive them is not b
 
 ## Results
 
-Every figure below comes from the schematic transistors with estimated wire loads, from before the core was
-drawn, and from `signoff run signoff/abeam_drive.toml`, which runs each bench at the four corners of the specification
-(tt 1.5 V 27 °C, ss_cold 1.35 V −40 °C, ss_hot 1.35 V 105 °C, ff_cold 1.65 V −40 °C). The drive-sweep figures
-come from `signoff sim signoff/abeam_drive.toml power --corner CORNER`, run once at each of the four corners with
-the same deck. The calibrated rows use the same five-bit search with the half step as the planned logic, run over
-operating points in each bench. `signoff run` now simulates pa_core from its extracted layout, and the rows that
-this moves most are listed under Extracted netlist below.
+The figures below come from `signoff run signoff/abeam_drive.toml`, which runs each bench at the four corners of
+the specification (tt 1.5 V 27 °C, ss_cold 1.35 V −40 °C, ss_hot 1.35 V 105 °C, ff_cold 1.65 V −40 °C). In that
+run pa_core is simulated through the merged-finger netlist of its drawn layout (see Drawn core), and bias_gen
+and the comparator are schematics, so signoff words every row "on the schematic". The schematic column is one
+`signoff sim signoff/abeam_drive.toml BENCH --corner tt --schematic` run of sparam, power and calibration, with
+pa_core as a schematic. The core lost its estimated wire loads when it was drawn, so this column has none. The
+calibrated rows use the same five-bit search with the half step as the planned logic, run over operating points in
+each bench.
 
-| Figure | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| S21 at 1.9 GHz | ≥ 10 dB | 12.84 dB | 11.85 dB (ss_hot) | met |
-| S21 drop, 1.4 to 2.1 GHz | ≤ 3 dB | 1.00 dB | 1.38 dB (ss_cold) | met |
-| K, 0.1 to 6 GHz | > 1 | 2.86 | 2.42 (ff_cold) | met |
-| B1, 0.1 to 6 GHz | > 0 | 0.229 | 0.207 (ss_hot) | met |
-| Output P1dB at 1.9 GHz | ≥ 11 dBm | 17.66 dBm | 14.82 dBm (ss_hot) | met |
-| Psat at 1.9 GHz | ≥ 14 dBm | 18.25 dBm | 15.86 dBm (ss_hot) | met |
-| Least Psat at 1.4, 1.75, 1.9, 2.1 GHz | ≥ 14 dBm | 17.11 dBm | 14.71 dBm (ss_hot) | met |
-| PAE at Psat, 1.9 GHz | ≥ 25 % | 33.6 % | 26.7 % (ss_hot) | met |
-| Core current after calibration | 16.2 to 19.8 mA | 18.29 mA | 17.79 to 18.80 mA (80 mismatch samples) | met |
-| Total quiescent current | ≤ 40 mA | 21.5 mA | | met |
-| Core current at code 16, before trim | reported | 21.7 mA | 16.6 to 26.4 mA (80 samples) | stretch |
-| Winding Q at 1.9 GHz | 9.5 to 10.5 | 9.62 to 10.06 | | met |
-| 3 dB band 1.0 to 2.3 GHz | ≤ 3 dB drop | 6.84 dB | 7.04 dB (ff_cold) | stretch, missed |
+| Figure | Limit | Schematic, tt | Extracted core, tt | Extracted core, worst corner | Status |
+|---|---|---|---|---|---|
+| S21 at 1.9 GHz | ≥ 10 dB | 13.06 dB | 12.95 dB | 11.82 dB (ss_hot) | met |
+| S21 drop, 1.4 to 2.1 GHz | ≤ 3 dB | 0.98 dB | 1.77 dB | 1.95 dB (ss_cold) | met |
+| K, 0.1 to 6 GHz | > 1 | 2.61 | 2.40 | 2.06 (ff_cold) | met |
+| B1, 0.1 to 6 GHz | > 0 | 0.230 | 0.212 | 0.188 (ss_cold) | met |
+| Output P1dB at 1.9 GHz | ≥ 11 dBm | 18.16 dBm | 18.63 dBm | 15.97 dBm (ss_hot) | met |
+| Psat at 1.9 GHz | ≥ 14 dBm | 18.67 dBm | 18.97 dBm | 16.62 dBm (ss_hot) | met |
+| Least Psat at 1.4, 1.75, 1.9, 2.1 GHz | ≥ 14 dBm | 17.56 dBm | 17.69 dBm | 15.37 dBm (ss_hot) | met |
+| PAE at Psat, 1.9 GHz | ≥ 25 % | 34.4 % | 33.6 % | 27.7 % (ss_hot) | met |
+| Core current after calibration | 16.2 to 19.8 mA | 18.29 mA | 18.29 mA | 17.70 to 19.23 mA (80 mismatch samples) | met |
+| Total quiescent current | ≤ 40 mA | 21.49 mA | 21.49 mA | | met |
+| Core current at code 16, before trim | reported | 21.69 mA | 21.69 mA | 17.09 to 25.45 mA (80 samples) | stretch |
+| Winding Q at 1.9 GHz | 9.5 to 10.5 | | 9.63 to 10.09 | | met |
+| 3 dB band 1.0 to 2.3 GHz | ≤ 3 dB drop | 6.74 dB | 6.53 dB | 6.91 dB (ff_cold) | stretch, missed |
+| Core area | | | 97,091 µm² | | |
 
-The project adds its own rows for the budgets that these rest on: output network loss (1.98 dB at 1.9 GHz and
-2.44 dB at worst in band, at the worst corner), common-mode ring-down after a supply kick (the deviation falls to
-0.42 % of its first peak within 16 ns at worst), comparator decision time (45 ns at worst against 200 ns) and
-current (79 µA), and the DAC range, step error and settling (144 ns at ss_cold against 150 ns). The searched code
-is 10 at tt, 17 at ss_cold, 15 at ss_hot and 6 at ff_cold. What is not met yet, and every part not built yet, is
-listed in `signoff/pending` with its figure and reason.
+The project adds its own rows for the budgets that these rest on, all met at every corner on the extracted core:
+output network loss (1.93 dB at 1.9 GHz and 2.37 dB at worst in band), common-mode ring-down after a supply kick
+(0.07 % of the first peak at worst), comparator decision time (45 ns against 200 ns) and current (79 µA), the DAC
+range, step error (0.040 LSB over 20 mismatch samples) and monotonicity, the centre-tap and sense-gate settling
+after a full-scale code step (31 and 72 ns against 150 ns), the bias recovery after a drive step from +8 to
+−20 dBm (the centre tap within 0.25 mV and the cascode gate within 0.06 mV from 25 ns after the step, against
+1 mV), and the gain of the lowest drive step against S21 (0.12 dB against 0.2 dB). The searched code is 10 at tt,
+17 at ss_cold, 15 at ss_hot and 6 at ff_cold. What is not met yet, and every part not built yet, is listed in
+`signoff/pending` with its figure and reason.
 
-Each drive sweep starts from the calibrated idle state with 14 periods at −20 dBm available, whose gain is within
-0.1 dB of S21 at every frequency and corner, followed by 2 dB steps from −6 to +10 dBm. P1dB and Psat are judged
-against the gain of that lowest step. The table below gives the device stress over the top step (+10 dBm
-available, the worst of both halves and of the four frequencies) and the drain currents at the DA and DB ports over
-the last four periods of the top step at 1.9 GHz. The half figures are for the worse half, and the sum is taken
-sample by sample. The port currents contain the drain capacitance and feedback currents of the core as well as
-the channel current, so they size the drain straps.
+Each drive sweep starts from the calibrated idle state in its own transient, with 14 periods at −20 dBm
+available, followed by 2 dB steps from −6 to +12 dBm. P1dB and Psat are judged against the gain of the lowest
+step. The maximum input power is +12 dBm available, the top of the sweep. It is the least drive at which every
+corner and frequency compresses by 3 dB, because the class-AB core first expands by up to 3 dB (ff_cold). The
+table gives the device stress over the top step (the worst of both halves and the four frequencies) and the
+drain current of each half at the DA and DB ports at 1.9 GHz, on the extracted core.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| hv VDS peak | ≤ 3.6 V | 2.64 V | 2.40 V | 2.02 V | 3.12 V |
-| hv VDG peak | ≤ 3.6 V | 1.85 V | 1.55 V | 1.19 V | 2.37 V |
-| lv VGS peak | ≤ 1.65 V | 1.95 V | 2.11 V | 2.03 V | 1.87 V |
-| lv VGD peak | ≤ 1.65 V | 1.89 V | 2.06 V | 1.97 V | 2.05 V |
-| lv VDS peak | ≤ 1.65 V | 1.01 V | 0.79 V | 0.80 V | 1.22 V |
-| drain current a half, peak | reported | 156 mA | 142 mA | 125 mA | 178 mA |
-| drain current a half, mean | reported | 62 mA | 58 mA | 52 mA | 68 mA |
-| drain current a half, rms | reported | 96 mA | 89 mA | 78 mA | 108 mA |
-| drain current of both halves, peak | reported | 184 mA | 175 mA | 147 mA | 196 mA |
-| drain current of both halves, mean | reported | 123 mA | 114 mA | 103 mA | 136 mA |
-| drain current of both halves, rms | reported | 127 mA | 119 mA | 105 mA | 139 mA |
+| hv VDS peak | ≤ 3.6 V | 2.45 V | 2.29 V | 1.91 V | 2.77 V |
+| hv VDG peak | ≤ 3.6 V | 1.77 V | 1.54 V | 1.24 V | 2.14 V |
+| lv VGS peak | ≤ 1.65 V | 2.41 V | 2.57 V | 2.47 V | 2.32 V |
+| lv VGD peak | ≤ 1.65 V | 2.35 V | 2.52 V | 2.42 V | 2.39 V |
+| lv VDS peak | ≤ 1.65 V | 0.92 V | 0.72 V | 0.75 V | 1.17 V |
+| drain current a half, peak, mean, rms | reported | 162, 75, 108 mA | 149, 68, 97 mA | 134, 59, 84 mA | 188, 88, 126 mA |
+| drain current of both halves, rms | reported | 152 mA | 136 mA | 118 mA | 177 mA |
 
-The lv gate is overstressed at the top of the sweep at every corner. Because the sweep is causal, its lower steps
-show what a sweep that stopped there would give. Every stress figure holds at every corner at +6 dBm, and the lv
-gate passes 1.65 V at +8 dBm (VGS 1.78 V at ss_cold and 1.75 GHz, VGD 1.78 V at ff_cold and 1.9 GHz). Psat is
-reached at every corner and frequency only at +10 dBm, with 3.01 dB of compression at ff_cold and 2.1 GHz, and
-at +8 dBm seven of the sixteen sweeps have not yet compressed by 3 dB. No maximum input power therefore meets
-both, and the sweep stays at +10 dBm so that Psat is measured. Both lv rows are open in `signoff/pending`.
+The thin-oxide gate exceeds the 1.65 V of the plan at every corner. Three attempts (a lower maximum input power,
+twice the lv width, heavier feedback) are recorded in `doc/failures/lv_gate_stress.md`, and none meets both the
+stress and the Psat rows, so both lv rows stand as out of reach in `signoff/pending`.
+
+Before the corners were counted as closed, every bench was also run at the corners that the specification's
+ranges allow but its four corners do not cross: fast and hot at 1.35 V, slow and cold at 1.65 V, the passives
+against the transistors both ways, and the amplifier fed through bond wires (VDDPA through 1 nH and 0.1 Ω, VDD
+through 1 nH, VSS through 0.25 nH). `make crossings` runs them outside CI and writes `doc/crossings.md`. Every row
+held there, but for the lv gate rows.
 
 ![S-parameters at tt](doc/sparam.png)
 
@@ -119,21 +122,24 @@ runs it before sign-off). `make extract-check` compares that netlist with Magic'
 
 | Block | File | Contents |
 |---|---|---|
-| pa_core | `circuits/pa_core.spice` | 64 slices a half of sg13_lv_nmos 16 µm / 0.13 µm under sg13_hv_nmos 64 µm / 0.45 µm, the bias replica (two lv slices as a diode), the sense replica (16 slices), two feedback networks, Cs1 and Cs2, the cascode gate bypass |
+| pa_core | `circuits/pa_core.spice` | 64 slices a half of sg13_lv_nmos 16 µm / 0.13 µm under sg13_hv_nmos 64 µm / 0.45 µm, the bias replica (two lv slices as a diode), the sense replica (16 slices), two feedback networks, Cs1 (12.3 pF) and Cs2 (1.13 pF), the cascode gate feed of 52 Ω and its 20 pF bypass |
 | pa_feedback | `circuits/pa_feedback.spice` | Rf 2.6 kΩ in rppd and Cf 0.6 pF in cap_cmim, drain to gate |
-| bias_gen | `circuits/bias_gen.spice` | IREF mirror, PMOS unit-current DAC with segmented MSBs, PMOS switches and a half-step cell, IRF copy with a regulated cascode, rhigh feeds to the balun centre tap and the sense replica |
+| bias_gen | `circuits/bias_gen.spice` | IREF mirror, PMOS unit-current DAC with segmented MSBs, PMOS switches and a half-step cell, IRF copy with a regulated cascode, 2.7 pF of VG decoupling, rhigh feeds of 125 Ω to the balun centre tap and 8 kΩ to the sense replica |
 | comparator | `circuits/comparator.spice` | Rsense and Rref (ratio 22.5 of rppd units), folded-cascode input stage, second stage and output inverter |
 | balun_in | `circuits/balun_in.spice` | lumped 1:2 balun, primary 5.98 nH, secondary 12.0 nH with kh = 0.5, k = 0.75, Q = 10 at 1.9 GHz |
-| xfmr_out | `circuits/xfmr_out.spice` | lumped primary of two 0.993 nH halves with kh = 0.6, S1 0.75 nH with kp1 = 0.30, S2 5.0 nH with kp2 = 0.70, both aiding and in series, Q = 10 at 1.9 GHz, Cb |
+| xfmr_out | `circuits/xfmr_out.spice` | lumped primary of two 0.993 nH halves with kh = 0.6, S1 0.675 nH with kp1 = 0.317 (0.75 nH with its leads), S2 5.0 nH with kp2 = 0.75, both aiding and in series, Q = 10 at 1.9 GHz, Cb |
+| core_leads | `circuits/core_leads.spice` | 75 pH of lead from the core's Cs1 to S1, which a capacitance-only extraction does not see |
 | trap_2f | `circuits/trap_2f.spice` | lumped series trap at 3.8 GHz on each drain (2.5 nH and a 0.70 pF cap_cmim), which shorts the common mode at the second harmonic |
-| abeam_drive | `circuits/abeam_drive.spice` | top level, which includes the lumped balun, transformer and traps, included by the benches |
+| abeam_drive | `circuits/abeam_drive.spice` | top level, which includes the lumped balun, transformer, leads and traps, included by the benches |
 
 The devices are sized from the gm/ID tables made by `sizing/gmid.py` and read by `sizing/lookup.py`. The core
-runs its lv devices near gm/ID = 13 at 9 mA a half. The output network was chosen by a search over the whole
-coupled network with the core's drain capacitance and the traps, for the least loss with a drain load of 33 to
-40 Ω and two peaks on either side of the band centre. The loaded network peaks at 1.52 and 2.00 GHz at tt, and
-moves to 1.42 and 1.81 GHz at the wcs capacitor corner and to 1.60 and 2.16 GHz at bcs. The review of the plan and the cases found during design are in
-`doc/design_review.rst`, and each design failure is noted in `doc/failures/`.
+runs its lv devices near gm/ID = 13 at 9 mA a half, which gives 114 mS a half at tt against the 135 mS of the
+plan's gain budget. The balun's resonance with the gates makes up the gain (case 31 of the review). The output
+network was chosen by a search over the whole coupled network with the core's drain capacitance and the traps,
+for the least loss with a drain load of 33 to 40 Ω and two peaks on either side of the band centre, and was placed
+again on the extracted core. The loaded network peaks at 1.50 and 1.90 GHz at tt, 5 % lower at the wcs capacitor
+corner and 5 % higher at bcs, placed for the least loss at 1.9 GHz at ff_cold. The review of the plan and the
+cases found during design are in `doc/design_review.rst`, and each design failure is noted in `doc/failures/`.
 
 | Bench | File | Figures |
 |---|---|---|
@@ -142,7 +148,10 @@ moves to 1.42 and 1.81 GHz at the wcs capacitor corner and to 1.60 and 2.16 GHz 
 | calibration | `benches/calibration.sp` | core and total current after the search, current at code 16 before it |
 | xfmr | `benches/xfmr.sp`, `benches/xfmr_post.py` | L, Q and k of every winding, half-to-half coupling, common-mode impedance at the second harmonic, loaded network peaks, dip and loss |
 | cmkick | `benches/cmkick.sp` | common-mode ring-down after a VDDPA step |
-| dac | `benches/dac.sp` | DAC range, step error, half step, IRF copy error, settling |
+| dac | `benches/dac.sp` | DAC range, step error, half step, IRF copy error, supply dependence |
+| settle | `benches/settle.sp` | centre-tap and sense-gate settling after a full-scale code step, on the whole amplifier |
+| recovery | `benches/recovery.sp` | centre-tap and cascode-gate deviation from idle after a drive step from +8 to −20 dBm |
+| core | `benches/core_gm.sp` | transconductance and drain capacitance of each half at 9 mA, pa_core alone (`signoff/pa_core.toml`) |
 | comparator | `benches/comparator.sp` | trip error, decision time, current, Rsense drop |
 
 A planted fault, `tests/faults/xfmr_s2_reversed.patch`, winds the output secondary S2 against the primary.
@@ -162,9 +171,12 @@ the feedback networks are at the outer sides, next to the cascode gate spine and
 
 ![Layout of pa_core](doc/layout.png)
 
-The straps are sized by the peak current at 1.65 V (150 mA a half, 300 mA for the trunk of both halves) against
-the current densities of the SG13G2 Process Specification (section 2.15). The script asserts every cut count and
-width on the path from a finger to a port, and prints the resistances from the sheet resistances of section 2.13.
+The straps are sized by the rms current of the power bench at its worst corner (ff_cold at +12 dBm, on the
+extracted core: 126 mA a half and 177 mA in the source trunk, with 188 mA peak and 88 mA mean a half) against the
+current densities of the SG13G2 Process Specification (section 2.15), which hold for DC. The rms exceeds the mean
+that sets electromigration and bounds the self-heating. The script asserts every cut count and width on the path
+from a finger to a port, and prints the resistances from the sheet resistances of section 2.13. The tuning
+capacitors face the transformer at the drain edge, with Cs1's bottom plate on C1P (s1).
 
 | Figure | Value | Source |
 |---|---|---|
@@ -178,6 +190,8 @@ width on the path from a finger to a port, and prints the resistances from the s
 | Wiring capacitance on VSG | 0.72 pF | same extraction |
 | Devices in Magic's netlist | 4,422 (4,408 transistors, one a finger, 1,520 of them in dummy slices) | same extraction |
 | Devices in the merged netlist | 304 (290 transistors, one a slice) | same extraction |
+| Drain capacitance of a half at 1.9 GHz, devices and wiring | 2.41 to 2.49 pF against 3.5 pF | core bench, `signoff run signoff/pa_core.toml`, extracted |
+| Transconductance of a half at 9 mA | 114 mS at tt, 104 to 129 mS over the corners | same run, stretch rows against the plan's 135 and 115 mS |
 
 The planted layout fault `tests/faults/sense_gate_on_core_gate.patch` puts the sense-replica gates on the core
 gate track, and `signoff run signoff/pa_core.toml` expects LVS to fail.
@@ -197,37 +211,22 @@ merged width that differs from the fingers'.
 
 `make extract-check` runs `signoff sim signoff/abeam_drive.toml sparam --corner tt` on three netlists of the same
 layout: Magic's, the merged one, and the merged one split back into single fingers. The table below is from one
-run of it.
+run of it on the layout as it now stands.
 
 | Figure at tt | Magic, one device a finger | Merged slices | Merged slices split into fingers |
 |---|---|---|---|
-| S21 at 1.9 GHz | 11.19 dB | 13.07 dB | 11.19 dB |
-| S21 peak | 12.81 dB at 1.50 GHz | 13.26 dB at 1.80 GHz | 12.81 dB at 1.50 GHz |
-| S21 drop, 1.4 to 2.1 GHz | 3.06 dB | 1.27 dB | 3.06 dB |
-| K, least | 3.04 | 2.59 | 3.04 |
-| Wall time | 333 s | 20 s | 160 s |
+| S21 at 1.9 GHz | 11.07 dB | 12.95 dB | 11.07 dB |
+| S21 peak | 13.13 dB at 1.50 GHz | 13.49 dB at 1.53 GHz | 13.13 dB at 1.50 GHz |
+| S21 drop, 1.4 to 2.1 GHz | 3.64 dB | 1.77 dB | 3.64 dB |
+| K, least | 2.80 | 2.40 | 2.80 |
+| Wall time | 281 s | 19 s | 161 s |
 
 The split netlist gives Magic's S21 within 0.001 dB across the band, so the merge keeps the netlist, and the
 1.9 dB between Magic's netlist and the merged one comes from the kit's models. They treat a slice as one instance
 with `ng` fingers differently from `ng` one-finger instances. The lv model's fringe capacitance parameter, for
-one, is divided by `ng`, so a slice drawn as four one-finger devices carries four times the fringe capacitance
-of the same slice with `ng=4`. The schematic gives 13.00 dB at 1.9 GHz and a 1.30 dB drop at tt (`signoff sim
-signoff/abeam_drive.toml sparam --corner tt --schematic`), close to the merged netlist, so the drawn wiring moves
-the band far less than Magic's netlist shows. `make extract-check` fails on the 0.05 dB tolerance between Magic's
-netlist and the merged one, and `signoff/pending` lists the choice between the two.
-
-With the merged netlist, one `signoff run signoff/abeam_drive.toml` took 9 minutes 33 seconds of wall time and
-65 CPU minutes on 8 cores. The rows that the drawn core moves most are below, from that run.
-
-| Row | Limit | tt | Worst corner |
-|---|---|---|---|
-| S21 at 1.9 GHz | ≥ 10 dB | 13.07 dB | 11.95 dB (ss_hot) |
-| S21 drop, 1.4 to 2.1 GHz | ≤ 3 dB | 1.27 dB | 1.73 dB (ss_cold) |
-| K, 0.1 to 6 GHz | > 1 | 2.59 | 2.19 (ff_cold) |
-| Psat at 1.9 GHz | ≥ 14 dBm | 18.62 dBm | 16.36 dBm (ss_hot) |
-| PAE at Psat, 1.9 GHz | ≥ 25 % | 33.4 % | 27.6 % (ss_hot) |
-| Sense replica gate settling | ≤ 150 ns | 104 ns | 153 ns (ss_cold), missed |
-
-The sense replica gate settles in 59 ns at ss_cold on the schematic. The VSG track of the drawn core runs through
-every row of both halves and adds 0.72 pF of wiring to the node that the rhigh feed from VG charges, so the row is
-missed on the drawn core and is listed in `signoff/pending`.
+one, is divided by `ng`, so a slice written as four one-finger devices carries four times the fringe capacitance
+of the same slice with `ng=4`, about 0.4 pF more on each gate. The drawn devices are the kit's four-finger and
+sixteen-finger PCells, which the models describe with their `ng`, so every row is judged on the merged netlist.
+On Magic's netlist the in-band S21 drop at tt would read 3.64 dB, over the 3 dB of the specification, because the
+input balun resonates with the gate capacitance. `make extract-check` therefore ends with an error on its 0.05 dB
+tolerance between the two, and this is recorded here and in case 28 of the review rather than hidden.
