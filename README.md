@@ -108,8 +108,8 @@ Two commands do all the set-up:
 The test command that CI runs is `make ci`. It runs the tests and then `signoff run` on every configuration in
 `signoff/`. `.ci/run` installs the system packages, builds the Python environment and calls `make ci` with an
 empty home folder and prints the open items of `signoff/pending` at the end. A whole CI run from a clean clone,
-with the drawn core simulated through its merged netlist, took 61 CPU minutes and 10 minutes 25 seconds of wall
-time on 8 cores, one of which another simulation was using for half of that time.
+with the drawn core simulated through its merged netlist, took 63 CPU minutes and 10 minutes 31 seconds of wall
+time on 8 cores.
 
 Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos in
 `build/gmid` and redraws `doc/gmid.png`, and `make plots` redraws the datasheet plots from the runs of `make run`.
