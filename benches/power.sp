@@ -2,43 +2,10 @@ abeam-drive drive sweeps from a 50 ohm source into 50 ohm
 
 .include $ROOT/circuits/abeam_drive.spice
 
-* supplies
-* chip = 1 feeds the supplies through bond wires and the ground through the package
-.param chip=0
-.if (chip == 1)
-vpa pa_pin 0 {vdd}
-lpa pa_pin pa_wire 1n
-rpa pa_wire vddpa 0.1
-vdd dd_pin 0 {vdd}
-ldd dd_pin vdd 1n
-lss vss 0 0.25n
-.else
-vpa vddpa 0 {vdd}
-vdd vdd 0 {vdd}
-vss vss 0 0
-.endif
+.include $ROOT/benches/sources.inc
 
 * supply setting, for the DC power drawn from both sources
 bsupply supply 0 v={vdd}
-
-* reference current with 1 Mohm source resistance
-iref vdd nref 100u
-rref vdd nref 1meg
-vref nref iref 0
-
-* code pins driven through 1 kohm
-vc4 nc4 0 0
-vc3 nc3 0 0
-vc2 nc2 0 0
-vc1 nc1 0 0
-vc0 nc0 0 0
-vdh ndh 0 0
-rc4 nc4 c4 1k
-rc3 nc3 c3 1k
-rc2 nc2 c2 1k
-rc1 nc1 c1 1k
-rc0 nc0 c0 1k
-rdh ndh dh 1k
 
 * drive staircase at fdrive, one transient for each frequency
 * A small-signal step at psmall for 14 periods, then nsteps steps of pstep dB ending at ptop, 7 periods each.

@@ -2,39 +2,18 @@ abeam-drive bias recovery after a drive step
 
 .include $ROOT/circuits/abeam_drive.spice
 
-* supplies
-vpa vddpa 0 {vdd}
-vdd vdd 0 {vdd}
-
-* reference current with 1 Mohm source resistance
-iref vdd nref 100u
-rref vdd nref 1meg
-vref nref iref 0
-
-* code pins driven through 1 kohm
-vc4 nc4 0 0
-vc3 nc3 0 0
-vc2 nc2 0 0
-vc1 nc1 0 0
-vc0 nc0 0 0
-vdh ndh 0 0
-rc4 nc4 c4 1k
-rc3 nc3 c3 1k
-rc2 nc2 c2 1k
-rc1 nc1 c1 1k
-rc0 nc0 c0 1k
-rdh ndh dh 1k
+.include $ROOT/benches/sources.inc
 
 * drive at 1.9 GHz: idle, then the top of the power sweep, then -20 dBm available
 * Steps fall on whole periods, where the sine crosses zero.
 .param fdrive=1.9e9 ptop=8 plow=-20
 .param ton={6/fdrive} toff={70/fdrive}
 bamp namp 0 v=time < ton ? 0 : (time < toff ? 0.63246*pow(10, ptop/20) : 0.63246*pow(10, plow/20))
-bsrc nsrc 0 v=v(namp)*sin(2*pi*fdrive*time)
+bsrc nsrc vss v=v(namp)*sin(2*pi*fdrive*time)
 rs nsrc rfin 50
-rl rfout 0 50
+rl rfout vss 50
 
-xdut rfin rfout vddpa vdd 0 iref c4 c3 c2 c1 c0 dh cmp abeam_drive
+xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp abeam_drive
 ccmp cmp 0 10f
 
 .control

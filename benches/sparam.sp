@@ -2,40 +2,7 @@ abeam-drive small-signal S-parameters
 
 .include $ROOT/circuits/abeam_drive.spice
 
-* supplies
-* chip = 1 feeds the supplies through bond wires and the ground through the package
-.param chip=0
-.if (chip == 1)
-vpa pa_pin 0 {vdd}
-lpa pa_pin pa_wire 1n
-rpa pa_wire vddpa 0.1
-vdd dd_pin 0 {vdd}
-ldd dd_pin vdd 1n
-lss vss 0 0.25n
-.else
-vpa vddpa 0 {vdd}
-vdd vdd 0 {vdd}
-vss vss 0 0
-.endif
-
-* reference current with 1 Mohm source resistance
-iref vdd nref 100u
-rref vdd nref 1meg
-vref nref iref 0
-
-* code pins driven through 1 kohm
-vc4 nc4 0 0
-vc3 nc3 0 0
-vc2 nc2 0 0
-vc1 nc1 0 0
-vc0 nc0 0 0
-vdh ndh 0 0
-rc4 nc4 c4 1k
-rc3 nc3 c3 1k
-rc2 nc2 c2 1k
-rc1 nc1 c1 1k
-rc0 nc0 c0 1k
-rdh ndh dh 1k
+.include $ROOT/benches/sources.inc
 
 * 50 ohm ports, 1 V EMF so that S11 = 2 V1 - 1 and S21 = 2 V2
 * The ports return to the IP's VSS, as ground-signal-ground probes on its pads do.
