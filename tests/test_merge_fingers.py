@@ -7,6 +7,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 SCRIPT = ROOT / "layout" / "merge_fingers.py"
@@ -72,27 +74,23 @@ def test_dummy_dropped(tmp_path):
     assert all(len(set(nodes)) > 1 for nodes, _, _ in transistors(out.read_text()))
 
 
-def test_bad_line(tmp_path):
-    print("refusing a length that is not a number")
-    done, out = merge("merge_bad_line.spice", tmp_path)
+REFUSED = [
+    ("refusing a length that is not a number", "merge_bad_line.spice",
+     ["merge_bad_line.spice:6: '0.1.3u' is not a number"]),
+    ("refusing three lv fingers against two a slice", "merge_odd_fingers.spice",
+     ["3 fingers", "not a whole multiple of the schematic's 2 fingers a slice"]),
+    ("refusing three lv slices against two in the schematic", "merge_extra_slice.spice",
+     ["make 3 slices, the schematic has 2"]),
+]
+
+
+@pytest.mark.parametrize("about, case, messages", REFUSED, ids=[case for _, case, _ in REFUSED])
+def test_refused(tmp_path, about, case, messages):
+    print(about)
+    done, out = merge(case, tmp_path)
     assert done.returncode != 0
-    assert "merge_bad_line.spice:6: '0.1.3u' is not a number" in done.stderr
-    assert not out.exists()
-
-
-def test_finger_count_not_a_multiple(tmp_path):
-    print("refusing three lv fingers against two a slice")
-    done, out = merge("merge_odd_fingers.spice", tmp_path)
-    assert done.returncode != 0
-    assert "3 fingers" in done.stderr and "not a whole multiple of the schematic's 2 fingers a slice" in done.stderr
-    assert not out.exists()
-
-
-def test_slice_count_differs(tmp_path):
-    print("refusing three lv slices against two in the schematic")
-    done, out = merge("merge_extra_slice.spice", tmp_path)
-    assert done.returncode != 0
-    assert "make 3 slices, the schematic has 2" in done.stderr
+    for message in messages:
+        assert message in done.stderr
     assert not out.exists()
 
 
