@@ -1,6 +1,6 @@
 abeam-drive bias calibration from power-up
 
-.include $ROOT/circuits/abeam_drive.spice
+.include $ROOT/circuits/abeam_analog.spice
 
 * supplies ramped from zero in 200 ns, held at their DC value for operating points
 vpa vddpa 0 dc {vdd} pwl(0 0 200n {vdd})
@@ -40,7 +40,7 @@ rch nch dh 1k
 rs rfin 0 50
 rl rfout 0 50
 
-xdut rfin rfout vddpa vdd 0 iref c4 c3 c2 c1 c0 dh cmp abeam_drive
+xdut rfin rfout vddpa vdd 0 iref c4 c3 c2 c1 c0 dh cmp abeam_analog
 ccmp cmp 0 10f
 
 .control

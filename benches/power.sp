@@ -1,6 +1,6 @@
 abeam-drive drive sweeps from a 50 ohm source into 50 ohm
 
-.include $ROOT/circuits/abeam_drive.spice
+.include $ROOT/circuits/abeam_analog.spice
 
 .include $ROOT/benches/sources.inc
 
@@ -20,7 +20,7 @@ vac nin nsrc dc 0 ac 1
 rs nin rfin 50
 rl rfout vss 50
 
-xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp abeam_drive
+xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp abeam_analog
 ccmp cmp 0 10f
 
 .control

@@ -1,6 +1,6 @@
 abeam-drive bias recovery after a drive step
 
-.include $ROOT/circuits/abeam_drive.spice
+.include $ROOT/circuits/abeam_analog.spice
 
 .include $ROOT/benches/sources.inc
 
@@ -13,7 +13,7 @@ bsrc nsrc vss v=v(namp)*sin(2*pi*fdrive*time)
 rs nsrc rfin 50
 rl rfout vss 50
 
-xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp abeam_drive
+xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp abeam_analog
 ccmp cmp 0 10f
 
 .control

@@ -1,6 +1,6 @@
 abeam-drive gate bias settling after a full-scale code step
 
-.include $ROOT/circuits/abeam_drive.spice
+.include $ROOT/circuits/abeam_analog.spice
 
 * supplies
 vpa vddpa 0 {vdd}
@@ -25,7 +25,7 @@ rs rfin 0 50
 rl rfout 0 50
 
 * the balun centre tap carries both gates and both feedback networks, as in use
-xdut rfin rfout vddpa vdd 0 iref c4 c3 c2 c1 c0 dh cmp abeam_drive
+xdut rfin rfout vddpa vdd 0 iref c4 c3 c2 c1 c0 dh cmp abeam_analog
 ccmp cmp 0 10f
 
 .control

@@ -1,4 +1,4 @@
-* abeam-drive top level
+* abeam-drive analog part
 
 * lumped passives outside the drawn core
 .include $ROOT/circuits/balun_in.spice
@@ -6,7 +6,7 @@
 .include $ROOT/circuits/trap_2f.spice
 .include $ROOT/circuits/core_leads.spice
 
-.subckt abeam_drive RFIN RFOUT VDDPA VDD VSS IREF CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 DH_IN CMP
+.subckt abeam_analog RFIN RFOUT VDDPA VDD VSS IREF D4 D3 D2 D1 D0 DH CMP
 
 * input balun, gates biased from VGB through its centre tap
 xbalun RFIN ga gb vgb VSS balun_in
@@ -23,10 +23,10 @@ xout da db VDDPA s1 sm RFOUT VSS xfmr_out
 xtrapa da VSS trap_2f
 xtrapb db VSS trap_2f
 
-* bias generator, code from the pins
-xbias IREF CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 DH_IN vg vgb vsg irf biasn VDD VSS bias_gen
+* bias generator
+xbias IREF D0 D1 D2 D3 D4 DH vg vgb vsg irf biasn VDD VSS bias_gen
 
 * sense comparator
 xcmp isns irf biasn CMP VDD VSS comparator
 
-.ends abeam_drive
+.ends abeam_analog
