@@ -130,7 +130,7 @@ runs it before sign-off). `make extract-check` compares that netlist with Magic'
 | xfmr_out | `circuits/xfmr_out.spice` | lumped primary of two 0.993 nH halves with kh = 0.6, S1 0.675 nH with kp1 = 0.317 (0.75 nH with its leads), S2 5.0 nH with kp2 = 0.75, both aiding and in series, Q = 10 at 1.9 GHz, Cb |
 | core_leads | `circuits/core_leads.spice` | 75 pH of lead from the core's Cs1 to S1, which a capacitance-only extraction does not see |
 | trap_2f | `circuits/trap_2f.spice` | lumped series trap at 3.8 GHz on each drain (2.5 nH and a 0.70 pF cap_cmim), which shorts the common mode at the second harmonic |
-| abeam_drive | `circuits/abeam_drive.spice` | top level, which includes the lumped balun, transformer, leads and traps, included by the benches |
+| abeam_analog | `circuits/abeam_analog.spice` | analog part of the top level with the DAC code pins, which includes the lumped balun, transformer, leads and traps, included by the RF benches |
 
 The devices are sized from the gm/ID tables made by `sizing/gmid.py` and read by `sizing/lookup.py`. The core
 runs its lv devices near gm/ID = 13 at 9 mA a half, which gives 114 mS a half at tt against the 135 mS of the
