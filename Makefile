@@ -11,7 +11,7 @@ MERGED := build/extracted/pa_core_merged.spice
 
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all venv check gmid plots layout layout-plot extract extract-check run crossings ci clean
+.PHONY: all venv check gmid plots rtl layout layout-plot extract extract-check run crossings ci clean
 
 all: check
 
@@ -35,6 +35,12 @@ gmid: venv
 plots: venv
 	$(PY) doc/plots.py
 
+# Search logic compiled by Icarus for the co-simulation with the transistors
+rtl: build/rtl/cal_sar.vvp
+build/rtl/cal_sar.vvp: rtl/cal_sar.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
 # Drawn core: the PCells run in $PYTHON_EXE (KLayout), the script itself in the environment
 layout: venv
 	$(PY) layout/pa_core.py
@@ -57,7 +63,7 @@ extract-check: extract
 # Whole amplifier at typical: calibration, S-parameters, drive sweeps
 # signoff sim exits non-zero while a row is unmet or not measured (cal_cycles waits for
 # the search logic), so each bench runs to the end and its verdict is printed with the tables.
-run: extract
+run: extract rtl
 	@for bench in calibration sparam power; do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || echo "run: signoff sim $$bench ended non-zero, its verdict is above"; \
 	done
@@ -68,7 +74,7 @@ crossings: extract
 	$(PY) doc/crossings.py
 
 # Everything that CI runs
-ci: check extract
+ci: check extract rtl
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending

@@ -1,8 +1,8 @@
-abeam-drive bias calibration from power-up
+abeam-drive bias calibration by cal_sar from power-up
 
-.include $ROOT/circuits/abeam_analog.spice
+.include $ROOT/circuits/abeam_drive.spice
 
-* supplies ramped from zero in 200 ns, held at their DC value for operating points
+* supplies ramped from zero in 200 ns
 vpa vddpa 0 dc {vdd} pwl(0 0 200n {vdd})
 vdd vdd 0 dc {vdd} pwl(0 0 200n {vdd})
 
@@ -11,77 +11,96 @@ iref vdd nref 100u
 rref vdd nref 1meg
 vref nref iref 0
 
-* code pins follow VDD through 1 kohm
-* The untrimmed setting (code 16, DH high) holds until 600 ns, then the searched one. Operating
-* points see the select source at its DC value of 1, so the search sets the searched bits alone.
-vsel nsel 0 dc 1 pwl(0 0 600n 0 601n 1)
-vu4 nu4 0 dc 1
-vuh nuh 0 dc 1
-vb4 nb4 0 dc 0
-vb3 nb3 0 dc 0
-vb2 nb2 0 dc 0
-vb1 nb1 0 dc 0
-vb0 nb0 0 dc 0
-vbh nbh 0 dc 0
-bc4 nc4 0 v=v(vdd)*(v(nsel)*v(nb4)+(1-v(nsel))*v(nu4))
-bc3 nc3 0 v=v(vdd)*v(nsel)*v(nb3)
-bc2 nc2 0 v=v(vdd)*v(nsel)*v(nb2)
-bc1 nc1 0 v=v(vdd)*v(nsel)*v(nb1)
-bc0 nc0 0 v=v(vdd)*v(nsel)*v(nb0)
-bch nch 0 v=v(vdd)*(v(nsel)*v(nbh)+(1-v(nsel))*v(nuh))
-rc4 nc4 c4 1k
-rc3 nc3 c3 1k
-rc2 nc2 c2 1k
-rc1 nc1 c1 1k
-rc0 nc0 c0 1k
-rch nch dh 1k
+* 10 MHz clock with 1 ns edges through 50 ohm
+vclk nclk 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk nclk clk 50
+
+* reset released at trelease, once the supplies and IREF have settled
+.param trelease=420n tmanual=4.3u
+vrst nrst 0 pwl(0 0 {trelease} 0 {trelease+2n} {vdd})
+rrst nrst rst_n 1k
+
+* test mode after the search, code 16 with DH, for the untrimmed current
+* The untrimmed current is a DC state of the circuit, so it is taken after the search, which
+* must start at reset release.
+vmanual nmanual 0 pwl(0 0 {tmanual} 0 {tmanual+2n} {vdd})
+rmanual nmanual manual 1k
+vcode nhigh 0 {vdd}
+rci4 nhigh ci4 1k
+rci3 ci3 0 1k
+rci2 ci2 0 1k
+rci1 ci1 0 1k
+rci0 ci0 0 1k
 
 * 50 ohm terminations, RF idle
 rs rfin 0 50
 rl rfout 0 50
 
-xdut rfin rfout vddpa vdd 0 iref c4 c3 c2 c1 c0 dh cmp abeam_analog
-ccmp cmp 0 10f
+* outputs loaded by a pad each
+xdut rfin rfout vddpa vdd 0 iref clk rst_n manual ci4 ci3 ci2 ci1 ci0
++ co4 co3 co2 co1 co0 cmp done cal_err abeam_drive
+cco4 co4 0 50f
+cco3 co3 0 50f
+cco2 co2 0 50f
+cco1 co1 0 50f
+cco0 co0 0 50f
+ccmp cmp 0 50f
+cdone done 0 50f
+ccal_err cal_err 0 50f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option numdgt=9
 
-* search the bias code, MSB first, then add the half step
-echo "calibration: five-bit search over operating points"
-set code = 0
-set weight = 16
-foreach bit vb4 vb3 vb2 vb1 vb0
-  alter $bit dc=1
-  op
-  let trial = $code+$weight
-  let half = $weight/2
-  if v(cmp) < 0.5*v(vdd)
-    set code = "$&trial"
-  else
-    alter $bit dc=0
-  end
-  set weight = "$&half"
-end
-alter vbh dc=1
-echo "cal_code = $code"
+* run the search with the RF path idle
+* The step is bounded at 10 ns, because nothing moves faster than the bias between clock edges,
+* and the edges set their own breakpoints. The RF benches need reltol 1e-4, but at idle the
+* default 1e-3 gives the same currents (within 0.01 mA at tt) in half the time.
+echo "calibration: supply ramp, reset release at 420 ns, cal_sar search, test mode at 4.3 us"
+save i(vpa) i(vdd) v(vdd) v(cmp) v(done) v(cal_err) v(co4) v(co3) v(co2) v(co1) v(co0) v(clk)
+option reltol=1e-3
+tran 1n 5u 0 10n
 
-* power up at the untrimmed setting, then switch to the searched code
-* One transient carries both, because a second transient in one run does not start clean.
-echo "calibration: supply ramp, untrimmed to 600 ns, searched code after"
-save i(vpa) i(vdd) v(cmp)
-tran 1n 1000n
-meas tran iq_untrimmed avg i(vpa) from=500n to=600n
-meas tran iq_core avg i(vpa) from=900n to=1000n
-meas tran iq_vdd avg i(vdd) from=900n to=1000n
-meas tran cmp_final avg v(cmp) from=900n to=1000n
-let untrimmed = -1000*iq_untrimmed
+* count clock periods from reset release to DONE
+let ends = length(time)
+let vhalf = 0.5*v(vdd)[ends-1]
+meas tran t_done when v(done)=$&vhalf rise=1
+let cycles = (t_done-421n)/100n
+echo "cal_cycles = $&cycles"
+
+* read the code and the error flag after DONE
+meas tran code4 find v(co4) at=4.25u
+meas tran code3 find v(co3) at=4.25u
+meas tran code2 find v(co2) at=4.25u
+meas tran code1 find v(co1) at=4.25u
+meas tran code0 find v(co0) at=4.25u
+meas tran error_level find v(cal_err) at=4.25u
+let code = 16*(code4 gt vhalf)+8*(code3 gt vhalf)+4*(code2 gt vhalf)+2*(code1 gt vhalf)+(code0 gt vhalf)
+let error_flag = error_level gt vhalf
+echo "cal_code = $&code"
+echo "cal_err = $&error_flag"
+
+* quiescent currents from 200 ns after DONE, and at code 16 with DH in test mode
+let from_done = t_done+200n
+let to_done = t_done+400n
+meas tran iq_core avg i(vpa) from=$&from_done to=$&to_done
+meas tran iq_vdd avg i(vdd) from=$&from_done to=$&to_done
+meas tran iq_untrimmed avg i(vpa) from=4.8u to=5u
 let core = -1000*iq_core
 let total = -1000*(iq_core+iq_vdd)
-echo "iq_untrimmed_ma = $&untrimmed"
+let untrimmed = -1000*iq_untrimmed
 echo "iq_core_ma = $&core"
 echo "iq_total_ma = $&total"
-echo "cmp_final_v = $&cmp_final"
+echo "iq_untrimmed_ma = $&untrimmed"
+
+* keep the transient for the datasheet
+let icore = -1000*i(vpa)
+let vcmp = v(cmp)
+let vcode = 16*(v(co4) gt vhalf)+8*(v(co3) gt vhalf)+4*(v(co2) gt vhalf)+2*(v(co1) gt vhalf)+(v(co0) gt vhalf)
+let vdone = v(done)
+wrdata calibration_transient.txt icore vcmp vcode vdone
 .endc
 
 .end

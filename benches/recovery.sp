@@ -21,6 +21,9 @@ set num_threads=1
 option numdgt=9
 
 * search the bias code, MSB first, then add the half step
+* The search runs over operating points in place of cal_sar, whose 3.4 us search at an RF time
+* step would take about 500,000 steps. It finds the code that cal_sar finds in the calibration
+* bench (10 at tt, 17 at ss_cold, 15 at ss_hot and 6 at ff_cold).
 op
 let vh = v(vdd)
 set vhigh = "$&vh"
