@@ -60,14 +60,14 @@ extract: layout
 extract-check: extract
 	$(PY) layout/extract_check.py
 
-# Whole amplifier at typical: calibration, S-parameters, drive sweeps
-# signoff sim exits non-zero while a row is unmet or not measured (cal_cycles waits for
-# the search logic), so each bench runs to the end and its verdict is printed with the tables.
+# Whole amplifier at typical: cal_sar's search through d_cosim, the same search followed by drive
+# at 1.9 GHz, S-parameters and drive sweeps at calibrated bias
+# Each bench runs to the end whatever its verdict, which is printed with the tables.
 run: extract rtl
-	@for bench in calibration sparam power; do \
+	@for bench in calibration whole sparam power; do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || echo "run: signoff sim $$bench ended non-zero, its verdict is above"; \
 	done
-	@for bench in calibration sparam power; do cat $(SIM).$$bench/spec/table.md; echo; done
+	@for bench in calibration whole sparam power; do cat $(SIM).$$bench/spec/table.md; echo; done
 
 # Crossing corners outside CI, recorded in doc/crossings.md
 crossings: extract

@@ -1,0 +1,88 @@
+abeam-drive whole circuit, calibrated by cal_sar, then driven at 1.9 GHz
+
+.include $ROOT/circuits/abeam_drive.spice
+
+* supplies ramped from zero in 200 ns
+vpa vddpa 0 dc {vdd} pwl(0 0 200n {vdd})
+vdd vdd 0 dc {vdd} pwl(0 0 200n {vdd})
+bsupply supply 0 v=v(vdd)
+
+* reference current with 1 Mohm source resistance
+iref vdd nref 100u
+rref vdd nref 1meg
+vref nref iref 0
+
+* 10 MHz clock with 1 ns edges through 50 ohm, reset released at 420 ns
+vclk nclk 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk nclk clk 50
+vrst nrst 0 pwl(0 0 420n 0 422n {vdd})
+rrst nrst rst_n 1k
+
+* test mode off, code pins low
+rmanual manual 0 1k
+rci4 ci4 0 1k
+rci3 ci3 0 1k
+rci2 ci2 0 1k
+rci1 ci1 0 1k
+rci0 ci0 0 1k
+
+* drive at 1.9 GHz from trf, 8 periods at psmall, then 8 periods at ptop (dBm available)
+.param fdrive=1.9e9 trf=4u psmall=-20 ptop=12
+bamp namp 0 v=time < trf ? 0 : sqrt(0.4)*pow(10, ((time-trf)*fdrive < 8 ? psmall : ptop)/20)
+bsrc nsrc 0 v=v(namp)*sin(2*pi*fdrive*(time-trf))
+rs nsrc rfin 50
+rl rfout 0 50
+
+* time grid for the drive
+* This unloaded source sets a breakpoint every 1/64 period from trf, so the drive gets the power
+* bench's step while the search before it runs at its own 10 ns.
+vgrid ngrid 0 pulse(0 1 {trf} 1p 1p {0.5/(32*fdrive)-1p} {1/(32*fdrive)})
+rgrid ngrid 0 1k
+
+xdut rfin rfout vddpa vdd 0 iref clk rst_n manual ci4 ci3 ci2 ci1 ci0
++ co4 co3 co2 co1 co0 cmp done cal_err abeam_drive
+cco4 co4 0 50f
+cco3 co3 0 50f
+cco2 co2 0 50f
+cco1 co1 0 50f
+cco0 co0 0 50f
+ccmp cmp 0 50f
+cdone done 0 50f
+ccal_err cal_err 0 50f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* calibrate, then drive
+echo "whole: supply ramp, cal_sar search, DONE, then 1.9 GHz at -20 and +12 dBm available from 4 us"
+save v(namp) v(rfout) i(vpa) i(vdd) v(supply) v(done) v(co4) v(co3) v(co2) v(co1) v(co0)
+option reltol=1e-3
+tran 1n 4.00843u 0 10n
+
+* check that the search finished before the drive
+let ends = length(time)
+let vhalf = 0.5*v(supply)[ends-1]
+meas tran t_done when v(done)=$&vhalf rise=1
+let done_early = t_done lt 3.9u
+echo "whole_done_before_rf = $&done_early"
+meas tran code4 find v(co4) at=3.95u
+meas tran code3 find v(co3) at=3.95u
+meas tran code2 find v(co2) at=3.95u
+meas tran code1 find v(co1) at=3.95u
+meas tran code0 find v(co0) at=3.95u
+let code = 16*(code4 gt vhalf)+8*(code3 gt vhalf)+4*(code2 gt vhalf)+2*(code1 gt vhalf)+(code0 gt vhalf)
+echo "whole_code = $&code"
+
+* write the drive window for the post script
+let amp = v(namp)
+let vout = v(rfout)
+let ivddpa = -i(vpa)
+let ivdd = -i(vdd)
+let vsup = v(supply)
+wrdata whole_1g9.txt amp vout ivddpa ivdd vsup
+.endc
+
+.end
