@@ -54,6 +54,15 @@ extract: layout
 extract-check: extract
 	$(PY) layout/extract_check.py
 
+# Calibration logic through the OpenROAD flow, in build/flow
+.PHONY: flow flow-plot
+flow:
+	benches/flow.sh
+
+# Picture of the routed logic for the documents (KLayout's Python)
+flow-plot: flow
+	$(PYTHON_EXE) doc/cal_sar_layout.py
+
 # Whole amplifier at typical: calibration, S-parameters, drive sweeps
 # signoff sim exits non-zero while a row is unmet or not measured (cal_cycles waits for
 # the search logic), so each bench runs to the end and its verdict is printed with the tables.
