@@ -49,12 +49,16 @@ done
 
 # Check the GDS with the kit's full KLayout rules
 # Density is left out because its rules judge the whole chip or 800 um windows of it, which the
-# chip's fill step meets and a block this small can't meet alone.
+# chip's fill step meets and a block this small can't meet alone. One part (--mp=1) takes a third of
+# the CPU time of two. The deck exits 1 on violations too, which are then counted from its report.
 echo "flow: kit DRC without density"
 mkdir -p "$work/drc"
-if ! "$PYTHON_EXE" "$drc_deck" --path="$results/6_final.gds" --topcell=cal_sar --run_dir="$work/drc" \
-    --mp=2 --no_density >>"$log" 2>&1; then
-    tail -n 20 "$log" >&2
+drc_status=0
+"$PYTHON_EXE" "$drc_deck" --path="$results/6_final.gds" --topcell=cal_sar --run_dir="$work/drc" \
+    --mp=1 --no_density >"$run/drc.log" 2>&1 || drc_status=$?
+cat "$run/drc.log" >>"$log"
+if [ "$drc_status" -ne 0 ] && ! grep -q "Violations were detected" "$run/drc.log"; then
+    tail -n 20 "$run/drc.log" >&2
     fail "the kit's DRC failed"
 fi
 
