@@ -60,6 +60,15 @@ extract: layout
 extract-check: extract
 	$(PY) layout/extract_check.py
 
+# Calibration logic through the OpenROAD flow, in build/flow
+.PHONY: flow flow-plot
+flow:
+	benches/flow.sh
+
+# Picture of the routed logic for the documents (KLayout's Python)
+flow-plot: flow
+	$(PYTHON_EXE) doc/cal_sar_layout.py
+
 # Whole amplifier at typical: cal_sar's search through d_cosim, the same search followed by drive
 # at 1.9 GHz, S-parameters and drive sweeps at calibrated bias
 # Each bench runs to the end whatever its verdict, which is printed with the tables.
