@@ -343,3 +343,61 @@ Cases and their cover
        same 0.25 nH, K fell to 0.43 at 4.65 GHz at tt (sparam bench), so the
        RF ports need ground pads of their own in the package.
      - make crossings, corners tt_chip, ss_hot_chip and ff_cold_chip
+   * - 34
+     - The calibration bench with cal_sar through d_cosim took 128 s of CPU
+       a sample on the extracted core, which would make the 84 runs of CI
+       about 180 CPU minutes. Each clock edge through an input cell cost
+       about 45 time points, at the RF benches' reltol of 1e-4.
+     - serious
+     - CLK reaches its bridge without a cell, and the idle transient runs at
+       reltol 1e-3 with a 10 ns step limit: about 43 s a run, with the same
+       currents within 0.01 mA at tt and the same code at every corner
+       (doc/failures/calibration_run_time.md).
+     - CI time recorded in the README
+   * - 35
+     - With the logic acting, the current at code 16 with DH cannot be taken
+       before the search, because the search starts at reset release and
+       the logic holds code 0 during reset.
+     - moderate
+     - The calibration bench takes it after DONE, in test mode (MANUAL high
+       with CODE_IN = 16, which cal_sar passes with DH high). It is a DC
+       state, so the order does not move it: 21.69 mA at tt, as the old
+       bench gave before its search.
+     - stretch row iq_untrimmed, calibration bench
+   * - 36
+     - The RF benches search over operating points in place of cal_sar,
+       so they could settle on another code than the logic.
+     - moderate
+     - Compared at the four corners by hand: cal_sar through d_cosim finds
+       10 (tt), 17 (ss_cold), 15 (ss_hot) and 6 (ff_cold), as the search
+       over operating points does. The bench texts say so.
+     - calibration bench (cal_code printed), whole bench (whole_code)
+   * - 37
+     - No run showed the whole circuit doing its job with the logic acting:
+       the RF benches start from a searched code, and the calibration bench
+       keeps the RF path idle.
+     - moderate
+     - The whole bench powers up, lets cal_sar search through d_cosim and
+       then drives the amplifier at 1.9 GHz in the same transient. An
+       unloaded pulse source sets a breakpoint every 1/64 period from the
+       start of the drive, so the search keeps its 10 ns steps. At tt the
+       gain at -20 dBm is 13.01 dB against an S21 of 12.95 dB, and +12 dBm
+       gives 19.23 dBm.
+     - own rows whole_gain, whole_pout and whole_done at every corner
+   * - 38
+     - The flow's pins on the die's sides put a Metal3 CLK pin against the
+       power ring's via stack, a VDD to CLK spacing error that took the
+       router 19 iterations to clear.
+     - note
+     - Pins on the top and bottom edges only.
+     - row flow_violations (router DRC, antenna and the kit's KLayout DRC
+       without density rules)
+   * - 39
+     - The platform's extraction has one RC corner, so the slow and fast
+       timing both use the nominal parasitics.
+     - note
+     - The 5 % derate on cells and nets is the only allowance for wiring.
+       Hold slack is 0.097 ns at the fast corner, and setup slack is
+       24.8 ns at the slow one, bound by the 75 ns budget given to the
+       asynchronous inputs.
+     - rows flow_setup and flow_hold
