@@ -5,7 +5,8 @@ path of a multiband LTE handset. It takes a single-ended 50 Ω input and deliver
 50 Ω from 1.4 to 2.1 GHz, from a 1.35 to 1.65 V supply and from −40 to 105 °C. The band is held flat by a
 single-primary, double-secondary output transformer whose two secondaries are tuned by cap_cmim capacitors to
 two resonances on either side of the band centre. A class-AB bias generator with a 5-bit current DAC and a
-half-step cell sets the core to 18 mA, trimmed against a sense replica by a comparator.
+half-step cell sets the core to 18 mA. At power-up a five-bit successive-approximation search, cal_sar in
+SystemVerilog, trims it against a sense replica of the core through a comparator and raises DONE.
 
 ```
             balun_in (1:2)                pa_core                             xfmr_out
@@ -17,7 +18,7 @@ RFIN ──► P ║ S+ ───────────── GA ─ M1 lv ─
 IREF ─► bias_gen: mirror, 5-bit DAC + half step ─► bias replica (diode, in pa_core) ─► VG
 VDD ── Rsense ── sense replica (16 slices of the core cells) ──┐
 VDD ── Rref ──── IREF copy ────────────────────────────────────┴► comparator ─► CMP
-CODE_IN[4:0], DH_IN ─► DAC   (the search logic that will drive them is not built yet)
+CLK, RST_N, MANUAL, CODE_IN[4:0], CMP ─► cal_sar ─► D[4:0], DH ─► DAC;  CODE[4:0], DONE, CAL_ERR
 ```
 
 ## Results
