@@ -88,13 +88,16 @@ def fundamental(time, values, start, periods, frequency, points=POINTS_PER_PERIO
     return 2 * np.mean(grid_values * np.exp(-1j * phase))
 
 
-def measure_steps(data, frequency, periods=PERIODS, settle_periods=SETTLE_PERIODS):
-    """Pout, Pavs and Pdc of every drive step, in rising order of drive."""
+def measure_steps(data, frequency, periods=PERIODS, settle_periods=SETTLE_PERIODS, supply=True):
+    """Pout, Pavs and Pdc of every drive step, in rising order of drive.
+
+    With supply False the data need no supply columns, and Pdc and PAE are NaN.
+    """
     time = np.asarray(data["time"], dtype=float)
     if np.any(np.diff(time) <= 0):
         raise ValueError("the time column does not rise strictly")
     period = 1 / frequency
-    supply_power = data["vsup"] * (data["ivddpa"] + data["ivdd"])
+    supply_power = data["vsup"] * (data["ivddpa"] + data["ivdd"]) if supply else None
 
     steps = []
     for first, last in find_steps(time, data["amp"]):
@@ -111,9 +114,11 @@ def measure_steps(data, frequency, periods=PERIODS, settle_periods=SETTLE_PERIOD
         start = time[last] - periods * period
         selected = slice(first, last + 1)
         vout = fundamental(time[selected], data["vout"][selected], start, periods, frequency)
-        pdc = float(np.mean(resample(time[selected], supply_power[selected], start, periods, frequency)))
-        if pdc <= 0:
-            raise ValueError(f"the step at {amp:g} V draws no DC power ({pdc:g} W)")
+        pdc = float("nan")
+        if supply:
+            pdc = float(np.mean(resample(time[selected], supply_power[selected], start, periods, frequency)))
+            if pdc <= 0:
+                raise ValueError(f"the step at {amp:g} V draws no DC power ({pdc:g} W)")
         steps.append(Step(amp=abs(amp), begin=float(time[first]), start=start, stop=float(time[last]),
                           pavs_w=amp ** 2 / (8 * Z0), pout_w=abs(vout) ** 2 / (2 * Z0), pdc_w=pdc))
 

@@ -151,6 +151,18 @@ def test_step_powers():
     assert strong.stop - strong.start == pytest.approx(4 / frequency)
 
 
+def test_step_powers_without_supply():
+    # Check that the output figures stand without the supply columns, and that Pdc and PAE are NaN
+    frequency = 1.9e9
+    data = staircase(frequency, [0.5, 2.0, 1.0], [0.4, 1.0, 0.8], [5e-3, 10e-3, 8e-3])
+    bare = {name: data[name] for name in ("time", "amp", "vout")}
+    steps = power.measure_steps(bare, frequency, supply=False)
+    assert [step.pout_w for step in steps] == pytest.approx([0.16e-2, 0.64e-2, 1e-2], rel=5e-4)
+    assert all(np.isnan(step.pdc_w) and np.isnan(step.pae) for step in steps)
+    with pytest.raises(KeyError):
+        power.measure_steps(bare, frequency)
+
+
 def test_window_length_parameter():
     # Check that two periods still avoid the settling half of the step
     frequency = 1.75e9

@@ -1,0 +1,366 @@
+# Behavioural model and ACLR benches
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from abeam import aclr, behaviour, power  # noqa: E402
+from abeam.wrdata import read_wrdata, write_wrdata  # noqa: E402
+
+FREQUENCY = 1.9e9
+SOURCE = ROOT / "model" / "abeam_drive.va"
+
+# Drive staircase in dBm available, the lowest step small-signal
+DRIVES = (-20.0, -4.0, 0.0, 3.0, 6.0, 9.0, 12.0)
+
+# Bias step from idle to the top drive, for the settling time constant
+IDLE_PERIODS = 2
+HOLD = 30e-9
+SETTLE_TAUS = 5
+
+POINTS_PER_PERIOD = 64
+TRANSIENT_RELTOL = 1e-3
+BAND = (1.2e9, 2.4e9)
+
+# The model is cheap, so it takes a finer step, at which the integration error in its
+# tanks falls from 0.014 dB to 0.001 dB.
+MODEL_POINTS_PER_PERIOD = 256
+
+# Multicarrier signal and ACLR run
+SEED = 1
+BACKOFF_DB = 3.0
+LEVEL_TOLERANCE_DB = 0.1
+LEVEL_RUNS = 3
+BASEBAND_RATE = 64e6
+ACLR_SETTLE = 20e-9
+ACLR_POINTS_PER_PERIOD = 32
+SPECTRUM_RATE = 8 * FREQUENCY
+SPECTRUM_SPAN = 20e6
+
+ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
+                        r"no such command|Unable to open|Undefined parameter|is not a valid", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+def emf(dbm):
+    """Open-circuit amplitude of a 50 ohm source with this available power."""
+    return float(np.sqrt(8 * power.Z0 * 1e-3 * 10 ** (dbm / 10)))
+
+
+def fill(template, fields):
+    text = template.read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = sorted(set(re.findall(r"@[A-Z]+@", text)))
+    if left:
+        raise BenchError(f"{template.name}: no value for {', '.join(left)}")
+    return text
+
+
+def ngspice(folder, name, text):
+    """Run one deck in the run folder, and fail on any error that ngspice reports."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    errors = ERROR_LINE.findall(log.read_text(errors="replace"))
+    if done.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {deck} (exit {done.returncode}), see {log}")
+
+
+def staircase(folder, levels, periods, lead=0):
+    """Write drive.inc, a PWL of the source amplitude with edges on whole periods. Returns the stop time."""
+    period = 1 / FREQUENCY
+    points = [(0.0, 0.0 if lead else emf(levels[0]))]
+    time = lead * period
+    for index, level in enumerate(levels):
+        if index or lead:
+            points += [(time, points[-1][1]), (time + 1e-12, emf(level))]
+        time += periods * period
+    # End the PWL a period after the run, because a breakpoint at the stop time repeats its last sample
+    points.append((time + period, points[-1][1]))
+    pairs = " ".join(f"{moment:.12e} {value:.9e}" for moment, value in points)
+    (folder / "drive.inc").write_text(f"* drive staircase\nvamp namp 0 pwl({pairs})\n")
+    return time
+
+
+def transistors(folder, environment, name, stop):
+    fields = {"HEADER": environment["header"], "NETLIST": environment["netlist"], "ANALOG": folder / "analog.spice",
+              "ROOT": ROOT, "FREQUENCY": f"{FREQUENCY:g}", "RELTOL": f"{TRANSIENT_RELTOL:g}", "NAME": name,
+              "TMAX": f"{1 / (POINTS_PER_PERIOD * FREQUENCY):.6e}", "TSTOP": f"{stop:.9e}"}
+    ngspice(folder, name, fill(ROOT / "benches" / "model_transistors.sp", fields))
+    s21 = read_wrdata(folder / f"{name}_s21.txt", ("frequency", "s21r", "s21i"))
+    return s21, read_wrdata(folder / f"{name}.txt", ("time", "amp", "vout", "vgb", "vcas"))
+
+
+def model_line(parameters):
+    return " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+
+
+def behavioural(folder, osdi, parameters, name, stop):
+    fields = {"PARAMETERS": model_line(parameters), "OSDI": osdi, "FREQUENCY": f"{FREQUENCY:g}", "NAME": name,
+              "TMAX": f"{1 / (MODEL_POINTS_PER_PERIOD * FREQUENCY):.6e}", "TSTOP": f"{stop:.9e}"}
+    ngspice(folder, name, fill(ROOT / "benches" / "model_behaviour.sp", fields))
+    s21 = read_wrdata(folder / f"{name}_s21.txt", ("frequency", "s21r", "s21i"))
+    return s21, read_wrdata(folder / f"{name}.txt", ("time", "amp", "vout"))
+
+
+def s21_db(table, frequency=FREQUENCY):
+    values = np.asarray(table["s21r"]) + 1j * np.asarray(table["s21i"])
+    return power.s21_at({"frequency": table["frequency"], "s21db": 20 * np.log10(np.abs(values))}, frequency)
+
+
+def compile_model(folder):
+    osdi = folder / "abeam_drive.osdi"
+    osdi.unlink(missing_ok=True)
+    done = subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi)], capture_output=True, text=True)
+    (folder / "openvaf.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not osdi.is_file():
+        raise BenchError(f"openvaf failed on {SOURCE} (exit {done.returncode}), see {folder / 'openvaf.log'}")
+    return osdi
+
+
+def fit(folder, environment):
+    """Simulate the transistors, fit the model, and simulate the model on the same source and load."""
+    figures = {}
+    period = 1 / FREQUENCY
+
+    # Resolve the top level's includes for a deck outside signoff
+    analog = (ROOT / "circuits" / "abeam_analog.spice").read_text().replace("$ROOT", str(ROOT))
+    (folder / "analog.spice").write_text(analog)
+
+    # Step from idle to the top drive and fit the bias settling
+    say(f"stepping the transistors from idle to {DRIVES[-1]:g} dBm at {FREQUENCY / 1e9:g} GHz for {HOLD * 1e9:g} ns")
+    step_time = IDLE_PERIODS * period
+    stop = staircase(folder, [DRIVES[-1]], int(np.ceil(HOLD * FREQUENCY)), lead=IDLE_PERIODS)
+    s21_table, step = transistors(folder, environment, "transistor_step", stop)
+    settled = {node: behaviour.settling(step["time"], step[node], step_time, HOLD, FREQUENCY) for node in ("vgb", "vcas")}
+    for node, result in settled.items():
+        say(f"{node}: time constant {result.tau * 1e9:.3g} ns, kick {result.kick * 1e3:.3g} mV, "
+            f"settled shift {result.shift * 1e3:.3g} mV, fit rms {result.rms * 1e3:.2g} mV")
+    slowest = max(settled.values(), key=lambda result: result.tau)
+    figures["bias_tau_ns"] = slowest.tau * 1e9
+    for node, result in settled.items():
+        figures[f"bias_tau_{node}_ns"] = result.tau * 1e9
+        figures[f"bias_kick_{node}_mv"] = result.kick * 1e3
+        figures[f"bias_shift_{node}_mv"] = result.shift * 1e3
+    figures["bias_memory_mv"] = max(result.memory() for result in settled.values()) * 1e3
+
+    # Fit the band from the S21 sweep
+    frequency = np.real(np.asarray(s21_table["frequency"]))
+    s21 = np.asarray(s21_table["s21r"]) + 1j * np.asarray(s21_table["s21i"])
+    band = behaviour.fit_band(frequency, s21, FREQUENCY, *BAND)
+    say(f"band fit from {BAND[0] / 1e9:g} to {BAND[1] / 1e9:g} GHz: rms {band['rms_db']:.3f} dB, "
+        f"largest {band['max_db']:.3f} dB")
+
+    # Sweep the drive with every step settled for five time constants before its window
+    # One period more covers the 1 ps edge of the source.
+    settle = int(np.ceil(SETTLE_TAUS * slowest.tau * FREQUENCY))
+    periods = settle + 1 + power.PERIODS
+    say(f"sweeping the transistors over {len(DRIVES)} drive steps of {periods} periods each")
+    stop = staircase(folder, DRIVES, periods)
+    _, sweep = transistors(folder, environment, "transistor_sweep", stop)
+    steps = power.measure_steps(sweep, FREQUENCY, settle_periods=settle, supply=False)
+    if len(steps) != len(DRIVES):
+        raise BenchError(f"the transistor sweep shows {len(steps)} drive steps, not {len(DRIVES)}")
+    drive = np.array([step.pavs_dbm for step in steps])
+    gain = np.array([step.gain_db for step in steps])
+    for one in steps:
+        say(f"transistors at {one.pavs_dbm:6.2f} dBm: gain {one.gain_db:6.3f} dB, Pout {one.pout_dbm:6.2f} dBm")
+
+    # Measure how far the bias still moves over the measured periods of each step
+    drift = 0.0
+    for one in steps:
+        for node in ("vgb", "vcas"):
+            before = np.mean(power.resample(sweep["time"], sweep[node], one.start - period, 1, FREQUENCY))
+            last = np.mean(power.resample(sweep["time"], sweep[node], one.stop - period, 1, FREQUENCY))
+            drift = max(drift, abs(last - before))
+    figures["bias_window_drift_mv"] = drift * 1e3
+
+    # Measure the transistors' compression and phase
+    figures["p1db_transistor_dbm"], _ = power.compression_point(steps, 1.0)
+    figures["psat_transistor_dbm"], _ = power.compression_point(steps, 3.0)
+    phases = behaviour.step_phases(sweep, steps, FREQUENCY)
+    figures["ampm_transistor_deg"] = behaviour.phase_change(drive, gain, phases)
+    figures["s21_transistor_db"] = s21_db(s21_table)
+    figures["gain_ss_transistor_db"] = float(gain[0])
+
+    # Fit the compression and the phase
+    compression = behaviour.fit_compression(drive, gain)
+    say(f"compression fit: rms {compression['rms_db']:.3f} dB, largest {compression['max_db']:.3f} dB")
+    turn = behaviour.fit_phase(drive, phases)
+    say(f"AM-PM fit: rms {turn['rms_deg']:.3f} degrees, largest {turn['max_deg']:.3f} degrees")
+    parameters = {"fc": FREQUENCY, "expansion": compression["expansion"], "vexp": compression["vexp"],
+                  "vsat": compression["vsat"], "knee": compression["knee"], "pm1": turn["pm1"], "pm2": turn["pm2"],
+                  "pm3": turn["pm3"], "pm4": turn["pm4"], "vpm": turn["vpm"], "f1": band["f1"], "f2": band["f2"],
+                  "q": band["q"], "k": band["k"], "gain": band["gain"]}
+    (folder / "model_parameters.txt").write_text(f".model abeam abeam_drive {model_line(parameters)}\n")
+    say(f"model parameters: {model_line(parameters)}")
+
+    # Run the compiled model on the same staircase
+    osdi = compile_model(folder)
+    model_s21, model_sweep = behavioural(folder, osdi, parameters, "model_sweep", stop)
+    model_steps = power.measure_steps(model_sweep, FREQUENCY, settle_periods=settle, supply=False)
+    if len(model_steps) != len(DRIVES):
+        raise BenchError(f"the model sweep shows {len(model_steps)} drive steps, not {len(DRIVES)}")
+    for one in model_steps:
+        say(f"model at {one.pavs_dbm:6.2f} dBm: gain {one.gain_db:6.3f} dB, Pout {one.pout_dbm:6.2f} dBm")
+    figures["p1db_model_dbm"], _ = power.compression_point(model_steps, 1.0)
+    figures["psat_model_dbm"], _ = power.compression_point(model_steps, 3.0)
+    model_drive = np.array([one.pavs_dbm for one in model_steps])
+    model_gain = np.array([one.gain_db for one in model_steps])
+    model_phases = behaviour.step_phases(model_sweep, model_steps, FREQUENCY)
+    figures["ampm_model_deg"] = behaviour.phase_change(model_drive, model_gain, model_phases)
+    change = (model_phases - model_phases[0]) - (phases - phases[0])
+    figures["ampm_error_deg"] = float(np.max(np.abs((change + 180) % 360 - 180)))
+    figures["gain_error_db"] = float(np.max(np.abs(model_gain - gain)))
+    figures["s21_model_db"] = s21_db(model_s21)
+    model_frequency = np.real(np.asarray(model_s21["frequency"]))
+    if not np.allclose(model_frequency, frequency, rtol=1e-9):
+        raise BenchError("the model's S21 sweep is not on the transistors' grid")
+    model_values = np.asarray(model_s21["s21r"]) + 1j * np.asarray(model_s21["s21i"])
+    selected = (frequency >= BAND[0]) & (frequency <= BAND[1])
+    difference = 20 * np.log10(np.abs(model_values[selected]) / np.abs(s21[selected]))
+    figures["band_error_rms_db"] = float(np.sqrt(np.mean(difference ** 2)))
+    figures["p1db_error_db"] = abs(figures["p1db_model_dbm"] - figures["p1db_transistor_dbm"])
+    figures["compression_fit_max_db"] = compression["max_db"]
+    figures["ampm_fit_max_deg"] = turn["max_deg"]
+    figures["band_fit_rms_db"] = band["rms_db"]
+    for name, value in parameters.items():
+        figures[f"model_{name}"] = value
+    return figures, parameters, osdi
+
+
+def quasi_static_pout(scale, baseband, parameters):
+    """Average output power in W that the fitted compression gives for a baseband EMF scale."""
+    source = scale * baseband.samples
+    amplitude = np.abs(source) / 2
+    gain = parameters["gain"] * abs(behaviour.band_response(
+        FREQUENCY, parameters["f1"], parameters["f2"], parameters["q"], parameters["k"])[0])
+    compression = behaviour.compression_gain(amplitude, parameters["expansion"], parameters["vexp"],
+                                             parameters["vsat"], parameters["knee"])
+    return aclr.mean_power(gain * compression * amplitude) / (2 * power.Z0)
+
+
+def write_iq(folder, baseband, scale, stop):
+    """Write iq.inc, the baseband PWL pair repeated up to the stop time."""
+    count = int(np.ceil(stop * BASEBAND_RATE)) + 2
+    indices = np.arange(count)
+    values = scale * baseband.samples[indices % baseband.samples.size]
+    times = indices / BASEBAND_RATE
+    lines = ["* baseband pair, EMF in volts"]
+    for name, part in (("vi", values.real), ("vq", values.imag)):
+        pairs = "\n+ ".join(" ".join(f"{moment:.9e} {value:.9e}" for moment, value in zip(times[first:first + 8], part[first:first + 8]))
+                            for first in range(0, count, 8))
+        lines.append(f"{name} {name} 0 pwl(\n+ {pairs})")
+    (folder / "iq.inc").write_text("\n".join(lines) + "\n")
+
+
+def run_aclr(folder, figures, parameters, osdi):
+    baseband = aclr.multicarrier(SEED, sample_rate=BASEBAND_RATE)
+    figures["crest_factor_db"] = baseband.crest_factor_db
+    say(f"multicarrier signal: {baseband.carriers} 16-QAM subcarriers {baseband.spacing / 1e3:g} kHz apart, "
+        f"seed {SEED}, period {baseband.period * 1e6:g} us, crest factor {baseband.crest_factor_db:.2f} dB")
+
+    # Find the drive from the fitted compression, then correct it on the model's own output
+    target = figures["p1db_model_dbm"] - BACKOFF_DB
+    target_w = 1e-3 * 10 ** (target / 10)
+    scale = brentq(lambda value: np.log(quasi_static_pout(value, baseband, parameters) / target_w), 1e-4, 1e2)
+    stop = ACLR_SETTLE + baseband.period
+    fields = {"PARAMETERS": model_line(parameters), "OSDI": osdi, "FREQUENCY": f"{FREQUENCY:g}", "NAME": "aclr_wave",
+              "TMAX": f"{1 / (ACLR_POINTS_PER_PERIOD * FREQUENCY):.6e}", "TSTOP": f"{stop:.9e}",
+              "TSTART": f"{ACLR_SETTLE / 2:.9e}"}
+    for run in range(1, LEVEL_RUNS + 1):
+        write_iq(folder, baseband, scale, stop)
+        pavs = 10 * np.log10(scale ** 2 * aclr.mean_power(baseband.samples) / (8 * power.Z0) / 1e-3)
+        say(f"run {run}: {pavs:.3f} dBm average available, aiming at {target:.3f} dBm average out")
+        ngspice(folder, "aclr_wave", fill(ROOT / "benches" / "aclr_behaviour.sp", fields))
+        wave = read_wrdata(folder / "aclr_wave.txt", ("time", "vout"))
+        frequency, powers = aclr.spectrum(wave["time"], wave["vout"], stop - baseband.period, baseband.period,
+                                          SPECTRUM_RATE)
+        result = aclr.leakage(frequency, powers, FREQUENCY)
+        pout = 10 * np.log10(result["main_w"] / 1e-3)
+        say(f"run {run}: {pout:.3f} dBm in the main channel, lower {result['lower_dbc']:.2f} dBc, "
+            f"upper {result['upper_dbc']:.2f} dBc")
+        if abs(pout - target) <= LEVEL_TOLERANCE_DB:
+            break
+        scale *= 10 ** ((target - pout) / 20)
+    else:
+        raise BenchError(f"the main channel reached {pout:.3f} dBm against {target:.3f} dBm after {LEVEL_RUNS} runs")
+
+    # Record the spectrum around the carrier
+    near = np.abs(frequency - FREQUENCY) <= SPECTRUM_SPAN
+    write_wrdata(folder / "aclr_spectrum.txt", {
+        "offset_mhz": (frequency[near] - FREQUENCY) / 1e6,
+        "power_dbm": 10 * np.log10(np.maximum(powers[near], 1e-30) / 1e-3)})
+    say(f"wrote {folder / 'aclr_spectrum.txt'}")
+    worst, side = aclr.worst_dbc(result)
+    say(f"the {side} adjacent channel is the worse")
+    figures.update({"aclr_dbc": worst, "aclr_lower_dbc": result["lower_dbc"], "aclr_upper_dbc": result["upper_dbc"],
+                    "aclr_pout_dbm": pout, "aclr_pavs_dbm": pavs})
+
+
+ORDER = {
+    "model": ("p1db_error_db", "p1db_transistor_dbm", "p1db_model_dbm", "s21_transistor_db", "s21_model_db",
+              "gain_ss_transistor_db", "psat_transistor_dbm", "psat_model_dbm", "ampm_transistor_deg",
+              "ampm_model_deg", "gain_error_db", "ampm_error_deg",
+              "bias_tau_ns", "bias_tau_vgb_ns", "bias_tau_vcas_ns", "bias_kick_vgb_mv", "bias_kick_vcas_mv",
+              "bias_shift_vgb_mv", "bias_shift_vcas_mv", "bias_memory_mv", "bias_window_drift_mv",
+              "band_error_rms_db", "compression_fit_max_db", "ampm_fit_max_deg", "band_fit_rms_db"),
+    "aclr": ("aclr_dbc", "aclr_lower_dbc", "aclr_upper_dbc", "crest_factor_db", "aclr_pout_dbm", "aclr_pavs_dbm",
+             "p1db_model_dbm", "p1db_transistor_dbm", "p1db_error_db"),
+}
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Fit the behavioural model to the transistors and run it.")
+    parser.add_argument("bench", choices=sorted(ORDER), help="model: P1dB against the transistors; aclr: ACLR of the model")
+    options = parser.parse_args(arguments)
+    try:
+        environment = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        print(f"error: model: {error.args[0]} is not set; run this bench through signoff", file=sys.stderr)
+        return 2
+
+    # Fit, then run the model's own bench
+    try:
+        figures, parameters, osdi = fit(folder, environment)
+        if options.bench == "aclr":
+            run_aclr(folder, figures, parameters, osdi)
+    except (BenchError, ValueError, OSError) as error:
+        print(f"error: model: {error}", file=sys.stderr)
+        return 1
+
+    # Print the figures
+    for name in ORDER[options.bench]:
+        print(f"{name} = {figures[name]:.6g}")
+    if options.bench == "model":
+        for name, value in figures.items():
+            if name.startswith("model_"):
+                print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"simulation CPU time {usage.ru_utime + usage.ru_stime:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

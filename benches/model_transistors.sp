@@ -1,0 +1,66 @@
+abeam-drive model bench, transistors at calibrated bias
+
+* The model bench fills in the @NAME@ fields and writes drive.inc, the staircase of namp.
+.include @HEADER@
+.include @NETLIST@
+.include @ANALOG@
+.include @ROOT@/benches/sources.inc
+.include drive.inc
+
+* drive at the fit frequency from a 50 ohm source into 50 ohm
+bsrc nsrc vss v=v(namp)*sin(2*pi*@FREQUENCY@*time)
+vac nin nsrc dc 0 ac 1
+rs nin rfin 50
+rl rfout vss 50
+
+xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp abeam_analog
+ccmp cmp 0 10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* search the bias code, MSB first, then add the half step
+op
+let vh = v(vdd)
+set vhigh = "$&vh"
+set code = 0
+set weight = 16
+foreach pin vc4 vc3 vc2 vc1 vc0
+  alter $pin dc=$vhigh
+  op
+  let trial = $code+$weight
+  let half = $weight/2
+  if v(cmp) < 0.5*$vhigh
+    set code = "$&trial"
+  else
+    alter $pin dc=0
+  end
+  set weight = "$&half"
+end
+alter vdh dc=$vhigh
+echo "cal_code = $code"
+
+* take S21 at calibrated bias for the band fit
+ac lin 111 0.8e9 3.0e9
+let s21 = 2*v(rfout,vss)
+let s21r = real(s21)
+let s21i = imag(s21)
+wrdata @NAME@_s21.txt s21r s21i
+
+* run the drive staircase from the calibrated idle state
+* The tolerance is relaxed for the transient alone. At +6 dBm it moves the output by 0.013 dB
+* against reltol 1e-4 and halves the CPU time.
+option reltol=@RELTOL@
+save v(namp) v(rfout) v(vss) v(xdut.vgb) v(xdut.xcore.vcas)
+tran @TMAX@ @TSTOP@ 0 @TMAX@
+let amp = v(namp)
+let vout = v(rfout)-v(vss)
+let vgb = v(xdut.vgb)-v(vss)
+let vcas = v(xdut.xcore.vcas)-v(vss)
+wrdata @NAME@.txt amp vout vgb vcas
+.endc
+
+.end

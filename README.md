@@ -96,6 +96,7 @@ The project needs these tools on the machine:
 - `signoff`, the sign-off command. It judges every row of the specification. Only a last line of
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - ngspice 45 and the IHP SG13G2 PDK under `$PDK_ROOT`.
+- OpenVAF (`openvaf`), which compiles the behavioural model in each run of the model and ACLR benches.
 - Python 3.11 with `venv`. The pinned packages are in `requirements.txt`.
 
 Two commands do all the set-up:
@@ -103,7 +104,7 @@ Two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make run` | runs the whole amplifier at tt (calibration, S-parameters, drive sweeps at 1.4, 1.75, 1.9 and 2.1 GHz) and prints its table |
-| `make check` | runs the unit tests of the measurements and the gm/ID lookup |
+| `make check` | runs the unit tests of the measurements, the gm/ID lookup and the behavioural model |
 
 The test command that CI runs is `make ci`. It runs the tests and then `signoff run` on every configuration in
 `signoff/`. `.ci/run` installs the system packages, builds the Python environment and calls `make ci` with an
@@ -153,6 +154,8 @@ cases found during design are in `doc/design_review.rst`, and each design failur
 | recovery | `benches/recovery.sp` | centre-tap and cascode-gate deviation from idle after a drive step from +8 to −20 dBm |
 | core | `benches/core_gm.sp` | transconductance and drain capacitance of each half at 9 mA, pa_core alone (`signoff/pa_core.toml`) |
 | comparator | `benches/comparator.sp` | trip error, decision time, current, Rsense drop |
+| model | `benches/model.py`, `benches/model_transistors.sp`, `benches/model_behaviour.sp` | behavioural model fitted to the whole amplifier, its P1dB, S21 and AM-PM against the transistors', bias time constant |
+| aclr | `benches/model.py`, `benches/aclr_behaviour.sp` | ACLR of the model with a multicarrier signal at 3 dB below its P1dB, crest factor, spectrum |
 
 A planted fault, `tests/faults/xfmr_s2_reversed.patch`, winds the output secondary S2 against the primary.
 `signoff run` applies it to a copy of the project and expects row s21_1g9 to fail.
@@ -230,3 +233,101 @@ sixteen-finger PCells, which the models describe with their `ng`, so every row i
 On Magic's netlist the in-band S21 drop at tt would read 3.64 dB, over the 3 dB of the specification, because the
 input balun resonates with the gate capacitance. `make extract-check` therefore ends with an error on its 0.05 dB
 tolerance between the two, and this is recorded here and in case 28 of the review rather than hidden.
+
+## Behavioural model
+
+`model/abeam_drive.va` is a behavioural model of the amplifier for OpenVAF, with 50 Ω at both ports. Its core
+scales the input x by a gain that follows the envelope, turns its phase, and drives two coupled tanks that give the
+band its two resonances. In the equations below x_q is the quadrature of the input, taken by a derivative, so the
+compression holds near the carrier fc. The tanks have 1 Ω of characteristic impedance, with τ = 1/(2π f) and a
+mutual inductance M = k·√(τ1·τ2).
+
+```
+x_q = (dx/dt) / (2π fc)                              r² = x² + x_q²
+E   = 1 + expansion · r² / (vexp² + r²)              class-AB expansion
+G   = E / (1 + (r² E² / vsat²)^knee)^(1 / (2 knee))  saturation with a knee
+φ   = Σ pm_n · r² / ((vpm / 2^(4−n))² + r²)          AM-PM, four steps an octave apart, n = 1 to 4
+u   = G · (x cos φ + x_q sin φ)                      core output
+τ1 dv1/dt + v1/q + i1 = u                            tank 1
+τ2 dv2/dt + v2/q + i2 = 0                            tank 2
+v1 = τ1 di1/dt + M di2/dt,  v2 = M di1/dt + τ2 di2/dt
+V(rfout) = 2 · gain · v2 behind 50 Ω
+```
+
+The model bench (`benches/model.py model`, a command bench of `signoff/abeam_drive.toml`) fits the model at every
+corner to the whole amplifier, with pa_core extracted and the calibrated bias found by the same five-bit search over
+operating points as the power bench. It then compiles the model with `openvaf` into its own run folder, so every run
+and every fault copy simulates the model source as it stands and no build step sits ahead of `signoff`. The bench
+runs these steps, and exits non-zero when a simulation or a fit fails:
+
+1. An AC sweep from 0.8 to 3 GHz and a drive step at 1.9 GHz from idle to +12 dBm available, held for 30 ns. An
+   exponential fitted to one-period averages of the balun centre tap and the cascode gate gives each node's time
+   constant (bias_tau_ns is the slower).
+2. A drive sweep at 1.9 GHz from the calibrated idle state, at −20, −4, 0, 3, 6, 9 and +12 dBm available. Each step
+   holds for five time constants and one period before its last four periods, which are measured (51 periods a step
+   at tt). The transient runs at reltol 1e-3, which moves the gain by 0.013 dB against 1e-4 and halves the CPU time.
+3. The fits: the band from 1.2 to 2.4 GHz in dB with S21 exact at 1.9 GHz, the compression in dB relative to the
+   lowest step, and the AM-PM by linear least squares.
+4. The model on the same staircase, source and load, and its AC sweep.
+
+The table gives the figures of `signoff sim signoff/abeam_drive.toml model --corner CORNER`, one run at each corner.
+The rows model_gain_steps, model_ampm_steps and model_band_fit are the project's own, and hold the model to the
+transistors at each drive step and across the band.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| output P1dB, transistors | | 18.65 dBm | 17.46 dBm | 16.01 dBm | 19.84 dBm |
+| output P1dB, model | ≥ 11 dBm | 18.79 dBm | 17.60 dBm | 16.15 dBm | 19.93 dBm |
+| P1dB difference | ≤ 1 dB | 0.14 dB | 0.14 dB | 0.13 dB | 0.09 dB |
+| S21 at 1.9 GHz, transistors and model | | 12.96 dB | 13.89 dB | 11.83 dB | 13.57 dB |
+| Psat, transistors and model | | 18.99, 19.08 dBm | 17.90, 18.04 dBm | 16.62, 16.73 dBm | 20.21, 20.28 dBm |
+| phase change up to Psat, transistors and model | | 3.39°, 3.21° | 6.78°, 6.85° | 9.28°, 9.30° | 5.51°, 5.34° |
+| gain difference, largest over the steps | ≤ 0.5 dB | 0.14 dB | 0.16 dB | 0.12 dB | 0.09 dB |
+| phase difference, largest over the steps | ≤ 2° | 0.41° | 0.13° | 0.12° | 0.86° |
+| S21 difference, 1.2 to 2.4 GHz, rms | ≤ 1 dB | 0.20 dB | 0.20 dB | 0.20 dB | 0.15 dB |
+| bias time constant, centre tap | | 4.79 ns | 4.78 ns | 4.87 ns | 4.60 ns |
+| bias deviation at a 10 MHz envelope | | 21.3 mV | 19.6 mV | 17.2 mV | 24.7 mV |
+| CPU time of the bench | | 227 s | 229 s | 220 s | 268 s |
+
+The model is quasi-static. After a drive step the centre tap jumps by 59 to 89 mV and settles with the time
+constant above, so at a 10 MHz envelope it still differs from its settled response by the deviation in the table,
+for an envelope between idle and +12 dBm. The model shows none of it (failure note 'Bias memory at a 10 MHz envelope').
+AM-PM is in the model because the transistors turn their phase by more than 5° up to Psat at three corners
+(failure note 'Behavioural model without AM-PM'). The fitted parameters are:
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| expansion, vexp | 2.532, 0.502 V | 1.856, 0.445 V | 1.306, 0.395 V | 1.815, 0.399 V |
+| vsat, knee | 0.658 V, 1.029 | 0.531 V, 1.082 | 0.597 V, 1.000 | 0.714 V, 1.000 |
+| pm1 to pm4 (vpm 1.259 V) | 14.0, −29.3, 20.9, 6.0° | 5.3, −10.3, 17.4, 3.2° | 4.0, −4.5, 17.4, −3.6° | 26.6, −53.0, 19.8, 13.4° |
+| f1, f2 | 1.524, 2.018 GHz | 1.554, 1.921 GHz | 1.576, 1.863 GHz | 1.500, 2.206 GHz |
+| q, k | 1.647, 0.318 | 1.397, 0.324 | 1.375, 0.348 | 1.860, 0.248 |
+| gain | 7.683 | 10.154 | 7.566 | 9.684 |
+
+### ACLR
+
+The ACLR bench (`benches/model.py aclr`) runs the same fit at tt and drives the fitted model with a multicarrier
+signal that `abeam/aclr.py` generates: 145 16-QAM subcarriers 62.5 kHz apart across 9 MHz, drawn with seed 1, one
+16 µs period that repeats. The baseband pair enters as two PWL sources at 64 MS/s, which a B-source puts on the
+1.9 GHz carrier. The drive is set so that the main channel carries 3 dB less than the model's output P1dB, within
+0.1 dB. Each 10 MHz channel is integrated over the lines of one whole period of the output, and a line on a channel
+edge counts half. The bench writes the spectrum within 20 MHz of the carrier to `aclr_spectrum.txt` in its run
+folder, for the datasheet.
+
+| Figure | Limit | tt |
+|---|---|---|
+| ACLR, worse adjacent channel | ≤ −33 dBc (stretch) | −22.83 dBc (lower), −23.32 dBc (upper) |
+| crest factor | | 7.40 dB |
+| drive, average available | | 2.04 dBm |
+| output in the main channel | | 15.72 dBm (model P1dB 18.79 dBm) |
+| CPU time of the bench | | 268 s and 315 s in two runs, beside two other benches |
+
+These figures come from `signoff sim signoff/abeam_drive.toml aclr --corner tt`, from the model. The stretch row is
+missed, because the envelope peaks reach 4.4 dB above P1dB and the expansion of the class-AB core makes
+intermodulation at every drive (failure note 'ACLR of the model misses −33 dBc at 3 dB below P1dB').
+
+The planted fault `tests/faults/trap_2f_at_fundamental.patch` sizes the second-harmonic trap's capacitor for the
+fundamental, so each trap shorts its drain near 1.9 GHz. The model is refitted to the patched transistors, so row
+model_p1db cannot see it (0.11 dB at ss_hot), and `signoff run` expects row model_op1db to fail. One run of the
+model bench at ss_hot on a patched copy gave a model P1dB of 4.62 dBm against the 11 dBm of the specification
+(transistors 4.73 dBm, S21 −1.90 dB).
