@@ -253,3 +253,11 @@ def settling(time, values, step_time, hold, frequency):
         raise ValueError(f"the fitted time constant of {tau * 1e9:.3g} ns is over a third of the {hold * 1e9:g} ns hold")
     rms = float(np.sqrt(np.mean(result.fun ** 2)) * scale)
     return Settling(tau=tau, idle=idle, final=float(final), kick=float(kick), rms=rms)
+
+
+def slowest(settlings):
+    """Name and settling of the node with the longest time constant, from {name: Settling}."""
+    if not settlings:
+        raise ValueError("no node was measured")
+    name = max(settlings, key=lambda node: settlings[node].tau)
+    return name, settlings[name]

@@ -156,7 +156,8 @@ def fit(folder, environment):
     for node, result in settled.items():
         say(f"{node}: time constant {result.tau * 1e9:.3g} ns, kick {result.kick * 1e3:.3g} mV, "
             f"settled shift {result.shift * 1e3:.3g} mV, fit rms {result.rms * 1e3:.2g} mV")
-    slowest = max(settled.values(), key=lambda result: result.tau)
+    node, slowest = behaviour.slowest(settled)
+    say(f"{node} settles slowest")
     figures["bias_tau_ns"] = slowest.tau * 1e9
     for node, result in settled.items():
         figures[f"bias_tau_{node}_ns"] = result.tau * 1e9

@@ -199,6 +199,17 @@ def test_settling_memory():
     assert result.memory(1e3) == pytest.approx(0.01 * 2 * np.pi * 1e3 * result.tau, rel=1e-6)
 
 
+def test_slowest_node_in_either_order():
+    print("behaviour: the slower of two nodes, given in both orders")
+    fast = behaviour.Settling(tau=2e-9, idle=1.5, final=1.5, kick=-0.1, rms=0.0)
+    slow = behaviour.Settling(tau=5e-9, idle=0.5, final=0.5, kick=-0.07, rms=0.0)
+    assert behaviour.slowest({"vgb": slow, "vcas": fast}) == ("vgb", slow)
+    assert behaviour.slowest({"vcas": fast, "vgb": slow}) == ("vgb", slow)
+    assert behaviour.slowest({"vgb": fast, "vcas": slow}) == ("vcas", slow)
+    with pytest.raises(ValueError, match="no node"):
+        behaviour.slowest({})
+
+
 def test_settling_refuses_bad_runs():
     print("behaviour: settling refuses short holds, short runs, slow nodes and broken time")
     time, values, step = bias_step(5e-9, -0.05, -2e-3)
