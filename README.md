@@ -265,7 +265,8 @@ runs these steps, and exits non-zero when a simulation or a fit fails:
    constant (bias_tau_ns is the slower).
 2. A drive sweep at 1.9 GHz from the calibrated idle state, at −20, −4, 0, 3, 6, 9 and +12 dBm available. Each step
    holds for five time constants and one period before its last four periods, which are measured (51 periods a step
-   at tt). The transient runs at reltol 1e-3, which moves the gain by 0.013 dB against 1e-4 and halves the CPU time.
+   at tt). The transient runs at reltol 1e-3. In one run at tt and +6 dBm on the extracted core this moved the gain
+   by 0.013 dB against reltol 1e-4 and halved the CPU time.
 3. The fits: the band from 1.2 to 2.4 GHz in dB with S21 exact at 1.9 GHz, the compression in dB relative to the
    lowest step, and the AM-PM by linear least squares.
 4. The model on the same staircase, source and load, and its AC sweep.
