@@ -118,19 +118,25 @@ def fit_band(frequency, s21, centre, low, high):
             "rms_db": float(np.sqrt(np.mean(best.fun ** 2))), "max_db": float(np.max(np.abs(best.fun)))}
 
 
+def checked_sweep(pavs_dbm, values, count_name, value_name, fit_name):
+    """Drive and values of a sweep as arrays, refused when short, not finite or not rising in drive."""
+    drive = np.asarray(pavs_dbm, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if drive.size != values.size or drive.size < 5:
+        raise ValueError(f"the sweep holds {drive.size} {count_name}, fewer than the 5 that the {fit_name} fit needs")
+    if not np.all(np.isfinite(drive)) or not np.all(np.isfinite(values)):
+        raise ValueError(f"the sweep holds a drive or {value_name} that is not finite")
+    if np.any(np.diff(drive) <= 0):
+        raise ValueError("the drive steps do not rise")
+    return drive, values
+
+
 def fit_compression(pavs_dbm, gain_db):
     """Expansion, saturation and knee of the model from the gain of a drive sweep.
 
     The gains are taken relative to the lowest drive, which must be small-signal.
     """
-    drive = np.asarray(pavs_dbm, dtype=float)
-    gain = np.asarray(gain_db, dtype=float)
-    if drive.size != gain.size or drive.size < 5:
-        raise ValueError(f"the sweep holds {drive.size} drive steps, fewer than the 5 that the compression fit needs")
-    if not np.all(np.isfinite(drive)) or not np.all(np.isfinite(gain)):
-        raise ValueError("the sweep holds a drive or gain that is not finite")
-    if np.any(np.diff(drive) <= 0):
-        raise ValueError("the drive steps do not rise")
+    drive, gain = checked_sweep(pavs_dbm, gain_db, "drive steps", "gain", "compression")
     if gain.min() > gain[0] - 1:
         raise ValueError(f"the gain never falls 1 dB below {gain[0]:.2f} dB, so the sweep shows no compression")
     amplitude = input_amplitude(drive)
@@ -164,14 +170,7 @@ def fit_phase(pavs_dbm, phase_deg):
 
     The steps sit an octave apart up to the top drive's amplitude, so the fit is linear.
     """
-    drive = np.asarray(pavs_dbm, dtype=float)
-    phase = np.asarray(phase_deg, dtype=float)
-    if drive.size != phase.size or drive.size < 5:
-        raise ValueError(f"the sweep holds {drive.size} phases, fewer than the 5 that the AM-PM fit needs")
-    if not np.all(np.isfinite(drive)) or not np.all(np.isfinite(phase)):
-        raise ValueError("the sweep holds a drive or phase that is not finite")
-    if np.any(np.diff(drive) <= 0):
-        raise ValueError("the drive steps do not rise")
+    drive, phase = checked_sweep(pavs_dbm, phase_deg, "phases", "phase", "AM-PM")
     amplitude = input_amplitude(drive)
     change = (phase - phase[0] + 180) % 360 - 180
     vpm = float(amplitude[-1])

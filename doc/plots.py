@@ -127,13 +127,13 @@ def plot_calibration_transient():
 
 
 def plot_aclr():
-    data = read_wrdata(RUN / "aclr" / "tt" / "aclr_spectrum.txt", ("offset_hz", "psd_dbm_hz"))
+    data = read_wrdata(RUN / "aclr" / "tt" / "aclr_spectrum.txt", ("offset_mhz", "power_dbm"))
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
-    axis.plot(np.real(data["offset_hz"]) / 1e6, np.real(data["psd_dbm_hz"]) + 60, lw=0.8)
+    axis.plot(np.real(data["offset_mhz"]), np.real(data["power_dbm"]), lw=0.6)
     for edge in (-15, -5, 5, 15):
         axis.axvline(edge, color="k", lw=0.6, ls=":")
-    axis.set(xlim=(-25, 25), xlabel="offset from 1.9 GHz (MHz)", ylabel="output PSD (dBm/MHz)",
-             title="Output spectrum of the 10 MHz multicarrier signal, model, tt")
+    axis.set(xlim=(-20, 20), xlabel="offset from 1.9 GHz (MHz)", ylabel="output power a bin (dBm)",
+             title="10 MHz multicarrier signal at 3 dB below P1dB, model, tt")
     axis.grid(True, alpha=0.3)
     save(figure, "aclr.png")
 

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -52,22 +53,17 @@ def figure(output, name):
     raise AssertionError(f"{name} not printed in {output!r}")
 
 
-def test_gains_of_both_steps(tmp_path):
-    print("whole_post: 13 dB small-signal gain, 7 dB at +12 dBm")
-    drive_file(tmp_path, (13.0, 7.0))
+@pytest.mark.parametrize("gains, expected", [
+    ((13.0, 7.0), (13.0, 19.0)),
+    ((7.0, 13.0), (7.0, 25.0)),
+])
+def test_gains_of_both_steps(tmp_path, gains, expected):
+    print(f"whole_post: {gains[0]:g} dB at -20 dBm and {gains[1]:g} dB at +12 dBm")
+    drive_file(tmp_path, gains)
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert abs(figure(result.stdout, "whole_gain_ss_db") - 13.0) < 0.01
-    assert abs(figure(result.stdout, "whole_pout_top_dbm") - 19.0) < 0.01
-
-
-def test_steps_in_the_other_order_of_gain(tmp_path):
-    print("whole_post: a top step with more gain than the small one keeps its own figure")
-    drive_file(tmp_path, (7.0, 13.0))
-    result = run(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert abs(figure(result.stdout, "whole_gain_ss_db") - 7.0) < 0.01
-    assert abs(figure(result.stdout, "whole_pout_top_dbm") - 25.0) < 0.01
+    assert abs(figure(result.stdout, "whole_gain_ss_db") - expected[0]) < 0.01
+    assert abs(figure(result.stdout, "whole_pout_top_dbm") - expected[1]) < 0.01
 
 
 def test_missing_file_fails(tmp_path):
