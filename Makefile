@@ -11,7 +11,7 @@ MERGED := build/extracted/pa_core_merged.spice
 
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all venv check gmid plots rtl layout layout-plot extract extract-check run crossings ci clean
+.PHONY: all venv check gmid plots datasheet rtl layout layout-plot extract extract-check run crossings ci clean
 
 all: check
 
@@ -31,9 +31,12 @@ gmid: venv
 	$(PY) -m sizing.gmid
 	$(PY) -m sizing.plot_gmid
 
-# Datasheet plots from the typical runs
+# Datasheet plots and characteristics from the run folders of the last make ci
 plots: venv
 	$(PY) doc/plots.py
+
+datasheet: venv
+	$(PY) doc/datasheet.py
 
 # Search logic compiled by Icarus for the co-simulation with the transistors
 rtl: build/rtl/cal_sar.vvp
@@ -83,10 +86,25 @@ crossings: extract
 	$(PY) doc/crossings.py
 
 # Everything that CI runs
+# The drawn blocks' configurations run beside the amplifier's, whose benches take most of the time,
+# and their logs are printed when it ends. Every run must end with a zero exit.
 ci: check extract rtl
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "Open items in signoff/pending:"
-	@cat signoff/pending
+	@mkdir -p build/ci
+	@status=0; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config, beside the next run, log in build/ci/$$name.log"; \
+		( signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status ) & \
+	done; \
+	echo "signoff run $(CONFIG)"; signoff run $(CONFIG) || status=1; \
+	wait; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config:"; cat build/ci/$$name.log; \
+		[ "$$(cat build/ci/$$name.status 2>/dev/null)" = 0 ] || { echo "ci: signoff run $$config failed"; status=1; }; \
+	done; \
+	echo "Open items in signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

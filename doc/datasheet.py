@@ -1,7 +1,8 @@
 # Datasheet characteristics table
 #
 # Writes the electrical-characteristics table of doc/datasheet.md, between its two marker lines,
-# from the values.csv that `signoff run signoff/abeam_drive.toml` leaves in build/signoff.
+# from the values.csv that `signoff run signoff/abeam_drive.toml` leaves in build/signoff, or from the
+# values.csv named as the argument.
 
 import csv
 import sys
@@ -57,7 +58,7 @@ def read_rows():
     return rows
 
 
-def read_values(path=VALUES):
+def read_values(path):
     values = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -101,19 +102,20 @@ def table(rows, values):
     return "\n".join(lines)
 
 
-def main():
-    print(f"datasheet: reading {VALUES}")
+def main(arguments):
+    values_path = Path(arguments[0]) if arguments else VALUES
+    print(f"datasheet: reading {values_path}")
     text = DATASHEET.read_text()
     if BEGIN not in text or END not in text:
         print(f"error: datasheet: {DATASHEET} lacks the marker lines", file=sys.stderr)
         return 1
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    body = table(read_rows(), read_values())
+    body = table(read_rows(), read_values(values_path))
     DATASHEET.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")
     print(f"datasheet: wrote the characteristics table of {DATASHEET}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -6,12 +6,13 @@ specification and the plan and working concrete cases through them by hand.
 A second reading added two cases on the output transformer and on common-mode
 stability. The cases below are those that held, with the cases found while
 the first transistor-level circuit was built. A review of that circuit and of
-the plan for the drawn core added cases 21 to 27, and cases 28 to 33 were found
-while the core was drawn and the corners were closed. Every figure names its
-run. Cases 1 to 20 were run on the schematic with estimated wire loads. From
-case 21 on, "extracted" means pa_core simulated through its merged-finger
-netlist with the other blocks as schematics, and none of the figures come from
-the behavioural model, which does not exist yet.
+the plan for the drawn core added cases 21 to 27, cases 28 to 33 were found
+while the core was drawn and the corners were closed, and cases 34 to 44 while
+the logic, the whole-circuit run and the behavioural model were built. Every
+figure names its run. Cases 1 to 20 were run on the schematic with estimated
+wire loads. From case 21 on, "extracted" means pa_core simulated through its
+merged-finger netlist with the other blocks as schematics. Only cases 40 to 44
+give figures of the behavioural model, and they say so.
 
 Cases and their cover
 ---------------------
@@ -381,8 +382,8 @@ Cases and their cover
        then drives the amplifier at 1.9 GHz in the same transient. An
        unloaded pulse source sets a breakpoint every 1/64 period from the
        start of the drive, so the search keeps its 10 ns steps. At tt the
-       gain at -20 dBm is 13.01 dB against an S21 of 12.95 dB, and +12 dBm
-       gives 19.23 dBm.
+       gain at -20 dBm is 12.98 dB against an S21 of 12.95 dB, and +12 dBm
+       gives 19.19 dBm.
      - own rows whole_gain, whole_pout and whole_done at every corner
    * - 38
      - The flow's pins on the die's sides put a Metal3 CLK pin against the
@@ -401,3 +402,50 @@ Cases and their cover
        24.8 ns at the slow one, bound by the 75 ns budget given to the
        asynchronous inputs.
      - rows flow_setup and flow_hold
+   * - 40
+     - A model fitted to the transistors of the same corner cannot see a
+       circuit slip: the slip moves both P1dB values together, and row
+       model_p1db holds.
+     - moderate
+     - Own row model_op1db holds the model's own output P1dB to 11 dBm.
+       With S2's series resistance ten times too high, the model's P1dB
+       falls to 10.41 dBm at ss_hot while model_p1db reads 0.03 dB. A trap
+       tuned to the fundamental was tried first, but at tt its sweep never
+       compressed 1 dB, so the bench gave no figure to judge.
+     - planted fault tests/faults/xfmr_s2_resistance.patch, caught by row
+       model_op1db
+   * - 41
+     - The transistors turn their phase by up to 9.3 degrees up to Psat
+       (ss_hot), over the 5 degrees that a model without AM-PM may ignore.
+     - moderate
+     - AM-PM in four steps an octave apart in input amplitude, fitted by
+       linear least squares: 0.86 degrees of error at worst
+       (doc/failures/model_ampm.md).
+     - own rows model_ampm_steps and model_gain_steps at every corner
+   * - 42
+     - Two coupled tanks with a Q each fit the band's magnitude with a
+       family of solutions, so the fitted tanks were not the real ones.
+     - note
+     - One shared Q. A known pair of tanks is returned within 1 %
+       (doc/failures/model_band_fit.md).
+     - own row model_band_fit (0.20 dB rms at worst); tests of the fit
+   * - 43
+     - The model is quasi-static, but the centre tap settles with a 4.6 to
+       4.9 ns time constant after a drive step, so it lags a 10 MHz
+       envelope.
+     - note
+     - Stated in the model and the datasheet: at a 10 MHz envelope between
+       idle and +12 dBm the centre tap differs from its settled response
+       by 17 to 25 mV. The compression is fitted only from steps held for
+       five time constants (doc/failures/bias_envelope_memory.md).
+     - model bench, bias_tau_ns printed at every corner
+   * - 44
+     - At 3 dB below the model's P1dB, a 10 MHz multicarrier signal with a
+       7.4 dB crest factor gives -22.8 dBc of ACLR, against the -33 dBc of
+       the stretch row. The peaks reach 4.4 dB above P1dB, and the class-AB
+       expansion makes intermodulation at every drive.
+     - moderate
+     - No fix. -33 dBc is reached only about 17 dB below P1dB. Less
+       expansion costs PAE at ss_hot, where 2.7 points remain, so the row
+       stays a printed stretch miss (doc/failures/aclr_backoff.md).
+     - stretch row aclr, ACLR bench at tt

@@ -28,9 +28,10 @@ the specification (tt 1.5 V 27 °C, ss_cold 1.35 V −40 °C, ss_hot 1.35 V 105 
 run pa_core is simulated through the merged-finger netlist of its drawn layout (see Drawn core), and bias_gen
 and the comparator are schematics, so signoff words every row "on the schematic". The schematic column is one
 `signoff sim signoff/abeam_drive.toml BENCH --corner tt --schematic` run of sparam, power and calibration, with
-pa_core as a schematic. The core lost its estimated wire loads when it was drawn, so this column has none. The
-calibrated rows use the same five-bit search with the half step as the planned logic, run over operating points in
-each bench.
+pa_core as a schematic. The core lost its estimated wire loads when it was drawn, so this column has none. In the
+calibration and whole benches cal_sar itself sets the code, through d_cosim. The RF benches run the same five-bit
+search with the half step over operating points, because an AC analysis cannot start from a transient, and find the
+same code at every corner.
 
 | Figure | Limit | Schematic, tt | Extracted core, tt | Extracted core, worst corner | Status |
 |---|---|---|---|---|---|
@@ -45,8 +46,16 @@ each bench.
 | Core current after calibration | 16.2 to 19.8 mA | 18.29 mA | 18.29 mA | 17.70 to 19.23 mA (80 mismatch samples) | met |
 | Total quiescent current | ≤ 40 mA | 21.49 mA | 21.49 mA | | met |
 | Core current at code 16, before trim | reported | 21.69 mA | 21.69 mA | 17.09 to 25.45 mA (80 samples) | stretch |
+| Clock cycles from reset release to DONE | ≤ 40 | | 33.8 | 33.8 (84 runs) | met |
+| Gain at 1.9 GHz, −20 dBm, after cal_sar in the same transient | ≥ 10 dB (own row) | | 12.98 dB | 11.89 dB (ss_hot) | met |
+| Pout at 1.9 GHz, +12 dBm, after cal_sar in the same transient | ≥ 14 dBm (own row) | | 19.19 dBm | 17.02 dBm (ss_hot) | met |
 | Winding Q at 1.9 GHz | 9.5 to 10.5 | | 9.63 to 10.09 | | met |
 | 3 dB band 1.0 to 2.3 GHz | ≤ 3 dB drop | 6.74 dB | 6.53 dB | 6.91 dB (ff_cold) | stretch, missed |
+| Model against transistors, output P1dB at 1.9 GHz | ≤ 1 dB | | 0.14 dB | 0.14 dB (tt, ss_cold) | met |
+| Model output P1dB at 1.9 GHz | ≥ 11 dBm (own row) | | 18.79 dBm | 16.15 dBm (ss_hot) | met |
+| ACLR, 10 MHz multicarrier, 3 dB below P1dB, model | ≤ −33 dBc | | −22.83 dBc | | stretch, missed |
+| Self-checking RTL bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | met |
+| Routing violations, setup and hold slack (slow 1.35 V 125 °C, fast 1.65 V −40 °C, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 24.79 ns, 0.097 ns | | | met |
 | Core area | | | 97,091 µm² | | |
 
 The project adds its own rows for the budgets that these rest on, all met at every corner on the extracted core:
@@ -86,9 +95,12 @@ against the transistors both ways, and the amplifier fed through bond wires (VDD
 through 1 nH, VSS through 0.25 nH). `make crossings` runs them outside CI and writes `doc/crossings.md`. Every row
 held there, but for the lv gate rows.
 
-![S-parameters at tt](doc/sparam.png)
+![S21 at each corner](doc/sparam.png)
 
-![Drive sweeps at tt](doc/power.png)
+![Drive sweeps at 1.9 GHz at each corner](doc/power.png)
+
+The datasheet, with the pin table, the electrical characteristics over the corners and the main curves, is
+`doc/datasheet.md`.
 
 ## Getting started
 
@@ -98,13 +110,16 @@ The project needs these tools on the machine:
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - ngspice 45 and the IHP SG13G2 PDK under `$PDK_ROOT`.
 - OpenVAF (`openvaf`), which compiles the behavioural model in each run of the model and ACLR benches.
+- Icarus Verilog 13 (`iverilog`, `vvp`), built with `libvvp`, for the logic bench and for d_cosim (`make rtl`
+  compiles cal_sar into `build/rtl/cal_sar.vvp`).
+- Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, for the flow bench, and KLayout for the kit's DRC.
 - Python 3.11 with `venv`. The pinned packages are in `requirements.txt`.
 
 Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make run` | runs the whole amplifier at tt (calibration, S-parameters, drive sweeps at 1.4, 1.75, 1.9 and 2.1 GHz) and prints its table |
+| `make run` | runs the whole amplifier at tt: cal_sar's search through d_cosim, the same search followed by drive at 1.9 GHz in one transient, S-parameters, and drive sweeps at 1.4, 1.75, 1.9 and 2.1 GHz, and prints their tables |
 | `make check` | runs the unit tests of the measurements, the gm/ID lookup and the behavioural model |
 
 The test command that CI runs is `make ci`. It runs the tests and then `signoff run` on every configuration in
@@ -114,7 +129,10 @@ with the drawn core simulated through its merged netlist, took 63 CPU minutes an
 time on 8 cores.
 
 Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos in
-`build/gmid` and redraws `doc/gmid.png`, and `make plots` redraws the datasheet plots from the runs of `make run`.
+`build/gmid` and redraws `doc/gmid.png`. After a `make ci`, `make plots` redraws the datasheet plots from the run
+folders of `signoff run signoff/abeam_drive.toml`, and `make datasheet` rewrites the datasheet's table of
+electrical characteristics from the same run. `make flow` takes cal_sar through the OpenROAD flow in `build/flow`,
+and `make flow-plot` redraws `doc/cal_sar_layout.png` from it.
 `make layout` draws the core into `build/gds/pa_core.gds`, and `make layout-plot` redraws `doc/layout.png` from
 it. `make extract` draws the core, extracts it and writes the merged-finger netlist that the benches simulate (CI
 runs it before sign-off). `make extract-check` compares that netlist with Magic's at tt, which takes about
@@ -132,6 +150,8 @@ runs it before sign-off). `make extract-check` compares that netlist with Magic'
 | xfmr_out | `circuits/xfmr_out.spice` | lumped primary of two 0.993 nH halves with kh = 0.6, S1 0.675 nH with kp1 = 0.317 (0.75 nH with its leads), S2 5.0 nH with kp2 = 0.75, both aiding and in series, Q = 10 at 1.9 GHz, Cb |
 | core_leads | `circuits/core_leads.spice` | 75 pH of lead from the core's Cs1 to S1, which a capacitance-only extraction does not see |
 | trap_2f | `circuits/trap_2f.spice` | lumped series trap at 3.8 GHz on each drain (2.5 nH and a 0.70 pF cap_cmim), which shorts the common mode at the second harmonic |
+| cal_sar | `rtl/cal_sar.sv` | five-bit search in SystemVerilog, reset synchroniser, two-flop synchronisers on CMP and MANUAL, six cycles a bit |
+| abeam_drive | `circuits/abeam_drive.spice` | top level: the analog part, cal_sar through d_cosim with bridges at VDD/2, and the kit's buffers between the logic and the DAC and pins |
 | abeam_analog | `circuits/abeam_analog.spice` | analog part of the top level with the DAC code pins, which includes the lumped balun, transformer, leads and traps, included by the RF benches |
 
 The devices are sized from the gm/ID tables made by `sizing/gmid.py` and read by `sizing/lookup.py`. The core
@@ -147,7 +167,11 @@ cases found during design are in `doc/design_review.rst`, and each design failur
 |---|---|---|
 | sparam | `benches/sparam.sp`, `benches/sparam_post.py` | S21 at 1.9 GHz, in-band and wide drops, K, B1, Touchstone file |
 | power | `benches/power.sp`, `benches/power_post.py` | P1dB, Psat and PAE at each frequency, least Psat, lowest-step gain against S21, peak terminal voltages of the lv and hv devices, drain currents of each half at 1.9 GHz |
-| calibration | `benches/calibration.sp` | core and total current after the search, current at code 16 before it |
+| calibration | `benches/calibration.sp` | cal_sar through d_cosim from power-up: clock cycles to DONE, searched code, core and total current after DONE, core current at code 16 with DH in test mode |
+| whole | `benches/whole.sp`, `benches/whole_post.py` | the same power-up and search, then drive at 1.9 GHz in the same transient: gain at −20 dBm, Pout and PAE at +12 dBm |
+| logic | `benches/logic.sh`, `benches/cal_sar_tb.sv`, `benches/cal_sar_reset_tb.sv` | self-checking RTL bench of cal_sar in Icarus, and its reset test |
+| flow | `benches/flow.sh`, `rtl/flow/` | cal_sar through the OpenROAD flow of the sg13g2_stdcell platform: routing violations, setup and hold slack |
+| model, aclr | `benches/model.py` | fit of the behavioural model to the whole amplifier, P1dB of both; ACLR from the model |
 | xfmr | `benches/xfmr.sp`, `benches/xfmr_post.py` | L, Q and k of every winding, half-to-half coupling, common-mode impedance at the second harmonic, loaded network peaks, dip and loss |
 | cmkick | `benches/cmkick.sp` | common-mode ring-down after a VDDPA step |
 | dac | `benches/dac.sp` | DAC range, step error, half step, IRF copy error, supply dependence |
@@ -160,6 +184,31 @@ cases found during design are in `doc/design_review.rst`, and each design failur
 
 A planted fault, `tests/faults/xfmr_s2_reversed.patch`, winds the output secondary S2 against the primary.
 `signoff run` applies it to a copy of the project and expects row s21_1g9 to fail.
+
+## Calibration logic
+
+cal_sar (`rtl/cal_sar.sv`) releases its reset on the clock through two flops and synchronises CMP and MANUAL
+through two flops each. From the release it sets code 10000 and tests each bit in six cycles: the set edge, three
+settling cycles, two for the CMP synchroniser and the sample edge, which keeps the bit while CMP is low and sets
+the next trial bit. After the last bit it raises DH, then DONE, and CAL_ERR when the code is 0 or 31. With MANUAL
+high the DAC takes CODE_IN with DH high and DONE low, and a new search starts when MANUAL falls.
+
+| Figure | Value | Source |
+|---|---|---|
+| Clock cycles from reset release to DONE | 33.8 at every corner and sample | calibration bench, d_cosim with the extracted core |
+| Self-checking bench failures | 0 | logic bench: every one of the 64 targets, reset in mid-search, MANUAL raised and dropped, CMP stuck low (IREF missing) and high, CMP changing within 300 ps of a sampling edge |
+| Output bits unknown from the first reset | 0 | logic bench, reset test with CMP, MANUAL and CODE_IN unknown |
+| Cells, die | 149 cells (24 flops), 95 µm by 95 µm | flow bench |
+| Routing and DRC violations | 0 (router, antenna, the kit's KLayout DRC without density) | flow bench |
+| Setup and hold slack, 5 % derate | 24.79 ns and 0.270 ns at slow (1.35 V, 125 °C), 24.80 ns and 0.097 ns at fast (1.65 V, −40 °C) | flow bench, each corner timed alone on the routed SPEF |
+
+In the calibration bench the logic runs in Icarus through d_cosim. Its inputs pass through the kit's sg13g2_buf_1
+cells (CLK straight from its 1 ns-edged source) into bridges with one threshold at VDD/2, and its outputs through
+bridges with 100 ps edges into sg13g2_buf_1 cells at the DAC and sg13g2_buf_2 cells at the pins, so the DAC sees
+the edges of real gates. The planted fault `tests/faults/cal_sar_no_restart.patch` leaves the search idle when
+MANUAL falls, and `signoff run` expects row logic_bench to fail.
+
+![cal_sar routed](doc/cal_sar_layout.png)
 
 ## Drawn core
 
@@ -328,8 +377,10 @@ These figures come from `signoff sim signoff/abeam_drive.toml aclr --corner tt`,
 missed, because the envelope peaks reach 4.4 dB above P1dB and the expansion of the class-AB core makes
 intermodulation at every drive (failure note 'ACLR of the model misses −33 dBc at 3 dB below P1dB').
 
-The planted fault `tests/faults/trap_2f_at_fundamental.patch` sizes the second-harmonic trap's capacitor for the
-fundamental, so each trap shorts its drain near 1.9 GHz. The model is refitted to the patched transistors, so row
-model_p1db cannot see it (0.11 dB at ss_hot), and `signoff run` expects row model_op1db to fail. One run of the
-model bench at ss_hot on a patched copy gave a model P1dB of 4.62 dBm against the 11 dBm of the specification
-(transistors 4.73 dBm, S21 −1.90 dB).
+The planted fault `tests/faults/xfmr_s2_resistance.patch` puts the decimal point of the output secondary S2's
+series resistance one place off (59.7 Ω for 5.97 Ω), so the output network loses several dB more. The model is
+refitted to the patched transistors, so row model_p1db cannot see it (0.03 dB at ss_hot), and `signoff run`
+expects row model_op1db to fail. One run of the model bench on a patched copy gave a model P1dB of 10.41 dBm at
+ss_hot against the 11 dBm of the specification (transistors 10.38 dBm) and 12.82 dBm at tt. A first choice, the
+trap capacitor sized for the fundamental, left the amplifier with so little gain at tt that the drive sweep never
+compressed 1 dB, so the model bench stopped without a figure at two corners and the fault could not be judged.

@@ -8,7 +8,8 @@ output power at 3 dB of gain compression against the small-signal gain, and the 
 maximum input power both reaches Psat everywhere and keeps the gate within 1.65 V. At ff_cold the gate-drain
 voltage is the larger one (the gate at −1.0 V while the lv drain sits near 1.0 V).
 
-All figures are from the power bench on the schematic. The top step is the stated maximum input power.
+All figures are from the power bench on the schematic. The top step is the stated maximum input power. Each
+attempt has its record in `doc/failures/lv_gate_stress/`, which the two lv rows name.
 
 | Attempt | Result |
 |---|---|
