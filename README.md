@@ -125,8 +125,9 @@ Two commands do all the set-up:
 The test command that CI runs is `make ci`. It runs the tests and then `signoff run` on every configuration in
 `signoff/`. `.ci/run` installs the system packages, builds the Python environment and calls `make ci` with an
 empty home folder and prints the open items of `signoff/pending` at the end. A whole CI run from a clean clone,
-with the drawn core simulated through its merged netlist, took 63 CPU minutes and 10 minutes 31 seconds of wall
-time on 8 cores.
+with the drawn core simulated through its merged netlist and the calibration logic through d_cosim, took
+133 CPU minutes and 24 minutes 6 seconds of wall time on 8 cores. The amplifier's specification rows took
+15.5 minutes of it, its three planted faults 7.4 minutes, and the drawn core's sign-off ran beside them.
 
 Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos in
 `build/gmid` and redraws `doc/gmid.png`. After a `make ci`, `make plots` redraws the datasheet plots from the run

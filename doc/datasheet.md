@@ -63,7 +63,7 @@ its drain (ss_cold), beyond the 1.65 V of the design plan. This stands as an ope
 
 Conditions: 50 Ω source and load, calibrated bias, at the four corners of the specification (tt 1.5 V 27 °C,
 ss_cold 1.35 V −40 °C, ss_hot 1.35 V 105 °C, ff_cold 1.65 V −40 °C, with the passives at their wcs corner at ss
-and bcs at ff). Every figure comes from one `signoff run signoff/abeam_drive.toml` on the extracted core (pa_core
+and bcs at ff). Every figure comes from one `signoff run signoff/abeam_drive.toml`, the clean-clone CI run of commit ae8a074, on the extracted core (pa_core
 through the merged-finger netlist of its layout, bias_gen and the comparator as schematics), unless the Source
 column says otherwise. The typical column is the tt corner, and minimum and maximum are taken over the corners
 (and the mismatch samples where the Where column names them). Gain is transducer gain against the available
