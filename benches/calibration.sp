@@ -2,51 +2,16 @@ abeam-drive bias calibration by cal_sar from power-up
 
 .include $ROOT/circuits/abeam_drive.spice
 
-* supplies ramped from zero in 200 ns
-vpa vddpa 0 dc {vdd} pwl(0 0 200n {vdd})
-vdd vdd 0 dc {vdd} pwl(0 0 200n {vdd})
-
-* reference current with 1 Mohm source resistance
-iref vdd nref 100u
-rref vdd nref 1meg
-vref nref iref 0
-
-* 10 MHz clock with 1 ns edges through 50 ohm
-vclk nclk 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
-rclk nclk clk 50
-
-* reset released at trelease, once the supplies and IREF have settled
-.param trelease=420n tmanual=4.3u
-vrst nrst 0 pwl(0 0 {trelease} 0 {trelease+2n} {vdd})
-rrst nrst rst_n 1k
+.include $ROOT/benches/logic_sources.inc
 
 * test mode after the search, code 16 with DH, for the untrimmed current
 * The untrimmed current is a DC state of the circuit, so it is taken after the search, which
 * must start at reset release.
-vmanual nmanual 0 pwl(0 0 {tmanual} 0 {tmanual+2n} {vdd})
-rmanual nmanual manual 1k
-vcode nhigh 0 {vdd}
-rci4 nhigh ci4 1k
-rci3 ci3 0 1k
-rci2 ci2 0 1k
-rci1 ci1 0 1k
-rci0 ci0 0 1k
+.param tmanual=4.3u manual_code=1
 
 * 50 ohm terminations, RF idle
 rs rfin 0 50
 rl rfout 0 50
-
-* outputs loaded by a pad each
-xdut rfin rfout vddpa vdd 0 iref clk rst_n manual ci4 ci3 ci2 ci1 ci0
-+ co4 co3 co2 co1 co0 cmp done cal_err abeam_drive
-cco4 co4 0 50f
-cco3 co3 0 50f
-cco2 co2 0 50f
-cco1 co1 0 50f
-cco0 co0 0 50f
-ccmp cmp 0 50f
-cdone done 0 50f
-ccal_err cal_err 0 50f
 
 .control
 set num_threads=1

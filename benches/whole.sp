@@ -2,29 +2,8 @@ abeam-drive whole circuit, calibrated by cal_sar, then driven at 1.9 GHz
 
 .include $ROOT/circuits/abeam_drive.spice
 
-* supplies ramped from zero in 200 ns
-vpa vddpa 0 dc {vdd} pwl(0 0 200n {vdd})
-vdd vdd 0 dc {vdd} pwl(0 0 200n {vdd})
+.include $ROOT/benches/logic_sources.inc
 bsupply supply 0 v=v(vdd)
-
-* reference current with 1 Mohm source resistance
-iref vdd nref 100u
-rref vdd nref 1meg
-vref nref iref 0
-
-* 10 MHz clock with 1 ns edges through 50 ohm, reset released at 420 ns
-vclk nclk 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
-rclk nclk clk 50
-vrst nrst 0 pwl(0 0 420n 0 422n {vdd})
-rrst nrst rst_n 1k
-
-* test mode off, code pins low
-rmanual manual 0 1k
-rci4 ci4 0 1k
-rci3 ci3 0 1k
-rci2 ci2 0 1k
-rci1 ci1 0 1k
-rci0 ci0 0 1k
 
 * drive at 1.9 GHz from trf, 8 periods at psmall, then 8 periods at ptop (dBm available)
 .param fdrive=1.9e9 trf=4u psmall=-20 ptop=12
@@ -38,17 +17,6 @@ rl rfout 0 50
 * bench's step while the search before it runs at its own 10 ns.
 vgrid ngrid 0 pulse(0 1 {trf} 1p 1p {0.5/(32*fdrive)-1p} {1/(32*fdrive)})
 rgrid ngrid 0 1k
-
-xdut rfin rfout vddpa vdd 0 iref clk rst_n manual ci4 ci3 ci2 ci1 ci0
-+ co4 co3 co2 co1 co0 cmp done cal_err abeam_drive
-cco4 co4 0 50f
-cco3 co3 0 50f
-cco2 co2 0 50f
-cco1 co1 0 50f
-cco0 co0 0 50f
-ccmp cmp 0 50f
-cdone done 0 50f
-ccal_err cal_err 0 50f
 
 .control
 set num_threads=1

@@ -59,6 +59,7 @@ def read_rows():
 
 
 def read_values(path):
+    """{row: [(where, value)]} from a values.csv of signoff."""
     values = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):

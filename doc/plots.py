@@ -4,7 +4,6 @@
 # this script from the run folders that `signoff run signoff/abeam_drive.toml` leaves in
 # build/signoff/abeam_drive, where pa_core is the merged netlist of its layout.
 
-import csv
 import sys
 from pathlib import Path
 
@@ -19,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from abeam import power, sparams  # noqa: E402
 from abeam.wrdata import read_wrdata  # noqa: E402
+from datasheet import read_values  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "abeam_drive" / "spec"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -32,16 +32,6 @@ def save(figure, name):
     figure.savefig(target)
     plt.close(figure)
     print(f"plots: wrote {target}")
-
-
-def read_values():
-    """{row: [(where, value)]} from the run's values.csv."""
-    rows = {}
-    with open(RUN / "values.csv", newline="") as handle:
-        for record in csv.DictReader(handle):
-            if record["value"]:
-                rows.setdefault(record["row"], []).append((record["where"], float(record["value"])))
-    return rows
 
 
 def plot_sparams():
@@ -142,7 +132,7 @@ if __name__ == "__main__":
     plot_sparams()
     plot_power()
     plot_band_psat()
-    values = read_values()
+    values = read_values(RUN / "values.csv")
     plot_calibration_spread(values)
     plot_calibration_transient()
     plot_aclr()

@@ -168,8 +168,8 @@ cases found during design are in `doc/design_review.rst`, and each design failur
 |---|---|---|
 | sparam | `benches/sparam.sp`, `benches/sparam_post.py` | S21 at 1.9 GHz, in-band and wide drops, K, B1, Touchstone file |
 | power | `benches/power.sp`, `benches/power_post.py` | P1dB, Psat and PAE at each frequency, least Psat, lowest-step gain against S21, peak terminal voltages of the lv and hv devices, drain currents of each half at 1.9 GHz |
-| calibration | `benches/calibration.sp` | cal_sar through d_cosim from power-up: clock cycles to DONE, searched code, core and total current after DONE, core current at code 16 with DH in test mode |
-| whole | `benches/whole.sp`, `benches/whole_post.py` | the same power-up and search, then drive at 1.9 GHz in the same transient: gain at −20 dBm, Pout and PAE at +12 dBm |
+| calibration | `benches/calibration.sp`, `benches/logic_sources.inc` | cal_sar through d_cosim from power-up: clock cycles to DONE, searched code, core and total current after DONE, core current at code 16 with DH in test mode |
+| whole | `benches/whole.sp`, `benches/whole_post.py`, `benches/logic_sources.inc` | the same power-up and search, then drive at 1.9 GHz in the same transient: gain at −20 dBm, Pout and PAE at +12 dBm |
 | logic | `benches/logic.sh`, `benches/cal_sar_tb.sv`, `benches/cal_sar_reset_tb.sv` | self-checking RTL bench of cal_sar in Icarus, and its reset test |
 | flow | `benches/flow.sh`, `rtl/flow/` | cal_sar through the OpenROAD flow of the sg13g2_stdcell platform: routing violations, setup and hold slack |
 | model, aclr | `benches/model.py` | fit of the behavioural model to the whole amplifier, P1dB of both; ACLR from the model |
