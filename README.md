@@ -23,7 +23,7 @@ CLK, RST_N, MANUAL, CODE_IN[4:0], CMP ─► cal_sar ─► D[4:0], DH ─► DA
 
 ## Results
 
-The figures below come from `signoff run signoff/abeam_drive.toml`, which runs each bench at the four corners of
+The figures below come from `signoff run signoff/abeam_drive.toml` in the clean-clone CI run of commit ae8a074, which runs each bench at the four corners of
 the specification (tt 1.5 V 27 °C, ss_cold 1.35 V −40 °C, ss_hot 1.35 V 105 °C, ff_cold 1.65 V −40 °C). In that
 run pa_core is simulated through the merged-finger netlist of its drawn layout (see Drawn core), and bias_gen
 and the comparator are schematics, so signoff words every row "on the schematic". The schematic column is one
@@ -54,9 +54,11 @@ same code at every corner.
 | Model against transistors, output P1dB at 1.9 GHz | ≤ 1 dB | | 0.14 dB | 0.14 dB (tt, ss_cold) | met |
 | Model output P1dB at 1.9 GHz | ≥ 11 dBm (own row) | | 18.79 dBm | 16.15 dBm (ss_hot) | met |
 | ACLR, 10 MHz multicarrier, 3 dB below P1dB, model | ≤ −33 dBc | | −22.83 dBc | | stretch, missed |
-| Self-checking RTL bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | met |
-| Routing violations, setup and hold slack (slow 1.35 V 125 °C, fast 1.65 V −40 °C, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 24.79 ns, 0.097 ns | | | met |
 | Core area | | | 97,091 µm² | | |
+
+The model rows are figures of the behavioural model fitted to the extracted core at each corner. The logic bench
+and the flow figures, which come from RTL in Icarus and from the routed standard cells, are in the table under
+Calibration logic.
 
 The project adds its own rows for the budgets that these rest on, all met at every corner on the extracted core:
 output network loss (1.93 dB at 1.9 GHz and 2.37 dB at worst in band), common-mode ring-down after a supply kick
