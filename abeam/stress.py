@@ -3,7 +3,7 @@
 import numpy as np
 
 NODES = ("ga", "gb", "xa", "xb", "da", "db", "vcas")
-FIGURES = ("hv_vds", "hv_vdg", "lv_vgs", "lv_vgd", "lv_vds")
+FIGURES = ("hv_vds", "hv_vdg", "hv_vgs", "lv_vgs", "lv_vgd", "lv_vds")
 HALVES = ("a", "b")
 
 
@@ -14,10 +14,23 @@ def terminal_voltages(data, half):
     return {
         "hv_vds": drain - middle,
         "hv_vdg": drain - cascode,
+        "hv_vgs": cascode - middle,
         "lv_vgs": gate,
         "lv_vgd": gate - middle,
         "lv_vds": middle,
     }
+
+
+def window(data, begin, end, nodes=NODES):
+    """Mask of the samples from begin to end, after checking the columns."""
+    missing = [name for name in ("time",) + tuple(nodes) if name not in data]
+    if missing:
+        raise ValueError(f"the sweep has no column {', '.join(missing)}")
+    time = np.asarray(data["time"], dtype=float)
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples from {begin * 1e9:g} to {end * 1e9:g} ns to judge stress on")
+    return inside
 
 
 def peaks(data, begin, end):
@@ -25,13 +38,7 @@ def peaks(data, begin, end):
 
     Returns {figure: (volts, half)}.
     """
-    missing = [name for name in ("time",) + NODES if name not in data]
-    if missing:
-        raise ValueError(f"the sweep has no column {', '.join(missing)}")
-    time = np.asarray(data["time"], dtype=float)
-    inside = (time >= begin) & (time <= end)
-    if np.count_nonzero(inside) < 2:
-        raise ValueError(f"no samples from {begin * 1e9:g} to {end * 1e9:g} ns to judge stress on")
+    inside = window(data, begin, end)
 
     worst = {}
     for half in HALVES:
@@ -53,3 +60,16 @@ def worst_of(results):
             if name not in worst or volts > worst[name][0]:
                 worst[name] = (volts, half, tag)
     return worst
+
+
+def gate_swing(data, begin, end):
+    """Highest and lowest lv gate voltage against its source (VSS) from begin to end, worst of both halves.
+
+    Returns ((volts, half), (volts, half)), the positive peak first.
+    """
+    inside = window(data, begin, end, ("ga", "gb"))
+    highs = {half: float(np.max(np.asarray(data["g" + half], dtype=float)[inside])) for half in HALVES}
+    lows = {half: float(np.min(np.asarray(data["g" + half], dtype=float)[inside])) for half in HALVES}
+    high = max(HALVES, key=highs.get)
+    low = min(HALVES, key=lows.get)
+    return (highs[high], high), (lows[low], low)

@@ -310,6 +310,7 @@ def test_post_script(tmp_path, weakest):
     # Check the stress of the weakest tag, which has the largest swing
     assert values["hv_vds_peak_v"] == pytest.approx(0.8 + 1.2 * 1.2, abs=1e-4)
     assert values["hv_vdg_peak_v"] == pytest.approx(1.2 * 1.2, abs=1e-4)
+    assert values["hv_vgs_peak_v"] == pytest.approx(1.5 - 0.7, abs=1e-4)
     assert values["lv_vgs_peak_v"] == pytest.approx(0.5 + 1.4 * 1.2, abs=1e-4)
     assert values["lv_vgd_peak_v"] == pytest.approx(0.2 + 1.4 * 1.2, abs=1e-4)
     assert values["lv_vds_peak_v"] == pytest.approx(0.7, abs=1e-4)
@@ -339,8 +340,8 @@ def test_post_script_one_tag(tmp_path):
     assert code == 0
     assert set(values) == {"op1db_1g9_dbm", "psat_1g9_dbm", "pae_sat_1g9_pct", "gain_ss_1g9_db", "s21_1g9_db",
                            "op1db_dbm", "psat_dbm", "pae_sat_pct", "psat_band_dbm", "gain_ss_error_db",
-                           "drive_max_dbm", "hv_vds_peak_v", "hv_vdg_peak_v", "lv_vgs_peak_v", "lv_vgd_peak_v",
-                           "lv_vds_peak_v", "id_half_peak_ma", "id_half_mean_ma", "id_half_rms_ma", "id_sum_peak_ma",
+                           "drive_max_dbm", "hv_vds_peak_v", "hv_vdg_peak_v", "hv_vgs_peak_v", "lv_vgs_peak_v",
+                           "lv_vgd_peak_v", "lv_vds_peak_v", "id_half_peak_ma", "id_half_mean_ma", "id_half_rms_ma", "id_sum_peak_ma",
                            "id_sum_mean_ma", "id_sum_rms_ma"}
     assert values["psat_band_dbm"] == pytest.approx(16.5, abs=0.02)
     assert values["gain_ss_error_db"] == pytest.approx(0.0, abs=0.01)

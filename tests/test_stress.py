@@ -17,8 +17,9 @@ FREQUENCY = 1.9e9
 def nodes(scale_a=1.0, scale_b=1.0, periods=6, points=200):
     """Node voltages of both halves whose terminal peaks are known.
 
-    With scale 1 the peaks are hv VDS 2.0 V, hv VDG 1.2 V, lv VGS 1.9 V, lv VGD 1.6 V
-    (on the negative side) and lv VDS 0.7 V. Half B swings in antiphase.
+    With scale 1 the peaks are hv VDS 2.0 V, hv VDG 1.2 V, hv VGS 0.8 V, lv VGS 1.9 V, lv VGD 1.6 V
+    (on the negative side) and lv VDS 0.7 V. Half B swings in antiphase. hv VGS is 1.5 - 0.7 scale, so it
+    grows as the scale falls.
     """
     time = np.arange(periods * points + 1) / (points * FREQUENCY)
     phase = 2 * np.pi * FREQUENCY * time
@@ -37,10 +38,12 @@ def test_peaks_known_signal(scale_a, scale_b):
     print(f"stress peaks with half A at {scale_a} and half B at {scale_b}")
     data = nodes(scale_a, scale_b)
     peaks = stress.peaks(data, 0.0, data["time"][-1])
-    worse = "a" if scale_a > scale_b else "b"
-    assert {name: half for name, (_, half) in peaks.items()} == {name: worse for name in stress.FIGURES}
+    worse, better = ("a", "b") if scale_a > scale_b else ("b", "a")
+    expected = {name: worse for name in stress.FIGURES} | {"hv_vgs": better}
+    assert {name: half for name, (_, half) in peaks.items()} == expected
     assert peaks["hv_vds"][0] == pytest.approx(2.0, abs=1e-6)
     assert peaks["hv_vdg"][0] == pytest.approx(1.2, abs=1e-6)
+    assert peaks["hv_vgs"][0] == pytest.approx(1.5 - 0.7 * 0.8, abs=1e-6)
     assert peaks["lv_vgs"][0] == pytest.approx(1.9, abs=1e-6)
     assert peaks["lv_vgd"][0] == pytest.approx(1.6, abs=1e-6)
     assert peaks["lv_vds"][0] == pytest.approx(0.7, abs=1e-6)
@@ -52,8 +55,21 @@ def test_peaks_by_terminal():
     data["vcas"] = data["vcas"] + 0.3
     data["xa"] = data["xa"] + 0.1
     peaks = {name: value for name, (value, _) in stress.peaks(data, 0.0, data["time"][-1]).items()}
-    assert peaks == pytest.approx({"hv_vds": 2.0, "hv_vdg": 1.5, "lv_vgs": 1.9, "lv_vgd": 1.7, "lv_vds": 0.8},
-                                  abs=1e-6)
+    assert peaks == pytest.approx({"hv_vds": 2.0, "hv_vdg": 1.5, "hv_vgs": 1.1, "lv_vgs": 1.9, "lv_vgd": 1.7,
+                                   "lv_vds": 0.8}, abs=1e-6)
+
+
+def test_hv_vgs_sign():
+    # Check hv VGS as the cascode gate over its source, with the source swinging about 0.5 V
+    data = nodes()
+    phase = 2 * np.pi * FREQUENCY * data["time"]
+    data["xa"] = 0.5 + 0.4 * np.sin(phase)
+    data["xb"] = np.full(phase.size, 0.5)
+    vgs = stress.terminal_voltages(data, "a")["hv_vgs"]
+    assert vgs.min() == pytest.approx(0.6, abs=1e-6)
+    assert vgs.max() == pytest.approx(1.4, abs=1e-6)
+    assert vgs[np.argmax(data["xa"])] == pytest.approx(0.6, abs=1e-6)
+    assert stress.peaks(data, 0.0, data["time"][-1])["hv_vgs"] == pytest.approx((1.4, "a"), abs=1e-6)
 
 
 def test_peaks_window():
@@ -78,6 +94,18 @@ def test_worst_of_tags(order):
     assert worst == {"hv_vds": (3.1, "a", "1g4"), "lv_vgs": (1.7, "a", "2g1")}
 
 
+@pytest.mark.parametrize("scale_b, offset_b, high, low", [(0.8, -0.3, (1.9, "a"), (-1.02, "b")),
+                                                          (1.25, 0.3, (2.675, "b"), (-0.9, "a"))])
+def test_gate_swing(scale_b, offset_b, high, low):
+    # Check the gate peaks 1.9 scale and -0.9 scale, with half B shifted so that each comes from its own half
+    print(f"gate swing with half B at scale {scale_b} and shifted by {offset_b} V")
+    data = nodes(1.0, scale_b)
+    data["gb"] = data["gb"] + offset_b
+    measured = stress.gate_swing(data, 0.0, data["time"][-1])
+    assert [half for _, half in measured] == [high[1], low[1]]
+    assert [volts for volts, _ in measured] == pytest.approx([high[0], low[0]], abs=1e-6)
+
+
 def test_broken_input():
     data = nodes()
     del data["vcas"]
@@ -85,3 +113,7 @@ def test_broken_input():
         stress.peaks(data, 0.0, 1e-9)
     with pytest.raises(ValueError, match="no samples"):
         stress.peaks(nodes(), 1.0, 2.0)
+    data = nodes()
+    del data["gb"]
+    with pytest.raises(ValueError, match="no column gb"):
+        stress.gate_swing(data, 0.0, 1e-9)
