@@ -131,8 +131,11 @@ def measure_steps(data, frequency, periods=PERIODS, settle_periods=SETTLE_PERIOD
     return steps
 
 
-def compression_point(steps, drop_db):
-    """Pout in dBm and PAE where gain first falls drop_db below the lowest step's gain."""
+def compression_point(steps, drop_db, available=False):
+    """Pout in dBm and PAE where gain first falls drop_db below the lowest step's gain.
+
+    With available True the available drive in dBm at that point follows as a third value.
+    """
     drive = np.array([step.pavs_dbm for step in steps])
     gain = np.array([step.gain_db for step in steps])
     pae = np.array([step.pae for step in steps])
@@ -147,20 +150,51 @@ def compression_point(steps, drop_db):
     share = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
     drive_point = drive[index - 1] + share * (drive[index] - drive[index - 1])
     pae_point = pae[index - 1] + share * (pae[index] - pae[index - 1])
+    if available:
+        return float(drive_point + target), float(pae_point), float(drive_point)
     return float(drive_point + target), float(pae_point)
 
 
 def figures(steps):
+    gains = [step.gain_db for step in steps]
+    if not np.all(np.isfinite(gains)):
+        raise ValueError("a drive step has no finite gain")
     op1db, _ = compression_point(steps, 1.0)
-    psat, pae_sat = compression_point(steps, 3.0)
+    psat, pae_sat, drive_3db = compression_point(steps, 3.0, available=True)
     return {
-        "gain_ss_db": float(steps[0].gain_db),
+        "gain_ss_db": float(gains[0]),
+        "gain_expansion_db": float(max(gains) - gains[0]),
         "op1db_dbm": op1db,
         "psat_dbm": psat,
+        "drive_3db_dbm": drive_3db,
         "pae_sat_pct": 100 * pae_sat,
         "pout_max_dbm": float(max(step.pout_dbm for step in steps)),
         "pae_max_pct": float(100 * max(step.pae for step in steps)),
     }
+
+
+def band_figures(results, drive_max_dbm):
+    """Expansion and 3 dB drive over the sweeps of several frequencies.
+
+    results is {tag: figures}. Returns the figures and {figure: tag} for those set by one sweep.
+    """
+    if not results:
+        raise ValueError("no sweeps to compare")
+    expansion = max(results, key=lambda tag: results[tag]["gain_expansion_db"])
+    latest = max(results, key=lambda tag: results[tag]["drive_3db_dbm"])
+    earliest = min(results, key=lambda tag: results[tag]["drive_3db_dbm"])
+    drive_max = results[latest]["drive_3db_dbm"]
+    drive_min = results[earliest]["drive_3db_dbm"]
+    values = {
+        "gain_expansion_db": results[expansion]["gain_expansion_db"],
+        "drive_3db_max_dbm": drive_max,
+        "drive_3db_min_dbm": drive_min,
+        "drive_3db_spread_db": drive_max - drive_min,
+        "overdrive_db": drive_max_dbm - drive_min,
+    }
+    tags = {"gain_expansion_db": expansion, "drive_3db_max_dbm": latest, "drive_3db_min_dbm": earliest,
+            "overdrive_db": earliest}
+    return values, tags
 
 
 def measure_file(path, frequency, periods=PERIODS, settle_periods=SETTLE_PERIODS):

@@ -68,6 +68,8 @@ def main(arguments):
         print(f"pae_sat_{tag}_pct = {figures['pae_sat_pct']:.4f}")
         print(f"gain_ss_{tag}_db = {figures['gain_ss_db']:.4f}")
         print(f"s21_{tag}_db = {figures['s21_db']:.4f}")
+        print(f"gain_expansion_{tag}_db = {figures['gain_expansion_db']:.4f}")
+        print(f"drive_3db_{tag}_dbm = {figures['drive_3db_dbm']:.4f}")
     centre = results[CENTRE]
     print(f"op1db_dbm = {centre['op1db_dbm']:.4f}")
     print(f"psat_dbm = {centre['psat_dbm']:.4f}")
@@ -76,8 +78,16 @@ def main(arguments):
     error = max(abs(figures["gain_ss_db"] - figures["s21_db"]) for figures in results.values())
     print(f"gain_ss_error_db = {error:.4f}")
 
+    # Print the expansion and 3 dB drive over the band
+    drive_max = drives.pop()
+    band, worst = power.band_figures(results, drive_max)
+    print(f"power_post: largest gain expansion at {worst['gain_expansion_db']}, 3 dB compression earliest at "
+          f"{worst['drive_3db_min_dbm']} and latest at {worst['drive_3db_max_dbm']}")
+    for name, value in band.items():
+        print(f"{name} = {value:.4f}")
+
     # Print the stress figures at the top drive
-    print(f"drive_max_dbm = {drives.pop():.4f}")
+    print(f"drive_max_dbm = {drive_max:.4f}")
     for name, (volts, half, tag) in stress.worst_of(peaks).items():
         print(f"power_post: {name} worst in half {half.upper()} at {tag}")
         print(f"{name}_peak_v = {volts:.4f}")

@@ -73,6 +73,29 @@ def knee_sweep(frequency, gain_ss=12.0, slope=0.4, pae_offset=12.0):
     return staircase(frequency, amp_for(drive), np.sqrt(2 * power.Z0 * pout), currents)
 
 
+def bump_gain(drive, gain_ss, expansion, curvature):
+    # Flat to -4 dBm, rising by expansion up to 0 dBm, then falling with the square of the drive
+    return (gain_ss + expansion * np.clip((drive + 4) / 4, 0, 1)
+            - curvature * np.maximum(drive, 0) ** 2)
+
+
+def bump_sweep(frequency, gain_ss=12.0, expansion=1.0, curvature=0.05):
+    """Gain of bump_gain on the steps of knee_sweep, PAE 30 % at every step."""
+    drive = np.arange(-10.0, 10.1, 2.0)
+    pout = 1e-3 * 10 ** ((drive + bump_gain(drive, gain_ss, expansion, curvature)) / 10)
+    pavs = 1e-3 * 10 ** (drive / 10)
+    currents = (pout - pavs) / (0.3 * VSUP) - IVDD
+    return staircase(frequency, amp_for(drive), np.sqrt(2 * power.Z0 * pout), currents)
+
+
+def drive_3db(expansion, curvature):
+    # Interpolate the step gains of bump_gain linearly between the steps around 3 dB down
+    drive = np.arange(-10.0, 10.1, 2.0)
+    drop = bump_gain(drive, 0.0, expansion, curvature)
+    index = int(np.flatnonzero(drop <= -3)[0])
+    return float(drive[index - 1] + 2 * (drop[index - 1] + 3) / (drop[index - 1] - drop[index]))
+
+
 def device_columns(data, frequency, scale=1.0, swing=40e-3, trap=25e-3):
     """Add node voltages and inductor currents that follow the drive, with known peaks at the top step.
 
@@ -208,6 +231,64 @@ def test_tanh_compression():
     assert figures["gain_ss_db"] == pytest.approx(20 * np.log10(gain) + reference, abs=0.005)
 
 
+def test_expansion_and_3db_drive():
+    # Check 1 dB of expansion at 0 dBm and 3 dB of compression at 8.889 dBm of drive,
+    # interpolated between 8 dBm (2.2 dB down) and 10 dBm (4 dB down)
+    frequency = 1.9e9
+    steps = power.measure_steps(bump_sweep(frequency), frequency)
+    figures = power.figures(steps)
+    print(figures)
+    assert figures["gain_ss_db"] == pytest.approx(12.0, abs=0.005)
+    assert figures["gain_expansion_db"] == pytest.approx(1.0, abs=0.005)
+    assert figures["drive_3db_dbm"] == pytest.approx(8 + 2 * 0.8 / 1.8, abs=0.01)
+    assert figures["psat_dbm"] == pytest.approx(figures["drive_3db_dbm"] + 9.0, abs=0.01)
+    assert drive_3db(1.0, 0.05) == pytest.approx(8 + 2 * 0.8 / 1.8, abs=1e-9)
+
+    # Check that the drive comes from the same crossing as Pout and PAE
+    pout, pae, drive = power.compression_point(steps, 3.0, available=True)
+    assert (pout, pae) == power.compression_point(steps, 3.0)
+    assert drive == figures["drive_3db_dbm"]
+    assert 100 * pae == pytest.approx(30.0, abs=0.05)
+
+
+def test_expansion_never_negative():
+    # Check a sweep that only compresses, its highest gain being its small-signal step
+    frequency = 1.9e9
+    figures = power.figures(power.measure_steps(bump_sweep(frequency, expansion=0.0), frequency))
+    assert 0.0 <= figures["gain_expansion_db"] < 0.005
+    assert figures["drive_3db_dbm"] == pytest.approx(drive_3db(0.0, 0.05), abs=0.01)
+
+
+def test_expanded_never_compressed():
+    # Check that 2 dB of expansion with a slow fall never reaches 3 dB down by 10 dBm
+    frequency = 1.9e9
+    steps = power.measure_steps(bump_sweep(frequency, expansion=2.0, curvature=0.045), frequency)
+    assert power.compression_point(steps, 1.0)[0] > 0
+    with pytest.raises(ValueError, match="never falls 3 dB"):
+        power.compression_point(steps, 3.0, available=True)
+    with pytest.raises(ValueError, match="never falls 3 dB"):
+        power.figures(steps)
+
+
+@pytest.mark.parametrize("order", [("1g4", "1g75", "2g1"), ("2g1", "1g75", "1g4")])
+def test_band_figures(order):
+    # Give the first tag the most expansion and the earliest 3 dB drive and the last the latest
+    print(f"band figures over {order}")
+    results = {
+        order[0]: {"gain_expansion_db": 2.5, "drive_3db_dbm": 6.0},
+        order[1]: {"gain_expansion_db": 0.5, "drive_3db_dbm": 7.5},
+        order[2]: {"gain_expansion_db": 1.5, "drive_3db_dbm": 9.5},
+    }
+    for tags in (order, order[::-1]):
+        values, worst = power.band_figures({tag: results[tag] for tag in tags}, 12.0)
+        assert values == pytest.approx({"gain_expansion_db": 2.5, "drive_3db_max_dbm": 9.5, "drive_3db_min_dbm": 6.0,
+                                        "drive_3db_spread_db": 3.5, "overdrive_db": 6.0})
+        assert worst == {"gain_expansion_db": order[0], "drive_3db_max_dbm": order[2],
+                         "drive_3db_min_dbm": order[0], "overdrive_db": order[0]}
+    with pytest.raises(ValueError, match="no sweeps"):
+        power.band_figures({}, 12.0)
+
+
 def test_never_compressed():
     frequency = 1.9e9
     data = knee_sweep(frequency, slope=0.2)
@@ -266,15 +347,22 @@ def run_post(folder, *tags):
                           timeout=300, env=os.environ | {"SIGNOFF_DIR": str(folder)})
     print(done.stdout + done.stderr)
     values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
-    return done.returncode, values, done.stderr
+    return done.returncode, values, done.stdout + done.stderr
 
 
-def write_run(folder, gains, scales=None, s21=None, **options):
-    """Write one sweep file for each tag and the S21 table, as the bench leaves them."""
-    scales = scales or {}
+def write_run(folder, gains, scales=None, s21=None, shapes=None, **options):
+    """Write one sweep file for each tag and the S21 table, as the bench leaves them.
+
+    A tag in shapes gets a bump_sweep with its (expansion, curvature), every other tag a knee_sweep.
+    """
+    scales, shapes = scales or {}, shapes or {}
     for tag, gain in gains.items():
         frequency = power.frequency_from_tag(tag)
-        data = device_columns(knee_sweep(frequency, gain_ss=gain, **options), frequency, scales.get(tag, 1.0))
+        if tag in shapes:
+            sweep = bump_sweep(frequency, gain, *shapes[tag])
+        else:
+            sweep = knee_sweep(frequency, gain_ss=gain, **options)
+        data = device_columns(sweep, frequency, scales.get(tag, 1.0))
         write_wrdata(folder / f"power_{tag}.txt", data)
     write_wrdata(folder / "power_s21.txt", s21_table(s21 if s21 is not None else gains))
 
@@ -300,6 +388,8 @@ def test_post_script(tmp_path, weakest):
         assert values[f"op1db_{tag}_dbm"] == pytest.approx(gains[tag] + 1.5, abs=0.02)
         assert values[f"psat_{tag}_dbm"] == pytest.approx(gains[tag] + 4.5, abs=0.02)
         assert values[f"pae_sat_{tag}_pct"] == pytest.approx(39.0, abs=0.1)
+        assert values[f"drive_3db_{tag}_dbm"] == pytest.approx(7.5, abs=0.02)
+        assert 0.0 <= values[f"gain_expansion_{tag}_db"] < 0.005
     assert values["op1db_dbm"] == pytest.approx(13.5, abs=0.02)
     assert values["psat_dbm"] == pytest.approx(16.5, abs=0.02)
     assert values["pae_sat_pct"] == pytest.approx(39.0, abs=0.1)
@@ -340,11 +430,37 @@ def test_post_script_one_tag(tmp_path):
     assert code == 0
     assert set(values) == {"op1db_1g9_dbm", "psat_1g9_dbm", "pae_sat_1g9_pct", "gain_ss_1g9_db", "s21_1g9_db",
                            "op1db_dbm", "psat_dbm", "pae_sat_pct", "psat_band_dbm", "gain_ss_error_db",
+                           "gain_expansion_1g9_db", "drive_3db_1g9_dbm", "gain_expansion_db", "drive_3db_max_dbm",
+                           "drive_3db_min_dbm", "drive_3db_spread_db", "overdrive_db",
                            "drive_max_dbm", "hv_vds_peak_v", "hv_vdg_peak_v", "hv_vgs_peak_v", "lv_vgs_peak_v",
                            "lv_vgd_peak_v", "lv_vds_peak_v", "id_half_peak_ma", "id_half_mean_ma", "id_half_rms_ma", "id_sum_peak_ma",
                            "id_sum_mean_ma", "id_sum_rms_ma"}
     assert values["psat_band_dbm"] == pytest.approx(16.5, abs=0.02)
     assert values["gain_ss_error_db"] == pytest.approx(0.0, abs=0.01)
+    assert values["drive_3db_spread_db"] == pytest.approx(0.0, abs=1e-4)
+    assert values["overdrive_db"] == pytest.approx(10.0 - 7.5, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [("1g4", "1g75", "1g9", "2g1"), ("2g1", "1g9", "1g75", "1g4")])
+def test_post_script_band(tmp_path, order):
+    # Give the first tag the most expansion, the second the earliest 3 dB drive and the last the latest
+    print(f"running power_post with the shapes in the order {order}")
+    shapes = dict(zip(order, [(2.0, 0.07), (0.5, 0.07), (1.0, 0.05), (0.0, 0.035)]))
+    expected = {tag: drive_3db(*shape) for tag, shape in shapes.items()}
+    assert min(expected, key=expected.get) == order[1] and max(expected, key=expected.get) == order[3]
+    write_run(tmp_path, {tag: 12.0 for tag in order}, shapes=shapes)
+    code, values, output = run_post(tmp_path, *order)
+    assert code == 0
+    for tag, (expansion, _) in shapes.items():
+        assert values[f"gain_expansion_{tag}_db"] == pytest.approx(expansion, abs=0.005)
+        assert values[f"drive_3db_{tag}_dbm"] == pytest.approx(expected[tag], abs=0.01)
+    assert values["gain_expansion_db"] == pytest.approx(2.0, abs=0.005)
+    assert values["drive_3db_min_dbm"] == pytest.approx(expected[order[1]], abs=0.01)
+    assert values["drive_3db_max_dbm"] == pytest.approx(expected[order[3]], abs=0.01)
+    assert values["drive_3db_spread_db"] == pytest.approx(expected[order[3]] - expected[order[1]], abs=0.02)
+    assert values["overdrive_db"] == pytest.approx(10.0 - expected[order[1]], abs=0.01)
+    assert (f"largest gain expansion at {order[0]}, 3 dB compression earliest at {order[1]} "
+            f"and latest at {order[3]}") in output
 
 
 def test_post_script_fails(tmp_path):
@@ -365,7 +481,7 @@ def test_post_script_fails(tmp_path):
     assert code != 0 and not values
 
 
-@pytest.mark.parametrize("column", ["vcas", "xb", "itrapa", "ivdd"])
+@pytest.mark.parametrize("column", ["amp", "vout", "vcas", "xb", "itrapa", "ivdd"])
 def test_post_script_missing_column(tmp_path, column):
     write_run(tmp_path, {"1g9": 12.0})
     data = device_columns(knee_sweep(1.9e9), 1.9e9)
@@ -373,6 +489,26 @@ def test_post_script_missing_column(tmp_path, column):
     write_wrdata(tmp_path / "power_1g9.txt", data)
     code, values, message = run_post(tmp_path, "1g9")
     assert code != 0 and not values and f"no column {column}" in message
+
+
+def test_post_script_garbled_column(tmp_path):
+    # Check that a text field in the output column and a dead output both fail
+    write_run(tmp_path, {"1g9": 12.0})
+    path = tmp_path / "power_1g9.txt"
+    lines = path.read_text().splitlines()
+    vout = lines[0].split().index("vout")
+    fields = lines[400].split()
+    fields[vout] = fields[vout].replace("e", "x")
+    lines[400] = " " + " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    code, values, message = run_post(tmp_path, "1g9")
+    assert code != 0 and not values and "line 401" in message
+
+    data = device_columns(knee_sweep(1.9e9), 1.9e9)
+    data["vout"] = np.zeros(data["time"].size)
+    write_wrdata(path, data)
+    code, values, message = run_post(tmp_path, "1g9")
+    assert code != 0 and not values and "no finite gain" in message
 
 
 def test_post_script_reference_missing(tmp_path):
