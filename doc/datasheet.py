@@ -2,9 +2,12 @@
 #
 # Writes the electrical-characteristics table of doc/datasheet.md, between its two marker lines,
 # from the values.csv that `signoff run signoff/abeam_drive.toml` leaves in build/signoff, or from the
-# values.csv named as the argument.
+# values.csv named as the argument. Figures without a row of their own come from the post.log of each
+# corner's run folder beside that values.csv.
 
 import csv
+import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -49,6 +52,26 @@ ROWS = (
 )
 
 
+# Figures that the benches print without a row of their own, after the row they follow
+PRINTED = {
+    "lv_vds_stress": (
+        ("power", "hv_vgs_peak_v", "hv device VGS, largest magnitude over the top drive step, both halves, "
+                                   "1.4 to 2.1 GHz", "V"),
+        ("power", "gain_expansion_db", "Gain expansion above the lowest drive step, largest at 1.4, 1.75, 1.9 "
+                                       "and 2.1 GHz", "dB"),
+        ("power", "drive_3db_min_dbm", "Available drive at 3 dB of compression, earliest of 1.4, 1.75, 1.9 "
+                                       "and 2.1 GHz", "dBm"),
+        ("power", "drive_3db_max_dbm", "Available drive at 3 dB of compression, latest of 1.4, 1.75, 1.9 "
+                                       "and 2.1 GHz", "dBm"),
+        ("power", "drive_3db_spread_db", "Spread of the 3 dB compression drive over 1.4, 1.75, 1.9 and 2.1 GHz",
+         "dB"),
+        ("power", "overdrive_db", "Maximum input power above the earliest 3 dB compression drive", "dB"),
+    ),
+}
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+PRINTED_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
 def read_rows():
     rows = {}
     for path in CONFIGS:
@@ -68,6 +91,29 @@ def read_values(path):
     return values
 
 
+def read_printed(run, bench, corners=CORNERS):
+    """{figure: [(corner, value)]} from the post.log of a bench's corner folders under run.
+
+    A corner without a post.log is left out, so the Where column shows it.
+    """
+    values = {}
+    for corner in corners:
+        path = Path(run) / bench / corner / "post.log"
+        if not path.is_file():
+            continue
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            match = PRINTED_LINE.match(line)
+            if match:
+                try:
+                    value = float(match[2])
+                except ValueError:
+                    value = math.nan
+                if not math.isfinite(value):
+                    raise ValueError(f"{path}: line {number} prints {match[2]!r} for {match[1]}, not a number")
+                values.setdefault(match[1], []).append((corner, value))
+    return values
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -81,25 +127,30 @@ def number(value):
     return f"{value:.4g}"
 
 
-def table(rows, values):
+def line(about, unit, limit, found, source):
+    if not found:
+        return f"| {about} | | | | {unit} | {limit} | | not measured |"
+    numbers = [value for _, value in found]
+    typical = [value for where, value in found if where == "tt"]
+    samples = sum(1 for where, _ in found if "sample" in where)
+    corners = sorted({where.split()[0] for where, _ in found})
+    where = ", ".join(corners) + (f", {samples} mismatch samples" if samples else "")
+    return (f"| {about} | {number(min(numbers))} | {number(typical[0]) if typical else ''} | "
+            f"{number(max(numbers))} | {unit} | {limit} | {where} | {source} |")
+
+
+def table(rows, values, printed):
+    """The characteristics table from the rows' values and {bench: figures printed by it}."""
     lines = ["| Parameter | Min | Typ (tt) | Max | Unit | Limit | Where | Source |",
              "|---|---|---|---|---|---|---|---|"]
     for name, source in ROWS:
         row = rows.get(name)
         if row is None:
             raise KeyError(f"row {name} is in no configuration")
-        found = values.get(name)
-        if not found:
-            lines.append(f"| {row['about']} | | | | {row.get('unit', '')} | {limit_text(row)} | | not measured |")
-            continue
-        numbers = [value for _, value in found]
-        typical = [value for where, value in found if where == "tt"]
-        samples = sum(1 for where, _ in found if "sample" in where)
-        corners = sorted({where.split()[0] for where, _ in found})
-        where = ", ".join(corners) + (f", {samples} mismatch samples" if samples else "")
         stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {row['about']} | {number(min(numbers))} | {number(typical[0]) if typical else ''} | "
-                     f"{number(max(numbers))} | {row.get('unit', '')} | {limit_text(row)}{stretch} | {where} | {source} |")
+        lines.append(line(row["about"], row.get("unit", ""), limit_text(row) + stretch, values.get(name), source))
+        for bench, figure, about, unit in PRINTED.get(name, ()):
+            lines.append(line(about, unit, "reported", printed[bench].get(figure), source))
     return "\n".join(lines)
 
 
@@ -112,7 +163,9 @@ def main(arguments):
         return 1
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    body = table(read_rows(), read_values(values_path))
+    benches = {bench for figures in PRINTED.values() for bench, *_ in figures}
+    printed = {bench: read_printed(values_path.parent, bench) for bench in benches}
+    body = table(read_rows(), read_values(values_path), printed)
     DATASHEET.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")
     print(f"datasheet: wrote the characteristics table of {DATASHEET}")
     return 0

@@ -4,7 +4,9 @@
 # this script from the run folders that `signoff run signoff/abeam_drive.toml` leaves in
 # build/signoff/abeam_drive, where pa_core is the merged netlist of its layout.
 
+import argparse
 import sys
+from functools import lru_cache
 from pathlib import Path
 
 import matplotlib
@@ -12,46 +14,63 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+import skrf  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from abeam import power, sparams  # noqa: E402
+from abeam import power, sparams, stress  # noqa: E402
 from abeam.wrdata import read_wrdata  # noqa: E402
 from datasheet import read_values  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "abeam_drive" / "spec"
+OUT = ROOT / "doc"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 TAGS = ("1g4", "1g75", "1g9", "2g1")
 SOURCE = "extracted core"
 
+# VGS_MAX and VGD_MAX of the kit's sg13_lv_nmos model cards
+LV_GATE_SOA = 1.6
+
+run, out, corners = RUN, OUT, CORNERS
+
 
 def save(figure, name):
-    target = ROOT / "doc" / name
+    target = out / name
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
     print(f"plots: wrote {target}")
 
 
+@lru_cache
+def sweep_1g9(corner):
+    """Node data and drive steps of the 1.9 GHz sweep at one corner."""
+    data = read_wrdata(run / "power" / corner / "power_1g9.txt", power.COLUMNS + stress.NODES)
+    return data, power.measure_steps(data, 1.9e9)
+
+
 def plot_sparams():
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for corner in CORNERS:
-        network = sparams.read_network(RUN / "sparam" / corner / "sparams.txt")
-        axis.plot(network.f / 1e9, sparams.db(network.s[:, 1, 0]), label=corner)
-    axis.axvspan(1.4, 2.1, color="0.9")
-    axis.set(xlim=(0.5, 4), ylim=(-20, 16), xlabel="frequency (GHz)", ylabel="S21 (dB)",
-             title=f"S21, {SOURCE}, calibrated bias, 50 ohm")
-    axis.grid(True, alpha=0.3)
-    axis.legend(loc="lower center", ncol=4)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
+    for corner in corners:
+        network = skrf.Network(str(run / "sparam" / corner / "abeam_drive.s2p"))
+        left.plot(network.f / 1e9, sparams.db(network.s[:, 1, 0]), label=corner)
+        right.plot(network.f / 1e9, sparams.db(network.s[:, 0, 0]), label=corner)
+    left.set(ylim=(-20, 16), ylabel="S21 (dB)")
+    right.set(ylim=(-30, 0), ylabel="S11 (dB)")
+    for axis in (left, right):
+        axis.axvspan(1.4, 2.1, color="0.9")
+        axis.set(xlim=(0.5, 4), xlabel="frequency (GHz)")
+        axis.grid(True, alpha=0.3)
+    left.legend(loc="lower center", ncol=2, fontsize=8)
+    figure.suptitle(f"S21 and S11, {SOURCE}, calibrated bias, 50 ohm")
     save(figure, "sparam.png")
 
 
 def plot_power():
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
-    for corner in CORNERS:
-        data = read_wrdata(RUN / "power" / corner / "power_1g9.txt", power.COLUMNS)
-        steps = power.measure_steps(data, 1.9e9)
+    for corner in corners:
+        _, steps = sweep_1g9(corner)
         drive = [step.pavs_dbm for step in steps]
         left.plot(drive, [step.pout_dbm for step in steps], marker="o", ms=3, label=corner)
         right.plot(drive, [100 * step.pae for step in steps], marker="o", ms=3, label=corner)
@@ -64,13 +83,52 @@ def plot_power():
     save(figure, "power.png")
 
 
+def plot_amam():
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
+    for corner in corners:
+        _, steps = sweep_1g9(corner)
+        drive = [step.pavs_dbm for step in steps]
+        left.plot(drive, [step.gain_db for step in steps], marker="o", ms=3, label=corner)
+        right.plot(drive, [step.pout_dbm for step in steps], marker="o", ms=3, label=corner)
+    left.set(xlabel="available input power (dBm)", ylabel="transducer gain (dB)")
+    right.set(xlabel="available input power (dBm)", ylabel="output power (dBm)")
+    for axis in (left, right):
+        axis.grid(True, alpha=0.3)
+    left.legend(loc="lower left", fontsize=8)
+    figure.suptitle(f"AM-AM at 1.9 GHz, {SOURCE}, calibrated bias, 50 ohm")
+    save(figure, "amam.png")
+
+
+def plot_gate_swing():
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for number, corner in enumerate(corners):
+        data, steps = sweep_1g9(corner)
+        swings = [stress.gate_swing(data, step.begin, step.stop) for step in steps]
+        drive = [step.pavs_dbm for step in steps]
+        color = f"C{number}"
+        axis.plot(drive, [high for (high, _), _ in swings], marker="o", ms=3, color=color, label=corner)
+        axis.plot(drive, [low for _, (low, _) in swings], marker="v", ms=3, color=color, ls="--")
+    for level in (LV_GATE_SOA, -LV_GATE_SOA):
+        axis.axhline(level, color="k", lw=0.8, ls=":")
+    axis.text(0.02, LV_GATE_SOA, f" kit SOA, ±{LV_GATE_SOA:g} V", transform=axis.get_yaxis_transform(),
+              va="bottom", fontsize=8)
+    bottom, top = axis.get_ylim()
+    axis.set_ylim(min(bottom, -LV_GATE_SOA - 0.3), max(top, LV_GATE_SOA + 0.3))
+    axis.set(xlabel="available input power (dBm)", ylabel="lv gate to source, peak (V)",
+             title=f"lv gate swing at 1.9 GHz, worse half, {SOURCE}")
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="lower left", bbox_to_anchor=(0, 0.1), fontsize=8, title="solid positive, dashed negative",
+                title_fontsize=8)
+    save(figure, "gate_swing.png")
+
+
 def plot_band_psat():
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
-    for corner in CORNERS:
+    for corner in corners:
         frequencies, psats = [], []
         for tag in TAGS:
             frequency = power.frequency_from_tag(tag)
-            data = read_wrdata(RUN / "power" / corner / f"power_{tag}.txt", power.COLUMNS)
+            data = read_wrdata(run / "power" / corner / f"power_{tag}.txt", power.COLUMNS)
             frequencies.append(frequency / 1e9)
             psats.append(power.figures(power.measure_steps(data, frequency))["psat_dbm"])
         axis.plot(frequencies, psats, marker="o", label=corner)
@@ -98,7 +156,7 @@ def plot_calibration_spread(values):
 
 
 def plot_calibration_transient():
-    data = read_wrdata(RUN / "calibration" / "tt" / "calibration_transient.txt",
+    data = read_wrdata(run / "calibration" / "tt" / "calibration_transient.txt",
                        ("time", "icore", "vcmp", "vcode", "vdone"))
     cycles = (data["time"] - 421e-9) / 100e-9
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5), dpi=100, sharex=True)
@@ -117,7 +175,7 @@ def plot_calibration_transient():
 
 
 def plot_aclr():
-    data = read_wrdata(RUN / "aclr" / "tt" / "aclr_spectrum.txt", ("offset_mhz", "power_dbm"))
+    data = read_wrdata(run / "aclr" / "tt" / "aclr_spectrum.txt", ("offset_mhz", "power_dbm"))
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
     axis.plot(np.real(data["offset_mhz"]), np.real(data["power_dbm"]), lw=0.6)
     for edge in (-15, -5, 5, 15):
@@ -128,11 +186,35 @@ def plot_aclr():
     save(figure, "aclr.png")
 
 
+PLOTS = {
+    "sparam": plot_sparams,
+    "power": plot_power,
+    "amam": plot_amam,
+    "gate_swing": plot_gate_swing,
+    "psat_band": plot_band_psat,
+    "calibration_spread": lambda: plot_calibration_spread(read_values(run / "values.csv")),
+    "calibration": plot_calibration_transient,
+    "aclr": plot_aclr,
+}
+
+
+def main(arguments):
+    global run, out, corners
+    parser = argparse.ArgumentParser(description="Datasheet plots from the run folders of a sign-off run.")
+    parser.add_argument("plots", nargs="*", help=f"plots to draw, of {', '.join(PLOTS)} (default: all)")
+    parser.add_argument("--run", type=Path, default=RUN, help="folder that holds the bench folders (default: %(default)s)")
+    parser.add_argument("--corners", nargs="+", default=CORNERS, help="corners to draw (default: all four)")
+    parser.add_argument("--out", type=Path, default=OUT, help="folder for the PNG files (default: %(default)s)")
+    options = parser.parse_args(arguments)
+    unknown = [name for name in options.plots if name not in PLOTS]
+    if unknown:
+        parser.error(f"no plot named {', '.join(unknown)}")
+    run, out, corners = options.run, options.out, tuple(options.corners)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in options.plots or PLOTS:
+        PLOTS[name]()
+    return 0
+
+
 if __name__ == "__main__":
-    plot_sparams()
-    plot_power()
-    plot_band_psat()
-    values = read_values(RUN / "values.csv")
-    plot_calibration_spread(values)
-    plot_calibration_transient()
-    plot_aclr()
+    sys.exit(main(sys.argv[1:]))
