@@ -15,13 +15,15 @@ FOLDER_VARIABLE = "GMID_TABLES"
 AXES = ("L", "VGS", "VDS", "VSB")
 SCALED = ("ID", "GM", "GMB", "GDS", "CGG", "CGS", "CGD", "CDD")
 VOLTAGES = ("VT", "VDSAT")
+# Third-order Taylor coefficient of ID in VGS, a3 = (1/6) d2gm/dVGS2, derived from GM along the VGS axis
+DERIVED = ("GM3",)
 DEVICES = {
     "lv_nmos": "sg13_lv_nmos",
     "lv_pmos": "sg13_lv_pmos",
     "hv_nmos": "sg13_hv_nmos",
 }
 DEFAULT_VDS = {"sg13_lv_nmos": 0.6, "sg13_lv_pmos": 0.6, "sg13_hv_nmos": 1.5}
-UNITS = {"ID": "A", "GM": "S", "GMB": "S", "GDS": "S", "CGG": "F", "CGS": "F", "CGD": "F", "CDD": "F"}
+UNITS = {"GM3": "A/V3", "ID": "A", "GM": "S", "GMB": "S", "GDS": "S", "CGG": "F", "CGS": "F", "CGD": "F", "CDD": "F"}
 
 # Axes are matched with a small tolerance because ngspice sweep values carry rounding noise
 TOLERANCE = 1e-9
@@ -81,6 +83,11 @@ class Table:
                 raise TableError(f"table {path}: {key} has non-finite values")
             self.values[key] = values
 
+        # Derive a3 from the transconductance, exact for a gm that is quadratic in VGS
+        gate = self.axes[1]
+        slope = np.gradient(self.values["GM"], gate, axis=1, edge_order=2)
+        self.values["GM3"] = np.gradient(slope, gate, axis=1, edge_order=2) / 6
+
     def range(self, axis):
         values = self.axes[AXES.index(axis)]
         return values[0], values[-1]
@@ -126,9 +133,10 @@ def parse(quantity):
     if name in VOLTAGES or name == "VGS":
         return name, None, 1.0
     parts = name.split("_")
-    if len(parts) == 2 and parts[0] in SCALED and (parts[1] in SCALED or parts[1] == "W"):
+    if len(parts) == 2 and parts[0] in SCALED + DERIVED and (parts[1] in SCALED or parts[1] == "W"):
         return parts[0], None if parts[1] == "W" else parts[1], 1.0
-    raise TableError(f"unknown quantity {quantity!r}, expected FT, VGS, VT, VDSAT, X_W or X_Y with X and Y among {', '.join(SCALED)}")
+    raise TableError(f"unknown quantity {quantity!r}, expected FT, VGS, VT, VDSAT, X_W or X_Y with X among {', '.join(SCALED + DERIVED)} "
+                     f"and Y among {', '.join(SCALED)}")
 
 
 def check_range(table, axis, values):
@@ -218,7 +226,7 @@ def unit(quantity):
     if denominator is None:
         return f"{UNITS[numerator]}/um"
     pair = (UNITS[numerator], UNITS[denominator])
-    return {("S", "A"): "1/V", ("A", "S"): "V", ("S", "F"): "rad/s", ("F", "S"): "s"}.get(pair, "" if pair[0] == pair[1] else "/".join(pair))
+    return {("S", "A"): "1/V", ("A", "S"): "V", ("S", "F"): "rad/s", ("F", "S"): "s", ("A/V3", "S"): "1/V2"}.get(pair, "" if pair[0] == pair[1] else "/".join(pair))
 
 
 def main(argv=None):

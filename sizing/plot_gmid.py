@@ -15,6 +15,10 @@ ROOT = Path(__file__).resolve().parents[1]
 TARGET = ROOT / "doc" / "gmid.png"
 CURVES = (("lv_nmos", 0.13), ("lv_nmos", 0.5), ("hv_nmos", 0.45))
 
+# Core lv slice at idle: 140 uA in 16 um, and the drain near the cascode source
+CORE_DENSITY = 140.0 / 16.0
+CORE_VDS = 0.9
+
 
 def curve(device, length):
     vgs = load(device).axes[1]
@@ -29,8 +33,18 @@ def curve(device, length):
     return gm_id[keep], current[keep], transit[keep], vds
 
 
+def third_order(length=0.13, vds=CORE_VDS):
+    """Current density and a3/gm of the lv device, from weak to strong inversion."""
+    vgs = load("lv_nmos").axes[1]
+    bias = dict(L=length, VGS=vgs, VDS=vds)
+    current = lookup("lv_nmos", "ID_W", **bias)
+    ratio = lookup("lv_nmos", "GM3_GM", **bias)
+    keep = current > 1e-8
+    return current[keep], ratio[keep]
+
+
 def main():
-    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=100, constrained_layout=True)
+    figure, (left, right, third) = plt.subplots(1, 3, figsize=(13, 3.6), dpi=100, constrained_layout=True)
 
     # Draw one trace per device and length
     for device, length in CURVES:
@@ -52,6 +66,23 @@ def main():
     left.set_ylabel("ID/W (uA/um)")
     right.set_ylabel("fT (GHz)")
     right.legend(fontsize=8)
+
+    # Draw a3/gm of the core device against current density, with the idle point
+    try:
+        density, ratio = third_order()
+    except TableError as error:
+        print(f"plot_gmid: {error}", file=sys.stderr)
+        return 1
+    third.semilogx(density * 1e6, ratio, label=f"sg13_lv_nmos L=0.13 um, VDS={CORE_VDS:g} V")
+    third.axhline(0, color="black", linewidth=0.8)
+    third.axvline(CORE_DENSITY, color="tab:red", linestyle="--", label=f"core at idle, {CORE_DENSITY:.2f} uA/um")
+    crossing = density[np.flatnonzero(np.diff(np.sign(ratio)) < 0)[0] + 1] * 1e6
+    print(f"plot_gmid: a3 changes sign at {crossing:.1f} uA/um, core idle at {CORE_DENSITY:.2f} uA/um", flush=True)
+    third.set_xlabel("ID/W (uA/um)")
+    third.set_ylabel("a3/gm (1/V2)")
+    third.set_ylim(-10, 20)
+    third.grid(True, which="both", alpha=0.3)
+    third.legend(fontsize=8)
     figure.suptitle("SG13G2 gm/ID, typical corner, 27 C, VSB = 0", fontsize=10)
 
     TARGET.parent.mkdir(parents=True, exist_ok=True)

@@ -75,6 +75,24 @@ def test_known_answer(tmp_path):
     assert lookup("lv_nmos", "VT", folder=folder, **point) == pytest.approx(0.465, rel=1e-9)
 
 
+@pytest.mark.parametrize("cubic", [2e-5, -3e-5])
+def test_third_order_coefficient(tmp_path, cubic):
+    # A gm of 1e-5 + 4e-5 vgs + 3 c vgs^2 is the slope of ID = ... + c vgs^3, so a3 is c at every VGS
+    folder = write_table(tmp_path)
+    with np.load(folder / "sg13_lv_nmos.npz") as content:
+        arrays = {key: content[key] for key in content.files}
+    vgs = GATE[None, :, None, None]
+    arrays["GM"] = np.broadcast_to(1e-5 + 4e-5 * vgs + 3 * cubic * vgs ** 2, arrays["ID"].shape).copy()
+    np.savez(folder / "sg13_lv_nmos.npz", **arrays)
+
+    values = lookup("lv_nmos", "GM3_W", folder=folder, L=0.25, VGS=np.array([0.0, 0.55, 1.5]), VDS=0.6)
+    print(f"GM3_W for c = {cubic:g}: {values}")
+    np.testing.assert_allclose(values, cubic, rtol=1e-9)
+    gm = 1e-5 + 4e-5 * 0.5 + 3 * cubic * 0.5 ** 2
+    assert lookup("lv_nmos", "GM3_GM", folder=folder, L=0.25, VGS=0.5) == pytest.approx(cubic / gm, rel=1e-9)
+    assert gmid.unit("GM3_GM") == "1/V2"
+
+
 def test_grid_vectors_and_defaults(tmp_path, monkeypatch):
     monkeypatch.setenv(gmid.FOLDER_VARIABLE, str(write_table(tmp_path)))
     values = lookup("sg13_lv_nmos", "ID_W", L=0.5, VGS=GATE, VDS=0.6)
