@@ -26,7 +26,11 @@ DRIVES = (-20.0, -4.0, 0.0, 3.0, 6.0, 9.0, 12.0)
 # Bias step from idle to the top drive, for the settling time constant
 IDLE_PERIODS = 2
 HOLD = 30e-9
+
+# Every step settles for five time constants of the slowest bias node, here at most
+# TAU_LIMIT, and one period more for the 1 ps edge of the source, before its window.
 SETTLE_TAUS = 5
+TAU_LIMIT = 5.2e-9
 
 POINTS_PER_PERIOD = 64
 TRANSIENT_RELTOL = 1e-3
@@ -87,14 +91,20 @@ def ngspice(folder, name, text):
 
 
 def staircase(folder, levels, periods, lead=0):
-    """Write drive.inc, a PWL of the source amplitude with edges on whole periods. Returns the stop time."""
+    """Write drive.inc, a PWL of the source amplitude with edges on whole periods. Returns the stop time.
+
+    periods is one count for every step, or a list with a count for each.
+    """
     period = 1 / FREQUENCY
+    counts = [periods] * len(levels) if np.isscalar(periods) else list(periods)
+    if len(counts) != len(levels):
+        raise BenchError(f"{len(levels)} drive steps take {len(counts)} lengths")
     points = [(0.0, 0.0 if lead else emf(levels[0]))]
     time = lead * period
-    for index, level in enumerate(levels):
+    for index, (level, count) in enumerate(zip(levels, counts)):
         if index or lead:
             points += [(time, points[-1][1]), (time + 1e-12, emf(level))]
-        time += periods * period
+        time += count * period
     # End the PWL a period after the run, because a breakpoint at the stop time repeats its last sample
     points.append((time + period, points[-1][1]))
     pairs = " ".join(f"{moment:.12e} {value:.9e}" for moment, value in points)
@@ -147,17 +157,31 @@ def fit(folder, environment):
     analog = (ROOT / "circuits" / "abeam_analog.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "analog.spice").write_text(analog)
 
-    # Step from idle to the top drive and fit the bias settling
-    say(f"stepping the transistors from idle to {DRIVES[-1]:g} dBm at {FREQUENCY / 1e9:g} GHz for {HOLD * 1e9:g} ns")
+    # Step from idle to the top drive, then walk the staircase down in the same run
+    # The top step doubles as the bias step, so the staircase runs downwards. Its step
+    # lengths are fixed before the run for TAU_LIMIT, and the fitted time constant is
+    # checked against it afterwards.
+    settle = int(np.ceil(SETTLE_TAUS * TAU_LIMIT * FREQUENCY))
+    periods = settle + 1 + power.PERIODS
+    levels = sorted(DRIVES, reverse=True)
+    counts = [max(periods, int(np.ceil(HOLD * FREQUENCY)))] + [periods] * (len(levels) - 1)
     step_time = IDLE_PERIODS * period
-    stop = staircase(folder, [DRIVES[-1]], int(np.ceil(HOLD * FREQUENCY)), lead=IDLE_PERIODS)
-    s21_table, step = transistors(folder, environment, "transistor_step", stop)
-    settled = {node: behaviour.settling(step["time"], step[node], step_time, HOLD, FREQUENCY) for node in ("vgb", "vcas")}
+    stop = staircase(folder, levels, counts, lead=IDLE_PERIODS)
+    say(f"stepping the transistors from idle to {levels[0]:g} dBm at {FREQUENCY / 1e9:g} GHz, "
+        f"then down over {len(levels)} drive steps of {periods} periods or more")
+    s21_table, sweep = transistors(folder, environment, "transistors", stop)
+
+    # Fit the bias settling after the step
+    settled = {node: behaviour.settling(sweep["time"], sweep[node], step_time, HOLD, FREQUENCY)
+               for node in ("vgb", "vcas")}
     for node, result in settled.items():
         say(f"{node}: time constant {result.tau * 1e9:.3g} ns, kick {result.kick * 1e3:.3g} mV, "
             f"settled shift {result.shift * 1e3:.3g} mV, fit rms {result.rms * 1e3:.2g} mV")
     node, slowest = behaviour.slowest(settled)
     say(f"{node} settles slowest")
+    if slowest.tau > TAU_LIMIT:
+        raise BenchError(f"{node} settles with a time constant of {slowest.tau * 1e9:.3g} ns, beyond the "
+                         f"{TAU_LIMIT * 1e9:g} ns that the staircase's {settle} settling periods a step allow for")
     figures["bias_tau_ns"] = slowest.tau * 1e9
     for node, result in settled.items():
         figures[f"bias_tau_{node}_ns"] = result.tau * 1e9
@@ -172,13 +196,6 @@ def fit(folder, environment):
     say(f"band fit from {BAND[0] / 1e9:g} to {BAND[1] / 1e9:g} GHz: rms {band['rms_db']:.3f} dB, "
         f"largest {band['max_db']:.3f} dB")
 
-    # Sweep the drive with every step settled for five time constants before its window
-    # One period more covers the 1 ps edge of the source.
-    settle = int(np.ceil(SETTLE_TAUS * slowest.tau * FREQUENCY))
-    periods = settle + 1 + power.PERIODS
-    say(f"sweeping the transistors over {len(DRIVES)} drive steps of {periods} periods each")
-    stop = staircase(folder, DRIVES, periods)
-    _, sweep = transistors(folder, environment, "transistor_sweep", stop)
     steps = power.measure_steps(sweep, FREQUENCY, settle_periods=settle, supply=False)
     if len(steps) != len(DRIVES):
         raise BenchError(f"the transistor sweep shows {len(steps)} drive steps, not {len(DRIVES)}")
