@@ -211,25 +211,29 @@ def phase_change(pavs_dbm, gain_db, phase_deg, drop_db=3.0):
     return float(max(np.max(np.abs(change[:index])), abs(last)))
 
 
-def settling(time, values, step_time, hold, frequency):
+def settling(time, values, step_time, hold, frequency, idle_end=None):
     """Time constant, idle and settled value and extrapolated kick of a bias node after a drive step.
 
-    The samples before the step, with no drive, give the idle value. After it the
-    node is averaged over whole periods, and an exponential is fitted from the
-    second period to the end of the hold.
+    The samples before idle_end, with no drive, give the idle value. idle_end is the
+    step unless a small drive runs between them. After the step the node is averaged
+    over whole periods, and an exponential is fitted from the second period to the
+    end of the hold.
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.size != values.size or np.any(np.diff(time) <= 0):
         raise ValueError("the time column does not rise strictly, or its length differs from the node's")
     period = 1 / frequency
+    idle_end = step_time if idle_end is None else idle_end
+    if idle_end > step_time:
+        raise ValueError(f"the idle samples end at {idle_end * 1e9:g} ns, after the step at {step_time * 1e9:g} ns")
     count = int(np.floor(hold * frequency + 1e-6))
     if count < 8:
         raise ValueError(f"the hold of {hold * 1e9:g} ns after the step is shorter than 8 periods")
-    if step_time - period < time[0] - 1e-15 or step_time + count * period > time[-1] * (1 + 1e-9):
+    if idle_end - period < time[0] - 1e-15 or step_time + count * period > time[-1] * (1 + 1e-9):
         raise ValueError(f"the run from {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns does not hold the idle period "
                          f"and the {hold * 1e9:g} ns after the step at {step_time * 1e9:g} ns")
-    idle = float(np.mean(values[time < step_time - 1e-3 * period]))
+    idle = float(np.mean(values[time < idle_end - 1e-3 * period]))
     averages = np.array([np.mean(power.resample(time, values, step_time + index * period, 1, frequency))
                          for index in range(count)])
     middles = (np.arange(count) + 0.5) * period

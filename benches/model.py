@@ -27,10 +27,15 @@ DRIVES = (-20.0, -4.0, 0.0, 3.0, 6.0, 9.0, 12.0)
 IDLE_PERIODS = 2
 HOLD = 30e-9
 
-# Every step settles for five time constants of the slowest bias node, here at most
+# Every step settles for four time constants of the slowest bias node, here at most
 # TAU_LIMIT, and one period more for the 1 ps edge of the source, before its window.
-SETTLE_TAUS = 5
+SETTLE_TAUS = 4
 TAU_LIMIT = 5.2e-9
+MEASURED_PERIODS = 2
+
+# The lowest drive leaves the bias within 0.03 mV of idle, so it runs first, straight
+# from idle, and waits only for the input and output networks to ring up.
+SMALL_SIGNAL_PERIODS = 24
 
 POINTS_PER_PERIOD = 64
 TRANSIENT_RELTOL = 1e-3
@@ -157,22 +162,27 @@ def fit(folder, environment):
     analog = (ROOT / "circuits" / "abeam_analog.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "analog.spice").write_text(analog)
 
-    # Step from idle to the top drive, then walk the staircase down in the same run
+    # Run the lowest drive, step to the top drive, then walk the staircase down
     # The top step doubles as the bias step, so the staircase runs downwards. Its step
     # lengths are fixed before the run for TAU_LIMIT, and the fitted time constant is
-    # checked against it afterwards.
+    # checked against it afterwards. The idle periods ahead of the lowest drive give the
+    # bias its idle value.
     settle = int(np.ceil(SETTLE_TAUS * TAU_LIMIT * FREQUENCY))
-    periods = settle + 1 + power.PERIODS
-    levels = sorted(DRIVES, reverse=True)
-    counts = [max(periods, int(np.ceil(HOLD * FREQUENCY)))] + [periods] * (len(levels) - 1)
-    step_time = IDLE_PERIODS * period
+    periods = settle + 1 + MEASURED_PERIODS
+    lowest, *higher = sorted(DRIVES)
+    levels = [lowest] + higher[::-1]
+    counts = [SMALL_SIGNAL_PERIODS, max(periods, int(np.ceil(HOLD * FREQUENCY)))] + [periods] * (len(higher) - 1)
+    shortest = min(counts) - 1 - MEASURED_PERIODS
+    step_time = (IDLE_PERIODS + SMALL_SIGNAL_PERIODS) * period
     stop = staircase(folder, levels, counts, lead=IDLE_PERIODS)
-    say(f"stepping the transistors from idle to {levels[0]:g} dBm at {FREQUENCY / 1e9:g} GHz, "
-        f"then down over {len(levels)} drive steps of {periods} periods or more")
+    say(f"stepping the transistors from idle to {lowest:g} dBm at {FREQUENCY / 1e9:g} GHz for "
+        f"{SMALL_SIGNAL_PERIODS} periods, to {levels[1]:g} dBm, then down over {len(higher) - 1} drive steps "
+        f"of {periods} periods")
     s21_table, sweep = transistors(folder, environment, "transistors", stop)
 
     # Fit the bias settling after the step
-    settled = {node: behaviour.settling(sweep["time"], sweep[node], step_time, HOLD, FREQUENCY)
+    settled = {node: behaviour.settling(sweep["time"], sweep[node], step_time, HOLD, FREQUENCY,
+                                        idle_end=IDLE_PERIODS * period)
                for node in ("vgb", "vcas")}
     for node, result in settled.items():
         say(f"{node}: time constant {result.tau * 1e9:.3g} ns, kick {result.kick * 1e3:.3g} mV, "
@@ -196,7 +206,8 @@ def fit(folder, environment):
     say(f"band fit from {BAND[0] / 1e9:g} to {BAND[1] / 1e9:g} GHz: rms {band['rms_db']:.3f} dB, "
         f"largest {band['max_db']:.3f} dB")
 
-    steps = power.measure_steps(sweep, FREQUENCY, settle_periods=settle, supply=False)
+    steps = power.measure_steps(sweep, FREQUENCY, periods=MEASURED_PERIODS, settle_periods=shortest,
+                                supply=False)
     if len(steps) != len(DRIVES):
         raise BenchError(f"the transistor sweep shows {len(steps)} drive steps, not {len(DRIVES)}")
     drive = np.array([step.pavs_dbm for step in steps])
@@ -216,7 +227,7 @@ def fit(folder, environment):
     # Measure the transistors' compression and phase
     figures["p1db_transistor_dbm"], _ = power.compression_point(steps, 1.0)
     figures["psat_transistor_dbm"], _ = power.compression_point(steps, 3.0)
-    phases = behaviour.step_phases(sweep, steps, FREQUENCY)
+    phases = behaviour.step_phases(sweep, steps, FREQUENCY, MEASURED_PERIODS)
     figures["ampm_transistor_deg"] = behaviour.phase_change(drive, gain, phases)
     figures["s21_transistor_db"] = s21_db(s21_table)
     figures["gain_ss_transistor_db"] = float(gain[0])
@@ -236,7 +247,8 @@ def fit(folder, environment):
     # Run the compiled model on the same staircase
     osdi = compile_model(folder)
     model_s21, model_sweep = behavioural(folder, osdi, parameters, "model_sweep", stop)
-    model_steps = power.measure_steps(model_sweep, FREQUENCY, settle_periods=settle, supply=False)
+    model_steps = power.measure_steps(model_sweep, FREQUENCY, periods=MEASURED_PERIODS,
+                                      settle_periods=shortest, supply=False)
     if len(model_steps) != len(DRIVES):
         raise BenchError(f"the model sweep shows {len(model_steps)} drive steps, not {len(DRIVES)}")
     for one in model_steps:
@@ -245,7 +257,7 @@ def fit(folder, environment):
     figures["psat_model_dbm"], _ = power.compression_point(model_steps, 3.0)
     model_drive = np.array([one.pavs_dbm for one in model_steps])
     model_gain = np.array([one.gain_db for one in model_steps])
-    model_phases = behaviour.step_phases(model_sweep, model_steps, FREQUENCY)
+    model_phases = behaviour.step_phases(model_sweep, model_steps, FREQUENCY, MEASURED_PERIODS)
     figures["ampm_model_deg"] = behaviour.phase_change(model_drive, model_gain, model_phases)
     change = (model_phases - model_phases[0]) - (phases - phases[0])
     figures["ampm_error_deg"] = float(np.max(np.abs((change + 180) % 360 - 180)))

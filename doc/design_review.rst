@@ -436,8 +436,9 @@ Cases and their cover
      - note
      - Stated in the model and the datasheet: at a 10 MHz envelope between
        idle and +12 dBm the centre tap differs from its settled response
-       by 17 to 25 mV. The compression is fitted only from steps held for
-       five time constants (doc/failures/bias_envelope_memory.md).
+       by 17 to 25 mV. The compression is fitted only from settled steps,
+       each held for more than four time constants but the lowest, which
+       leaves the bias at idle (doc/failures/bias_envelope_memory.md).
      - model bench, bias_tau_ns printed at every corner
    * - 44
      - At 3 dB below the model's P1dB, a 10 MHz multicarrier signal with a

@@ -192,6 +192,23 @@ def test_settling_recovers_exponential():
         assert result.idle == pytest.approx(0.5, abs=1e-9)
 
 
+def test_settling_takes_idle_before_a_small_drive():
+    print("behaviour: idle value from the samples before a small drive that leads into the step")
+    time, values, step = bias_step(5e-9, -0.05, -2e-3, lead=12)
+    early = 2 / FREQUENCY
+    values = values + np.where((time >= early) & (time <= step), 4e-3, 0.0)
+    result = behaviour.settling(time, values, step, 30e-9, FREQUENCY, idle_end=early)
+    assert result.idle == pytest.approx(0.5, abs=1e-9)
+    assert result.shift == pytest.approx(-2e-3, abs=2e-5)
+    assert result.tau == pytest.approx(5e-9, rel=0.01)
+    drifted = behaviour.settling(time, values, step, 30e-9, FREQUENCY)
+    assert drifted.idle > 0.5 + 3e-3
+    with pytest.raises(ValueError, match="after the step"):
+        behaviour.settling(time, values, step, 30e-9, FREQUENCY, idle_end=step + early)
+    with pytest.raises(ValueError, match="does not hold the idle period"):
+        behaviour.settling(time, values, step, 30e-9, FREQUENCY, idle_end=0.5 / FREQUENCY)
+
+
 def test_settling_memory():
     print("behaviour: bias memory of a first-order settling")
     result = behaviour.Settling(tau=1 / (2 * np.pi * 10e6), idle=0.5, final=0.5, kick=-0.01, rms=0.0)

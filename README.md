@@ -313,13 +313,15 @@ operating points as the power bench. It then compiles the model with `openvaf` i
 and every fault copy simulates the model source as it stands and no build step sits ahead of `signoff`. The bench
 runs these steps, and exits non-zero when a simulation or a fit fails:
 
-1. An AC sweep from 0.8 to 3 GHz and a drive step at 1.9 GHz from idle to +12 dBm available, held for 30 ns. An
-   exponential fitted to one-period averages of the balun centre tap and the cascode gate gives each node's time
-   constant (bias_tau_ns is the slower).
-2. A drive sweep at 1.9 GHz from the calibrated idle state, at −20, −4, 0, 3, 6, 9 and +12 dBm available. Each step
-   holds for five time constants and one period before its last four periods, which are measured (51 periods a step
-   at tt). The transient runs at reltol 1e-3. In one run at tt and +6 dBm on the extracted core this moved the gain
-   by 0.013 dB against reltol 1e-4 and halved the CPU time.
+1. An AC sweep from 0.8 to 3 GHz.
+2. One transient at 1.9 GHz from the calibrated idle state, with the drive at −20, +12, 9, 6, 3, 0 and −4 dBm
+   available in that order. The lowest step leaves the bias within 0.03 mV of idle, so it comes first and holds for
+   24 periods, which the input and output networks need to ring up. The step to +12 dBm holds for 30 ns, and an
+   exponential fitted to one-period averages of the balun centre tap and the cascode gate after it gives each
+   node's time constant (bias_tau_ns is the slower). Every later step holds for four time constants of 5.2 ns and
+   one period before its last two periods, which are measured (43 periods a step). The bench stops when a fitted
+   time constant exceeds 5.2 ns. The transient runs at reltol 1e-3. In one run at tt and +6 dBm on the extracted
+   core this moved the gain by 0.013 dB against reltol 1e-4 and halved the CPU time.
 3. The fits: the band from 1.2 to 2.4 GHz in dB with S21 exact at 1.9 GHz, the compression in dB relative to the
    lowest step, and the AM-PM by linear least squares.
 4. The model on the same staircase, source and load, and its AC sweep.
@@ -341,7 +343,8 @@ transistors at each drive step and across the band.
 | S21 difference, 1.2 to 2.4 GHz, rms | ≤ 1 dB | 0.20 dB | 0.20 dB | 0.20 dB | 0.15 dB |
 | bias time constant, centre tap | | 4.79 ns | 4.78 ns | 4.87 ns | 4.60 ns |
 | bias deviation at a 10 MHz envelope | | 21.3 mV | 19.6 mV | 17.2 mV | 24.7 mV |
-| CPU time of the bench | | 227 s | 229 s | 220 s | 268 s |
+
+One run of the bench at tt takes 171 CPU seconds by its own report, and 188 s for the whole `signoff sim` command.
 
 The model is quasi-static. After a drive step the centre tap jumps by 59 to 89 mV and settles with the time
 constant above, so at a 10 MHz envelope it still differs from its settled response by the deviation in the table,

@@ -139,7 +139,7 @@ bench. Its output P1dB lies within 0.14 dB of the transistors' at every corner, 
 The model is quasi-static. After a drive step the balun centre tap, the slowest bias node, settles with a time
 constant of 4.6 to 4.9 ns, so at a 10 MHz envelope between idle and +12 dBm available it differs from its settled
 response by 17 to 25 mV (model bench, extracted core). The model shows none of this memory, and its compression is
-fitted only from drive steps held for five of those time constants.
+fitted only from drive steps at which the bias has settled.
 
 At tt, a 10 MHz multicarrier signal (145 16-QAM subcarriers across 9 MHz, seed 1, crest factor 7.4 dB) at 3 dB
 below the model's output P1dB gives −22.8 dBc of ACLR in the worse adjacent channel, from the model. The envelope
