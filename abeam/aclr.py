@@ -132,3 +132,86 @@ def worst_dbc(result):
     if result["upper_dbc"] > result["lower_dbc"]:
         return result["upper_dbc"], "upper"
     return result["lower_dbc"], "lower"
+
+
+def level_at(points, target):
+    """Output power in dBm where the ACLR crosses target, from (pout_dbm, aclr_dbc) points.
+
+    The crossing is taken between the lowest point in output power that is worse than
+    target and the point just below it, linearly in dB against dBm, so it is the top of
+    the range over which the ACLR meets target.
+    """
+    points = sorted(points)
+    for pout, leak in points:
+        if not (np.isfinite(pout) and np.isfinite(leak)):
+            raise ValueError(f"the point ({pout}, {leak}) is not finite")
+    worse = [index for index, (_, leak) in enumerate(points) if leak > target]
+    if not worse or worse[0] == 0:
+        raise ValueError(f"the points do not bracket {target:g} dBc from below in output power")
+    low, high = points[worse[0] - 1], points[worse[0]]
+    share = (target - low[1]) / (high[1] - low[1])
+    return float(low[0] + share * (high[0] - low[0]))
+
+
+def search_level(measure, start_db, target, runs, step_db=3.0, tolerance_db=0.1, first=None):
+    """Output power in dBm at which the ACLR reaches target, by a search over the drive.
+
+    measure(drive_db) runs the amplifier at a drive in dB and returns its output power
+    in dBm and its worse adjacent channel in dBc. first is an optional (pout_dbm,
+    aclr_dbc) already measured at start_db. The drive steps by step_db from start_db
+    until target is bracketed, and the crossing is then refined by false position in
+    drive until a point lies within tolerance_db of target. The result
+    is read from ACLR against output power by level_at. No more than runs calls are
+    made, and the search fails when target is not bracketed within them.
+    """
+    if runs < 1 or step_db <= 0:
+        raise ValueError("the search needs at least one run and a positive step")
+    drives, points = [], []
+    calls = 0
+
+    def run(drive):
+        nonlocal calls
+        calls += 1
+        pout, leak = measure(drive)
+        if not (np.isfinite(pout) and np.isfinite(leak)):
+            raise ValueError(f"the run at {drive:g} dB gave an output of {pout} dBm and an ACLR of {leak} dBc")
+        drives.append(float(drive))
+        points.append((float(pout), float(leak)))
+
+    if first is None:
+        run(start_db)
+    else:
+        drives.append(float(start_db))
+        points.append(tuple(float(value) for value in first))
+        if not all(np.isfinite(points[0])):
+            raise ValueError(f"the first point {first} is not finite")
+
+    # Step the drive down while every point is worse than target, up while none is
+    def bracketed():
+        return any(leak > target for _, leak in points) and any(leak <= target for _, leak in points)
+
+    while not bracketed():
+        if calls >= runs:
+            raise ValueError(f"{target:g} dBc is not bracketed after {calls} runs, "
+                             f"ACLR from {min(leak for _, leak in points):.2f} to "
+                             f"{max(leak for _, leak in points):.2f} dBc")
+        sign = -1.0 if points[-1][1] > target else 1.0
+        run(drives[-1] + sign * step_db)
+
+    # Take the two drives around the lowest crossing
+    ordered = sorted(zip(drives, (leak - target for _, leak in points)))
+    index = next(index for index in range(1, len(ordered)) if (ordered[index - 1][1] > 0) != (ordered[index][1] > 0))
+    (kept, kept_error), (last, last_error) = ordered[index - 1], ordered[index]
+
+    # Refine by false position, halving the error of an end that is kept twice
+    # Plain false position on a bent curve keeps one end for ever and creeps up on the crossing.
+    while calls < runs and min(abs(leak - target) for _, leak in points) > tolerance_db:
+        drive = last - last_error * (last - kept) / (last_error - kept_error)
+        run(drive)
+        error = points[-1][1] - target
+        if (error > 0) != (last_error > 0):
+            kept, kept_error = last, last_error
+        else:
+            kept_error /= 2
+        last, last_error = drive, error
+    return level_at(points, target), points

@@ -1,7 +1,7 @@
 abeam-drive ACLR of the behavioural model
 
-* The ACLR bench fills in the @NAME@ fields and writes iq.inc, the baseband PWL pair vi and vq.
-.include iq.inc
+* The ACLR bench fills in the @NAME@ fields and writes @NAME@_iq.inc, the baseband PWL pair vi and vq.
+.include @NAME@_iq.inc
 
 .model abeam abeam_drive @PARAMETERS@
 .option method=gear reltol=1e-4

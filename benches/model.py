@@ -56,6 +56,14 @@ ACLR_POINTS_PER_PERIOD = 32
 SPECTRUM_RATE = 8 * FREQUENCY
 SPECTRUM_SPAN = 20e6
 
+# Search for the output at the stretch ACLR
+# The expansion holds the ACLR near -31 dBc from 6 to 15 dB below P1dB, so the crossing
+# lies some 14 dB below the drive of the ACLR row and the drive steps down 4 dB at a time.
+STRETCH_DBC = -33.0
+SEARCH_RUNS = 8
+SEARCH_STEP_DB = 4.0
+SEARCH_TOLERANCE_DB = 0.1
+
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
                         r"no such command|Unable to open|Undefined parameter|is not a valid", re.M)
 
@@ -290,8 +298,8 @@ def quasi_static_pout(scale, baseband, parameters):
     return aclr.mean_power(gain * compression * amplitude) / (2 * power.Z0)
 
 
-def write_iq(folder, baseband, scale, stop):
-    """Write iq.inc, the baseband PWL pair repeated up to the stop time."""
+def write_iq(path, baseband, scale, stop):
+    """Write the baseband PWL pair, repeated up to the stop time."""
     count = int(np.ceil(stop * BASEBAND_RATE)) + 2
     indices = np.arange(count)
     values = scale * baseband.samples[indices % baseband.samples.size]
@@ -301,7 +309,23 @@ def write_iq(folder, baseband, scale, stop):
         pairs = "\n+ ".join(" ".join(f"{moment:.9e} {value:.9e}" for moment, value in zip(times[first:first + 8], part[first:first + 8]))
                             for first in range(0, count, 8))
         lines.append(f"{name} {name} 0 pwl(\n+ {pairs})")
-    (folder / "iq.inc").write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def aclr_run(folder, baseband, scale, fields, stop):
+    """Run the model on the multicarrier signal at an EMF scale. Returns the spectrum and the leakage."""
+    name = fields["NAME"]
+    write_iq(folder / f"{name}_iq.inc", baseband, scale, stop)
+    ngspice(folder, name, fill(ROOT / "benches" / "aclr_behaviour.sp", fields))
+    wave = read_wrdata(folder / f"{name}.txt", ("time", "vout"))
+    frequency, powers = aclr.spectrum(wave["time"], wave["vout"], stop - baseband.period, baseband.period,
+                                      SPECTRUM_RATE)
+    result = aclr.leakage(frequency, powers, FREQUENCY)
+    return frequency, powers, result
+
+
+def available_dbm(baseband, scale):
+    return float(10 * np.log10(scale ** 2 * aclr.mean_power(baseband.samples) / (8 * power.Z0) / 1e-3))
 
 
 def run_aclr(folder, figures, parameters, osdi):
@@ -319,14 +343,9 @@ def run_aclr(folder, figures, parameters, osdi):
               "TMAX": f"{1 / (ACLR_POINTS_PER_PERIOD * FREQUENCY):.6e}", "TSTOP": f"{stop:.9e}",
               "TSTART": f"{ACLR_SETTLE / 2:.9e}"}
     for run in range(1, LEVEL_RUNS + 1):
-        write_iq(folder, baseband, scale, stop)
-        pavs = 10 * np.log10(scale ** 2 * aclr.mean_power(baseband.samples) / (8 * power.Z0) / 1e-3)
+        pavs = available_dbm(baseband, scale)
         say(f"run {run}: {pavs:.3f} dBm average available, aiming at {target:.3f} dBm average out")
-        ngspice(folder, "aclr_wave", fill(ROOT / "benches" / "aclr_behaviour.sp", fields))
-        wave = read_wrdata(folder / "aclr_wave.txt", ("time", "vout"))
-        frequency, powers = aclr.spectrum(wave["time"], wave["vout"], stop - baseband.period, baseband.period,
-                                          SPECTRUM_RATE)
-        result = aclr.leakage(frequency, powers, FREQUENCY)
+        frequency, powers, result = aclr_run(folder, baseband, scale, fields, stop)
         pout = 10 * np.log10(result["main_w"] / 1e-3)
         say(f"run {run}: {pout:.3f} dBm in the main channel, lower {result['lower_dbc']:.2f} dBc, "
             f"upper {result['upper_dbc']:.2f} dBc")
@@ -347,6 +366,25 @@ def run_aclr(folder, figures, parameters, osdi):
     figures.update({"aclr_dbc": worst, "aclr_lower_dbc": result["lower_dbc"], "aclr_upper_dbc": result["upper_dbc"],
                     "aclr_pout_dbm": pout, "aclr_pavs_dbm": pavs})
 
+    # Search the drive for the output at which the worse adjacent channel reaches the stretch limit
+    # The search runs under its own name, so the run folder keeps the files of the ACLR row.
+    search_fields = fields | {"NAME": "aclr_search"}
+
+    def measure(drive_db):
+        trial = scale * 10 ** (drive_db / 20)
+        _, _, leak = aclr_run(folder, baseband, trial, search_fields, stop)
+        level = 10 * np.log10(leak["main_w"] / 1e-3)
+        worse, _ = aclr.worst_dbc(leak)
+        say(f"search at {available_dbm(baseband, trial):.3f} dBm available: {level:.3f} dBm in the main channel, "
+            f"{worse:.2f} dBc")
+        return level, worse
+
+    say(f"searching the drive for {STRETCH_DBC:g} dBc in at most {SEARCH_RUNS} runs")
+    level, points = aclr.search_level(measure, 0.0, STRETCH_DBC, SEARCH_RUNS, step_db=SEARCH_STEP_DB,
+                                      tolerance_db=SEARCH_TOLERANCE_DB, first=(pout, worst))
+    say(f"{STRETCH_DBC:g} dBc at {level:.3f} dBm in the main channel, from {len(points)} points")
+    figures["pout_aclr33_dbm"] = level
+
 
 ORDER = {
     "model": ("p1db_error_db", "p1db_transistor_dbm", "p1db_model_dbm", "s21_transistor_db", "s21_model_db",
@@ -355,8 +393,8 @@ ORDER = {
               "bias_tau_ns", "bias_tau_vgb_ns", "bias_tau_vcas_ns", "bias_kick_vgb_mv", "bias_kick_vcas_mv",
               "bias_shift_vgb_mv", "bias_shift_vcas_mv", "bias_memory_mv", "bias_window_drift_mv",
               "band_error_rms_db", "compression_fit_max_db", "ampm_fit_max_deg", "band_fit_rms_db"),
-    "aclr": ("aclr_dbc", "aclr_lower_dbc", "aclr_upper_dbc", "crest_factor_db", "aclr_pout_dbm", "aclr_pavs_dbm",
-             "p1db_model_dbm", "p1db_transistor_dbm", "p1db_error_db"),
+    "aclr": ("aclr_dbc", "pout_aclr33_dbm", "aclr_lower_dbc", "aclr_upper_dbc", "crest_factor_db", "aclr_pout_dbm",
+             "aclr_pavs_dbm", "p1db_model_dbm", "p1db_transistor_dbm", "p1db_error_db"),
 }
 
 

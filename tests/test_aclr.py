@@ -147,3 +147,105 @@ def test_leakage_refuses_bad_spectra():
         aclr.leakage(frequency, np.zeros(frequency.size), CARRIER)
     with pytest.raises(ValueError, match="as many"):
         aclr.leakage(frequency, powers[:-1], CARRIER)
+
+
+def straight(slope=2.0, pout0=15.0, aclr0=-23.0):
+    """An amplifier whose output follows the drive and whose ACLR rises slope dB a dB."""
+    calls = []
+
+    def measure(drive_db):
+        calls.append(drive_db)
+        pout = pout0 + drive_db
+        return pout, aclr0 + slope * (pout - pout0)
+    return measure, calls
+
+
+def test_level_at_known_crossing_in_either_order():
+    print("aclr: the crossing of -33 dBc between two points, given in either order")
+    points = [(10.0, -35.0), (12.0, -31.0)]
+    assert aclr.level_at(points, -33.0) == pytest.approx(11.0)
+    assert aclr.level_at(points[::-1], -33.0) == pytest.approx(11.0)
+    assert aclr.level_at([(9.0, -36.0), (10.0, -34.0), (12.0, -30.0)], -33.0) == pytest.approx(10.5)
+
+
+def test_level_at_takes_the_lowest_crossing():
+    print("aclr: with two crossings the one at the lower output is taken")
+    points = [(8.0, -40.0), (10.0, -30.0), (12.0, -36.0), (14.0, -26.0)]
+    assert aclr.level_at(points, -33.0) == pytest.approx(8.0 + 2.0 * 7 / 10)
+    assert aclr.level_at(points[::-1], -33.0) == pytest.approx(8.0 + 2.0 * 7 / 10)
+
+
+def test_level_at_refuses_unbracketed_and_garbled_points():
+    print("aclr: no point on one side of the target, or a point that is not finite")
+    with pytest.raises(ValueError, match="bracket"):
+        aclr.level_at([(10.0, -30.0), (12.0, -25.0)], -33.0)
+    with pytest.raises(ValueError, match="bracket"):
+        aclr.level_at([(10.0, -40.0), (12.0, -35.0)], -33.0)
+    with pytest.raises(ValueError, match="not finite"):
+        aclr.level_at([(10.0, -40.0), (np.nan, -30.0)], -33.0)
+    with pytest.raises(ValueError, match="bracket"):
+        aclr.level_at([], -33.0)
+
+
+def test_search_steps_down_to_known_answer():
+    print("aclr: a search from a drive that is too high finds the known crossing")
+    measure, calls = straight()
+    level, points = aclr.search_level(measure, 0.0, -33.0, 6, first=measure(0.0))
+    assert level == pytest.approx(10.0, abs=1e-9)
+    assert len(calls) - 1 <= 6
+    assert min(leak for _, leak in points) <= -33.0 < max(leak for _, leak in points)
+
+
+def test_search_steps_up_to_known_answer():
+    print("aclr: a search from a drive that is too low steps up to the known crossing")
+    measure, calls = straight()
+    level, _ = aclr.search_level(measure, -9.0, -33.0, 6)
+    assert level == pytest.approx(10.0, abs=1e-9)
+    assert all(drive >= -9.0 for drive in calls)
+
+
+def test_search_refines_a_curved_response():
+    print("aclr: a curved ACLR is refined to within a tenth of a dB of the crossing")
+    def measure(drive_db):
+        pout = 15.0 + drive_db
+        return pout, -23.0 + 3.0 * drive_db + 0.1 * drive_db ** 2
+    exact = 15.0 + (-3.0 + np.sqrt(9.0 - 4 * 0.1 * 10.0)) / (2 * 0.1)
+    level, points = aclr.search_level(measure, 0.0, -33.0, 8, tolerance_db=0.01)
+    assert level == pytest.approx(exact, abs=0.02)
+    assert min(abs(leak + 33.0) for _, leak in points) <= 0.01
+
+
+def test_search_crosses_below_a_plateau():
+    print("aclr: an ACLR that rises again on a plateau, crossing -33 dBc only far below P1dB")
+    backoff = [0.0, 3.0, 5.0, 7.7, 11.1, 17.0, 30.0]
+    leakage = [-15.0, -23.0, -28.3, -31.4, -30.3, -33.6, -59.6]
+
+    def measure(drive_db):
+        pout = 15.7 + drive_db
+        return pout, float(np.interp(18.7 - pout, backoff, leakage))
+    exact = 18.7 - (11.1 + 5.9 * 2.7 / 3.3)
+    level, points = aclr.search_level(measure, 0.0, -33.0, 8, step_db=4.0, tolerance_db=0.1)
+    assert level == pytest.approx(exact, abs=0.1)
+    assert len(points) <= 9
+    level, _ = aclr.search_level(measure, 0.0, -33.0, 8, step_db=4.0, tolerance_db=0.01)
+    assert level == pytest.approx(exact, abs=0.01)
+
+
+def test_search_fails_when_not_bracketed():
+    print("aclr: a search that never meets -33 dBc within its runs fails")
+    measure, calls = straight(slope=0.05)
+    with pytest.raises(ValueError, match="not bracketed after 4 runs"):
+        aclr.search_level(measure, 0.0, -33.0, 4)
+    assert len(calls) == 4
+    with pytest.raises(ValueError, match="not bracketed"):
+        aclr.search_level(lambda drive: (15.0 + drive, -20.0), 0.0, -33.0, 5)
+
+
+def test_search_refuses_garbled_runs():
+    print("aclr: a run that returns no number, or a bad bound, stops the search")
+    with pytest.raises(ValueError, match="ACLR of nan"):
+        aclr.search_level(lambda drive: (15.0 + drive, float("nan")), 0.0, -33.0, 5)
+    with pytest.raises(ValueError, match="not finite"):
+        aclr.search_level(lambda drive: (15.0, -30.0), 0.0, -33.0, 5, first=(np.inf, -23.0))
+    with pytest.raises(ValueError, match="at least one run"):
+        aclr.search_level(lambda drive: (15.0, -30.0), 0.0, -33.0, 0)

@@ -371,13 +371,20 @@ signal that `abeam/aclr.py` generates: 145 16-QAM subcarriers 62.5 kHz apart acr
 edge counts half. The bench writes the spectrum within 20 MHz of the carrier to `aclr_spectrum.txt` in its run
 folder, for the datasheet.
 
+The bench then searches the drive for the output at which the worse adjacent channel reaches the −33 dBc of the
+stretch row, and prints it as pout_aclr33_dbm. The drive steps down 4 dB at a time from that of the ACLR row until
+−33 dBc is bracketed, and false position then refines the crossing until a run lies within 0.1 dB of it. The
+figure is interpolated in dBm between the two runs around the lowest crossing. The search makes at most eight runs
+and ends the bench with an error if −33 dBc is not bracketed by then.
+
 | Figure | Limit | tt |
 |---|---|---|
-| ACLR, worse adjacent channel | ≤ −33 dBc (stretch) | −22.83 dBc (lower), −23.32 dBc (upper) |
+| ACLR, worse adjacent channel | ≤ −33 dBc (stretch) | −22.83 dBc (lower), −23.31 dBc (upper) |
 | crest factor | | 7.40 dB |
 | drive, average available | | 2.04 dBm |
 | output in the main channel | | 15.72 dBm (model P1dB 18.79 dBm) |
-| CPU time of the bench | | 268 s and 315 s in two runs, beside two other benches |
+| output in the main channel at −33 dBc, pout_aclr33_dbm | | 2.13 dBm (7 search runs) |
+| CPU time of the bench | | 346 s by its own report, 410 s for the whole `signoff sim` command |
 
 These figures come from `signoff sim signoff/abeam_drive.toml aclr --corner tt`, from the model. The stretch row is
 missed, because the envelope peaks reach 4.4 dB above P1dB and the expansion of the class-AB core makes

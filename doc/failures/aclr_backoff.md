@@ -23,7 +23,8 @@ fitted parameters (`abeam.behaviour` and `abeam.aclr`, run once outside the benc
 | 17.0 dB | −33.6 dBc |
 
 The ACLR stays between −30 and −31.5 dBc from 6 to 15 dB below P1dB, where the expansion sets it, and reaches
-−33 dBc only about 17 dB below P1dB.
+−33 dBc only about 17 dB below P1dB. The ACLR bench finds that point on the model itself and prints it as
+pout_aclr33_dbm: 2.13 dBm in the main channel at tt, 16.7 dB below the model's P1dB.
 
 ## Status
 
