@@ -26,7 +26,16 @@ DRIVES = (-20.0, -4.0, 0.0, 3.0, 6.0, 9.0, 12.0)
 # Bias step from idle to the top drive, for the settling time constant
 IDLE_PERIODS = 2
 HOLD = 30e-9
-SETTLE_TAUS = 5
+
+# Every step settles for four time constants of the slowest bias node, here at most
+# TAU_LIMIT, and one period more for the 1 ps edge of the source, before its window.
+SETTLE_TAUS = 4
+TAU_LIMIT = 5.2e-9
+MEASURED_PERIODS = 2
+
+# The lowest drive leaves the bias within 0.03 mV of idle, so it runs first, straight
+# from idle, and waits only for the input and output networks to ring up.
+SMALL_SIGNAL_PERIODS = 24
 
 POINTS_PER_PERIOD = 64
 TRANSIENT_RELTOL = 1e-3
@@ -46,6 +55,14 @@ ACLR_SETTLE = 20e-9
 ACLR_POINTS_PER_PERIOD = 32
 SPECTRUM_RATE = 8 * FREQUENCY
 SPECTRUM_SPAN = 20e6
+
+# Search for the output at the stretch ACLR
+# The expansion holds the ACLR near -31 dBc from 6 to 15 dB below P1dB, so the crossing
+# lies some 14 dB below the drive of the ACLR row and the drive steps down 4 dB at a time.
+STRETCH_DBC = -33.0
+SEARCH_RUNS = 8
+SEARCH_STEP_DB = 4.0
+SEARCH_TOLERANCE_DB = 0.1
 
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
                         r"no such command|Unable to open|Undefined parameter|is not a valid", re.M)
@@ -87,14 +104,20 @@ def ngspice(folder, name, text):
 
 
 def staircase(folder, levels, periods, lead=0):
-    """Write drive.inc, a PWL of the source amplitude with edges on whole periods. Returns the stop time."""
+    """Write drive.inc, a PWL of the source amplitude with edges on whole periods. Returns the stop time.
+
+    periods is one count for every step, or a list with a count for each.
+    """
     period = 1 / FREQUENCY
+    counts = [periods] * len(levels) if np.isscalar(periods) else list(periods)
+    if len(counts) != len(levels):
+        raise BenchError(f"{len(levels)} drive steps take {len(counts)} lengths")
     points = [(0.0, 0.0 if lead else emf(levels[0]))]
     time = lead * period
-    for index, level in enumerate(levels):
+    for index, (level, count) in enumerate(zip(levels, counts)):
         if index or lead:
             points += [(time, points[-1][1]), (time + 1e-12, emf(level))]
-        time += periods * period
+        time += count * period
     # End the PWL a period after the run, because a breakpoint at the stop time repeats its last sample
     points.append((time + period, points[-1][1]))
     pairs = " ".join(f"{moment:.12e} {value:.9e}" for moment, value in points)
@@ -147,17 +170,36 @@ def fit(folder, environment):
     analog = (ROOT / "circuits" / "abeam_analog.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "analog.spice").write_text(analog)
 
-    # Step from idle to the top drive and fit the bias settling
-    say(f"stepping the transistors from idle to {DRIVES[-1]:g} dBm at {FREQUENCY / 1e9:g} GHz for {HOLD * 1e9:g} ns")
-    step_time = IDLE_PERIODS * period
-    stop = staircase(folder, [DRIVES[-1]], int(np.ceil(HOLD * FREQUENCY)), lead=IDLE_PERIODS)
-    s21_table, step = transistors(folder, environment, "transistor_step", stop)
-    settled = {node: behaviour.settling(step["time"], step[node], step_time, HOLD, FREQUENCY) for node in ("vgb", "vcas")}
+    # Run the lowest drive, step to the top drive, then walk the staircase down
+    # The top step doubles as the bias step, so the staircase runs downwards. Its step
+    # lengths are fixed before the run for TAU_LIMIT, and the fitted time constant is
+    # checked against it afterwards. The idle periods ahead of the lowest drive give the
+    # bias its idle value.
+    settle = int(np.ceil(SETTLE_TAUS * TAU_LIMIT * FREQUENCY))
+    periods = settle + 1 + MEASURED_PERIODS
+    lowest, *higher = sorted(DRIVES)
+    levels = [lowest] + higher[::-1]
+    counts = [SMALL_SIGNAL_PERIODS, max(periods, int(np.ceil(HOLD * FREQUENCY)))] + [periods] * (len(higher) - 1)
+    shortest = min(counts) - 1 - MEASURED_PERIODS
+    step_time = (IDLE_PERIODS + SMALL_SIGNAL_PERIODS) * period
+    stop = staircase(folder, levels, counts, lead=IDLE_PERIODS)
+    say(f"stepping the transistors from idle to {lowest:g} dBm at {FREQUENCY / 1e9:g} GHz for "
+        f"{SMALL_SIGNAL_PERIODS} periods, to {levels[1]:g} dBm, then down over {len(higher) - 1} drive steps "
+        f"of {periods} periods")
+    s21_table, sweep = transistors(folder, environment, "transistors", stop)
+
+    # Fit the bias settling after the step
+    settled = {node: behaviour.settling(sweep["time"], sweep[node], step_time, HOLD, FREQUENCY,
+                                        idle_end=IDLE_PERIODS * period)
+               for node in ("vgb", "vcas")}
     for node, result in settled.items():
         say(f"{node}: time constant {result.tau * 1e9:.3g} ns, kick {result.kick * 1e3:.3g} mV, "
             f"settled shift {result.shift * 1e3:.3g} mV, fit rms {result.rms * 1e3:.2g} mV")
     node, slowest = behaviour.slowest(settled)
     say(f"{node} settles slowest")
+    if slowest.tau > TAU_LIMIT:
+        raise BenchError(f"{node} settles with a time constant of {slowest.tau * 1e9:.3g} ns, beyond the "
+                         f"{TAU_LIMIT * 1e9:g} ns that the staircase's {settle} settling periods a step allow for")
     figures["bias_tau_ns"] = slowest.tau * 1e9
     for node, result in settled.items():
         figures[f"bias_tau_{node}_ns"] = result.tau * 1e9
@@ -172,14 +214,8 @@ def fit(folder, environment):
     say(f"band fit from {BAND[0] / 1e9:g} to {BAND[1] / 1e9:g} GHz: rms {band['rms_db']:.3f} dB, "
         f"largest {band['max_db']:.3f} dB")
 
-    # Sweep the drive with every step settled for five time constants before its window
-    # One period more covers the 1 ps edge of the source.
-    settle = int(np.ceil(SETTLE_TAUS * slowest.tau * FREQUENCY))
-    periods = settle + 1 + power.PERIODS
-    say(f"sweeping the transistors over {len(DRIVES)} drive steps of {periods} periods each")
-    stop = staircase(folder, DRIVES, periods)
-    _, sweep = transistors(folder, environment, "transistor_sweep", stop)
-    steps = power.measure_steps(sweep, FREQUENCY, settle_periods=settle, supply=False)
+    steps = power.measure_steps(sweep, FREQUENCY, periods=MEASURED_PERIODS, settle_periods=shortest,
+                                supply=False)
     if len(steps) != len(DRIVES):
         raise BenchError(f"the transistor sweep shows {len(steps)} drive steps, not {len(DRIVES)}")
     drive = np.array([step.pavs_dbm for step in steps])
@@ -199,7 +235,7 @@ def fit(folder, environment):
     # Measure the transistors' compression and phase
     figures["p1db_transistor_dbm"], _ = power.compression_point(steps, 1.0)
     figures["psat_transistor_dbm"], _ = power.compression_point(steps, 3.0)
-    phases = behaviour.step_phases(sweep, steps, FREQUENCY)
+    phases = behaviour.step_phases(sweep, steps, FREQUENCY, MEASURED_PERIODS)
     figures["ampm_transistor_deg"] = behaviour.phase_change(drive, gain, phases)
     figures["s21_transistor_db"] = s21_db(s21_table)
     figures["gain_ss_transistor_db"] = float(gain[0])
@@ -219,7 +255,8 @@ def fit(folder, environment):
     # Run the compiled model on the same staircase
     osdi = compile_model(folder)
     model_s21, model_sweep = behavioural(folder, osdi, parameters, "model_sweep", stop)
-    model_steps = power.measure_steps(model_sweep, FREQUENCY, settle_periods=settle, supply=False)
+    model_steps = power.measure_steps(model_sweep, FREQUENCY, periods=MEASURED_PERIODS,
+                                      settle_periods=shortest, supply=False)
     if len(model_steps) != len(DRIVES):
         raise BenchError(f"the model sweep shows {len(model_steps)} drive steps, not {len(DRIVES)}")
     for one in model_steps:
@@ -228,7 +265,7 @@ def fit(folder, environment):
     figures["psat_model_dbm"], _ = power.compression_point(model_steps, 3.0)
     model_drive = np.array([one.pavs_dbm for one in model_steps])
     model_gain = np.array([one.gain_db for one in model_steps])
-    model_phases = behaviour.step_phases(model_sweep, model_steps, FREQUENCY)
+    model_phases = behaviour.step_phases(model_sweep, model_steps, FREQUENCY, MEASURED_PERIODS)
     figures["ampm_model_deg"] = behaviour.phase_change(model_drive, model_gain, model_phases)
     change = (model_phases - model_phases[0]) - (phases - phases[0])
     figures["ampm_error_deg"] = float(np.max(np.abs((change + 180) % 360 - 180)))
@@ -261,8 +298,8 @@ def quasi_static_pout(scale, baseband, parameters):
     return aclr.mean_power(gain * compression * amplitude) / (2 * power.Z0)
 
 
-def write_iq(folder, baseband, scale, stop):
-    """Write iq.inc, the baseband PWL pair repeated up to the stop time."""
+def write_iq(path, baseband, scale, stop):
+    """Write the baseband PWL pair, repeated up to the stop time."""
     count = int(np.ceil(stop * BASEBAND_RATE)) + 2
     indices = np.arange(count)
     values = scale * baseband.samples[indices % baseband.samples.size]
@@ -272,7 +309,23 @@ def write_iq(folder, baseband, scale, stop):
         pairs = "\n+ ".join(" ".join(f"{moment:.9e} {value:.9e}" for moment, value in zip(times[first:first + 8], part[first:first + 8]))
                             for first in range(0, count, 8))
         lines.append(f"{name} {name} 0 pwl(\n+ {pairs})")
-    (folder / "iq.inc").write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def aclr_run(folder, baseband, scale, fields, stop):
+    """Run the model on the multicarrier signal at an EMF scale. Returns the spectrum and the leakage."""
+    name = fields["NAME"]
+    write_iq(folder / f"{name}_iq.inc", baseband, scale, stop)
+    ngspice(folder, name, fill(ROOT / "benches" / "aclr_behaviour.sp", fields))
+    wave = read_wrdata(folder / f"{name}.txt", ("time", "vout"))
+    frequency, powers = aclr.spectrum(wave["time"], wave["vout"], stop - baseband.period, baseband.period,
+                                      SPECTRUM_RATE)
+    result = aclr.leakage(frequency, powers, FREQUENCY)
+    return frequency, powers, result
+
+
+def available_dbm(baseband, scale):
+    return float(10 * np.log10(scale ** 2 * aclr.mean_power(baseband.samples) / (8 * power.Z0) / 1e-3))
 
 
 def run_aclr(folder, figures, parameters, osdi):
@@ -290,14 +343,9 @@ def run_aclr(folder, figures, parameters, osdi):
               "TMAX": f"{1 / (ACLR_POINTS_PER_PERIOD * FREQUENCY):.6e}", "TSTOP": f"{stop:.9e}",
               "TSTART": f"{ACLR_SETTLE / 2:.9e}"}
     for run in range(1, LEVEL_RUNS + 1):
-        write_iq(folder, baseband, scale, stop)
-        pavs = 10 * np.log10(scale ** 2 * aclr.mean_power(baseband.samples) / (8 * power.Z0) / 1e-3)
+        pavs = available_dbm(baseband, scale)
         say(f"run {run}: {pavs:.3f} dBm average available, aiming at {target:.3f} dBm average out")
-        ngspice(folder, "aclr_wave", fill(ROOT / "benches" / "aclr_behaviour.sp", fields))
-        wave = read_wrdata(folder / "aclr_wave.txt", ("time", "vout"))
-        frequency, powers = aclr.spectrum(wave["time"], wave["vout"], stop - baseband.period, baseband.period,
-                                          SPECTRUM_RATE)
-        result = aclr.leakage(frequency, powers, FREQUENCY)
+        frequency, powers, result = aclr_run(folder, baseband, scale, fields, stop)
         pout = 10 * np.log10(result["main_w"] / 1e-3)
         say(f"run {run}: {pout:.3f} dBm in the main channel, lower {result['lower_dbc']:.2f} dBc, "
             f"upper {result['upper_dbc']:.2f} dBc")
@@ -318,6 +366,25 @@ def run_aclr(folder, figures, parameters, osdi):
     figures.update({"aclr_dbc": worst, "aclr_lower_dbc": result["lower_dbc"], "aclr_upper_dbc": result["upper_dbc"],
                     "aclr_pout_dbm": pout, "aclr_pavs_dbm": pavs})
 
+    # Search the drive for the output at which the worse adjacent channel reaches the stretch limit
+    # The search runs under its own name, so the run folder keeps the files of the ACLR row.
+    search_fields = fields | {"NAME": "aclr_search"}
+
+    def measure(drive_db):
+        trial = scale * 10 ** (drive_db / 20)
+        _, _, leak = aclr_run(folder, baseband, trial, search_fields, stop)
+        level = 10 * np.log10(leak["main_w"] / 1e-3)
+        worse, _ = aclr.worst_dbc(leak)
+        say(f"search at {available_dbm(baseband, trial):.3f} dBm available: {level:.3f} dBm in the main channel, "
+            f"{worse:.2f} dBc")
+        return level, worse
+
+    say(f"searching the drive for {STRETCH_DBC:g} dBc in at most {SEARCH_RUNS} runs")
+    level, points = aclr.search_level(measure, 0.0, STRETCH_DBC, SEARCH_RUNS, step_db=SEARCH_STEP_DB,
+                                      tolerance_db=SEARCH_TOLERANCE_DB, first=(pout, worst))
+    say(f"{STRETCH_DBC:g} dBc at {level:.3f} dBm in the main channel, from {len(points)} points")
+    figures["pout_aclr33_dbm"] = level
+
 
 ORDER = {
     "model": ("p1db_error_db", "p1db_transistor_dbm", "p1db_model_dbm", "s21_transistor_db", "s21_model_db",
@@ -326,8 +393,8 @@ ORDER = {
               "bias_tau_ns", "bias_tau_vgb_ns", "bias_tau_vcas_ns", "bias_kick_vgb_mv", "bias_kick_vcas_mv",
               "bias_shift_vgb_mv", "bias_shift_vcas_mv", "bias_memory_mv", "bias_window_drift_mv",
               "band_error_rms_db", "compression_fit_max_db", "ampm_fit_max_deg", "band_fit_rms_db"),
-    "aclr": ("aclr_dbc", "aclr_lower_dbc", "aclr_upper_dbc", "crest_factor_db", "aclr_pout_dbm", "aclr_pavs_dbm",
-             "p1db_model_dbm", "p1db_transistor_dbm", "p1db_error_db"),
+    "aclr": ("aclr_dbc", "pout_aclr33_dbm", "aclr_lower_dbc", "aclr_upper_dbc", "crest_factor_db", "aclr_pout_dbm",
+             "aclr_pavs_dbm", "p1db_model_dbm", "p1db_transistor_dbm", "p1db_error_db"),
 }
 
 
