@@ -20,7 +20,8 @@ ccmp cmp 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+* Times print to 12 digits, because steps of a few fs near the top drive print as one time at 9.
+option numdgt=12
 
 * search the bias code, MSB first, then add the half step
 op

@@ -27,11 +27,13 @@ ccmp cmp 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+* Times print to 12 digits, because steps of a few fs near the top drive print as one time at 9.
+option numdgt=12
 
 * set the drive grid, in dBm of available power
-* The core expands by up to 3 dB before it compresses, so ff_cold at 2.1 GHz reaches 3 dB of
-* compression only near +10 dBm. The top step of +12 dBm is the stated maximum input power.
+* The top step of +12 dBm is the stated maximum input power, the least drive on this grid at which
+* every corner and frequency is compressed by 3 dB. ff_cold at 2.1 GHz gets there last, near
+* +10.6 dBm.
 set psmall = -20
 set pstep = 2
 set ptop = 12

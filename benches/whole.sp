@@ -22,7 +22,8 @@ rgrid ngrid 0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+* Times print to 12 digits, because steps of a few fs near the top drive print as one time at 9.
+option numdgt=12
 
 * calibrate, then drive
 echo "whole: supply ramp, cal_sar search, DONE, then 1.9 GHz at -20 and +12 dBm available from 4 us"

@@ -23,8 +23,9 @@ xout da db VDDPA s1 sm RFOUT VSS xfmr_out
 xtrapa da VSS trap_2f
 xtrapb db VSS trap_2f
 
-* bias generator
+* bias generator, and the detector that lowers VG with the drive
 xbias IREF D0 D1 D2 D3 D4 DH vg vgb vsg irf biasn VDD VSS bias_gen
+xdetect ga gb vg VSS bias_detector
 
 * sense comparator
 xcmp isns irf biasn CMP VDD VSS comparator

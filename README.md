@@ -147,7 +147,8 @@ runs it before sign-off). `make extract-check` compares that netlist with Magic'
 |---|---|---|
 | pa_core | `circuits/pa_core.spice` | 64 slices a half of sg13_lv_nmos 16 µm / 0.13 µm under sg13_hv_nmos 64 µm / 0.45 µm, the bias replica (two lv slices as a diode), the sense replica (16 slices), two feedback networks, Cs1 (12.3 pF) and Cs2 (1.13 pF), the cascode gate feed of 52 Ω and its 20 pF bypass |
 | pa_feedback | `circuits/pa_feedback.spice` | Rf 2.6 kΩ in rppd and Cf 0.6 pF in cap_cmim, drain to gate |
-| bias_gen | `circuits/bias_gen.spice` | IREF mirror, PMOS unit-current DAC with segmented MSBs, PMOS switches and a half-step cell, IRF copy with a regulated cascode, 2.7 pF of VG decoupling, rhigh feeds of 125 Ω to the balun centre tap and 8 kΩ to the sense replica |
+| bias_gen | `circuits/bias_gen.spice` | IREF mirror, PMOS unit-current DAC with segmented MSBs (units at 1.24 times IREF/22, the extra feeding the detector's idle current), PMOS switches and a half-step cell, IRF copy with a regulated cascode, 2.7 pF of VG decoupling, rhigh feeds of 125 Ω to the balun centre tap and 8 kΩ to the sense replica |
+| bias_detector | `circuits/bias_detector.spice` | envelope detector: a 4 µm lv device on each gate with its drain on VG, on a common source held by a 720 µm device gated from VG, which caps the pull |
 | comparator | `circuits/comparator.spice` | Rsense and Rref (ratio 22.5 of rppd units), folded-cascode input stage, second stage and output inverter |
 | balun_in | `circuits/balun_in.spice` | lumped 1:2 balun, primary 5.98 nH, secondary 12.0 nH with kh = 0.5, k = 0.75, Q = 10 at 1.9 GHz |
 | xfmr_out | `circuits/xfmr_out.spice` | lumped primary of two 0.993 nH halves with kh = 0.6, S1 0.675 nH with kp1 = 0.317 (0.75 nH with its leads), S2 5.0 nH with kp2 = 0.75, both aiding and in series, Q = 10 at 1.9 GHz, Cb |
@@ -166,10 +167,40 @@ again on the extracted core. The loaded network peaks at 1.50 and 1.90 GHz at tt
 corner and 5 % higher at bcs, placed for the least loss at 1.9 GHz at ff_cold. The review of the plan and the
 cases found during design are in `doc/design_review.rst`, and each design failure is noted in `doc/failures/`.
 
+### Linear core
+
+At 18 mA the core's lv devices sit at 8.4 µA/µm, in moderate inversion, where the third-order coefficient of the
+drain current is positive: a3/gm is about 9 V⁻² at VDS = 0.9 V (`sizing/plot_gmid.py`, third panel of
+`doc/gmid.png`). The transconductance then rises as 1 + 0.75 (a3/gm) A² with the gate amplitude A, about 2 dB at
+A = 0.2 V, until the devices run out of drain headroom, so the class-AB core expands by 2.4 to 3.0 dB before it
+compresses. a3 changes sign only at 54 µA/µm. Moving the core there at 18 mA would take a sixth of the width,
+with gm/ID falling from 13 to 7 and the gain by about 6 dB, and the peak current that Psat needs would no longer
+fit, so the current density stays.
+
+The expansion is instead flattened by a bias that falls with the drive. Two small lv devices on the gates
+(`circuits/bias_detector.spice`) rectify the swing like core slices and pull VG down against the bias replica,
+and a wide device gated from VG caps the pull, so VG stops falling at high drive and the core keeps the current
+that Psat needs. The pull settles with the centre tap's 5 ns, so it is static at a 10 MHz envelope. The DAC
+supplies the detector's idle current, a quarter of the replica's, so the searched codes stay where they were.
+
+The detector's width is set by one case. At 1.35 V and 1.4 GHz the core compresses first and expands least
+(1.37 dB at ss_hot without the detector), and what it has of Psat includes that expansion: without it the core
+reaches only about 14 dBm at 3 dB of compression there. In probe sweeps of the extracted core a detector of 10 µm
+a side held the expansion within 0.62 dB at every corner and frequency but put Psat at ss_hot and 1.4 GHz at
+13.74 dBm, against the 14 dBm of the row main. The detector built, 4 µm a side, keeps 14.1 dBm there and leaves
+about 1.5 dB of expansion at tt and ff_cold, where the core expands most, so the row gain_expansion stays open with
+three attempts recorded in `doc/failures/gain_expansion/`.
+
+The maximum input power is the least drive at which every corner and band frequency is compressed 3 dB. With the
+detector the latest case is ff_cold at 2.1 GHz near +10.6 dBm, so the sweep still ends at +12 dBm, and the power
+bench prints the 3-dB drive of every frequency, their spread and the overdrive of the earliest case. The spread
+stays near 7 dB, because Psat and the small-signal gain both fall towards 1.4 GHz and with the supply, so the
+thin-oxide gate still swings past the kit's 1.6 V at the maximum input power (see Results).
+
 | Bench | File | Figures |
 |---|---|---|
 | sparam | `benches/sparam.sp`, `benches/sparam_post.py` | S21 at 1.9 GHz, in-band and wide drops, K, B1, Touchstone file |
-| power | `benches/power.sp`, `benches/power_post.py` | P1dB, Psat and PAE at each frequency, least Psat, lowest-step gain against S21, peak terminal voltages of the lv and hv devices, drain currents of each half at 1.9 GHz |
+| power | `benches/power.sp`, `benches/power_post.py` | P1dB, Psat and PAE at each frequency, least Psat, lowest-step gain against S21, gain expansion and the drive at 3 dB of compression at each frequency and their spread, peak terminal voltages of the lv and hv devices, drain currents of each half at 1.9 GHz |
 | calibration | `benches/calibration.sp`, `benches/logic_sources.inc` | cal_sar through d_cosim from power-up: clock cycles to DONE, searched code, core and total current after DONE, core current at code 16 with DH in test mode |
 | whole | `benches/whole.sp`, `benches/whole_post.py`, `benches/logic_sources.inc` | the same power-up and search, then drive at 1.9 GHz in the same transient: gain at −20 dBm, Pout and PAE at +12 dBm |
 | logic | `benches/logic.sh`, `benches/cal_sar_tb.sv`, `benches/cal_sar_reset_tb.sv` | self-checking RTL bench of cal_sar in Icarus, and its reset test |
@@ -179,7 +210,7 @@ cases found during design are in `doc/design_review.rst`, and each design failur
 | cmkick | `benches/cmkick.sp` | common-mode ring-down after a VDDPA step |
 | dac | `benches/dac.sp` | DAC range, step error, half step, IRF copy error, supply dependence |
 | settle | `benches/settle.sp` | centre-tap and sense-gate settling after a full-scale code step, on the whole amplifier |
-| recovery | `benches/recovery.sp` | centre-tap and cascode-gate deviation from idle after a drive step from +8 to −20 dBm |
+| recovery | `benches/recovery.sp` | centre-tap and cascode-gate deviation from idle and from their level at −20 dBm before the step, after a drive step from +8 to −20 dBm, and the shift at −20 dBm |
 | core | `benches/core_gm.sp` | transconductance and drain capacitance of each half at 9 mA, pa_core alone (`signoff/pa_core.toml`) |
 | comparator | `benches/comparator.sp` | trip error, decision time, current, Rsense drop |
 | model | `benches/model.py`, `benches/model_transistors.sp`, `benches/model_behaviour.sp` | behavioural model fitted to the whole amplifier, its P1dB, S21 and AM-PM against the transistors', bias time constant |

@@ -1,6 +1,7 @@
-# Thin-oxide gate swing beyond 1.65 V at the top of the drive sweep
+# Thin-oxide gate swing beyond 1.6 V at the maximum input power
 
-The plan allows the lv devices 1.65 V between any two terminals at the stated maximum input power. Psat is the
+The kit's safe operating area allows the lv devices 1.6 V between any two terminals (the plan first took 1.65 V),
+and the rows judge it at the stated maximum input power. Psat is the
 output power at 3 dB of gain compression against the small-signal gain, and the class-AB core first expands by
 1.5 to 3 dB, so it compresses 3 dB only 4.5 to 6 dB past its peak gain. The drive that this takes spreads over
 4 dB across the corners and the band: +6 dBm available at ss_cold and 1.4 GHz, about +10 dBm at ff_cold and
@@ -22,3 +23,15 @@ one step to spare, and the two lv rows stay open with their figures. The hv devi
 their limits at +12 dBm (hv VDS 3.55 V at ff_cold against 3.6 V). The remaining ways to meet the row all change
 the plan: a quiescent current above 18 mA (less expansion), a bias that falls with the drive, or a cascode gate
 held below VDD at high supply (less swing, so ff_cold compresses at a lower drive).
+
+## On the linear core
+
+The envelope detector flattens the expansion to at most about 1.5 dB, but the spread of the 3-dB drive stays,
+because Psat and the small-signal gain both change across the band and with the supply: in probe sweeps of the
+extracted core the earliest case compresses 3 dB near +3.9 dBm (ss_cold, 1.4 GHz) and the latest near +10.6 dBm
+(ff_cold, 2.1 GHz). The maximum input power stays +12 dBm, so the early cases are overdriven by about 8 dB
+there, and past its own compression point the gate swing keeps growing with the drive. Three more attempts on
+the linear core are recorded as attempts 4 to 6 in `doc/failures/lv_gate_stress/`, which the two lv rows now
+name: the detector itself, a substrate diode on each gate, and those diodes with the cascode gates held at 1.3 V.
+None brings either figure near 1.6 V. What would is a limiter that holds each gate's amplitude near 1.05 V from
+the compression point on at every corner, stiff enough not to load the gate below it.

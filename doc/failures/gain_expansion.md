@@ -1,0 +1,27 @@
+# Gain expansion left by a detector that Psat at ss_hot allows
+
+At 18 mA the lv devices sit at 8.4 µA/µm, where a3/gm is about 9 V⁻² (doc/gmid.png), so the transconductance
+rises as (1 + 0.75 (a3/gm) A²) with the gate amplitude A until the devices compress. The power bench measured
+2.4 to 3.0 dB of expansion before any change. An envelope detector on the gates (circuits/bias_detector.spice)
+pulls VG down as the drive rises and is capped by a device gated from VG, so that VG stops falling at high
+drive.
+
+The expansion is not the same in every case. At 1.35 V the core compresses early and expands least (1.37 dB at
+ss_hot and 1.4 GHz), while at 1.5 and 1.65 V, and most at 2.1 GHz, it expands up to +4 dBm. Psat, the output at
+3 dB below the small-signal gain, includes what the expansion adds. At ss_hot and 1.4 GHz the core without
+expansion reaches only about 14 dBm at 3 dB of compression (15.37 dBm with its 1.37 dB of expansion), which is
+the limit of the row main.
+
+## Cause
+
+A detector that senses the gate swing pulls as hard at ss_hot and 1.4 GHz as at tt and 2.1 GHz for the same
+swing, but only the second needs it. Every detector strong enough to hold tt and ff_cold within 1 dB took Psat at
+ss_hot and 1.4 GHz below 14 dBm.
+
+## Fix and status
+
+The detector is sized for Psat at ss_hot and 1.4 GHz (4 µm a side, 14.1 dBm there in probe sweeps), which leaves
+up to about 1.5 dB of expansion at tt and ff_cold. The row gain_expansion stays open after three recorded
+attempts in `doc/failures/gain_expansion/`. Meeting it needs more output from the core at 1.35 V and 1.4 GHz (a
+drain load that rises less towards the low band edge, or more headroom for the cascode), so that a stronger
+detector can be afforded there.
