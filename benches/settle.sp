@@ -11,8 +11,9 @@ iref vdd nref 100u
 rref vdd nref 1meg
 vref nref iref 0
 
-* every code pin and DH from one source through 1 kohm, up at 100 ns and down at 700 ns
-vstep nstep 0 pwl(0 0 100n 0 101n {vdd} 700n {vdd} 701n 0)
+* every code pin and DH from one source through 1 kohm, up at 100 ns and down at 500 ns
+* Each code holds for 400 ns, over five times the slowest settling (72 ns, sense gate at ss_cold).
+vstep nstep 0 pwl(0 0 100n 0 101n {vdd} 500n {vdd} 501n 0)
 rc4 nstep c4 1k
 rc3 nstep c3 1k
 rc2 nstep c2 1k
@@ -34,30 +35,30 @@ option numdgt=9
 
 echo "settle: code 0 to 31 with DH and back"
 save v(xdut.vgb) v(xdut.vsg)
-tran 0.2n 1300n 0 0.2n
-meas tran vgb_hi find v(xdut.vgb) at=690n
-meas tran vgb_lo find v(xdut.vgb) at=1290n
-meas tran vsg_hi find v(xdut.vsg) at=690n
-meas tran vsg_lo find v(xdut.vsg) at=1290n
+tran 0.2n 900n 0 0.2n
+meas tran vgb_hi find v(xdut.vgb) at=490n
+meas tran vgb_lo find v(xdut.vgb) at=890n
+meas tran vsg_hi find v(xdut.vsg) at=490n
+meas tran vsg_lo find v(xdut.vsg) at=890n
 let tol = 0.01*(vgb_hi-vgb_lo)
 let tols = 0.01*(vsg_hi-vsg_lo)
 let eup = abs(v(xdut.vgb)-vgb_hi)/tol
 let edn = abs(v(xdut.vgb)-vgb_lo)/tol
 let sup = abs(v(xdut.vsg)-vsg_hi)/tols
 let sdn = abs(v(xdut.vsg)-vsg_lo)/tols
-meas tran tgb_up when eup=1 fall=last from=100n to=690n
-meas tran tgb_dn when edn=1 fall=last from=700n to=1290n
-meas tran tsg_up when sup=1 fall=last from=100n to=690n
-meas tran tsg_dn when sdn=1 fall=last from=700n to=1290n
+meas tran tgb_up when eup=1 fall=last from=100n to=490n
+meas tran tgb_dn when edn=1 fall=last from=500n to=890n
+meas tran tsg_up when sup=1 fall=last from=100n to=490n
+meas tran tsg_dn when sdn=1 fall=last from=500n to=890n
 
 * slower direction of each node
 let settle_gb = 1e9*(tgb_up-100n)
-if tgb_dn-700n > tgb_up-100n
-  let settle_gb = 1e9*(tgb_dn-700n)
+if tgb_dn-500n > tgb_up-100n
+  let settle_gb = 1e9*(tgb_dn-500n)
 end
 let settle_sg = 1e9*(tsg_up-100n)
-if tsg_dn-700n > tsg_up-100n
-  let settle_sg = 1e9*(tsg_dn-700n)
+if tsg_dn-500n > tsg_up-100n
+  let settle_sg = 1e9*(tsg_dn-500n)
 end
 echo "vgb_settle_ns = $&settle_gb"
 echo "vsg_settle_ns = $&settle_sg"
