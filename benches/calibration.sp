@@ -20,23 +20,24 @@ set wr_vecnames
 option numdgt=9
 
 * run the search with the RF path idle
-* The clock edges set their own breakpoints and the bias moves only after a DAC step, so the step
-* limit is 50 ns. The RF benches need reltol 1e-4, but at idle the default 1e-3 gives the same
-* currents (within 0.01 mA at tt) in half the time.
-* ngspice lowers trtol to 1 when XSPICE devices are present, and xtrtol overrides it. The supply ramp
-* and everything after DONE run at 100, because they are read only as levels and 200 ns means. The
-* search from 400 ns to 3.85 us runs at ngspice's usual 7, because a sample whose comparator sits at
-* its threshold can take another code under a looser control (sample 2 at ss_cold did at 100).
-* Each resume sets the breakpoint resolution to 5e-5 of the step limit (2.5 ps), far below the 1 ns
-* clock edges and the 100 ps output edges.
+* The step is bounded at 10 ns, because nothing moves faster than the bias between clock edges,
+* and the edges set their own breakpoints. The RF benches need reltol 1e-4, but at idle the
+* default 1e-3 gives the same currents (within 0.01 mA at tt) in half the time.
+* ngspice lowers trtol to 1 when XSPICE devices are present, and xtrtol overrides it. The supply
+* ramp and the time after DONE run at trtol 100, because they are read only as levels and 200 ns
+* means. The search from 400 ns to 3.85 us keeps trtol 1, because a sample whose comparator
+* oscillates at its trip point during a trial can take the next code under a looser control
+* (sample 14 at tt took 9 in place of 10 at trtol 7).
+* Each resume sets the breakpoint resolution to 5e-5 of the step limit (0.5 ps), far below the
+* 1 ns clock edges and the 100 ps output edges.
 echo "calibration: supply ramp, reset release at 420 ns, cal_sar search, test mode at 4.3 us"
 save i(vpa) i(vdd) v(vdd) v(cmp) v(done) v(cal_err) v(co4) v(co3) v(co2) v(co1) v(co0) v(clk)
 option reltol=1e-3
 set xtrtol=100
 stop when time=400n
 stop when time=3.85u
-tran 1n 5u 0 50n
-set xtrtol=7
+tran 1n 5u 0 10n
+set xtrtol=1
 resume
 set xtrtol=100
 resume

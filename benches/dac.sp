@@ -48,8 +48,8 @@ echo "dac: sweeping 64 code settings"
 dc vcode 0 63 1
 let iout = i(vvg)
 let iin = i(vref)
-* nominal, 31 LSB of 1.24 times IREF/11
-let inom = 31*1.24*iin/11
+* nominal, 31 LSB of 1.12 times IREF/11
+let inom = 31*1.12*iin/11
 let lsb = (iout[62]-iout[0])/31
 let ratio_lo = iout[0]/inom[0]
 let ratio_hi = iout[63]/inom[63]
@@ -73,7 +73,7 @@ while k < 63
   let k = k+1
 end
 let irferr = 100*(i(virf)[32]/iin[32]-1)
-let ilsb_ua = 1e6*1.24*iin[0]/11
+let ilsb_ua = 1e6*1.12*iin[0]/11
 echo "dac_ratio_lo = $&ratio_lo"
 echo "dac_ratio_hi = $&ratio_hi"
 echo "dac_dnl_max_lsb = $&dnl"

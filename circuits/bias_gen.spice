@@ -100,148 +100,148 @@ xit3n t3 t3b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xit3p t3 t3b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * fixed part, 17 LSB
-* Every DAC unit is 7.48 um against the reference diode's 6 um, for 1.24 times IREF/22 (the
-* narrow-width effect takes about 1 % off the ratio of widths), and its cascode and switches are 1.24
-* times wider to keep their drops. The extra 0.24 feeds the envelope detector's idle current at VG
-* and keeps the searched codes where they were without it. The width sits mid-way between
+* Every DAC unit is 6.74 um against the reference diode's 6 um, for 1.12 times IREF/22 (the
+* narrow-width effect takes about 0.5 % off the ratio of widths), and its cascode and switches are
+* 1.12 times wider to keep their drops. The extra 0.12 feeds the envelope detector's idle current at
+* VG and keeps the searched codes where they were without it. The width sits mid-way between
 * dac_range_low at ss_hot and dac_range_high at ff_cold.
-xmfx1 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx2 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx3 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx4 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx5 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx6 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx7 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx8 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx9 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx10 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx11 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx12 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx13 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx14 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx15 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx16 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx17 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx18 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx19 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx20 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx21 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx22 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx23 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx24 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx25 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx26 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx27 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx28 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx29 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx30 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx31 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx32 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx33 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfx34 nfx vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmfxc VG vbc nfx VDD sg13_lv_pmos w=168.64u l=0.5u ng=34
+xmfx1 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx2 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx3 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx4 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx5 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx6 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx7 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx8 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx9 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx10 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx11 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx12 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx13 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx14 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx15 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx16 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx17 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx18 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx19 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx20 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx21 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx22 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx23 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx24 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx25 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx26 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx27 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx28 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx29 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx30 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx31 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx32 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx33 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfx34 nfx vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmfxc VG vbc nfx VDD sg13_lv_pmos w=152.32u l=0.5u ng=34
 
 * half LSB
 * PMOS switches, on-switch gate on the inverted bit. VG reaches 0.63 V at ss_cold, where an NMOS
 * switch with only VDD on its gate cannot pass a segment's current and the top codes compress.
-* Every switch carries about 11 uA per um, so all cells see the same drop and every cascode keeps
+* Every switch carries about 10 uA per um, so all cells see the same drop and every cascode keeps
 * at least 0.26 V at the top code.
-xmh_1 nh vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmhc ch vbc nh VDD sg13_lv_pmos w=4.96u l=0.5u ng=1
-xmhon VG dhb ch VDD sg13_lv_pmos w=0.62u l=0.13u ng=1
-xmhoff VSS DH ch VDD sg13_lv_pmos w=0.62u l=0.13u ng=1
+xmh_1 nh vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmhc ch vbc nh VDD sg13_lv_pmos w=4.48u l=0.5u ng=1
+xmhon VG dhb ch VDD sg13_lv_pmos w=0.56u l=0.13u ng=1
+xmhoff VSS DH ch VDD sg13_lv_pmos w=0.56u l=0.13u ng=1
 
 * D0, 1 LSB
-xmb0_1 nb0 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmb0_2 nb0 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmb0c cb0 vbc nb0 VDD sg13_lv_pmos w=9.92u l=0.5u ng=2
-xmb0on VG d0b cb0 VDD sg13_lv_pmos w=1.24u l=0.13u ng=1
-xmb0off VSS D0 cb0 VDD sg13_lv_pmos w=1.24u l=0.13u ng=1
+xmb0_1 nb0 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmb0_2 nb0 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmb0c cb0 vbc nb0 VDD sg13_lv_pmos w=8.96u l=0.5u ng=2
+xmb0on VG d0b cb0 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+xmb0off VSS D0 cb0 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 
 * D1, 2 LSB
-xmb1_1 nb1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmb1_2 nb1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmb1_3 nb1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmb1_4 nb1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmb1c cb1 vbc nb1 VDD sg13_lv_pmos w=19.84u l=0.5u ng=4
-xmb1on VG d1b cb1 VDD sg13_lv_pmos w=2.48u l=0.13u ng=1
-xmb1off VSS D1 cb1 VDD sg13_lv_pmos w=2.48u l=0.13u ng=1
+xmb1_1 nb1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmb1_2 nb1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmb1_3 nb1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmb1_4 nb1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmb1c cb1 vbc nb1 VDD sg13_lv_pmos w=17.92u l=0.5u ng=4
+xmb1on VG d1b cb1 VDD sg13_lv_pmos w=2.24u l=0.13u ng=1
+xmb1off VSS D1 cb1 VDD sg13_lv_pmos w=2.24u l=0.13u ng=1
 
 * D2, 4 LSB
-xmb2_1 nb2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmb2_2 nb2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmb2_3 nb2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmb2_4 nb2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmb2_5 nb2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmb2_6 nb2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmb2_7 nb2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmb2_8 nb2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmb2c cb2 vbc nb2 VDD sg13_lv_pmos w=39.68u l=0.5u ng=8
-xmb2on VG d2b cb2 VDD sg13_lv_pmos w=4.96u l=0.13u ng=1
-xmb2off VSS D2 cb2 VDD sg13_lv_pmos w=4.96u l=0.13u ng=1
+xmb2_1 nb2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmb2_2 nb2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmb2_3 nb2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmb2_4 nb2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmb2_5 nb2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmb2_6 nb2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmb2_7 nb2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmb2_8 nb2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmb2c cb2 vbc nb2 VDD sg13_lv_pmos w=35.84u l=0.5u ng=8
+xmb2on VG d2b cb2 VDD sg13_lv_pmos w=4.48u l=0.13u ng=1
+xmb2off VSS D2 cb2 VDD sg13_lv_pmos w=4.48u l=0.13u ng=1
 
 * MSB segment 1, D4 or D3
-xmt1_1 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1_2 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1_3 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1_4 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1_5 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1_6 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1_7 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1_8 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1_9 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1_10 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1_11 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1_12 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1_13 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1_14 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1_15 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1_16 nt1 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt1c ct1 vbc nt1 VDD sg13_lv_pmos w=79.36u l=0.5u ng=16
-xmt1on VG t1b ct1 VDD sg13_lv_pmos w=9.92u l=0.13u ng=2
-xmt1off VSS t1 ct1 VDD sg13_lv_pmos w=9.92u l=0.13u ng=2
+xmt1_1 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1_2 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1_3 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1_4 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1_5 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1_6 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1_7 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1_8 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1_9 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1_10 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1_11 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1_12 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1_13 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1_14 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1_15 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1_16 nt1 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt1c ct1 vbc nt1 VDD sg13_lv_pmos w=71.68u l=0.5u ng=16
+xmt1on VG t1b ct1 VDD sg13_lv_pmos w=8.96u l=0.13u ng=2
+xmt1off VSS t1 ct1 VDD sg13_lv_pmos w=8.96u l=0.13u ng=2
 
 * MSB segment 2, D4
-xmt2_1 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2_2 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2_3 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2_4 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2_5 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2_6 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2_7 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2_8 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2_9 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2_10 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2_11 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2_12 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2_13 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2_14 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2_15 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2_16 nt2 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt2c ct2 vbc nt2 VDD sg13_lv_pmos w=79.36u l=0.5u ng=16
-xmt2on VG d4b ct2 VDD sg13_lv_pmos w=9.92u l=0.13u ng=2
-xmt2off VSS D4 ct2 VDD sg13_lv_pmos w=9.92u l=0.13u ng=2
+xmt2_1 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2_2 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2_3 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2_4 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2_5 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2_6 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2_7 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2_8 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2_9 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2_10 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2_11 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2_12 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2_13 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2_14 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2_15 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2_16 nt2 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt2c ct2 vbc nt2 VDD sg13_lv_pmos w=71.68u l=0.5u ng=16
+xmt2on VG d4b ct2 VDD sg13_lv_pmos w=8.96u l=0.13u ng=2
+xmt2off VSS D4 ct2 VDD sg13_lv_pmos w=8.96u l=0.13u ng=2
 
 * MSB segment 3, D4 and D3
-xmt3_1 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3_2 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3_3 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3_4 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3_5 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3_6 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3_7 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3_8 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3_9 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3_10 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3_11 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3_12 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3_13 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3_14 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3_15 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3_16 nt3 vbp VDD VDD sg13_lv_pmos w=7.48u l=2u ng=1
-xmt3c ct3 vbc nt3 VDD sg13_lv_pmos w=79.36u l=0.5u ng=16
-xmt3on VG t3b ct3 VDD sg13_lv_pmos w=9.92u l=0.13u ng=2
-xmt3off VSS t3 ct3 VDD sg13_lv_pmos w=9.92u l=0.13u ng=2
+xmt3_1 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3_2 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3_3 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3_4 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3_5 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3_6 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3_7 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3_8 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3_9 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3_10 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3_11 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3_12 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3_13 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3_14 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3_15 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3_16 nt3 vbp VDD VDD sg13_lv_pmos w=6.74u l=2u ng=1
+xmt3c ct3 vbc nt3 VDD sg13_lv_pmos w=71.68u l=0.5u ng=16
+xmt3on VG t3b ct3 VDD sg13_lv_pmos w=8.96u l=0.13u ng=2
+xmt3off VSS t3 ct3 VDD sg13_lv_pmos w=8.96u l=0.13u ng=2
 
 * VG decoupling and gate feeds
 * The centre-tap feed is 125 ohm, not kilohms. When the drive drops, the gates return about

@@ -7,8 +7,9 @@ A second reading added two cases on the output transformer and on common-mode
 stability. The cases below are those that held, with the cases found while
 the first transistor-level circuit was built. A review of that circuit and of
 the plan for the drawn core added cases 21 to 27, cases 28 to 33 were found
-while the core was drawn and the corners were closed, and cases 34 to 44 while
-the logic, the whole-circuit run and the behavioural model were built. Every
+while the core was drawn and the corners were closed, cases 34 to 44 while
+the logic, the whole-circuit run and the behavioural model were built, and
+cases 45 to 54 while the expansion of the core was taken out. Every
 figure names its run. Cases 1 to 20 were run on the schematic with estimated
 wire loads. From case 21 on, "extracted" means pa_core simulated through its
 merged-finger netlist with the other blocks as schematics. Only cases 40 to 44
@@ -450,3 +451,95 @@ Cases and their cover
        expansion costs PAE at ss_hot, where 2.7 points remain, so the row
        stays a printed stretch miss (doc/failures/aclr_backoff.md).
      - stretch row aclr, ACLR bench at tt
+   * - 45
+     - At 18 mA the lv devices sit at 8.4 uA/um, where a3/gm is about
+       9 1/V2, so the class-AB core expanded by 2.4 to 3.0 dB before it
+       compressed, and Psat lay 5.4 dB below the peak gain at tt.
+     - serious
+     - An envelope detector on the gates pulls VG down under drive, capped
+       by a device gated from VG (circuits/bias_detector.spice). Moving the
+       current density to where a3 changes sign (54 uA/um) would cost
+       about 6 dB of gain. The expansion left is about 2.1 dB at tt and
+       ff_cold (case 46, doc/failures/gain_expansion.md).
+     - own row gain_expansion at every corner (open, three attempts);
+       power bench, gain_expansion_TAG_db at each frequency
+   * - 46
+     - Psat at ss_hot and 1.4 GHz included the expansion: without it the
+       core reaches only about 14 dBm at 3 dB of compression there, so a
+       detector strong enough for tt and ff_cold (10 um, 0.62 dB at worst)
+       took that case to 13.74 dBm.
+     - serious
+     - Detector sized for 1.35 V, 2 um a side: 4 um held 14.1 dBm at
+       ss_hot and 1.4 GHz but took the crossing corner ss_hot with the bcs
+       passives to 13.57 dBm at 1.75 GHz (make crossings); 2 um keeps
+       14.3 dBm there. The expansion row is left open.
+     - rows main and main_tt at every corner, power bench
+   * - 47
+     - The plan's stress limits (1.65 V on the lv device, 3.6 V on the hv
+       device) were above the kit's safe operating area (1.6 V, and 3.0 V
+       on VGS, VGD and VDS of the hv device).
+     - moderate
+     - The rows take the kit's limits, with a new row on hv VGS. The hv rows
+       and lv VDS are met; lv VGS and VGD stay open after three attempts on
+       the linear core (doc/failures/lv_gate_stress.md).
+     - own rows hv_vds_stress, hv_vdg_stress, hv_vgs_stress,
+       lv_vgs_stress, lv_vgd_stress, lv_vds_stress at every corner
+   * - 48
+     - The maximum input power is set by the last case to compress 3 dB,
+       and the 3-dB drive spreads over about 7 dB of corners and band, so
+       the early cases are overdriven by about 8 dB there.
+     - serious
+     - The sweep ends at +12 dBm, the least drive on its grid that
+       compresses every case 3 dB, and the spread is printed. Flattening it
+       needs Psat and gain that change less across the band.
+     - own row compressed_at_max_input; printed rows drive_3db_spread and
+       overdrive, power bench at every corner
+   * - 49
+     - The input is matched at 1.9 and 2.1 GHz but not at the low band
+       edge (S11 -3.5 dB at 1.4 GHz at tt), where the balun's secondary is
+       off resonance with the gates.
+     - moderate
+     - No change. 0.1 pF across the balun's secondary improves S11 by
+       1 dB but takes the in-band drop at ss_hot to 3.08 dB against 3 dB
+       (sparam probes of the extracted core, README, Input match).
+     - stretch row s11_band at every corner, sparam bench
+   * - 50
+     - The detector's pull grows as the square of the gate amplitude, so at
+       -20 dBm it holds the centre tap 1.2 to 1.5 mV below idle, and the
+       recovery row, judged against idle, missed.
+     - moderate
+     - The recovery bench settles at -20 dBm before the step and judges the
+       memory against that level; the row against idle stays open after
+       three attempts (doc/failures/bias_recovery_static_shift.md).
+     - own rows bias_memory_tap and bias_memory_cascode at every corner;
+       bias_recovery_tap (open); printed row bias_low_shift_tap
+   * - 51
+     - DAC units widened by the ratio of widths carried less than that ratio
+       (8 um gave 1.317 in place of 4/3), which moved the DAC's range.
+     - note
+     - Units sized from a fit of the narrow-width effect and placed mid-way
+       between the two range rows (doc/failures/dac_unit_scaling.md).
+     - own rows dac_range_low and dac_range_high at every corner
+   * - 52
+     - The detector's cap device, probed as one 300 um finger, carried 2.4
+       times the current of the same width in 10 um fingers, so the netlist
+       gave 1.17 dB of expansion where the probe gave 0.38 dB.
+     - moderate
+     - Cap device sized in 10 um fingers as drawn
+       (doc/failures/detector_finger_width.md).
+     - power bench at every corner
+   * - 53
+     - Near the top drive ngspice took femtosecond steps, which printed as
+       one time at nine digits and stopped the whole bench's post script.
+     - note
+     - Twelve digits in the whole, power and model benches; the post
+       scripts still refuse a time column that does not rise
+       (doc/failures/time_print_precision.md).
+     - whole bench, rows whole_gain, whole_pout, whole_done
+   * - 54
+     - A handset designer reads the linear output power first, which the
+       ACLR row at 3 dB below P1dB does not give.
+     - note
+     - The ACLR bench searches the model's output at which ACLR reaches
+       -33 dBc, in at most eight runs, and prints it.
+     - printed row pout_aclr33 at tt, ACLR bench

@@ -147,8 +147,8 @@ runs it before sign-off). `make extract-check` compares that netlist with Magic'
 |---|---|---|
 | pa_core | `circuits/pa_core.spice` | 64 slices a half of sg13_lv_nmos 16 µm / 0.13 µm under sg13_hv_nmos 64 µm / 0.45 µm, the bias replica (two lv slices as a diode), the sense replica (16 slices), two feedback networks, Cs1 (12.3 pF) and Cs2 (1.13 pF), the cascode gate feed of 52 Ω and its 20 pF bypass |
 | pa_feedback | `circuits/pa_feedback.spice` | Rf 2.6 kΩ in rppd and Cf 0.6 pF in cap_cmim, drain to gate |
-| bias_gen | `circuits/bias_gen.spice` | IREF mirror, PMOS unit-current DAC with segmented MSBs (units at 1.24 times IREF/22, the extra feeding the detector's idle current), PMOS switches and a half-step cell, IRF copy with a regulated cascode, 2.7 pF of VG decoupling, rhigh feeds of 125 Ω to the balun centre tap and 8 kΩ to the sense replica |
-| bias_detector | `circuits/bias_detector.spice` | envelope detector: a 4 µm lv device on each gate with its drain on VG, on a common source held by a 720 µm device gated from VG, which caps the pull |
+| bias_gen | `circuits/bias_gen.spice` | IREF mirror, PMOS unit-current DAC with segmented MSBs (units at 1.12 times IREF/22, the extra feeding the detector's idle current), PMOS switches and a half-step cell, IRF copy with a regulated cascode, 2.7 pF of VG decoupling, rhigh feeds of 125 Ω to the balun centre tap and 8 kΩ to the sense replica |
+| bias_detector | `circuits/bias_detector.spice` | envelope detector: a 2 µm lv device on each gate with its drain on VG, on a common source held by a 720 µm device gated from VG, which caps the pull |
 | comparator | `circuits/comparator.spice` | Rsense and Rref (ratio 22.5 of rppd units), folded-cascode input stage, second stage and output inverter |
 | balun_in | `circuits/balun_in.spice` | lumped 1:2 balun, primary 5.98 nH, secondary 12.0 nH with kh = 0.5, k = 0.75, Q = 10 at 1.9 GHz |
 | xfmr_out | `circuits/xfmr_out.spice` | lumped primary of two 0.993 nH halves with kh = 0.6, S1 0.675 nH with kp1 = 0.317 (0.75 nH with its leads), S2 5.0 nH with kp2 = 0.75, both aiding and in series, Q = 10 at 1.9 GHz, Cb |
@@ -181,21 +181,40 @@ The expansion is instead flattened by a bias that falls with the drive. Two smal
 (`circuits/bias_detector.spice`) rectify the swing like core slices and pull VG down against the bias replica,
 and a wide device gated from VG caps the pull, so VG stops falling at high drive and the core keeps the current
 that Psat needs. The pull settles with the centre tap's 5 ns, so it is static at a 10 MHz envelope. The DAC
-supplies the detector's idle current, a quarter of the replica's, so the searched codes stay where they were.
+supplies the detector's idle current, an eighth of the replica's, so the searched codes stay where they were.
 
 The detector's width is set by one case. At 1.35 V and 1.4 GHz the core compresses first and expands least
 (1.37 dB at ss_hot without the detector), and what it has of Psat includes that expansion: without it the core
 reaches only about 14 dBm at 3 dB of compression there. In probe sweeps of the extracted core a detector of 10 µm
 a side held the expansion within 0.62 dB at every corner and frequency but put Psat at ss_hot and 1.4 GHz at
-13.74 dBm, against the 14 dBm of the row main. The detector built, 4 µm a side, keeps 14.1 dBm there and leaves
-about 1.5 dB of expansion at tt and ff_cold, where the core expands most, so the row gain_expansion stays open with
-three attempts recorded in `doc/failures/gain_expansion/`.
+13.74 dBm, against the 14 dBm of the row main, and 4 µm, which keeps 14.1 dBm there, still took the crossing
+corner ss_hot with the bcs passives to 13.57 dBm at 1.75 GHz (`make crossings`). The detector built, 2 µm a side,
+keeps 14.3 dBm at that crossing and leaves about 2.1 dB of expansion at tt and ff_cold against 2.7 to 3.0 dB
+without it, so the row gain_expansion stays open with three attempts recorded in `doc/failures/gain_expansion/`.
 
 The maximum input power is the least drive at which every corner and band frequency is compressed 3 dB. With the
 detector the latest case is ff_cold at 2.1 GHz near +10.6 dBm, so the sweep still ends at +12 dBm, and the power
 bench prints the 3-dB drive of every frequency, their spread and the overdrive of the earliest case. The spread
 stays near 7 dB, because Psat and the small-signal gain both fall towards 1.4 GHz and with the supply, so the
 thin-oxide gate still swings past the kit's 1.6 V at the maximum input power (see Results).
+
+### Input match
+
+The balun's secondary resonates with the gate capacitance near 1.9 GHz, where the input is matched (S11 −12.1 dB
+at tt, −13.9 dB at 2.1 GHz), but not at the low band edge (−3.5 dB at 1.4 GHz, −6.0 dB at 1.6 GHz). The own
+stretch row s11_band prints the highest S11 from 1.4 to 2.1 GHz at every corner against −10 dB. Pulling the
+resonance down flattens S11 but takes gain at 2.1 GHz, where ss_hot has the least. Sparam probes of the extracted
+core with a capacitor across the secondary:
+
+| Across the secondary | S11, highest in band, tt | S21 at 1.9 GHz, tt / ss_hot | S21 drop in band, tt / ss_hot |
+|---|---|---|---|
+| nothing (as built) | −3.5 dB | 12.83 / 11.78 dB | 1.85 / 1.93 dB |
+| 0.1 pF | −4.5 dB | 12.08 / 11.06 dB | 2.91 / 3.08 dB |
+| 0.2 pF | −5.7 dB | 11.21 / 10.20 dB | 3.84 / 4.11 dB |
+
+Already at 0.1 pF the in-band drop at ss_hot passes the 3 dB of the row s21_flat, while S11 gains only 1 dB, so
+the input network is left as it is and s11_band stays a printed stretch miss. A flat match over the band needs a
+lower-Q, wider input network, with the gain it costs made up in the core.
 
 | Bench | File | Figures |
 |---|---|---|
@@ -298,25 +317,30 @@ merged width that differs from the fingers'.
 
 `make extract-check` runs `signoff sim signoff/abeam_drive.toml sparam --corner tt` on three netlists of the same
 layout: Magic's, the merged one, and the merged one split back into single fingers. The table below is from one
-run of it on the layout as it now stands.
+run of it on the layout as it now stands, with the envelope detector and the DAC of the linear core.
 
 | Figure at tt | Magic, one device a finger | Merged slices | Merged slices split into fingers |
 |---|---|---|---|
-| S21 at 1.9 GHz | 11.07 dB | 12.95 dB | 11.07 dB |
-| S21 peak | 13.13 dB at 1.50 GHz | 13.49 dB at 1.53 GHz | 13.13 dB at 1.50 GHz |
-| S21 drop, 1.4 to 2.1 GHz | 3.64 dB | 1.77 dB | 3.64 dB |
-| K, least | 2.80 | 2.40 | 2.80 |
-| Wall time | 281 s | 19 s | 161 s |
+| S21 at 1.9 GHz | 10.96 dB | 12.85 dB | 10.96 dB |
+| S21 peak | 13.06 dB at 1.46 GHz | 13.45 dB at 1.53 GHz | 13.06 dB at 1.46 GHz |
+| S21 drop, 1.4 to 2.1 GHz | 3.70 dB | 1.85 dB | 3.70 dB |
+| S11, highest from 1.4 to 2.1 GHz | −6.28 dB | −3.53 dB | −6.28 dB |
+| K, least | 2.83 | 2.42 | 2.83 |
+| B1, least | 0.148 | 0.212 | 0.148 |
+| Wall time | 264 s | 17 s | 146 s |
 
 The split netlist gives Magic's S21 within 0.001 dB across the band, so the merge keeps the netlist, and the
 1.9 dB between Magic's netlist and the merged one comes from the kit's models. They treat a slice as one instance
 with `ng` fingers differently from `ng` one-finger instances. The lv model's fringe capacitance parameter, for
 one, is divided by `ng`, so a slice written as four one-finger devices carries four times the fringe capacitance
-of the same slice with `ng=4`, about 0.4 pF more on each gate. The drawn devices are the kit's four-finger and
-sixteen-finger PCells, which the models describe with their `ng`, so every row is judged on the merged netlist.
-On Magic's netlist the in-band S21 drop at tt would read 3.64 dB, over the 3 dB of the specification, because the
-input balun resonates with the gate capacitance. `make extract-check` therefore ends with an error on its 0.05 dB
-tolerance between the two, and this is recorded here and in case 28 of the review rather than hidden.
+of the same slice with `ng=4`, about 0.4 pF more on each gate. The kit's maintainers describe a multi-finger
+device as one instance with its `ng` passed to PSP as `nf`, which is how the merged netlist writes the drawn
+slices, so every row is judged on the merged netlist. On Magic's reading the in-band S21 drop at tt is 3.70 dB,
+over the 3 dB of the specification, because the input balun resonates with the gate capacitance and the extra
+0.4 pF moves that resonance down to 1.46 GHz. A lower-Q input network would be less sensitive to it, but the
+input network was not changed in this design (see Input match), so the aim of holding Magic's reading within
+3 dB is not met. `make extract-check` therefore ends with an error on its 0.05 dB tolerance between the two, and
+this is recorded here and in case 28 of the review rather than hidden.
 
 ## Behavioural model
 

@@ -14,5 +14,8 @@ drive falling to −60 dBm in place of −20 dBm the tap was back within 0.17 mV
 
 The recovery bench now drives −20 dBm for 40 periods before the step, and prints the deviation from that level
 (rows bias_memory_tap and bias_memory_cascode, 1 mV) beside the deviation from idle, and the shift at −20 dBm
-itself. The row bias_recovery_tap stays open after three recorded attempts in `doc/failures/bias_recovery_tap/`:
-a detector that does not move at −20 dBm also misses most of the expansion it is there to take out.
+itself. The detector built is 2 µm a side, for Psat at 1.35 V (doc/failures/gain_expansion.md), which holds the tap
+0.3 to 0.4 mV below idle at −20 dBm. What remains after the step at ss_hot (1.14 mV against idle, 0.84 mV against
+the level at −20 dBm) comes from the 140 mV that VG falls under drive. The row bias_recovery_tap stays open after
+three recorded attempts in `doc/failures/bias_recovery_tap/`: a detector that does not move at −20 dBm also
+misses most of the expansion it is there to take out.

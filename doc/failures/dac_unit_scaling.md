@@ -10,5 +10,5 @@ as about W + 0.31 µm, not as W.
 
 ## Fix
 
-Each unit is sized from that fit, 7.48 µm for 1.24 times IREF/22, and placed mid-way between the DAC's two range
+Each unit is sized from that fit, 6.74 µm for 1.12 times IREF/22, and placed mid-way between the DAC's two range
 rows at their worst corners (dac_range_low at ss_hot, dac_range_high at ff_cold).

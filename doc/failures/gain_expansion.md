@@ -20,8 +20,9 @@ ss_hot and 1.4 GHz below 14 dBm.
 
 ## Fix and status
 
-The detector is sized for Psat at ss_hot and 1.4 GHz (4 µm a side, 14.1 dBm there in probe sweeps), which leaves
-up to about 1.5 dB of expansion at tt and ff_cold. The row gain_expansion stays open after three recorded
+The detector is sized for Psat at 1.35 V. With 4 µm a side Psat at ss_hot and 1.4 GHz held 14.1 dBm, but the
+crossing corner ss_hot with the bcs passives fell to 13.57 dBm at 1.75 GHz (`make crossings`), so the detector
+built is 2 µm a side (14.3 dBm there in probe sweeps), which leaves about 2.1 dB of expansion at tt and ff_cold. The row gain_expansion stays open after three recorded
 attempts in `doc/failures/gain_expansion/`. Meeting it needs more output from the core at 1.35 V and 1.4 GHz (a
 drain load that rises less towards the low band edge, or more headroom for the cascode), so that a stronger
 detector can be afforded there.

@@ -26,7 +26,7 @@ held below VDD at high supply (less swing, so ff_cold compresses at a lower driv
 
 ## On the linear core
 
-The envelope detector flattens the expansion to at most about 1.5 dB, but the spread of the 3-dB drive stays,
+The envelope detector takes about 0.6 dB off the expansion as built, and 1.2 dB with twice its width, but the spread of the 3-dB drive stays,
 because Psat and the small-signal gain both change across the band and with the supply: in probe sweeps of the
 extracted core the earliest case compresses 3 dB near +3.9 dBm (ss_cold, 1.4 GHz) and the latest near +10.6 dBm
 (ff_cold, 2.1 GHz). The maximum input power stays +12 dBm, so the early cases are overdriven by about 8 dB

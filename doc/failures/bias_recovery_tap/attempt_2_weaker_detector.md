@@ -9,7 +9,7 @@ falls. The recovery deck in its earlier form and one-frequency power sweeps, on 
 | 6 µm, 700 µm | 1.34 mV | 0.75 dB |
 | 5 µm, 500 µm | 1.19 mV | 1.12 dB |
 | 5 µm, 500 µm, 2 pF on the DAC's cascode bias | 1.11 mV | |
-| 4 µm, 720 µm (as built) | 1.16 mV | 1.47 dB |
+| 4 µm, 720 µm | 1.16 mV | 1.47 dB |
 
 A wider cap device lets VG fall further under drive (145 mV at +8 dBm with 720 µm), which adds a slow part from
 the DAC's PMOS cascode bias, so the residue does not fall in proportion to the width. The 2 pF on that node takes

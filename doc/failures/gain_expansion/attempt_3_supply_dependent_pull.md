@@ -14,4 +14,4 @@ at 1.35 V and 1.4 GHz. Four changes tried to give the detector that dependence, 
 A lower cascode level hardly moves the expansion at ff_cold. A cap device gated from the supply no longer
 limits itself as VG falls, so at 1.35 V the pull still collapses Psat. The high-pass does not separate the
 frequencies, because at tt the 1.4 GHz case expands as much as the 2.1 GHz one (1.86 dB). The expansion row
-stays open with the 4 µm detector of attempt 2.
+stays open with the 2 µm detector of attempt 2.

@@ -1,7 +1,7 @@
 # Attempt 4: the linear core, with the bias falling under drive
 
-The envelope detector (a 4 µm lv device on each gate, drains on VG, capped by a 720 µm device on VG) flattens the
-expansion, and the stress rows now take the kit's limit of 1.6 V on the lv device. The maximum input power stays
+An envelope detector of 4 µm a side (drains on VG, capped by a 720 µm device on VG; the one built is 2 µm, whose
+figures are in the README) flattens the expansion to about 1.5 dB, and the stress rows now take the kit's limit of 1.6 V on the lv device. The maximum input power stays
 +12 dBm, the least drive on the sweep's grid at which every case is compressed 3 dB. Probe sweeps on the
 extracted core at the three cases that set the lv figures, at +12 dBm available:
 
