@@ -26,10 +26,15 @@ ROWS = (
     ("band_wide", "extracted core"),
     ("k_factor", "extracted core"),
     ("b1_factor", "extracted core"),
+    ("s11_band", "extracted core"),
     ("op1db", "extracted core"),
     ("psat", "extracted core"),
     ("pae_sat", "extracted core"),
     ("main", "extracted core"),
+    ("gain_expansion", "extracted core"),
+    ("compressed_at_max_input", "extracted core"),
+    ("drive_3db_spread", "extracted core"),
+    ("overdrive", "extracted core"),
     ("whole_gain", "extracted core, logic acting"),
     ("whole_pout", "extracted core, logic acting"),
     ("iq_core", "extracted core, logic acting"),
@@ -40,32 +45,28 @@ ROWS = (
     ("cal_cycles_mismatch", "extracted core, logic acting"),
     ("hv_vds_stress", "extracted core"),
     ("hv_vdg_stress", "extracted core"),
+    ("hv_vgs_stress", "extracted core"),
     ("lv_vgs_stress", "extracted core"),
     ("lv_vgd_stress", "extracted core"),
     ("lv_vds_stress", "extracted core"),
+    ("bias_recovery_tap", "extracted core"),
+    ("bias_memory_tap", "extracted core"),
+    ("bias_low_shift_tap", "extracted core"),
     ("xfmr_loss_1g9", "lumped transformer with the extracted core's drain"),
     ("winding_q_min", "lumped transformers"),
     ("winding_q_max", "lumped transformers"),
     ("model_p1db", "model against the extracted core"),
     ("model_op1db", "model"),
     ("aclr", "model"),
+    ("pout_aclr33", "model"),
 )
 
 
 # Figures that the benches print without a row of their own, after the row they follow
 PRINTED = {
-    "lv_vds_stress": (
-        ("power", "hv_vgs_peak_v", "hv device VGS, largest magnitude over the top drive step, both halves, "
-                                   "1.4 to 2.1 GHz", "V"),
-        ("power", "gain_expansion_db", "Gain expansion above the lowest drive step, largest at 1.4, 1.75, 1.9 "
-                                       "and 2.1 GHz", "dB"),
+    "compressed_at_max_input": (
         ("power", "drive_3db_min_dbm", "Available drive at 3 dB of compression, earliest of 1.4, 1.75, 1.9 "
                                        "and 2.1 GHz", "dBm"),
-        ("power", "drive_3db_max_dbm", "Available drive at 3 dB of compression, latest of 1.4, 1.75, 1.9 "
-                                       "and 2.1 GHz", "dBm"),
-        ("power", "drive_3db_spread_db", "Spread of the 3 dB compression drive over 1.4, 1.75, 1.9 and 2.1 GHz",
-         "dB"),
-        ("power", "overdrive_db", "Maximum input power above the earliest 3 dB compression drive", "dB"),
     ),
 }
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")

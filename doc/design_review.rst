@@ -447,9 +447,11 @@ Cases and their cover
        the stretch row. The peaks reach 4.4 dB above P1dB, and the class-AB
        expansion makes intermodulation at every drive.
      - moderate
-     - No fix. -33 dBc is reached only about 17 dB below P1dB. Less
-       expansion costs PAE at ss_hot, where 2.7 points remain, so the row
-       stays a printed stretch miss (doc/failures/aclr_backoff.md).
+     - No fix at first. -33 dBc was reached only about 17 dB below P1dB.
+       The envelope detector of case 45 moved ACLR to -23.6 dBc and the
+       -33 dBc point to 11.6 dBm of output, 6.6 dB below P1dB (CI run of
+       94a193d, model), so the row stays a printed stretch miss
+       (doc/failures/aclr_backoff.md).
      - stretch row aclr, ACLR bench at tt
    * - 45
      - At 18 mA the lv devices sit at 8.4 uA/um, where a3/gm is about

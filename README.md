@@ -16,6 +16,7 @@ RFIN ──► P ║ S+ ───────────── GA ─ M1 lv ─
                                          M2, M4 gates at VDD, bypassed
                                          trap_2f on DA and DB, series resonant at 3.8 GHz
 IREF ─► bias_gen: mirror, 5-bit DAC + half step ─► bias replica (diode, in pa_core) ─► VG
+GA, GB ─► bias_detector: 2 µm lv a gate, drains on VG, pull capped by a 720 µm device on VG ─► VG
 VDD ── Rsense ── sense replica (16 slices of the core cells) ──┐
 VDD ── Rref ──── IREF copy ────────────────────────────────────┴► comparator ─► CMP
 CLK, RST_N, MANUAL, CODE_IN[4:0], CMP ─► cal_sar ─► D[4:0], DH ─► DAC;  CODE[4:0], DONE, CAL_ERR
@@ -23,37 +24,40 @@ CLK, RST_N, MANUAL, CODE_IN[4:0], CMP ─► cal_sar ─► D[4:0], DH ─► DA
 
 ## Results
 
-The figures below come from `signoff run signoff/abeam_drive.toml` in the clean-clone CI run of commit ae8a074, which runs each bench at the four corners of
-the specification (tt 1.5 V 27 °C, ss_cold 1.35 V −40 °C, ss_hot 1.35 V 105 °C, ff_cold 1.65 V −40 °C). In that
-run pa_core is simulated through the merged-finger netlist of its drawn layout (see Drawn core), and bias_gen
-and the comparator are schematics, so signoff words every row "on the schematic". The schematic column is one
-`signoff sim signoff/abeam_drive.toml BENCH --corner tt --schematic` run of sparam, power and calibration, with
-pa_core as a schematic. The core lost its estimated wire loads when it was drawn, so this column has none. In the
-calibration and whole benches cal_sar itself sets the code, through d_cosim. The RF benches run the same five-bit
-search with the half step over operating points, because an AC analysis cannot start from a transient, and find the
-same code at every corner.
+The figures below come from `signoff run signoff/abeam_drive.toml` in the clean-clone CI run of commit 94a193d,
+which runs each bench at the four corners of the specification (tt 1.5 V 27 °C, ss_cold 1.35 V −40 °C, ss_hot
+1.35 V 105 °C, ff_cold 1.65 V −40 °C). In that run pa_core is simulated through the merged-finger netlist of its
+drawn layout (see Drawn core), and bias_gen, the envelope detector and the comparator are schematics, so signoff
+words every row "on the schematic". The schematic column is one `signoff sim signoff/abeam_drive.toml BENCH
+--corner tt --schematic` run of sparam, power and calibration on the same circuit, with pa_core as a schematic
+(without wire loads, which the core lost when it was drawn). In the calibration and whole benches cal_sar itself
+sets the code, through d_cosim. The RF benches run the same five-bit search with the half step over operating
+points, because an AC analysis cannot start from a transient, and find the same code at every corner.
 
 | Figure | Limit | Schematic, tt | Extracted core, tt | Extracted core, worst corner | Status |
 |---|---|---|---|---|---|
-| S21 at 1.9 GHz | ≥ 10 dB | 13.06 dB | 12.95 dB | 11.82 dB (ss_hot) | met |
-| S21 drop, 1.4 to 2.1 GHz | ≤ 3 dB | 0.98 dB | 1.77 dB | 1.95 dB (ss_cold) | met |
+| S21 at 1.9 GHz | ≥ 10 dB | 13.10 dB | 12.98 dB | 11.68 dB (ss_hot) | met |
+| S21 drop, 1.4 to 2.1 GHz | ≤ 3 dB | 0.92 dB | 1.84 dB | 2.04 dB (ss_cold) | met |
 | K, 0.1 to 6 GHz | > 1 | 2.61 | 2.40 | 2.06 (ff_cold) | met |
-| B1, 0.1 to 6 GHz | > 0 | 0.230 | 0.212 | 0.188 (ss_cold) | met |
-| Output P1dB at 1.9 GHz | ≥ 11 dBm | 18.16 dBm | 18.63 dBm | 15.97 dBm (ss_hot) | met |
-| Psat at 1.9 GHz | ≥ 14 dBm | 18.67 dBm | 18.97 dBm | 16.62 dBm (ss_hot) | met |
-| Least Psat at 1.4, 1.75, 1.9, 2.1 GHz | ≥ 14 dBm | 17.56 dBm | 17.69 dBm | 15.37 dBm (ss_hot) | met |
-| PAE at Psat, 1.9 GHz | ≥ 25 % | 34.4 % | 33.6 % | 27.7 % (ss_hot) | met |
-| Core current after calibration | 16.2 to 19.8 mA | 18.29 mA | 18.29 mA | 17.70 to 19.23 mA (80 mismatch samples) | met |
-| Total quiescent current | ≤ 40 mA | 21.49 mA | 21.49 mA | | met |
-| Core current at code 16, before trim | reported | 21.69 mA | 21.69 mA | 17.09 to 25.45 mA (80 samples) | stretch |
+| B1, 0.1 to 6 GHz | > 0 | 0.231 | 0.212 | 0.188 (ss_cold) | met |
+| S11, highest from 1.4 to 2.1 GHz | ≤ −10 dB (own row) | −3.23 dB | −3.54 dB | −3.45 dB (ss_hot) | stretch, missed |
+| Output P1dB at 1.9 GHz | ≥ 11 dBm | 17.38 dBm | 18.15 dBm | 15.45 dBm (ss_hot) | met |
+| Psat at 1.9 GHz | ≥ 14 dBm | 18.09 dBm | 18.64 dBm | 16.25 dBm (ss_hot) | met |
+| Least Psat at 1.4, 1.75, 1.9, 2.1 GHz | ≥ 14 dBm | 16.84 dBm | 16.82 dBm | 14.72 dBm (ss_hot) | met |
+| PAE at Psat, 1.9 GHz | ≥ 25 % | 35.0 % | 35.0 % | 28.1 % (ss_hot) | met |
+| Gain expansion, largest at 1.4, 1.75, 1.9, 2.1 GHz | ≤ 1 dB (own row) | 1.74 dB | 2.09 dB | 2.18 dB (ff_cold) | open, three attempts |
+| Core current after calibration | 16.2 to 19.8 mA | 18.50 mA | 18.50 mA | 17.65 to 19.03 mA (80 mismatch samples) | met |
+| Total quiescent current | ≤ 40 mA | 21.78 mA | 21.78 mA | | met |
+| Core current at code 16, before trim | reported | 21.92 mA | 21.92 mA | 17.47 to 25.46 mA (80 samples) | stretch |
 | Clock cycles from reset release to DONE | ≤ 40 | | 33.8 | 33.8 (84 runs) | met |
-| Gain at 1.9 GHz, −20 dBm, after cal_sar in the same transient | ≥ 10 dB (own row) | | 12.98 dB | 11.89 dB (ss_hot) | met |
-| Pout at 1.9 GHz, +12 dBm, after cal_sar in the same transient | ≥ 14 dBm (own row) | | 19.19 dBm | 17.02 dBm (ss_hot) | met |
+| Gain at 1.9 GHz, −20 dBm, after cal_sar in the same transient | ≥ 10 dB (own row) | | 12.99 dB | 11.73 dB (ss_hot) | met |
+| Pout at 1.9 GHz, +12 dBm, after cal_sar in the same transient | ≥ 14 dBm (own row) | | 19.11 dBm | 16.95 dBm (ss_hot) | met |
 | Winding Q at 1.9 GHz | 9.5 to 10.5 | | 9.63 to 10.09 | | met |
-| 3 dB band 1.0 to 2.3 GHz | ≤ 3 dB drop | 6.74 dB | 6.53 dB | 6.91 dB (ff_cold) | stretch, missed |
-| Model against transistors, output P1dB at 1.9 GHz | ≤ 1 dB | | 0.14 dB | 0.14 dB (tt, ss_cold) | met |
-| Model output P1dB at 1.9 GHz | ≥ 11 dBm (own row) | | 18.79 dBm | 16.15 dBm (ss_hot) | met |
-| ACLR, 10 MHz multicarrier, 3 dB below P1dB, model | ≤ −33 dBc | | −22.83 dBc | | stretch, missed |
+| 3 dB band 1.0 to 2.3 GHz | ≤ 3 dB drop | 6.69 dB | 6.52 dB | 6.88 dB (ff_cold) | stretch, missed |
+| Model against transistors, output P1dB at 1.9 GHz | ≤ 1 dB | | 0.31 dB | 0.31 dB (tt) | met |
+| Model output P1dB at 1.9 GHz | ≥ 11 dBm (own row) | | 18.17 dBm | 15.18 dBm (ss_hot) | met |
+| ACLR, 10 MHz multicarrier, 3 dB below P1dB, model | ≤ −33 dBc | | −23.63 dBc | | stretch, missed |
+| Output power at −33 dBc of ACLR, model | reported | | 11.61 dBm | | stretch |
 | Core area | | | 97,091 µm² | | |
 
 The model rows are figures of the behavioural model fitted to the extracted core at each corner. The logic bench
@@ -61,45 +65,65 @@ and the flow figures, which come from RTL in Icarus and from the routed standard
 Calibration logic.
 
 The project adds its own rows for the budgets that these rest on, all met at every corner on the extracted core:
-output network loss (1.93 dB at 1.9 GHz and 2.37 dB at worst in band), common-mode ring-down after a supply kick
-(0.07 % of the first peak at worst), comparator decision time (45 ns against 200 ns) and current (79 µA), the DAC
-range, step error (0.040 LSB over 20 mismatch samples) and monotonicity, the centre-tap and sense-gate settling
-after a full-scale code step (31 and 72 ns against 150 ns), the bias recovery after a drive step from +8 to
-−20 dBm (the centre tap within 0.25 mV and the cascode gate within 0.06 mV from 25 ns after the step, against
-1 mV), and the gain of the lowest drive step against S21 (0.12 dB against 0.2 dB). The searched code is 10 at tt,
-17 at ss_cold, 15 at ss_hot and 6 at ff_cold. What is not met yet, and every part not built yet, is listed in
-`signoff/pending` with its figure and reason.
+output network loss (1.83 dB at 1.9 GHz and 2.37 dB at worst in band), common-mode ring-down after a supply kick
+(0.05 % of the first peak at worst), comparator decision time (45 ns against 200 ns) and current (79 µA), the DAC
+range, step error (0.037 LSB over 20 mismatch samples) and monotonicity, the centre-tap and sense-gate settling
+after a full-scale code step (29 and 71 ns against 150 ns), the cascode gate's recovery after a drive step from +8
+to −20 dBm (0.24 mV against 1 mV), the centre tap's deviation after that step from its own level at −20 dBm
+(0.84 mV at worst against 1 mV), and the gain of the lowest drive step against S21 (0.09 dB against 0.2 dB). The
+searched code is 10 at tt, 17 at ss_cold, 14 at ss_hot and 6 at ff_cold. What is not met yet, and every part not
+built yet, is listed in `signoff/pending` with its figure and reason: the gain expansion, the two lv gate rows, and
+the centre tap's recovery against idle at ss_hot (1.14 mV against 1 mV, 0.83 to 0.96 mV at the other corners),
+which the envelope detector holds 0.30 to 0.38 mV below idle at −20 dBm by design.
 
 Each drive sweep starts from the calibrated idle state in its own transient, with 14 periods at −20 dBm
-available, followed by 2 dB steps from −6 to +12 dBm. P1dB and Psat are judged against the gain of the lowest
-step. The maximum input power is +12 dBm available, the top of the sweep. It is the least drive at which every
-corner and frequency compresses by 3 dB, because the class-AB core first expands by up to 3 dB (ff_cold). The
-table gives the device stress over the top step (the worst of both halves and the four frequencies) and the
-drain current of each half at the DA and DB ports at 1.9 GHz, on the extracted core.
+available, followed by 2 dB steps from −6 to +12 dBm, seven periods each. P1dB and Psat are judged against the
+gain of the lowest step. The maximum input power is +12 dBm available, the top of the sweep, the least drive on
+its grid at which every corner and frequency is compressed 3 dB: the latest case is ff_cold at 2.1 GHz, at
++10.59 dBm. The earliest is ss_cold at 1.4 GHz, at +4.35 dBm, so across the corners the 3-dB drive spreads over
+6.2 dB, and within one corner over 3.1 to 4.0 dB.
+
+| Figure at 1.4 / 1.75 / 1.9 / 2.1 GHz | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| gain expansion (dB) | 1.87 / 1.64 / 1.80 / 2.09 | 1.09 / 1.12 / 1.08 / 1.37 | 0.98 / 1.09 / 1.02 / 1.24 | 2.17 / 1.24 / 1.76 / 2.06 |
+| drive at 3 dB of compression (dBm available) | 6.82 / 7.64 / 8.66 / 10.25 | 4.35 / 5.50 / 6.62 / 8.34 | 5.85 / 6.58 / 7.59 / 9.14 | 7.53 / 7.81 / 9.13 / 10.59 |
+| Psat (dBm) | 16.82 / 17.72 / 18.64 / 18.95 | 15.55 / 16.97 / 17.52 / 17.72 | 14.72 / 15.76 / 16.25 / 16.32 | 18.18 / 18.52 / 19.75 / 20.21 |
+
+The next table gives the device stress over the top step (the worst of both halves and the four frequencies) and
+the drain current of each half at the DA and DB ports at 1.9 GHz, on the extracted core. The limits are the kit's
+safe operating area.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| hv VDS peak | ≤ 3.6 V | 2.45 V | 2.29 V | 1.91 V | 2.77 V |
-| hv VDG peak | ≤ 3.6 V | 1.77 V | 1.54 V | 1.24 V | 2.14 V |
-| lv VGS peak | ≤ 1.65 V | 2.41 V | 2.57 V | 2.47 V | 2.32 V |
-| lv VGD peak | ≤ 1.65 V | 2.35 V | 2.52 V | 2.42 V | 2.39 V |
-| lv VDS peak | ≤ 1.65 V | 0.92 V | 0.72 V | 0.75 V | 1.17 V |
-| drain current a half, peak, mean, rms | reported | 162, 75, 108 mA | 149, 68, 97 mA | 134, 59, 84 mA | 188, 88, 126 mA |
-| drain current of both halves, rms | reported | 152 mA | 136 mA | 118 mA | 177 mA |
+| hv VDS peak | ≤ 3.0 V | 2.29 V | 2.15 V | 1.83 V | 2.56 V |
+| hv VDG peak | ≤ 3.0 V | 1.66 V | 1.45 V | 1.16 V | 2.02 V |
+| hv VGS peak | ≤ 3.0 V | 1.44 V | 1.31 V | 1.29 V | 1.58 V |
+| lv VGS peak | ≤ 1.6 V | 2.24 V | 2.41 V | 2.28 V | 2.17 V |
+| lv VGD peak | ≤ 1.6 V | 2.37 V | 2.36 V | 2.23 V | 2.53 V |
+| lv VDS peak | ≤ 1.6 V | 0.96 V | 0.74 V | 0.77 V | 1.21 V |
+| drain current a half, peak, mean, rms | reported | 162, 71, 103 mA | 150, 64, 93 mA | 134, 55, 80 mA | 184, 83, 120 mA |
+| drain current of both halves, rms | reported | 142 mA | 129 mA | 111 mA | 165 mA |
 
-The thin-oxide gate exceeds the 1.65 V of the plan at every corner. Three attempts (a lower maximum input power,
-twice the lv width, heavier feedback) are recorded in `doc/failures/lv_gate_stress.md`, and none meets both the
-stress and the Psat rows, so both lv rows stand as out of reach in `signoff/pending`.
+The thin-oxide gate exceeds the kit's 1.6 V at every corner, because past its own compression point each case is
+driven up to 7.7 dB further to reach the maximum input power. Three attempts on the linear core (the falling bias,
+a substrate diode on each gate, those diodes with the cascode gates held at 1.3 V) are recorded in
+`doc/failures/lv_gate_stress.md` after the three on the earlier core, and none holds both the stress and the Psat
+rows, so both lv rows stand as out of reach in `signoff/pending`.
 
 Before the corners were counted as closed, every bench was also run at the corners that the specification's
 ranges allow but its four corners do not cross: fast and hot at 1.35 V, slow and cold at 1.65 V, the passives
 against the transistors both ways, and the amplifier fed through bond wires (VDDPA through 1 nH and 0.1 Ω, VDD
-through 1 nH, VSS through 0.25 nH). `make crossings` runs them outside CI and writes `doc/crossings.md`. Every row
-held there, but for the lv gate rows.
+through 1 nH, VSS through 0.25 nH). `make crossings` runs them outside CI and writes `doc/crossings.md`.
+Every locked row held there, the least Psat over the band being 14.32 dBm at ss_hot with the bcs passives
+(1.75 GHz). The rows that stay open missed there too: the gain expansion (up to 2.35 dB, ff_cold with the wcs
+passives), the two lv gate rows (up to 2.64 V), and the centre tap's recovery against idle (1.36 mV at ff_cold
+with the wcs passives), whose deviation from its own level at −20 dBm held (0.97 mV at worst).
 
-![S21 at each corner](doc/sparam.png)
+![S21 and S11 at each corner](doc/sparam.png)
 
 ![Drive sweeps at 1.9 GHz at each corner](doc/power.png)
+
+![Gain against drive at 1.9 GHz at each corner (AM-AM)](doc/amam.png)
 
 The datasheet, with the pin table, the electrical characteristics over the corners and the main curves, is
 `doc/datasheet.md`.
@@ -126,10 +150,28 @@ Two commands do all the set-up:
 
 The test command that CI runs is `make ci`. It runs the tests and then `signoff run` on every configuration in
 `signoff/`. `.ci/run` installs the system packages, builds the Python environment and calls `make ci` with an
-empty home folder and prints the open items of `signoff/pending` at the end. A whole CI run from a clean clone,
+empty home folder and prints the open items of `signoff/pending` at the end. A whole CI run from a clean clone of commit 94a193d,
 with the drawn core simulated through its merged netlist and the calibration logic through d_cosim, took
-133 CPU minutes and 24 minutes 6 seconds of wall time on 8 cores. The amplifier's specification rows took
-15.5 minutes of it, its three planted faults 7.4 minutes, and the drawn core's sign-off ran beside them.
+105.8 CPU minutes (6,274 s user and 74 s system, from `/usr/bin/time -v` around `.ci/run`) and 19 minutes 8 seconds
+of wall time on 8 cores. The amplifier's specification rows took 12.9 minutes of that wall time and its three
+planted faults 5.2 minutes, and the drawn core's sign-off ran beside them. The table splits the benches' share
+by the wall time of each of their runs in that CI run, one ngspice thread a run, summed over its runs; the rest
+of the CPU time is the tests, the Python environment, the extraction, the RTL build and pa_core's sign-off.
+
+| Bench | Runs | Minutes, summed over the runs |
+|---|---|---|
+| calibration | 84 | 32.3 |
+| power | 4 | 20.1 |
+| model | 4 | 9.6 |
+| recovery | 4 | 8.5 |
+| whole | 4 | 6.6 |
+| aclr | 1 | 5.0 |
+| comparator | 4 | 3.1 |
+| dac | 24 | 2.8 |
+| settle, cmkick, sparam, xfmr | 16 | 3.9 |
+| flow, logic | 2 | 1.6 |
+| planted faults (model, transformer, logic) | 3 | 5.6 |
+| sum | | 99.1 |
 
 Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos in
 `build/gmid` and redraws `doc/gmid.png`. After a `make ci`, `make plots` redraws the datasheet plots from the run
@@ -180,8 +222,9 @@ fit, so the current density stays.
 The expansion is instead flattened by a bias that falls with the drive. Two small lv devices on the gates
 (`circuits/bias_detector.spice`) rectify the swing like core slices and pull VG down against the bias replica,
 and a wide device gated from VG caps the pull, so VG stops falling at high drive and the core keeps the current
-that Psat needs. The pull settles with the centre tap's 5 ns, so it is static at a 10 MHz envelope. The DAC
-supplies the detector's idle current, an eighth of the replica's, so the searched codes stay where they were.
+that Psat needs. The pull settles with the centre tap's time constant of 2.5 to 2.8 ns, so it is nearly static
+at a 10 MHz envelope. The DAC supplies the detector's idle current, an eighth of the replica's, so the searched
+codes stay where they were.
 
 The detector's width is set by one case. At 1.35 V and 1.4 GHz the core compresses first and expands least
 (1.37 dB at ss_hot without the detector), and what it has of Psat includes that expansion: without it the core
@@ -189,14 +232,14 @@ reaches only about 14 dBm at 3 dB of compression there. In probe sweeps of the e
 a side held the expansion within 0.62 dB at every corner and frequency but put Psat at ss_hot and 1.4 GHz at
 13.74 dBm, against the 14 dBm of the row main, and 4 µm, which keeps 14.1 dBm there, still took the crossing
 corner ss_hot with the bcs passives to 13.57 dBm at 1.75 GHz (`make crossings`). The detector built, 2 µm a side,
-keeps 14.3 dBm at that crossing and leaves about 2.1 dB of expansion at tt and ff_cold against 2.7 to 3.0 dB
-without it, so the row gain_expansion stays open with three attempts recorded in `doc/failures/gain_expansion/`.
+keeps 14.32 dBm at that crossing and leaves 2.09 dB of expansion at tt and 2.18 dB at ff_cold (CI run) against
+2.7 to 3.0 dB without it, so the row gain_expansion stays open with three attempts recorded in `doc/failures/gain_expansion/`.
 
 The maximum input power is the least drive at which every corner and band frequency is compressed 3 dB. With the
 detector the latest case is ff_cold at 2.1 GHz near +10.6 dBm, so the sweep still ends at +12 dBm, and the power
 bench prints the 3-dB drive of every frequency, their spread and the overdrive of the earliest case. The spread
-stays near 7 dB, because Psat and the small-signal gain both fall towards 1.4 GHz and with the supply, so the
-thin-oxide gate still swings past the kit's 1.6 V at the maximum input power (see Results).
+stays near 6 dB (+4.35 to +10.59 dBm in the CI run), because Psat and the small-signal gain both fall towards
+1.4 GHz and with the supply, so the thin-oxide gate still swings past the kit's 1.6 V at the maximum input power (see Results).
 
 ### Input match
 
@@ -381,40 +424,41 @@ runs these steps, and exits non-zero when a simulation or a fit fails:
    lowest step, and the AM-PM by linear least squares.
 4. The model on the same staircase, source and load, and its AC sweep.
 
-The table gives the figures of `signoff sim signoff/abeam_drive.toml model --corner CORNER`, one run at each corner.
+The table gives the figures of the model bench at each corner in the clean-clone CI run of commit 94a193d.
 The rows model_gain_steps, model_ampm_steps and model_band_fit are the project's own, and hold the model to the
 transistors at each drive step and across the band.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| output P1dB, transistors | | 18.65 dBm | 17.46 dBm | 16.01 dBm | 19.84 dBm |
-| output P1dB, model | ≥ 11 dBm | 18.79 dBm | 17.60 dBm | 16.15 dBm | 19.93 dBm |
-| P1dB difference | ≤ 1 dB | 0.14 dB | 0.14 dB | 0.13 dB | 0.09 dB |
-| S21 at 1.9 GHz, transistors and model | | 12.96 dB | 13.89 dB | 11.83 dB | 13.57 dB |
-| Psat, transistors and model | | 18.99, 19.08 dBm | 17.90, 18.04 dBm | 16.62, 16.73 dBm | 20.21, 20.28 dBm |
-| phase change up to Psat, transistors and model | | 3.39°, 3.21° | 6.78°, 6.85° | 9.28°, 9.30° | 5.51°, 5.34° |
-| gain difference, largest over the steps | ≤ 0.5 dB | 0.14 dB | 0.16 dB | 0.12 dB | 0.09 dB |
-| phase difference, largest over the steps | ≤ 2° | 0.41° | 0.13° | 0.12° | 0.86° |
+| output P1dB, transistors | | 17.87 dBm | 16.64 dBm | 15.04 dBm | 18.99 dBm |
+| output P1dB, model | ≥ 11 dBm | 18.17 dBm | 16.75 dBm | 15.18 dBm | 19.17 dBm |
+| P1dB difference | ≤ 1 dB | 0.31 dB | 0.11 dB | 0.14 dB | 0.18 dB |
+| S21 at 1.9 GHz, transistors and model | | 12.99 dB | 13.93 dB | 11.68 dB | 13.59 dB |
+| Psat, transistors and model | | 18.59, 18.71 dBm | 17.34, 17.61 dBm | 16.02, 16.22 dBm | 19.79, 19.87 dBm |
+| phase change up to Psat, transistors and model | | 1.55°, 1.68° | 3.73°, 4.12° | 7.30°, 7.43° | 5.29°, 4.96° |
+| gain difference, largest over the steps | ≤ 0.5 dB | 0.24 dB | 0.26 dB | 0.22 dB | 0.15 dB |
+| phase difference, largest over the steps | ≤ 2° | 0.30° | 0.33° | 0.25° | 0.52° |
 | S21 difference, 1.2 to 2.4 GHz, rms | ≤ 1 dB | 0.20 dB | 0.20 dB | 0.20 dB | 0.15 dB |
-| bias time constant, centre tap | | 4.79 ns | 4.78 ns | 4.87 ns | 4.60 ns |
-| bias deviation at a 10 MHz envelope | | 21.3 mV | 19.6 mV | 17.2 mV | 24.7 mV |
+| bias time constant, centre tap | | 2.56 ns | 2.62 ns | 2.85 ns | 2.46 ns |
+| bias deviation at a 10 MHz envelope | | 16.1 mV | 15.8 mV | 24.3 mV | 17.9 mV |
 
-One run of the bench at tt takes 171 CPU seconds by its own report, and 188 s for the whole `signoff sim` command.
+The four runs of the bench took 9.6 minutes of wall time in that CI run, one thread each.
 
-The model is quasi-static. After a drive step the centre tap jumps by 59 to 89 mV and settles with the time
-constant above, so at a 10 MHz envelope it still differs from its settled response by the deviation in the table,
+The model is quasi-static. After a step from idle to +12 dBm the envelope detector takes the centre tap 143 to
+170 mV below idle, and the tap approaches that level with the time constant above from a first value 67 to 138 mV
+short of it, so at a 10 MHz envelope it still differs from its settled response by the deviation in the table,
 for an envelope between idle and +12 dBm. The model shows none of it (failure note 'Bias memory at a 10 MHz envelope').
-AM-PM is in the model because the transistors turn their phase by more than 5° up to Psat at three corners
+AM-PM is in the model because the transistors turn their phase by more than 5° up to Psat at two corners
 (failure note 'Behavioural model without AM-PM'). The fitted parameters are:
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| expansion, vexp | 2.532, 0.502 V | 1.856, 0.445 V | 1.306, 0.395 V | 1.815, 0.399 V |
-| vsat, knee | 0.658 V, 1.029 | 0.531 V, 1.082 | 0.597 V, 1.000 | 0.714 V, 1.000 |
-| pm1 to pm4 (vpm 1.259 V) | 14.0, −29.3, 20.9, 6.0° | 5.3, −10.3, 17.4, 3.2° | 4.0, −4.5, 17.4, −3.6° | 26.6, −53.0, 19.8, 13.4° |
-| f1, f2 | 1.524, 2.018 GHz | 1.554, 1.921 GHz | 1.576, 1.863 GHz | 1.500, 2.206 GHz |
-| q, k | 1.647, 0.318 | 1.397, 0.324 | 1.375, 0.348 | 1.860, 0.248 |
-| gain | 7.683 | 10.154 | 7.566 | 9.684 |
+| expansion, vexp | 1.198, 0.399 V | 0.979, 0.365 V | 0.647, 0.317 V | 0.835, 0.315 V |
+| vsat, knee | 0.657 V, 1.000 | 0.530 V, 1.000 | 0.605 V, 1.000 | 0.715 V, 1.000 |
+| pm1 to pm4 (vpm 1.259 V) | 8.0, −9.7, −10.9, 29.6° | 3.0, −0.9, −7.4, 26.4° | 3.3, −0.2, 3.2, 10.3° | 14.6, −16.4, −27.4, 42.4° |
+| f1, f2 | 1.516, 2.028 GHz | 1.539, 1.936 GHz | 1.561, 1.878 GHz | 1.495, 2.216 GHz |
+| q, k | 1.655, 0.312 | 1.410, 0.318 | 1.387, 0.344 | 1.861, 0.238 |
+| gain | 7.868 | 10.359 | 7.503 | 10.152 |
 
 ### ACLR
 
@@ -434,16 +478,17 @@ and ends the bench with an error if −33 dBc is not bracketed by then.
 
 | Figure | Limit | tt |
 |---|---|---|
-| ACLR, worse adjacent channel | ≤ −33 dBc (stretch) | −22.83 dBc (lower), −23.31 dBc (upper) |
+| ACLR, worse adjacent channel | ≤ −33 dBc (stretch) | −23.63 dBc (lower), −24.14 dBc (upper) |
 | crest factor | | 7.40 dB |
-| drive, average available | | 2.04 dBm |
-| output in the main channel | | 15.72 dBm (model P1dB 18.79 dBm) |
-| output in the main channel at −33 dBc, pout_aclr33_dbm | | 2.13 dBm (7 search runs) |
-| CPU time of the bench | | 346 s by its own report, 410 s for the whole `signoff sim` command |
+| drive, average available | | 2.25 dBm |
+| output in the main channel | | 15.11 dBm (model P1dB 18.17 dBm) |
+| output in the main channel at −33 dBc, pout_aclr33_dbm | | 11.61 dBm (6 search runs) |
+| time of the bench | | 5.0 minutes of wall time in the CI run, one thread |
 
-These figures come from `signoff sim signoff/abeam_drive.toml aclr --corner tt`, from the model. The stretch row is
-missed, because the envelope peaks reach 4.4 dB above P1dB and the expansion of the class-AB core makes
-intermodulation at every drive (failure note 'ACLR of the model misses −33 dBc at 3 dB below P1dB').
+These figures come from the ACLR bench in the clean-clone CI run of commit 94a193d, from the model. The stretch row
+is missed, because the envelope peaks reach 4.4 dB above P1dB and the expansion that the core keeps (up to 2.2 dB)
+makes intermodulation at every drive. The envelope detector moved the output at −33 dBc from 2.13 to 11.61 dBm
+(failure note 'ACLR of the model misses −33 dBc at 3 dB below P1dB').
 
 The planted fault `tests/faults/xfmr_s2_resistance.patch` puts the decimal point of the output secondary S2's
 series resistance one place off (59.7 Ω for 5.97 Ω), so the output network loses several dB more. The model is

@@ -20,50 +20,50 @@ The corners are those of `signoff/crossings/crossings.toml`:
 
 `signoff sim signoff/crossings/crossings.toml dac --corner ff_hot_low --samples 0 --out build/crossings/dac.ff_hot_low`
 
-Figures: dac_ratio_lo=0.5468, dac_ratio_hi=1.5598, dac_dnl_max_lsb=1.4878e-05, dac_monotonic=1, dac_half_step_lsb=0.5, dac_lsb_ua=11.376, irf_error_pct=-0.010525, dac_vdd_pct=0.072611, irf_error_max_pct=0.023288, bias_overhead_ua=192.89
+Figures: dac_ratio_lo=0.54791, dac_ratio_hi=1.5629, dac_dnl_max_lsb=1.2514e-05, dac_monotonic=1, dac_half_step_lsb=0.5, dac_lsb_ua=10.275, irf_error_pct=-0.010525, dac_vdd_pct=0.072013, irf_error_max_pct=0.023288, bias_overhead_ua=192.89
 
-- dac_range_low, met on the schematic: 0.546802 (at most 0.55) at ff_hot_low
-- dac_range_high, met on the schematic: 1.55976 (at least 1.55) at ff_hot_low
-- dac_dnl, met on the schematic: 1.48778e-05 LSB (at most 0.25) at ff_hot_low
+- dac_range_low, met on the schematic: 0.547913 (at most 0.55) at ff_hot_low
+- dac_range_high, met on the schematic: 1.56293 (at least 1.55) at ff_hot_low
+- dac_dnl, met on the schematic: 1.2514e-05 LSB (at most 0.25) at ff_hot_low
 - dac_monotonic, met on the schematic: 1 (at least 1) at ff_hot_low
 
 ## comparator at ff_hot_low
 
 `signoff sim signoff/crossings/crossings.toml comparator --corner ff_hot_low --samples 0 --out build/crossings/comparator.ff_hot_low`
 
-Figures: rsense_drop_mv=136.9, cmp_iq_ua=79.316, trip_c=0.0022688, trip=0.0022699, drop_trip=0.13811, irf_trip=0.00010091, cmp_trip_ma=2.2699, cmp_trip_error_pct=-0.021792, irf_ua=100.91, rsense_ohm=60.843, overdrive_ua=39.446, cmp_before_up=0.00016054, cmp_before_dn=1.35, cmp_end=0.00016054, t_up=2.2606e-07, t_dn=1.2441e-06, cmp_delay_up_ns=26.06, cmp_delay_dn_ns=44.077, cmp_delay_ns=44.077
+Figures: rsense_drop_mv=136.9, cmp_iq_ua=79.316, trip_c=0.0022688, trip=0.0022699, drop_trip=0.13811, irf_trip=0.00010091, cmp_trip_ma=2.2699, cmp_trip_error_pct=-0.021792, irf_ua=100.91, rsense_ohm=60.843, overdrive_ua=39.446, cmp_before_up=0.00016055, cmp_before_dn=1.35, cmp_end=0.00016055, t_up=2.2606e-07, t_dn=1.2441e-06, cmp_delay_up_ns=26.06, cmp_delay_dn_ns=44.076, cmp_delay_ns=44.076
 
-- cmp_delay, met on the schematic: 44.077 ns (at most 200) at ff_hot_low
-- cmp_supply, met on the schematic: 79.3155 uA (at most 300) at ff_hot_low
+- cmp_delay, met on the schematic: 44.076 ns (at most 200) at ff_hot_low
+- cmp_supply, met on the schematic: 79.3164 uA (at most 300) at ff_hot_low
 
 ## settle at ff_hot_low
 
 `signoff sim signoff/crossings/crossings.toml settle --corner ff_hot_low --samples 0 --out build/crossings/settle.ff_hot_low`
 
-Figures: vgb_hi=0.45395, vgb_lo=0.37579, vsg_hi=0.45395, vsg_lo=0.37579, tgb_up=1.1466e-07, tgb_dn=5.2254e-07, tsg_up=1.3283e-07, tsg_dn=5.3406e-07, vgb_settle_ns=22.54, vsg_settle_ns=34.06
+Figures: vgb_hi=0.45556, vgb_lo=0.37716, vsg_hi=0.45556, vsg_lo=0.37716, tgb_up=1.16e-07, tgb_dn=5.2465e-07, tsg_up=1.333e-07, tsg_dn=5.3526e-07, vgb_settle_ns=24.646, vsg_settle_ns=35.258
 
-- vg_settle, met on the schematic: 22.5397 ns (at most 150) at ff_hot_low
-- vsg_settle, met on the schematic: 34.0597 ns (at most 150) at ff_hot_low
+- vg_settle, met on the schematic: 24.646 ns (at most 150) at ff_hot_low
+- vsg_settle, met on the schematic: 35.2583 ns (at most 150) at ff_hot_low
 
 ## recovery at ff_hot_low
 
 `signoff sim signoff/crossings/crossings.toml recovery --corner ff_hot_low --samples 0 --out build/crossings/recovery.ff_hot_low`
 
-Figures: cal_code=8, gb_idle=0.40325, cas_idle=1.35, gb_low=0.40263, cas_low=1.35, gb_drive=0.24168, cas_drive=1.3504, gb_win=0.40216..0.40248, cas_win=1.3499..1.35, vgb_drive_shift_mv=-161.57, vcas_drive_shift_mv=0.401, vgb_low_shift_mv=-0.6234, vcas_low_shift_mv=0.007, vgb_recovery_mv=1.0971, vcas_recovery_mv=0.1, vgb_memory_mv=0.4737, vcas_memory_mv=0.107
+Figures: cal_code=8, gb_idle=0.4047, cas_idle=1.35, gb_low=0.40439, cas_low=1.35, gb_drive=0.2549, cas_drive=1.3504, gb_win=0.40379..0.40422, cas_win=1.3499..1.35, vgb_drive_shift_mv=-149.8, vcas_drive_shift_mv=0.375, vgb_low_shift_mv=-0.3125, vcas_low_shift_mv=0.007, vgb_recovery_mv=0.9054, vcas_recovery_mv=0.114, vgb_memory_mv=0.5929, vcas_memory_mv=0.121
 
-- bias_recovery_tap, missed on the schematic: 1.0971 mV (at most 1) at ff_hot_low
-- bias_recovery_cascode, met on the schematic: 0.1 mV (at most 1) at ff_hot_low
-- bias_memory_tap, met on the schematic: 0.4737 mV (at most 1) at ff_hot_low
-- bias_memory_cascode, met on the schematic: 0.107 mV (at most 1) at ff_hot_low
-- bias_low_shift_tap, measured on the schematic: -0.6234 mV (no limit) at ff_hot_low
+- bias_recovery_tap, met on the schematic: 0.9054 mV (at most 1) at ff_hot_low
+- bias_recovery_cascode, met on the schematic: 0.114 mV (at most 1) at ff_hot_low
+- bias_memory_tap, met on the schematic: 0.5929 mV (at most 1) at ff_hot_low
+- bias_memory_cascode, met on the schematic: 0.121 mV (at most 1) at ff_hot_low
+- bias_low_shift_tap, measured on the schematic: -0.3125 mV (no limit) at ff_hot_low
 
 ## cmkick at ff_hot_low
 
 `signoff sim signoff/crossings/crossings.toml cmkick --corner ff_hot_low --samples 0 --out build/crossings/cmkick.ff_hot_low`
 
-Figures: cal_code=8, cm_settled=1.3829, cm_early=0.049959, cm_late=9.1246e-06, dm_before=1.4122e-13, dm_min_before=-1.1546e-13, idd_before=-0.018022, cm_kick_mv=49.959, cm_decay_ratio=0.00018264, dm_idle_pp_mv=2.5668e-10, iq_core_idle_ma=18.022
+Figures: cal_code=8, cm_settled=1.3826, cm_early=0.049955, cm_late=1.2778e-05, dm_before=5.3291e-14, dm_min_before=-3.4417e-14, idd_before=-0.018323, cm_kick_mv=49.955, cm_decay_ratio=0.0002558, dm_idle_pp_mv=8.7708e-11, iq_core_idle_ma=18.323
 
-- cm_decay, met on the schematic: 0.000182642 (at most 0.1) at ff_hot_low
+- cm_decay, met on the schematic: 0.000255797 (at most 0.1) at ff_hot_low
 
 ## xfmr at ff_hot_low
 
@@ -80,57 +80,57 @@ Figures: core_bias_ma=57.509, l_p_nh=3.2488, q_p=10.09, l_s1_nh=0.67713, q_s1=9.
 
 `signoff sim signoff/crossings/crossings.toml sparam --corner ff_hot_low --samples 0 --out build/crossings/sparam.ff_hot_low`
 
-Figures: cal_code=8, iq_core_ma=18.022, s21_1g9_db=11.479, s21_peak_db=12.462, f_peak_ghz=1.6052, s21_drop_db=1.9378, s21_wide_drop_db=6.6686, s11_max_db=-3.6696, s22_max_db=-1.2982, k_min=2.4122, b1_min=0.23528
+Figures: cal_code=8, iq_core_ma=18.323, s21_1g9_db=11.597, s21_peak_db=12.573, f_peak_ghz=1.6052, s21_drop_db=1.9284, s21_wide_drop_db=6.6747, s11_max_db=-3.6688, s22_max_db=-1.3069, k_min=2.3952, b1_min=0.23528
 
-- s21_1g9, met on the schematic: 11.4795 dB (at least 10) at ff_hot_low
-- s21_flat, met on the schematic: 1.93775 dB (at most 3) at ff_hot_low
-- k_factor, met on the schematic: 2.4122 (at least 1) at ff_hot_low
+- s21_1g9, met on the schematic: 11.597 dB (at least 10) at ff_hot_low
+- s21_flat, met on the schematic: 1.92835 dB (at most 3) at ff_hot_low
+- k_factor, met on the schematic: 2.3952 (at least 1) at ff_hot_low
 - b1_factor, met on the schematic: 0.235285 (at least 0) at ff_hot_low
-- band_wide, missed on the schematic: 6.66862 dB (at most 3) at ff_hot_low
-- s11_band, missed on the schematic: -3.66956 dB (at most -10) at ff_hot_low
+- band_wide, missed on the schematic: 6.67469 dB (at most 3) at ff_hot_low
+- s11_band, missed on the schematic: -3.66885 dB (at most -10) at ff_hot_low
 
 ## power at ff_hot_low
 
 `signoff sim signoff/crossings/crossings.toml power --corner ff_hot_low --samples 0 --out build/crossings/power.ff_hot_low`
 
-Figures: cal_code=8, op1db_1g4_dbm=14.314, psat_1g4_dbm=15.126, pae_sat_1g4_pct=27.991, gain_ss_1g4_db=11.618, s21_1g4_db=11.576, gain_expansion_1g4_db=0.8997, drive_3db_1g4_dbm=6.5086, op1db_1g75_dbm=13.636, psat_1g75_dbm=15.021, pae_sat_1g75_pct=24.219, gain_ss_1g75_db=11.572, s21_1g75_db=11.599, gain_expansion_1g75_db=0.7816, drive_3db_1g75_dbm=6.449, op1db_1g9_dbm=15.647, psat_1g9_dbm=16.679, pae_sat_1g9_pct=29.587, gain_ss_1g9_db=11.494, s21_1g9_db=11.491, gain_expansion_1g9_db=0.9013, drive_3db_1g9_dbm=8.1845, op1db_2g1_dbm=16.506, psat_2g1_dbm=17.208, pae_sat_2g1_pct=27.691, gain_ss_2g1_db=10.473, s21_2g1_db=10.528, gain_expansion_2g1_db=1.15, drive_3db_2g1_dbm=9.7348, op1db_dbm=15.647 and 22 more
+Figures: cal_code=8, op1db_1g4_dbm=14.946, psat_1g4_dbm=15.487, pae_sat_1g4_pct=28.196, gain_ss_1g4_db=11.747, s21_1g4_db=11.685, gain_expansion_1g4_db=1.504, drive_3db_1g4_dbm=6.7397, op1db_1g75_dbm=14.617, psat_1g75_dbm=15.476, pae_sat_1g75_pct=25.026, gain_ss_1g75_db=11.709, s21_1g75_db=11.714, gain_expansion_1g75_db=1.0756, drive_3db_1g75_dbm=6.7676, op1db_1g9_dbm=16.212, psat_1g9_dbm=16.841, pae_sat_1g9_pct=29.764, gain_ss_1g9_db=11.63, s21_1g9_db=11.609, gain_expansion_1g9_db=1.4162, drive_3db_1g9_dbm=8.2107, op1db_2g1_dbm=16.797, psat_2g1_dbm=17.269, pae_sat_2g1_pct=27.554, gain_ss_2g1_db=10.608, s21_2g1_db=10.649, gain_expansion_2g1_db=1.6471, drive_3db_2g1_dbm=9.6607, op1db_dbm=16.212 and 22 more
 
-- op1db, met on the schematic: 15.6468 dBm (at least 11) at ff_hot_low
-- psat, met on the schematic: 16.6789 dBm (at least 14) at ff_hot_low
-- pae_sat, met on the schematic: 29.587 % (at least 25) at ff_hot_low
-- main_tt, met on the schematic: 15.021 dBm (at least 14) at ff_hot_low
-- main, met on the schematic: 15.021 dBm (at least 14) at ff_hot_low
-- gain_ss_match, met on the schematic: 0.0545 dB (at most 0.2) at ff_hot_low
-- gain_expansion, missed on the schematic: 1.15 dB (at most 1) at ff_hot_low
-- compressed_at_max_input, met on the schematic: 9.7348 dBm (at most 12) at ff_hot_low
-- drive_3db_spread, measured on the schematic: 3.2858 dB (no limit) at ff_hot_low
-- overdrive, measured on the schematic: 5.551 dB (no limit) at ff_hot_low
-- hv_vds_stress, met on the schematic: 1.884 V (at most 3) at ff_hot_low
-- hv_vdg_stress, met on the schematic: 1.3413 V (at most 3) at ff_hot_low
-- hv_vgs_stress, met on the schematic: 1.2802 V (at most 3) at ff_hot_low
-- lv_vgs_stress, missed on the schematic: 2.0785 V (at most 1.6) at ff_hot_low
-- lv_vgd_stress, missed on the schematic: 2.3515 V (at most 1.6) at ff_hot_low
-- lv_vds_stress, met on the schematic: 0.9236 V (at most 1.6) at ff_hot_low
+- op1db, met on the schematic: 16.2115 dBm (at least 11) at ff_hot_low
+- psat, met on the schematic: 16.8408 dBm (at least 14) at ff_hot_low
+- pae_sat, met on the schematic: 29.7637 % (at least 25) at ff_hot_low
+- main_tt, met on the schematic: 15.4762 dBm (at least 14) at ff_hot_low
+- main, met on the schematic: 15.4762 dBm (at least 14) at ff_hot_low
+- gain_ss_match, met on the schematic: 0.0627 dB (at most 0.2) at ff_hot_low
+- gain_expansion, missed on the schematic: 1.6471 dB (at most 1) at ff_hot_low
+- compressed_at_max_input, met on the schematic: 9.6607 dBm (at most 12) at ff_hot_low
+- drive_3db_spread, measured on the schematic: 2.921 dB (no limit) at ff_hot_low
+- overdrive, measured on the schematic: 5.2603 dB (no limit) at ff_hot_low
+- hv_vds_stress, met on the schematic: 1.8878 V (at most 3) at ff_hot_low
+- hv_vdg_stress, met on the schematic: 1.3462 V (at most 3) at ff_hot_low
+- hv_vgs_stress, met on the schematic: 1.2808 V (at most 3) at ff_hot_low
+- lv_vgs_stress, missed on the schematic: 2.0849 V (at most 1.6) at ff_hot_low
+- lv_vgd_stress, missed on the schematic: 2.3464 V (at most 1.6) at ff_hot_low
+- lv_vds_stress, met on the schematic: 0.9186 V (at most 1.6) at ff_hot_low
 
 ## calibration at ff_hot_low
 
 `signoff sim signoff/crossings/crossings.toml calibration --corner ff_hot_low --samples 0 --out build/crossings/calibration.ff_hot_low`
 
-Figures: t_done=3.8009e-06, cal_cycles=33.799, code4=9.0629e-06, code3=1.35, code2=9.0629e-06, code1=9.0629e-06, code0=9.0629e-06, error_level=9.0629e-06, cal_code=8, cal_err=0, iq_core=-0.018022, iq_vdd=-0.0032781, iq_untrimmed=-0.022584, iq_core_ma=18.022, iq_total_ma=21.3, iq_untrimmed_ma=22.584
+Figures: t_done=3.8009e-06, cal_cycles=33.799, code4=9.0629e-06, code3=1.35, code2=9.0629e-06, code1=9.0629e-06, code0=9.0629e-06, error_level=9.0629e-06, cal_code=8, cal_err=0, iq_core=-0.018323, iq_vdd=-0.0032604, iq_untrimmed=-0.022951, iq_core_ma=18.323, iq_total_ma=21.583, iq_untrimmed_ma=22.951
 
-- iq_core, met on the schematic: 18.022 mA (at least 16.2, at most 19.8) at ff_hot_low
+- iq_core, met on the schematic: 18.3229 mA (at least 16.2, at most 19.8) at ff_hot_low
 - cal_cycles, met on the schematic: 33.7987 (at most 40) at ff_hot_low
-- iq_total, met on the schematic: 21.3001 mA (at most 40) at ff_hot_low
+- iq_total, met on the schematic: 21.5833 mA (at most 40) at ff_hot_low
 
 ## dac at ss_cold_high
 
 `signoff sim signoff/crossings/crossings.toml dac --corner ss_cold_high --samples 0 --out build/crossings/dac.ss_cold_high`
 
-Figures: dac_ratio_lo=0.54704, dac_ratio_hi=1.5603, dac_dnl_max_lsb=1.5271e-05, dac_monotonic=1, dac_half_step_lsb=0.5, dac_lsb_ua=11.403, irf_error_pct=-0.0059673, dac_vdd_pct=0.10611, irf_error_max_pct=0.053743, bias_overhead_ua=194.34
+Figures: dac_ratio_lo=0.54786, dac_ratio_hi=1.5627, dac_dnl_max_lsb=9.1336e-06, dac_monotonic=1, dac_half_step_lsb=0.5, dac_lsb_ua=10.3, irf_error_pct=-0.0059673, dac_vdd_pct=0.10503, irf_error_max_pct=0.053743, bias_overhead_ua=194.34
 
-- dac_range_low, met on the schematic: 0.547041 (at most 0.55) at ss_cold_high
-- dac_range_high, met on the schematic: 1.56034 (at least 1.55) at ss_cold_high
-- dac_dnl, met on the schematic: 1.52712e-05 LSB (at most 0.25) at ss_cold_high
+- dac_range_low, met on the schematic: 0.547857 (at most 0.55) at ss_cold_high
+- dac_range_high, met on the schematic: 1.56266 (at least 1.55) at ss_cold_high
+- dac_dnl, met on the schematic: 9.13361e-06 LSB (at most 0.25) at ss_cold_high
 - dac_monotonic, met on the schematic: 1 (at least 1) at ss_cold_high
 
 ## comparator at ss_cold_high
@@ -140,36 +140,36 @@ Figures: dac_ratio_lo=0.54704, dac_ratio_hi=1.5603, dac_dnl_max_lsb=1.5271e-05, 
 Figures: rsense_drop_mv=162.98, cmp_iq_ua=75.014, trip_c=0.0022775, trip=0.0022788, drop_trip=0.16507, irf_trip=0.00010115, cmp_trip_ma=2.2788, cmp_trip_error_pct=0.12523, irf_ua=101.15, rsense_ohm=72.435, overdrive_ua=33.133, cmp_before_up=1.1627e-08, cmp_before_dn=1.65, cmp_end=1.1627e-08, t_up=2.1988e-07, t_dn=1.2394e-06, cmp_delay_up_ns=19.883, cmp_delay_dn_ns=39.398, cmp_delay_ns=39.398
 
 - cmp_delay, met on the schematic: 39.398 ns (at most 200) at ss_cold_high
-- cmp_supply, met on the schematic: 75.0142 uA (at most 300) at ss_cold_high
+- cmp_supply, met on the schematic: 75.0143 uA (at most 300) at ss_cold_high
 
 ## settle at ss_cold_high
 
 `signoff sim signoff/crossings/crossings.toml settle --corner ss_cold_high --samples 0 --out build/crossings/settle.ss_cold_high`
 
-Figures: vgb_hi=0.63416, vgb_lo=0.56779, vsg_hi=0.63416, vsg_lo=0.56779, tgb_up=1.1827e-07, tgb_dn=5.254e-07, tsg_up=1.723e-07, tsg_dn=5.686e-07, vgb_settle_ns=25.399, vsg_settle_ns=72.303
+Figures: vgb_hi=0.6359, vgb_lo=0.5693, vsg_hi=0.6359, vsg_lo=0.5693, tgb_up=1.1992e-07, tgb_dn=5.2796e-07, tsg_up=1.7326e-07, tsg_dn=5.6976e-07, vgb_settle_ns=27.959, vsg_settle_ns=73.26
 
-- vg_settle, met on the schematic: 25.3987 ns (at most 150) at ss_cold_high
-- vsg_settle, met on the schematic: 72.3032 ns (at most 150) at ss_cold_high
+- vg_settle, met on the schematic: 27.9588 ns (at most 150) at ss_cold_high
+- vsg_settle, met on the schematic: 73.2601 ns (at most 150) at ss_cold_high
 
 ## recovery at ss_cold_high
 
 `signoff sim signoff/crossings/crossings.toml recovery --corner ss_cold_high --samples 0 --out build/crossings/recovery.ss_cold_high`
 
-Figures: cal_code=12, gb_idle=0.59991, cas_idle=1.65, gb_low=0.59916, cas_low=1.65, gb_drive=0.46901, cas_drive=1.6504, gb_win=0.59871..0.59903, cas_win=1.6498..1.6499, vgb_drive_shift_mv=-130.9, vcas_drive_shift_mv=0.367, vgb_low_shift_mv=-0.7496, vcas_low_shift_mv=0.003, vgb_recovery_mv=1.1972, vcas_recovery_mv=0.173, vgb_memory_mv=0.4476, vcas_memory_mv=0.176
+Figures: cal_code=11, gb_idle=0.59935, cas_idle=1.65, gb_low=0.59897, cas_low=1.65, gb_drive=0.47252, cas_drive=1.6504, gb_win=0.59833..0.59881, cas_win=1.6498..1.6499, vgb_drive_shift_mv=-126.83, vcas_drive_shift_mv=0.374, vgb_low_shift_mv=-0.379, vcas_low_shift_mv=0.002, vgb_recovery_mv=1.0232, vcas_recovery_mv=0.195, vgb_memory_mv=0.6442, vcas_memory_mv=0.197
 
-- bias_recovery_tap, missed on the schematic: 1.1972 mV (at most 1) at ss_cold_high
-- bias_recovery_cascode, met on the schematic: 0.173 mV (at most 1) at ss_cold_high
-- bias_memory_tap, met on the schematic: 0.4476 mV (at most 1) at ss_cold_high
-- bias_memory_cascode, met on the schematic: 0.176 mV (at most 1) at ss_cold_high
-- bias_low_shift_tap, measured on the schematic: -0.7496 mV (no limit) at ss_cold_high
+- bias_recovery_tap, missed on the schematic: 1.0232 mV (at most 1) at ss_cold_high
+- bias_recovery_cascode, met on the schematic: 0.195 mV (at most 1) at ss_cold_high
+- bias_memory_tap, met on the schematic: 0.6442 mV (at most 1) at ss_cold_high
+- bias_memory_cascode, met on the schematic: 0.197 mV (at most 1) at ss_cold_high
+- bias_low_shift_tap, measured on the schematic: -0.379 mV (no limit) at ss_cold_high
 
 ## cmkick at ss_cold_high
 
 `signoff sim signoff/crossings/crossings.toml cmkick --corner ss_cold_high --samples 0 --out build/crossings/cmkick.ss_cold_high`
 
-Figures: cal_code=12, cm_settled=1.6824, cm_early=0.049946, cm_late=2.3091e-05, dm_before=7.6095e-13, dm_min_before=-6.7923e-13, idd_before=-0.018533, cm_kick_mv=49.946, cm_decay_ratio=0.00046231, dm_idle_pp_mv=1.4402e-09, iq_core_idle_ma=18.533
+Figures: cal_code=11, cm_settled=1.6825, cm_early=0.049933, cm_late=3.0666e-05, dm_before=2.2604e-13, dm_min_before=-2.236e-13, idd_before=-0.018385, cm_kick_mv=49.934, cm_decay_ratio=0.00061414, dm_idle_pp_mv=4.4964e-10, iq_core_idle_ma=18.385
 
-- cm_decay, met on the schematic: 0.000462313 (at most 0.1) at ss_cold_high
+- cm_decay, met on the schematic: 0.000614144 (at most 0.1) at ss_cold_high
 
 ## xfmr at ss_cold_high
 
@@ -186,57 +186,57 @@ Figures: core_bias_ma=4.066, l_p_nh=3.2488, q_p=10.09, l_s1_nh=0.67713, q_s1=9.9
 
 `signoff sim signoff/crossings/crossings.toml sparam --corner ss_cold_high --samples 0 --out build/crossings/sparam.ss_cold_high`
 
-Figures: cal_code=12, iq_core_ma=18.533, s21_1g9_db=14.053, s21_peak_db=14.51, f_peak_ghz=1.7608, s21_drop_db=1.8863, s21_wide_drop_db=6.2324, s11_max_db=-3.5101, s22_max_db=-1.3776, k_min=2.4101, b1_min=0.1798
+Figures: cal_code=11, iq_core_ma=18.385, s21_1g9_db=14.015, s21_peak_db=14.467, f_peak_ghz=1.7608, s21_drop_db=1.8754, s21_wide_drop_db=6.2466, s11_max_db=-3.4921, s22_max_db=-1.3753, k_min=2.4158, b1_min=0.17967
 
-- s21_1g9, met on the schematic: 14.0528 dB (at least 10) at ss_cold_high
-- s21_flat, met on the schematic: 1.8863 dB (at most 3) at ss_cold_high
-- k_factor, met on the schematic: 2.41009 (at least 1) at ss_cold_high
-- b1_factor, met on the schematic: 0.179796 (at least 0) at ss_cold_high
-- band_wide, missed on the schematic: 6.23235 dB (at most 3) at ss_cold_high
-- s11_band, missed on the schematic: -3.51007 dB (at most -10) at ss_cold_high
+- s21_1g9, met on the schematic: 14.0153 dB (at least 10) at ss_cold_high
+- s21_flat, met on the schematic: 1.87538 dB (at most 3) at ss_cold_high
+- k_factor, met on the schematic: 2.41582 (at least 1) at ss_cold_high
+- b1_factor, met on the schematic: 0.179666 (at least 0) at ss_cold_high
+- band_wide, missed on the schematic: 6.24656 dB (at most 3) at ss_cold_high
+- s11_band, missed on the schematic: -3.49212 dB (at most -10) at ss_cold_high
 
 ## power at ss_cold_high
 
 `signoff sim signoff/crossings/crossings.toml power --corner ss_cold_high --samples 0 --out build/crossings/power.ss_cold_high`
 
-Figures: cal_code=12, op1db_1g4_dbm=16.78, psat_1g4_dbm=17.684, pae_sat_1g4_pct=33.079, gain_ss_1g4_db=14.152, s21_1g4_db=14.11, gain_expansion_1g4_db=1.1351, drive_3db_1g4_dbm=6.5329, op1db_1g75_dbm=18.541, psat_1g75_dbm=19.448, pae_sat_1g75_pct=38.623, gain_ss_1g75_db=14.536, s21_1g75_db=14.509, gain_expansion_1g75_db=1.1803, drive_3db_1g75_dbm=7.9128, op1db_1g9_dbm=19.261, psat_1g9_dbm=19.951, pae_sat_1g9_pct=37.037, gain_ss_1g9_db=14.018, s21_1g9_db=14.057, gain_expansion_1g9_db=1.1087, drive_3db_1g9_dbm=8.9335, op1db_2g1_dbm=19.828, psat_2g1_dbm=20.294, pae_sat_2g1_pct=31.976, gain_ss_2g1_db=12.551, s21_2g1_db=12.626, gain_expansion_2g1_db=1.5268, drive_3db_2g1_dbm=10.743, op1db_dbm=19.261 and 22 more
+Figures: cal_code=11, op1db_1g4_dbm=17.386, psat_1g4_dbm=17.911, pae_sat_1g4_pct=33.24, gain_ss_1g4_db=14.125, s21_1g4_db=14.054, gain_expansion_1g4_db=1.8978, drive_3db_1g4_dbm=6.7864, op1db_1g75_dbm=18.958, psat_1g75_dbm=19.512, pae_sat_1g75_pct=38.677, gain_ss_1g75_db=14.522, s21_1g75_db=14.465, gain_expansion_1g75_db=1.8054, drive_3db_1g75_dbm=7.9899, op1db_1g9_dbm=19.525, psat_1g9_dbm=19.997, pae_sat_1g9_pct=36.853, gain_ss_1g9_db=14.006, s21_1g9_db=14.02, gain_expansion_1g9_db=1.8298, drive_3db_1g9_dbm=8.9909, op1db_2g1_dbm=19.915, psat_2g1_dbm=20.314, pae_sat_2g1_pct=31.869, gain_ss_2g1_db=12.538, s21_2g1_db=12.594, gain_expansion_2g1_db=2.2792, drive_3db_2g1_dbm=10.776, op1db_dbm=19.525 and 22 more
 
-- op1db, met on the schematic: 19.2613 dBm (at least 11) at ss_cold_high
-- psat, met on the schematic: 19.9511 dBm (at least 14) at ss_cold_high
-- pae_sat, met on the schematic: 37.0373 % (at least 25) at ss_cold_high
-- main_tt, met on the schematic: 17.6844 dBm (at least 14) at ss_cold_high
-- main, met on the schematic: 17.6844 dBm (at least 14) at ss_cold_high
-- gain_ss_match, met on the schematic: 0.0752 dB (at most 0.2) at ss_cold_high
-- gain_expansion, missed on the schematic: 1.5268 dB (at most 1) at ss_cold_high
-- compressed_at_max_input, met on the schematic: 10.7432 dBm (at most 12) at ss_cold_high
-- drive_3db_spread, measured on the schematic: 4.2103 dB (no limit) at ss_cold_high
-- overdrive, measured on the schematic: 5.4671 dB (no limit) at ss_cold_high
-- hv_vds_stress, met on the schematic: 2.6382 V (at most 3) at ss_cold_high
-- hv_vdg_stress, met on the schematic: 1.92 V (at most 3) at ss_cold_high
+- op1db, met on the schematic: 19.5248 dBm (at least 11) at ss_cold_high
+- psat, met on the schematic: 19.9966 dBm (at least 14) at ss_cold_high
+- pae_sat, met on the schematic: 36.8534 % (at least 25) at ss_cold_high
+- main_tt, met on the schematic: 17.911 dBm (at least 14) at ss_cold_high
+- main, met on the schematic: 17.911 dBm (at least 14) at ss_cold_high
+- gain_ss_match, met on the schematic: 0.0708 dB (at most 0.2) at ss_cold_high
+- gain_expansion, missed on the schematic: 2.2792 dB (at most 1) at ss_cold_high
+- compressed_at_max_input, met on the schematic: 10.7757 dBm (at most 12) at ss_cold_high
+- drive_3db_spread, measured on the schematic: 3.9894 dB (no limit) at ss_cold_high
+- overdrive, measured on the schematic: 5.2136 dB (no limit) at ss_cold_high
+- hv_vds_stress, met on the schematic: 2.6391 V (at most 3) at ss_cold_high
+- hv_vdg_stress, met on the schematic: 1.919 V (at most 3) at ss_cold_high
 - hv_vgs_stress, met on the schematic: 1.5928 V (at most 3) at ss_cold_high
-- lv_vgs_stress, missed on the schematic: 2.3627 V (at most 1.6) at ss_cold_high
-- lv_vgd_stress, missed on the schematic: 2.4179 V (at most 1.6) at ss_cold_high
-- lv_vds_stress, met on the schematic: 1.0321 V (at most 1.6) at ss_cold_high
+- lv_vgs_stress, missed on the schematic: 2.3643 V (at most 1.6) at ss_cold_high
+- lv_vgd_stress, missed on the schematic: 2.4174 V (at most 1.6) at ss_cold_high
+- lv_vds_stress, met on the schematic: 1.0323 V (at most 1.6) at ss_cold_high
 
 ## calibration at ss_cold_high
 
 `signoff sim signoff/crossings/crossings.toml calibration --corner ss_cold_high --samples 0 --out build/crossings/calibration.ss_cold_high`
 
-Figures: t_done=3.8009e-06, cal_cycles=33.799, code4=1.168e-08, code3=1.65, code2=1.168e-08, code1=1.65, code0=1.65, error_level=1.168e-08, cal_code=11, cal_err=0, iq_core=-0.017966, iq_vdd=-0.0032646, iq_untrimmed=-0.020786, iq_core_ma=17.966, iq_total_ma=21.231, iq_untrimmed_ma=20.787
+Figures: t_done=3.8009e-06, cal_cycles=33.799, code4=1.168e-08, code3=1.65, code2=1.168e-08, code1=1.65, code0=1.65, error_level=1.168e-08, cal_code=11, cal_err=0, iq_core=-0.018385, iq_vdd=-0.0032739, iq_untrimmed=-0.02126, iq_core_ma=18.385, iq_total_ma=21.659, iq_untrimmed_ma=21.26
 
-- iq_core, met on the schematic: 17.9664 mA (at least 16.2, at most 19.8) at ss_cold_high
+- iq_core, met on the schematic: 18.385 mA (at least 16.2, at most 19.8) at ss_cold_high
 - cal_cycles, met on the schematic: 33.7987 (at most 40) at ss_cold_high
-- iq_total, met on the schematic: 21.231 mA (at most 40) at ss_cold_high
+- iq_total, met on the schematic: 21.6589 mA (at most 40) at ss_cold_high
 
 ## dac at ss_hot_bcs
 
 `signoff sim signoff/crossings/crossings.toml dac --corner ss_hot_bcs --samples 0 --out build/crossings/dac.ss_hot_bcs`
 
-Figures: dac_ratio_lo=0.54689, dac_ratio_hi=1.5599, dac_dnl_max_lsb=2.6111e-05, dac_monotonic=1, dac_half_step_lsb=0.5, dac_lsb_ua=11.367, irf_error_pct=-0.06526, dac_vdd_pct=0.10172, irf_error_max_pct=0.06526, bias_overhead_ua=189.16
+Figures: dac_ratio_lo=0.54753, dac_ratio_hi=1.5617, dac_dnl_max_lsb=2.1756e-05, dac_monotonic=1, dac_half_step_lsb=0.5, dac_lsb_ua=10.267, irf_error_pct=-0.06526, dac_vdd_pct=0.10095, irf_error_max_pct=0.06526, bias_overhead_ua=189.16
 
-- dac_range_low, met on the schematic: 0.546891 (at most 0.55) at ss_hot_bcs
-- dac_range_high, met on the schematic: 1.55989 (at least 1.55) at ss_hot_bcs
-- dac_dnl, met on the schematic: 2.61112e-05 LSB (at most 0.25) at ss_hot_bcs
+- dac_range_low, met on the schematic: 0.547532 (at most 0.55) at ss_hot_bcs
+- dac_range_high, met on the schematic: 1.56172 (at least 1.55) at ss_hot_bcs
+- dac_dnl, met on the schematic: 2.1756e-05 LSB (at most 0.25) at ss_hot_bcs
 - dac_monotonic, met on the schematic: 1 (at least 1) at ss_hot_bcs
 
 ## comparator at ss_hot_bcs
@@ -246,36 +246,36 @@ Figures: dac_ratio_lo=0.54689, dac_ratio_hi=1.5599, dac_dnl_max_lsb=2.6111e-05, 
 Figures: rsense_drop_mv=136.9, cmp_iq_ua=73.643, trip_c=0.0022725, trip=0.0022715, drop_trip=0.13821, irf_trip=0.00010077, cmp_trip_ma=2.2715, cmp_trip_error_pct=0.17972, irf_ua=100.77, rsense_ohm=60.843, overdrive_ua=39.446, cmp_before_up=8.6472e-07, cmp_before_dn=1.35, cmp_end=8.6472e-07, t_up=2.268e-07, t_dn=1.2446e-06, cmp_delay_up_ns=26.796, cmp_delay_dn_ns=44.563, cmp_delay_ns=44.563
 
 - cmp_delay, met on the schematic: 44.563 ns (at most 200) at ss_hot_bcs
-- cmp_supply, met on the schematic: 73.6427 uA (at most 300) at ss_hot_bcs
+- cmp_supply, met on the schematic: 73.6428 uA (at most 300) at ss_hot_bcs
 
 ## settle at ss_hot_bcs
 
 `signoff sim signoff/crossings/crossings.toml settle --corner ss_hot_bcs --samples 0 --out build/crossings/settle.ss_hot_bcs`
 
-Figures: vgb_hi=0.56297, vgb_lo=0.48518, vsg_hi=0.56297, vsg_lo=0.48518, tgb_up=1.1447e-07, tgb_dn=5.2199e-07, tsg_up=1.3182e-07, tsg_dn=5.3309e-07, vgb_settle_ns=21.99, vsg_settle_ns=33.087
+Figures: vgb_hi=0.56476, vgb_lo=0.48673, vsg_hi=0.56476, vsg_lo=0.48673, tgb_up=1.1578e-07, tgb_dn=5.2405e-07, tsg_up=1.323e-07, tsg_dn=5.3426e-07, vgb_settle_ns=24.052, vsg_settle_ns=34.263
 
-- vg_settle, met on the schematic: 21.9902 ns (at most 150) at ss_hot_bcs
-- vsg_settle, met on the schematic: 33.087 ns (at most 150) at ss_hot_bcs
+- vg_settle, met on the schematic: 24.0515 ns (at most 150) at ss_hot_bcs
+- vsg_settle, met on the schematic: 34.2628 ns (at most 150) at ss_hot_bcs
 
 ## recovery at ss_hot_bcs
 
 `signoff sim signoff/crossings/crossings.toml recovery --corner ss_hot_bcs --samples 0 --out build/crossings/recovery.ss_hot_bcs`
 
-Figures: cal_code=15, gb_idle=0.53023, cas_idle=1.35, gb_low=0.52966, cas_low=1.35, gb_drive=0.36622, cas_drive=1.3501, gb_win=0.52934..0.52954, cas_win=1.3499..1.35, vgb_drive_shift_mv=-164.01, vcas_drive_shift_mv=0.149, vgb_low_shift_mv=-0.5755, vcas_low_shift_mv=0.008, vgb_recovery_mv=0.8884, vcas_recovery_mv=0.073, vgb_memory_mv=0.3129, vcas_memory_mv=0.081
+Figures: cal_code=14, gb_idle=0.52953, cas_idle=1.35, gb_low=0.52924, cas_low=1.35, gb_drive=0.37552, cas_drive=1.3501, gb_win=0.52886..0.52913, cas_win=1.3499..1.35, vgb_drive_shift_mv=-154.01, vcas_drive_shift_mv=0.072, vgb_low_shift_mv=-0.2932, vcas_low_shift_mv=0.006, vgb_recovery_mv=0.6689, vcas_recovery_mv=0.083, vgb_memory_mv=0.3757, vcas_memory_mv=0.089
 
-- bias_recovery_tap, met on the schematic: 0.8884 mV (at most 1) at ss_hot_bcs
-- bias_recovery_cascode, met on the schematic: 0.073 mV (at most 1) at ss_hot_bcs
-- bias_memory_tap, met on the schematic: 0.3129 mV (at most 1) at ss_hot_bcs
-- bias_memory_cascode, met on the schematic: 0.081 mV (at most 1) at ss_hot_bcs
-- bias_low_shift_tap, measured on the schematic: -0.5755 mV (no limit) at ss_hot_bcs
+- bias_recovery_tap, met on the schematic: 0.6689 mV (at most 1) at ss_hot_bcs
+- bias_recovery_cascode, met on the schematic: 0.083 mV (at most 1) at ss_hot_bcs
+- bias_memory_tap, met on the schematic: 0.3757 mV (at most 1) at ss_hot_bcs
+- bias_memory_cascode, met on the schematic: 0.089 mV (at most 1) at ss_hot_bcs
+- bias_low_shift_tap, measured on the schematic: -0.2932 mV (no limit) at ss_hot_bcs
 
 ## cmkick at ss_hot_bcs
 
 `signoff sim signoff/crossings/crossings.toml cmkick --corner ss_hot_bcs --samples 0 --out build/crossings/cmkick.ss_hot_bcs`
 
-Figures: cal_code=15, cm_settled=1.3826, cm_early=0.049961, cm_late=5.3224e-06, dm_before=1.6187e-13, dm_min_before=-2.2382e-13, idd_before=-0.018275, cm_kick_mv=49.961, cm_decay_ratio=0.00010653, dm_idle_pp_mv=3.8569e-10, iq_core_idle_ma=18.275
+Figures: cal_code=14, cm_settled=1.3828, cm_early=0.049959, cm_late=8.7362e-06, dm_before=4.0479e-13, dm_min_before=-3.6215e-13, idd_before=-0.018127, cm_kick_mv=49.959, cm_decay_ratio=0.00017487, dm_idle_pp_mv=7.6694e-10, iq_core_idle_ma=18.127
 
-- cm_decay, met on the schematic: 0.000106531 (at most 0.1) at ss_hot_bcs
+- cm_decay, met on the schematic: 0.000174868 (at most 0.1) at ss_hot_bcs
 
 ## xfmr at ss_hot_bcs
 
@@ -292,96 +292,96 @@ Figures: core_bias_ma=16.113, l_p_nh=3.2488, q_p=10.09, l_s1_nh=0.67713, q_s1=9.
 
 `signoff sim signoff/crossings/crossings.toml sparam --corner ss_hot_bcs --samples 0 --out build/crossings/sparam.ss_hot_bcs`
 
-Figures: cal_code=15, iq_core_ma=18.275, s21_1g9_db=11.666, s21_peak_db=12.623, f_peak_ghz=1.6052, s21_drop_db=1.9041, s21_wide_drop_db=6.6401, s11_max_db=-3.6352, s22_max_db=-1.3561, k_min=2.4254, b1_min=0.23528
+Figures: cal_code=14, iq_core_ma=18.127, s21_1g9_db=11.621, s21_peak_db=12.568, f_peak_ghz=1.6052, s21_drop_db=1.8877, s21_wide_drop_db=6.6448, s11_max_db=-3.6178, s22_max_db=-1.3538, k_min=2.4307, b1_min=0.23528
 
-- s21_1g9, met on the schematic: 11.6661 dB (at least 10) at ss_hot_bcs
-- s21_flat, met on the schematic: 1.90409 dB (at most 3) at ss_hot_bcs
-- k_factor, met on the schematic: 2.42538 (at least 1) at ss_hot_bcs
+- s21_1g9, met on the schematic: 11.6213 dB (at least 10) at ss_hot_bcs
+- s21_flat, met on the schematic: 1.88769 dB (at most 3) at ss_hot_bcs
+- k_factor, met on the schematic: 2.43067 (at least 1) at ss_hot_bcs
 - b1_factor, met on the schematic: 0.235285 (at least 0) at ss_hot_bcs
-- band_wide, missed on the schematic: 6.64012 dB (at most 3) at ss_hot_bcs
-- s11_band, missed on the schematic: -3.63516 dB (at most -10) at ss_hot_bcs
+- band_wide, missed on the schematic: 6.64477 dB (at most 3) at ss_hot_bcs
+- s11_band, missed on the schematic: -3.61778 dB (at most -10) at ss_hot_bcs
 
 ## power at ss_hot_bcs
 
 `signoff sim signoff/crossings/crossings.toml power --corner ss_hot_bcs --samples 0 --out build/crossings/power.ss_hot_bcs`
 
-Figures: cal_code=15, op1db_1g4_dbm=13.237, psat_1g4_dbm=14.25, pae_sat_1g4_pct=25.22, gain_ss_1g4_db=11.773, s21_1g4_db=11.735, gain_expansion_1g4_db=0.3925, drive_3db_1g4_dbm=5.4775, op1db_1g75_dbm=12.17, psat_1g75_dbm=13.566, pae_sat_1g75_pct=21.023, gain_ss_1g75_db=11.744, s21_1g75_db=11.772, gain_expansion_1g75_db=0.6264, drive_3db_1g75_dbm=4.8221, op1db_1g9_dbm=14.22, psat_1g9_dbm=15.447, pae_sat_1g9_pct=27.034, gain_ss_1g9_db=11.68, s21_1g9_db=11.678, gain_expansion_1g9_db=0.5337, drive_3db_1g9_dbm=6.7671, op1db_2g1_dbm=15.191, psat_2g1_dbm=16.23, pae_sat_2g1_pct=26.296, gain_ss_2g1_db=10.667, s21_2g1_db=10.723, gain_expansion_2g1_db=0.6636, drive_3db_2g1_dbm=8.5624, op1db_dbm=14.22 and 22 more
+Figures: cal_code=14, op1db_1g4_dbm=14.064, psat_1g4_dbm=14.809, pae_sat_1g4_pct=25.947, gain_ss_1g4_db=11.732, s21_1g4_db=11.674, gain_expansion_1g4_db=0.9608, drive_3db_1g4_dbm=6.077, op1db_1g75_dbm=13.262, psat_1g75_dbm=14.321, pae_sat_1g75_pct=22.294, gain_ss_1g75_db=11.716, s21_1g75_db=11.721, gain_expansion_1g75_db=0.8548, drive_3db_1g75_dbm=5.6054, op1db_1g9_dbm=15.092, psat_1g9_dbm=15.857, pae_sat_1g9_pct=27.551, gain_ss_1g9_db=11.655, s21_1g9_db=11.633, gain_expansion_1g9_db=1.0191, drive_3db_1g9_dbm=7.2027, op1db_2g1_dbm=15.822, psat_2g1_dbm=16.423, pae_sat_2g1_pct=26.144, gain_ss_2g1_db=10.643, s21_2g1_db=10.684, gain_expansion_2g1_db=1.1971, drive_3db_2g1_dbm=8.7798, op1db_dbm=15.092 and 22 more
 
-- op1db, met on the schematic: 14.22 dBm (at least 11) at ss_hot_bcs
-- psat, met on the schematic: 15.4471 dBm (at least 14) at ss_hot_bcs
-- pae_sat, met on the schematic: 27.0337 % (at least 25) at ss_hot_bcs
-- main_tt, missed on the schematic: 13.5661 dBm (at least 14) at ss_hot_bcs
-- main, missed on the schematic: 13.5661 dBm (at least 14) at ss_hot_bcs
-- gain_ss_match, met on the schematic: 0.0556 dB (at most 0.2) at ss_hot_bcs
-- gain_expansion, met on the schematic: 0.6636 dB (at most 1) at ss_hot_bcs
-- compressed_at_max_input, met on the schematic: 8.5624 dBm (at most 12) at ss_hot_bcs
-- drive_3db_spread, measured on the schematic: 3.7403 dB (no limit) at ss_hot_bcs
-- overdrive, measured on the schematic: 7.1779 dB (no limit) at ss_hot_bcs
-- hv_vds_stress, met on the schematic: 1.9089 V (at most 3) at ss_hot_bcs
-- hv_vdg_stress, met on the schematic: 1.1583 V (at most 3) at ss_hot_bcs
-- hv_vgs_stress, met on the schematic: 1.2922 V (at most 3) at ss_hot_bcs
-- lv_vgs_stress, missed on the schematic: 2.2531 V (at most 1.6) at ss_hot_bcs
-- lv_vgd_stress, missed on the schematic: 2.2016 V (at most 1.6) at ss_hot_bcs
-- lv_vds_stress, met on the schematic: 0.7821 V (at most 1.6) at ss_hot_bcs
+- op1db, met on the schematic: 15.0923 dBm (at least 11) at ss_hot_bcs
+- psat, met on the schematic: 15.8575 dBm (at least 14) at ss_hot_bcs
+- pae_sat, met on the schematic: 27.5512 % (at least 25) at ss_hot_bcs
+- main_tt, met on the schematic: 14.3213 dBm (at least 14) at ss_hot_bcs
+- main, met on the schematic: 14.3213 dBm (at least 14) at ss_hot_bcs
+- gain_ss_match, met on the schematic: 0.0582 dB (at most 0.2) at ss_hot_bcs
+- gain_expansion, missed on the schematic: 1.1971 dB (at most 1) at ss_hot_bcs
+- compressed_at_max_input, met on the schematic: 8.7798 dBm (at most 12) at ss_hot_bcs
+- drive_3db_spread, measured on the schematic: 3.1744 dB (no limit) at ss_hot_bcs
+- overdrive, measured on the schematic: 6.3946 dB (no limit) at ss_hot_bcs
+- hv_vds_stress, met on the schematic: 1.9101 V (at most 3) at ss_hot_bcs
+- hv_vdg_stress, met on the schematic: 1.1597 V (at most 3) at ss_hot_bcs
+- hv_vgs_stress, met on the schematic: 1.2925 V (at most 3) at ss_hot_bcs
+- lv_vgs_stress, missed on the schematic: 2.2558 V (at most 1.6) at ss_hot_bcs
+- lv_vgd_stress, missed on the schematic: 2.2043 V (at most 1.6) at ss_hot_bcs
+- lv_vds_stress, met on the schematic: 0.7818 V (at most 1.6) at ss_hot_bcs
 
 ## calibration at ss_hot_bcs
 
 `signoff sim signoff/crossings/crossings.toml calibration --corner ss_hot_bcs --samples 0 --out build/crossings/calibration.ss_hot_bcs`
 
-Figures: t_done=3.8009e-06, cal_cycles=33.799, code4=2.2264e-07, code3=1.35, code2=1.35, code1=1.35, code0=1.35, error_level=2.2264e-07, cal_code=15, cal_err=0, iq_core=-0.018275, iq_vdd=-0.0032987, iq_untrimmed=-0.018776, iq_core_ma=18.275, iq_total_ma=21.574, iq_untrimmed_ma=18.776
+Figures: t_done=3.8009e-06, cal_cycles=33.799, code4=2.2264e-07, code3=1.35, code2=1.35, code1=1.35, code0=2.2264e-07, error_level=2.2264e-07, cal_code=14, cal_err=0, iq_core=-0.018127, iq_vdd=-0.0032262, iq_untrimmed=-0.019146, iq_core_ma=18.127, iq_total_ma=21.353, iq_untrimmed_ma=19.146
 
-- iq_core, met on the schematic: 18.2754 mA (at least 16.2, at most 19.8) at ss_hot_bcs
+- iq_core, met on the schematic: 18.1271 mA (at least 16.2, at most 19.8) at ss_hot_bcs
 - cal_cycles, met on the schematic: 33.7991 (at most 40) at ss_hot_bcs
-- iq_total, met on the schematic: 21.5741 mA (at most 40) at ss_hot_bcs
+- iq_total, met on the schematic: 21.3533 mA (at most 40) at ss_hot_bcs
 
 ## dac at ff_cold_wcs
 
 `signoff sim signoff/crossings/crossings.toml dac --corner ff_cold_wcs --samples 0 --out build/crossings/dac.ff_cold_wcs`
 
-Figures: dac_ratio_lo=0.54602, dac_ratio_hi=1.5575, dac_dnl_max_lsb=4.5361e-06, dac_monotonic=1, dac_half_step_lsb=0.5, dac_lsb_ua=11.412, irf_error_pct=0.019074, dac_vdd_pct=0.071995, irf_error_max_pct=0.019079, bias_overhead_ua=197.41
+Figures: dac_ratio_lo=0.54743, dac_ratio_hi=1.5615, dac_dnl_max_lsb=3.8492e-06, dac_monotonic=1, dac_half_step_lsb=0.5, dac_lsb_ua=10.307, irf_error_pct=0.019074, dac_vdd_pct=0.071112, irf_error_max_pct=0.019079, bias_overhead_ua=197.41
 
-- dac_range_low, met on the schematic: 0.546024 (at most 0.55) at ff_cold_wcs
-- dac_range_high, met on the schematic: 1.55751 (at least 1.55) at ff_cold_wcs
-- dac_dnl, met on the schematic: 4.53615e-06 LSB (at most 0.25) at ff_cold_wcs
+- dac_range_low, met on the schematic: 0.547431 (at most 0.55) at ff_cold_wcs
+- dac_range_high, met on the schematic: 1.56152 (at least 1.55) at ff_cold_wcs
+- dac_dnl, met on the schematic: 3.8492e-06 LSB (at most 0.25) at ff_cold_wcs
 - dac_monotonic, met on the schematic: 1 (at least 1) at ff_cold_wcs
 
 ## comparator at ff_cold_wcs
 
 `signoff sim signoff/crossings/crossings.toml comparator --corner ff_cold_wcs --samples 0 --out build/crossings/comparator.ff_cold_wcs`
 
-Figures: rsense_drop_mv=162.98, cmp_iq_ua=78.321, trip_c=0.0022775, trip=0.002279, drop_trip=0.16508, irf_trip=0.00010125, cmp_trip_ma=2.279, cmp_trip_error_pct=0.035566, irf_ua=101.25, rsense_ohm=72.436, overdrive_ua=33.133, cmp_before_up=1.4488e-07, cmp_before_dn=1.65, cmp_end=1.4488e-07, t_up=2.1937e-07, t_dn=1.2376e-06, cmp_delay_up_ns=19.371, cmp_delay_dn_ns=37.583, cmp_delay_ns=37.583
+Figures: rsense_drop_mv=162.98, cmp_iq_ua=78.321, trip_c=0.0022775, trip=0.002279, drop_trip=0.16508, irf_trip=0.00010125, cmp_trip_ma=2.279, cmp_trip_error_pct=0.035566, irf_ua=101.25, rsense_ohm=72.436, overdrive_ua=33.133, cmp_before_up=1.4488e-07, cmp_before_dn=1.65, cmp_end=1.4488e-07, t_up=2.1937e-07, t_dn=1.2376e-06, cmp_delay_up_ns=19.371, cmp_delay_dn_ns=37.582, cmp_delay_ns=37.582
 
-- cmp_delay, met on the schematic: 37.583 ns (at most 200) at ff_cold_wcs
-- cmp_supply, met on the schematic: 78.321 uA (at most 300) at ff_cold_wcs
+- cmp_delay, met on the schematic: 37.582 ns (at most 200) at ff_cold_wcs
+- cmp_supply, met on the schematic: 78.3214 uA (at most 300) at ff_cold_wcs
 
 ## settle at ff_cold_wcs
 
 `signoff sim signoff/crossings/crossings.toml settle --corner ff_cold_wcs --samples 0 --out build/crossings/settle.ff_cold_wcs`
 
-Figures: vgb_hi=0.53128, vgb_lo=0.46367, vsg_hi=0.53128, vsg_lo=0.46367, tgb_up=1.1848e-07, tgb_dn=5.2608e-07, tsg_up=1.7425e-07, tsg_dn=5.7031e-07, vgb_settle_ns=26.085, vsg_settle_ns=74.245
+Figures: vgb_hi=0.53286, vgb_lo=0.46501, vsg_hi=0.53286, vsg_lo=0.46501, tgb_up=1.2016e-07, tgb_dn=5.287e-07, tsg_up=1.7517e-07, tsg_dn=5.7146e-07, vgb_settle_ns=28.697, vsg_settle_ns=75.17
 
-- vg_settle, met on the schematic: 26.0846 ns (at most 150) at ff_cold_wcs
-- vsg_settle, met on the schematic: 74.2454 ns (at most 150) at ff_cold_wcs
+- vg_settle, met on the schematic: 28.6971 ns (at most 150) at ff_cold_wcs
+- vsg_settle, met on the schematic: 75.17 ns (at most 150) at ff_cold_wcs
 
 ## recovery at ff_cold_wcs
 
 `signoff sim signoff/crossings/crossings.toml recovery --corner ff_cold_wcs --samples 0 --out build/crossings/recovery.ff_cold_wcs`
 
-Figures: cal_code=7, gb_idle=0.48485, cas_idle=1.65, gb_low=0.48407, cas_low=1.65, gb_drive=0.3522, cas_drive=1.6501, gb_win=0.48342..0.48388, cas_win=1.6498..1.6499, vgb_drive_shift_mv=-132.65, vcas_drive_shift_mv=0.065, vgb_low_shift_mv=-0.7775, vcas_low_shift_mv=0.003, vgb_recovery_mv=1.4318, vcas_recovery_mv=0.199, vgb_memory_mv=0.6543, vcas_memory_mv=0.202
+Figures: cal_code=6, gb_idle=0.48373, cas_idle=1.65, gb_low=0.48333, cas_low=1.65, gb_drive=0.35454, cas_drive=1.6502, gb_win=0.48236..0.48307, cas_win=1.6498..1.6499, vgb_drive_shift_mv=-129.19, vcas_drive_shift_mv=0.232, vgb_low_shift_mv=-0.3986, vcas_low_shift_mv=0.002, vgb_recovery_mv=1.3639, vcas_recovery_mv=0.231, vgb_memory_mv=0.9653, vcas_memory_mv=0.233
 
-- bias_recovery_tap, missed on the schematic: 1.4318 mV (at most 1) at ff_cold_wcs
-- bias_recovery_cascode, met on the schematic: 0.199 mV (at most 1) at ff_cold_wcs
-- bias_memory_tap, met on the schematic: 0.6543 mV (at most 1) at ff_cold_wcs
-- bias_memory_cascode, met on the schematic: 0.202 mV (at most 1) at ff_cold_wcs
-- bias_low_shift_tap, measured on the schematic: -0.7775 mV (no limit) at ff_cold_wcs
+- bias_recovery_tap, missed on the schematic: 1.3639 mV (at most 1) at ff_cold_wcs
+- bias_recovery_cascode, met on the schematic: 0.231 mV (at most 1) at ff_cold_wcs
+- bias_memory_tap, met on the schematic: 0.9653 mV (at most 1) at ff_cold_wcs
+- bias_memory_cascode, met on the schematic: 0.233 mV (at most 1) at ff_cold_wcs
+- bias_low_shift_tap, measured on the schematic: -0.3986 mV (no limit) at ff_cold_wcs
 
 ## cmkick at ff_cold_wcs
 
 `signoff sim signoff/crossings/crossings.toml cmkick --corner ff_cold_wcs --samples 0 --out build/crossings/cmkick.ff_cold_wcs`
 
-Figures: cal_code=7, cm_settled=1.6824, cm_early=0.049939, cm_late=2.7528e-05, dm_before=2.3226e-13, dm_min_before=-2.3603e-13, idd_before=-0.01846, cm_kick_mv=49.939, cm_decay_ratio=0.00055124, dm_idle_pp_mv=4.6829e-10, iq_core_idle_ma=18.46
+Figures: cal_code=6, cm_settled=1.6827, cm_early=0.049923, cm_late=3.5342e-05, dm_before=3.1175e-13, dm_min_before=-2.7489e-13, idd_before=-0.018179, cm_kick_mv=49.923, cm_decay_ratio=0.00070794, dm_idle_pp_mv=5.8664e-10, iq_core_idle_ma=18.179
 
-- cm_decay, met on the schematic: 0.000551236 (at most 0.1) at ff_cold_wcs
+- cm_decay, met on the schematic: 0.000707937 (at most 0.1) at ff_cold_wcs
 
 ## xfmr at ff_cold_wcs
 
@@ -398,124 +398,124 @@ Figures: core_bias_ma=28.808, l_p_nh=3.2488, q_p=10.09, l_s1_nh=0.67713, q_s1=9.
 
 `signoff sim signoff/crossings/crossings.toml sparam --corner ff_cold_wcs --samples 0 --out build/crossings/sparam.ff_cold_wcs`
 
-Figures: cal_code=7, iq_core_ma=18.46, s21_1g9_db=13.758, s21_peak_db=14.222, f_peak_ghz=1.7608, s21_drop_db=1.902, s21_wide_drop_db=6.2734, s11_max_db=-3.4977, s22_max_db=-1.3324, k_min=2.4144, b1_min=0.1652
+Figures: cal_code=6, iq_core_ma=18.179, s21_1g9_db=13.677, s21_peak_db=14.134, f_peak_ghz=1.7608, s21_drop_db=1.8891, s21_wide_drop_db=6.2915, s11_max_db=-3.4734, s22_max_db=-1.3268, k_min=2.4272, b1_min=0.16489
 
-- s21_1g9, met on the schematic: 13.7583 dB (at least 10) at ff_cold_wcs
-- s21_flat, met on the schematic: 1.90197 dB (at most 3) at ff_cold_wcs
-- k_factor, met on the schematic: 2.41444 (at least 1) at ff_cold_wcs
-- b1_factor, met on the schematic: 0.1652 (at least 0) at ff_cold_wcs
-- band_wide, missed on the schematic: 6.27339 dB (at most 3) at ff_cold_wcs
-- s11_band, missed on the schematic: -3.49767 dB (at most -10) at ff_cold_wcs
+- s21_1g9, met on the schematic: 13.6766 dB (at least 10) at ff_cold_wcs
+- s21_flat, met on the schematic: 1.88909 dB (at most 3) at ff_cold_wcs
+- k_factor, met on the schematic: 2.42718 (at least 1) at ff_cold_wcs
+- b1_factor, met on the schematic: 0.164894 (at least 0) at ff_cold_wcs
+- band_wide, missed on the schematic: 6.29146 dB (at most 3) at ff_cold_wcs
+- s11_band, missed on the schematic: -3.47343 dB (at most -10) at ff_cold_wcs
 
 ## power at ff_cold_wcs
 
 `signoff sim signoff/crossings/crossings.toml power --corner ff_cold_wcs --samples 0 --out build/crossings/power.ff_cold_wcs`
 
-Figures: cal_code=7, op1db_1g4_dbm=17.075, psat_1g4_dbm=18.075, pae_sat_1g4_pct=33.595, gain_ss_1g4_db=13.883, s21_1g4_db=13.823, gain_expansion_1g4_db=1.3667, drive_3db_1g4_dbm=7.1922, op1db_1g75_dbm=18.77, psat_1g75_dbm=19.621, pae_sat_1g75_pct=37.885, gain_ss_1g75_db=14.264, s21_1g75_db=14.222, gain_expansion_1g75_db=1.2295, drive_3db_1g75_dbm=8.3569, op1db_1g9_dbm=19.422, psat_1g9_dbm=20.136, pae_sat_1g9_pct=34.778, gain_ss_1g9_db=13.736, s21_1g9_db=13.763, gain_expansion_1g9_db=1.1916, drive_3db_1g9_dbm=9.3994, op1db_2g1_dbm=20.045, psat_2g1_dbm=20.547, pae_sat_2g1_pct=31.006, gain_ss_2g1_db=12.259, s21_2g1_db=12.322, gain_expansion_2g1_db=1.6183, drive_3db_2g1_dbm=11.287, op1db_dbm=19.422 and 22 more
+Figures: cal_code=6, op1db_1g4_dbm=17.584, psat_1g4_dbm=18.237, pae_sat_1g4_pct=33.684, gain_ss_1g4_db=13.808, s21_1g4_db=13.717, gain_expansion_1g4_db=2.166, drive_3db_1g4_dbm=7.4291, op1db_1g75_dbm=19.129, psat_1g75_dbm=19.676, pae_sat_1g75_pct=37.838, gain_ss_1g75_db=14.205, s21_1g75_db=14.133, gain_expansion_1g75_db=1.8816, drive_3db_1g75_dbm=8.4709, op1db_1g9_dbm=19.651, psat_1g9_dbm=20.173, pae_sat_1g9_pct=34.584, gain_ss_1g9_db=13.68, s21_1g9_db=13.681, gain_expansion_1g9_db=1.9305, drive_3db_1g9_dbm=9.4934, op1db_2g1_dbm=20.141, psat_2g1_dbm=20.572, pae_sat_2g1_pct=30.883, gain_ss_2g1_db=12.202, s21_2g1_db=12.247, gain_expansion_2g1_db=2.3481, drive_3db_2g1_dbm=11.37, op1db_dbm=19.651 and 22 more
 
-- op1db, met on the schematic: 19.4225 dBm (at least 11) at ff_cold_wcs
-- psat, met on the schematic: 20.1357 dBm (at least 14) at ff_cold_wcs
-- pae_sat, met on the schematic: 34.7781 % (at least 25) at ff_cold_wcs
-- main_tt, met on the schematic: 18.0751 dBm (at least 14) at ff_cold_wcs
-- main, met on the schematic: 18.0751 dBm (at least 14) at ff_cold_wcs
-- gain_ss_match, met on the schematic: 0.0632 dB (at most 0.2) at ff_cold_wcs
-- gain_expansion, missed on the schematic: 1.6183 dB (at most 1) at ff_cold_wcs
-- compressed_at_max_input, met on the schematic: 11.2875 dBm (at most 12) at ff_cold_wcs
-- drive_3db_spread, measured on the schematic: 4.0954 dB (no limit) at ff_cold_wcs
-- overdrive, measured on the schematic: 4.8078 dB (no limit) at ff_cold_wcs
-- hv_vds_stress, met on the schematic: 2.5838 V (at most 3) at ff_cold_wcs
-- hv_vdg_stress, met on the schematic: 1.9973 V (at most 3) at ff_cold_wcs
-- hv_vgs_stress, met on the schematic: 1.5802 V (at most 3) at ff_cold_wcs
-- lv_vgs_stress, missed on the schematic: 2.1757 V (at most 1.6) at ff_cold_wcs
-- lv_vgd_stress, missed on the schematic: 2.6338 V (at most 1.6) at ff_cold_wcs
-- lv_vds_stress, met on the schematic: 1.1794 V (at most 1.6) at ff_cold_wcs
+- op1db, met on the schematic: 19.651 dBm (at least 11) at ff_cold_wcs
+- psat, met on the schematic: 20.1732 dBm (at least 14) at ff_cold_wcs
+- pae_sat, met on the schematic: 34.5841 % (at least 25) at ff_cold_wcs
+- main_tt, met on the schematic: 18.2367 dBm (at least 14) at ff_cold_wcs
+- main, met on the schematic: 18.2367 dBm (at least 14) at ff_cold_wcs
+- gain_ss_match, met on the schematic: 0.0902 dB (at most 0.2) at ff_cold_wcs
+- gain_expansion, missed on the schematic: 2.3481 dB (at most 1) at ff_cold_wcs
+- compressed_at_max_input, met on the schematic: 11.3695 dBm (at most 12) at ff_cold_wcs
+- drive_3db_spread, measured on the schematic: 3.9403 dB (no limit) at ff_cold_wcs
+- overdrive, measured on the schematic: 4.5709 dB (no limit) at ff_cold_wcs
+- hv_vds_stress, met on the schematic: 2.5937 V (at most 3) at ff_cold_wcs
+- hv_vdg_stress, met on the schematic: 1.995 V (at most 3) at ff_cold_wcs
+- hv_vgs_stress, met on the schematic: 1.58 V (at most 3) at ff_cold_wcs
+- lv_vgs_stress, missed on the schematic: 2.1766 V (at most 1.6) at ff_cold_wcs
+- lv_vgd_stress, missed on the schematic: 2.6359 V (at most 1.6) at ff_cold_wcs
+- lv_vds_stress, met on the schematic: 1.1793 V (at most 1.6) at ff_cold_wcs
 
 ## calibration at ff_cold_wcs
 
 `signoff sim signoff/crossings/crossings.toml calibration --corner ff_cold_wcs --samples 0 --out build/crossings/calibration.ff_cold_wcs`
 
-Figures: t_done=3.8008e-06, cal_cycles=33.798, code4=1.5027e-07, code3=1.5027e-07, code2=1.65, code1=1.65, code0=1.65, error_level=1.5027e-07, cal_code=7, cal_err=0, iq_core=-0.01846, iq_vdd=-0.0033419, iq_untrimmed=-0.024027, iq_core_ma=18.46, iq_total_ma=21.802, iq_untrimmed_ma=24.027
+Figures: t_done=3.8008e-06, cal_cycles=33.798, code4=1.5027e-07, code3=1.5027e-07, code2=1.65, code1=1.65, code0=1.5027e-07, error_level=1.5027e-07, cal_code=6, cal_err=0, iq_core=-0.018179, iq_vdd=-0.0032623, iq_untrimmed=-0.024483, iq_core_ma=18.179, iq_total_ma=21.441, iq_untrimmed_ma=24.483
 
-- iq_core, met on the schematic: 18.4601 mA (at least 16.2, at most 19.8) at ff_cold_wcs
+- iq_core, met on the schematic: 18.1786 mA (at least 16.2, at most 19.8) at ff_cold_wcs
 - cal_cycles, met on the schematic: 33.7984 (at most 40) at ff_cold_wcs
-- iq_total, met on the schematic: 21.802 mA (at most 40) at ff_cold_wcs
+- iq_total, met on the schematic: 21.4409 mA (at most 40) at ff_cold_wcs
 
 ## sparam at tt_chip
 
 `signoff sim signoff/crossings/crossings.toml sparam --corner tt_chip --samples 0 --out build/crossings/sparam.tt_chip`
 
-Figures: cal_code=10, iq_core_ma=18.141, s21_1g9_db=12.845, s21_peak_db=13.446, f_peak_ghz=1.5326, s21_drop_db=1.8476, s21_wide_drop_db=6.5072, s11_max_db=-3.5341, s22_max_db=-1.3196, k_min=2.4247, b1_min=0.21618
+Figures: cal_code=10, iq_core_ma=18.497, s21_1g9_db=12.978, s21_peak_db=13.572, f_peak_ghz=1.5326, s21_drop_db=1.8376, s21_wide_drop_db=6.5103, s11_max_db=-3.5356, s22_max_db=-1.33, k_min=2.4041, b1_min=0.21643
 
-- s21_1g9, met on the schematic: 12.845 dB (at least 10) at tt_chip
-- s21_flat, met on the schematic: 1.84755 dB (at most 3) at tt_chip
-- k_factor, met on the schematic: 2.42465 (at least 1) at tt_chip
-- b1_factor, met on the schematic: 0.216181 (at least 0) at tt_chip
-- band_wide, missed on the schematic: 6.50719 dB (at most 3) at tt_chip
-- s11_band, missed on the schematic: -3.53412 dB (at most -10) at tt_chip
+- s21_1g9, met on the schematic: 12.9783 dB (at least 10) at tt_chip
+- s21_flat, met on the schematic: 1.83757 dB (at most 3) at tt_chip
+- k_factor, met on the schematic: 2.40407 (at least 1) at tt_chip
+- b1_factor, met on the schematic: 0.216425 (at least 0) at tt_chip
+- band_wide, missed on the schematic: 6.5103 dB (at most 3) at tt_chip
+- s11_band, missed on the schematic: -3.53555 dB (at most -10) at tt_chip
 
 ## sparam at ss_hot_chip
 
 `signoff sim signoff/crossings/crossings.toml sparam --corner ss_hot_chip --samples 0 --out build/crossings/sparam.ss_hot_chip`
 
-Figures: cal_code=15, iq_core_ma=18.275, s21_1g9_db=11.724, s21_peak_db=12.201, f_peak_ghz=1.4976, s21_drop_db=1.9201, s21_wide_drop_db=5.9951, s11_max_db=-3.4663, s22_max_db=-1.2636, k_min=2.9757, b1_min=0.19949
+Figures: cal_code=14, iq_core_ma=18.127, s21_1g9_db=11.679, s21_peak_db=12.141, f_peak_ghz=1.4976, s21_drop_db=1.8998, s21_wide_drop_db=5.9957, s11_max_db=-3.4502, s22_max_db=-1.2615, k_min=2.9854, b1_min=0.19949
 
-- s21_1g9, met on the schematic: 11.7238 dB (at least 10) at ss_hot_chip
-- s21_flat, met on the schematic: 1.92008 dB (at most 3) at ss_hot_chip
-- k_factor, met on the schematic: 2.97566 (at least 1) at ss_hot_chip
-- b1_factor, met on the schematic: 0.199488 (at least 0) at ss_hot_chip
-- band_wide, missed on the schematic: 5.99509 dB (at most 3) at ss_hot_chip
-- s11_band, missed on the schematic: -3.46631 dB (at most -10) at ss_hot_chip
+- s21_1g9, met on the schematic: 11.6787 dB (at least 10) at ss_hot_chip
+- s21_flat, met on the schematic: 1.89981 dB (at most 3) at ss_hot_chip
+- k_factor, met on the schematic: 2.98539 (at least 1) at ss_hot_chip
+- b1_factor, met on the schematic: 0.199489 (at least 0) at ss_hot_chip
+- band_wide, missed on the schematic: 5.99573 dB (at most 3) at ss_hot_chip
+- s11_band, missed on the schematic: -3.45023 dB (at most -10) at ss_hot_chip
 
 ## power at tt_chip
 
 `signoff sim signoff/crossings/crossings.toml power --corner tt_chip --samples 0 --out build/crossings/power.tt_chip`
 
-Figures: cal_code=10, op1db_1g4_dbm=17.377, psat_1g4_dbm=18.232, pae_sat_1g4_pct=35.103, gain_ss_1g4_db=12.845, s21_1g4_db=12.795, gain_expansion_1g4_db=1.2861, drive_3db_1g4_dbm=8.3866, op1db_1g75_dbm=17.454, psat_1g75_dbm=18.217, pae_sat_1g75_pct=33.846, gain_ss_1g75_db=12.923, s21_1g75_db=12.89, gain_expansion_1g75_db=1.3923, drive_3db_1g75_dbm=8.2937, op1db_1g9_dbm=17.717, psat_1g9_dbm=18.499, pae_sat_1g9_pct=34.436, gain_ss_1g9_db=12.824, s21_1g9_db=12.851, gain_expansion_1g9_db=1.1673, drive_3db_1g9_dbm=8.6746, op1db_2g1_dbm=17.692, psat_2g1_dbm=18.752, pae_sat_2g1_pct=29.479, gain_ss_2g1_db=11.524, s21_2g1_db=11.601, gain_expansion_2g1_db=0.9138, drive_3db_2g1_dbm=10.228, op1db_dbm=17.717 and 22 more
+Figures: cal_code=10, op1db_1g4_dbm=17.781, psat_1g4_dbm=18.29, pae_sat_1g4_pct=35.297, gain_ss_1g4_db=12.995, s21_1g4_db=12.921, gain_expansion_1g4_db=2.0201, drive_3db_1g4_dbm=8.2952, op1db_1g75_dbm=17.771, psat_1g75_dbm=18.249, pae_sat_1g75_pct=33.989, gain_ss_1g75_db=13.079, s21_1g75_db=13.021, gain_expansion_1g75_db=1.9393, drive_3db_1g75_dbm=8.1699, op1db_1g9_dbm=18.071, psat_1g9_dbm=18.547, pae_sat_1g9_pct=34.473, gain_ss_1g9_db=12.979, s21_1g9_db=12.985, gain_expansion_1g9_db=1.7474, drive_3db_1g9_dbm=8.5682, op1db_2g1_dbm=18.085, psat_2g1_dbm=18.805, pae_sat_2g1_pct=29.734, gain_ss_2g1_db=11.677, s21_2g1_db=11.738, gain_expansion_2g1_db=1.5257, drive_3db_2g1_dbm=10.128, op1db_dbm=18.071 and 22 more
 
-- op1db, met on the schematic: 17.7169 dBm (at least 11) at tt_chip
-- psat, met on the schematic: 18.4987 dBm (at least 14) at tt_chip
-- pae_sat, met on the schematic: 34.4361 % (at least 25) at tt_chip
-- main_tt, met on the schematic: 18.2169 dBm (at least 14) at tt_chip
-- main, met on the schematic: 18.2169 dBm (at least 14) at tt_chip
-- gain_ss_match, met on the schematic: 0.077 dB (at most 0.2) at tt_chip
-- gain_expansion, missed on the schematic: 1.3923 dB (at most 1) at tt_chip
-- compressed_at_max_input, met on the schematic: 10.2278 dBm (at most 12) at tt_chip
-- drive_3db_spread, measured on the schematic: 1.9341 dB (no limit) at tt_chip
-- overdrive, measured on the schematic: 3.7063 dB (no limit) at tt_chip
-- hv_vds_stress, met on the schematic: 2.3866 V (at most 3) at tt_chip
-- hv_vdg_stress, met on the schematic: 1.6782 V (at most 3) at tt_chip
-- hv_vgs_stress, met on the schematic: 1.4304 V (at most 3) at tt_chip
-- lv_vgs_stress, missed on the schematic: 2.2352 V (at most 1.6) at tt_chip
-- lv_vgd_stress, missed on the schematic: 2.3631 V (at most 1.6) at tt_chip
-- lv_vds_stress, met on the schematic: 0.9142 V (at most 1.6) at tt_chip
+- op1db, met on the schematic: 18.0707 dBm (at least 11) at tt_chip
+- psat, met on the schematic: 18.547 dBm (at least 14) at tt_chip
+- pae_sat, met on the schematic: 34.4726 % (at least 25) at tt_chip
+- main_tt, met on the schematic: 18.2488 dBm (at least 14) at tt_chip
+- main, met on the schematic: 18.2488 dBm (at least 14) at tt_chip
+- gain_ss_match, met on the schematic: 0.0741 dB (at most 0.2) at tt_chip
+- gain_expansion, missed on the schematic: 2.0201 dB (at most 1) at tt_chip
+- compressed_at_max_input, met on the schematic: 10.1282 dBm (at most 12) at tt_chip
+- drive_3db_spread, measured on the schematic: 1.9583 dB (no limit) at tt_chip
+- overdrive, measured on the schematic: 3.8301 dB (no limit) at tt_chip
+- hv_vds_stress, met on the schematic: 2.3869 V (at most 3) at tt_chip
+- hv_vdg_stress, met on the schematic: 1.677 V (at most 3) at tt_chip
+- hv_vgs_stress, met on the schematic: 1.4306 V (at most 3) at tt_chip
+- lv_vgs_stress, missed on the schematic: 2.2381 V (at most 1.6) at tt_chip
+- lv_vgd_stress, missed on the schematic: 2.3621 V (at most 1.6) at tt_chip
+- lv_vds_stress, met on the schematic: 0.9137 V (at most 1.6) at tt_chip
 
 ## power at ss_hot_chip
 
 `signoff sim signoff/crossings/crossings.toml power --corner ss_hot_chip --samples 0 --out build/crossings/power.ss_hot_chip`
 
-Figures: cal_code=15, op1db_1g4_dbm=14.081, psat_1g4_dbm=15.249, pae_sat_1g4_pct=27.717, gain_ss_1g4_db=11.904, s21_1g4_db=11.873, gain_expansion_1g4_db=0.4917, drive_3db_1g4_dbm=6.3453, op1db_1g75_dbm=14.178, psat_1g75_dbm=15.451, pae_sat_1g75_pct=28.321, gain_ss_1g75_db=12.213, s21_1g75_db=12.188, gain_expansion_1g75_db=0.6825, drive_3db_1g75_dbm=6.2383, op1db_1g9_dbm=14.344, psat_1g9_dbm=15.64, pae_sat_1g9_pct=26.857, gain_ss_1g9_db=11.685, s21_1g9_db=11.728, gain_expansion_1g9_db=0.468, drive_3db_1g9_dbm=6.9542, op1db_2g1_dbm=13.481, psat_2g1_dbm=15.098, pae_sat_2g1_pct=19.987, gain_ss_2g1_db=10.181, s21_2g1_db=10.283, gain_expansion_2g1_db=0.1581, drive_3db_2g1_dbm=7.9174, op1db_dbm=14.344 and 22 more
+Figures: cal_code=14, op1db_1g4_dbm=14.976, psat_1g4_dbm=15.704, pae_sat_1g4_pct=28.202, gain_ss_1g4_db=11.863, s21_1g4_db=11.811, gain_expansion_1g4_db=1.0386, drive_3db_1g4_dbm=6.8412, op1db_1g75_dbm=15.075, psat_1g75_dbm=15.864, pae_sat_1g75_pct=28.914, gain_ss_1g75_db=12.183, s21_1g75_db=12.137, gain_expansion_1g75_db=1.1112, drive_3db_1g75_dbm=6.6809, op1db_1g9_dbm=15.191, psat_1g9_dbm=16.028, pae_sat_1g9_pct=27.188, gain_ss_1g9_db=11.659, s21_1g9_db=11.683, gain_expansion_1g9_db=0.933, drive_3db_1g9_dbm=7.369, op1db_2g1_dbm=14.549, psat_2g1_dbm=15.621, pae_sat_2g1_pct=20.801, gain_ss_2g1_db=10.156, s21_2g1_db=10.243, gain_expansion_2g1_db=0.6892, drive_3db_2g1_dbm=8.4649, op1db_dbm=15.191 and 22 more
 
-- op1db, met on the schematic: 14.3441 dBm (at least 11) at ss_hot_chip
-- psat, met on the schematic: 15.6398 dBm (at least 14) at ss_hot_chip
-- pae_sat, met on the schematic: 26.8574 % (at least 25) at ss_hot_chip
-- main_tt, met on the schematic: 15.0985 dBm (at least 14) at ss_hot_chip
-- main, met on the schematic: 15.0985 dBm (at least 14) at ss_hot_chip
-- gain_ss_match, met on the schematic: 0.1018 dB (at most 0.2) at ss_hot_chip
-- gain_expansion, met on the schematic: 0.6825 dB (at most 1) at ss_hot_chip
-- compressed_at_max_input, met on the schematic: 7.9174 dBm (at most 12) at ss_hot_chip
-- drive_3db_spread, measured on the schematic: 1.6791 dB (no limit) at ss_hot_chip
-- overdrive, measured on the schematic: 5.7617 dB (no limit) at ss_hot_chip
+- op1db, met on the schematic: 15.1915 dBm (at least 11) at ss_hot_chip
+- psat, met on the schematic: 16.0282 dBm (at least 14) at ss_hot_chip
+- pae_sat, met on the schematic: 27.1881 % (at least 25) at ss_hot_chip
+- main_tt, met on the schematic: 15.6212 dBm (at least 14) at ss_hot_chip
+- main, met on the schematic: 15.6212 dBm (at least 14) at ss_hot_chip
+- gain_ss_match, met on the schematic: 0.0872 dB (at most 0.2) at ss_hot_chip
+- gain_expansion, missed on the schematic: 1.1112 dB (at most 1) at ss_hot_chip
+- compressed_at_max_input, met on the schematic: 8.4649 dBm (at most 12) at ss_hot_chip
+- drive_3db_spread, measured on the schematic: 1.784 dB (no limit) at ss_hot_chip
+- overdrive, measured on the schematic: 5.3191 dB (no limit) at ss_hot_chip
 - hv_vds_stress, met on the schematic: 2.075 V (at most 3) at ss_hot_chip
-- hv_vdg_stress, met on the schematic: 1.3173 V (at most 3) at ss_hot_chip
-- hv_vgs_stress, met on the schematic: 1.2857 V (at most 3) at ss_hot_chip
-- lv_vgs_stress, missed on the schematic: 2.2754 V (at most 1.6) at ss_hot_chip
-- lv_vgd_stress, missed on the schematic: 2.2194 V (at most 1.6) at ss_hot_chip
-- lv_vds_stress, met on the schematic: 0.7722 V (at most 1.6) at ss_hot_chip
+- hv_vdg_stress, met on the schematic: 1.318 V (at most 3) at ss_hot_chip
+- hv_vgs_stress, met on the schematic: 1.2867 V (at most 3) at ss_hot_chip
+- lv_vgs_stress, missed on the schematic: 2.2817 V (at most 1.6) at ss_hot_chip
+- lv_vgd_stress, missed on the schematic: 2.2257 V (at most 1.6) at ss_hot_chip
+- lv_vds_stress, met on the schematic: 0.7701 V (at most 1.6) at ss_hot_chip
 
 ## cmkick at ff_cold_chip
 
 `signoff sim signoff/crossings/crossings.toml cmkick --corner ff_cold_chip --samples 0 --out build/crossings/cmkick.ff_cold_chip`
 
-Figures: cal_code=7, cm_settled=1.6806, cm_early=0.049926, cm_late=8.3624e-06, dm_before=2.1116e-13, dm_min_before=-2.3714e-13, idd_before=-0.01846, cm_kick_mv=49.926, cm_decay_ratio=0.0001675, dm_idle_pp_mv=4.4831e-10, iq_core_idle_ma=18.46
+Figures: cal_code=6, cm_settled=1.6809, cm_early=0.04992, cm_late=2.0795e-05, dm_before=3.062e-13, dm_min_before=-2.5868e-13, idd_before=-0.018178, cm_kick_mv=49.92, cm_decay_ratio=0.00041656, dm_idle_pp_mv=5.6488e-10, iq_core_idle_ma=18.178
 
-- cm_decay, met on the schematic: 0.000167496 (at most 0.1) at ff_cold_chip
+- cm_decay, met on the schematic: 0.000416561 (at most 0.1) at ff_cold_chip

@@ -31,3 +31,9 @@ pout_aclr33_dbm: 2.13 dBm in the main channel at tt, 16.7 dB below the model's P
 No fix was made. The row is a stretch row, so it is printed and gates nothing. A lower ACLR needs less expansion
 (a class-AB bias nearer class A, at a cost in PAE at saturation, which ss_hot holds with 2.7 points to spare) or
 predistortion ahead of the driver.
+
+## With the envelope detector
+
+The envelope detector on the gates (circuits/bias_detector.spice) takes about 0.6 dB off the expansion. In the
+clean-clone CI run of commit 94a193d the model gives −23.6 dBc at 3 dB below its P1dB, and the ACLR bench's search
+finds −33 dBc at 11.6 dBm of output, against 2.1 dBm before, 6.6 dB below P1dB.

@@ -27,10 +27,10 @@ held below VDD at high supply (less swing, so ff_cold compresses at a lower driv
 ## On the linear core
 
 The envelope detector takes about 0.6 dB off the expansion as built, and 1.2 dB with twice its width, but the spread of the 3-dB drive stays,
-because Psat and the small-signal gain both change across the band and with the supply: in probe sweeps of the
-extracted core the earliest case compresses 3 dB near +3.9 dBm (ss_cold, 1.4 GHz) and the latest near +10.6 dBm
-(ff_cold, 2.1 GHz). The maximum input power stays +12 dBm, so the early cases are overdriven by about 8 dB
-there, and past its own compression point the gate swing keeps growing with the drive. Three more attempts on
+because Psat and the small-signal gain both change across the band and with the supply: in the clean-clone CI
+run of commit 94a193d the earliest case compresses 3 dB at +4.35 dBm (ss_cold, 1.4 GHz) and the latest at
++10.59 dBm (ff_cold, 2.1 GHz). The maximum input power stays +12 dBm, so the early cases are overdriven by up to
+7.7 dB there, where the gate reaches 2.41 V against its source and 2.53 V against its drain, and past its own compression point the gate swing keeps growing with the drive. Three more attempts on
 the linear core are recorded as attempts 4 to 6 in `doc/failures/lv_gate_stress/`, which the two lv rows now
 name: the detector itself, a substrate diode on each gate, and those diodes with the cascode gates held at 1.3 V.
 None brings either figure near 1.6 V. What would is a limiter that holds each gate's amplitude near 1.05 V from
