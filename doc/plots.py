@@ -44,10 +44,31 @@ def save(figure, name):
 
 
 @lru_cache
-def sweep_1g9(corner):
-    """Node data and drive steps of the 1.9 GHz sweep at one corner."""
-    data = read_wrdata(run / "power" / corner / "power_1g9.txt", power.COLUMNS + stress.NODES)
-    return data, power.measure_steps(data, 1.9e9)
+def sweep(corner, tag="1g9"):
+    """Node data and drive steps of one frequency's sweep at one corner."""
+    data = read_wrdata(run / "power" / corner / f"power_{tag}.txt", power.COLUMNS + stress.NODES)
+    return data, power.measure_steps(data, power.frequency_from_tag(tag))
+
+
+def plot_drive_pair(name, title, panels, legend):
+    """Two panels against available drive at 1.9 GHz, one trace a corner.
+
+    panels holds (ylabel, figure of a step) for the left and right panel, legend the panel and place
+    of the legend.
+    """
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
+    for corner in corners:
+        _, steps = sweep(corner)
+        drive = [step.pavs_dbm for step in steps]
+        for axis, (_, value) in zip(axes, panels):
+            axis.plot(drive, [value(step) for step in steps], marker="o", ms=3, label=corner)
+    for axis, (label, _) in zip(axes, panels):
+        axis.set(xlabel="available input power (dBm)", ylabel=label)
+        axis.grid(True, alpha=0.3)
+    side, options = legend
+    axes[side].legend(**options)
+    figure.suptitle(title)
+    save(figure, name)
 
 
 def plot_sparams():
@@ -68,41 +89,22 @@ def plot_sparams():
 
 
 def plot_power():
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
-    for corner in corners:
-        _, steps = sweep_1g9(corner)
-        drive = [step.pavs_dbm for step in steps]
-        left.plot(drive, [step.pout_dbm for step in steps], marker="o", ms=3, label=corner)
-        right.plot(drive, [100 * step.pae for step in steps], marker="o", ms=3, label=corner)
-    left.set(xlabel="available input power (dBm)", ylabel="output power (dBm)")
-    right.set(xlabel="available input power (dBm)", ylabel="PAE (%)")
-    for axis in (left, right):
-        axis.grid(True, alpha=0.3)
-    right.legend(loc="upper left")
-    figure.suptitle(f"Drive sweeps at 1.9 GHz, {SOURCE}, calibrated bias, 50 ohm")
-    save(figure, "power.png")
+    plot_drive_pair("power.png", f"Drive sweeps at 1.9 GHz, {SOURCE}, calibrated bias, 50 ohm",
+                    (("output power (dBm)", lambda step: step.pout_dbm), ("PAE (%)", lambda step: 100 * step.pae)),
+                    (1, {"loc": "upper left"}))
 
 
 def plot_amam():
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
-    for corner in corners:
-        _, steps = sweep_1g9(corner)
-        drive = [step.pavs_dbm for step in steps]
-        left.plot(drive, [step.gain_db for step in steps], marker="o", ms=3, label=corner)
-        right.plot(drive, [step.pout_dbm for step in steps], marker="o", ms=3, label=corner)
-    left.set(xlabel="available input power (dBm)", ylabel="transducer gain (dB)")
-    right.set(xlabel="available input power (dBm)", ylabel="output power (dBm)")
-    for axis in (left, right):
-        axis.grid(True, alpha=0.3)
-    left.legend(loc="lower left", fontsize=8)
-    figure.suptitle(f"AM-AM at 1.9 GHz, {SOURCE}, calibrated bias, 50 ohm")
-    save(figure, "amam.png")
+    plot_drive_pair("amam.png", f"AM-AM at 1.9 GHz, {SOURCE}, calibrated bias, 50 ohm",
+                    (("transducer gain (dB)", lambda step: step.gain_db),
+                     ("output power (dBm)", lambda step: step.pout_dbm)),
+                    (0, {"loc": "lower left", "fontsize": 8}))
 
 
 def plot_gate_swing():
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for number, corner in enumerate(corners):
-        data, steps = sweep_1g9(corner)
+        data, steps = sweep(corner)
         swings = [stress.gate_swing(data, step.begin, step.stop) for step in steps]
         drive = [step.pavs_dbm for step in steps]
         color = f"C{number}"
@@ -127,10 +129,8 @@ def plot_band_psat():
     for corner in corners:
         frequencies, psats = [], []
         for tag in TAGS:
-            frequency = power.frequency_from_tag(tag)
-            data = read_wrdata(run / "power" / corner / f"power_{tag}.txt", power.COLUMNS)
-            frequencies.append(frequency / 1e9)
-            psats.append(power.figures(power.measure_steps(data, frequency))["psat_dbm"])
+            frequencies.append(power.frequency_from_tag(tag) / 1e9)
+            psats.append(power.figures(sweep(corner, tag)[1])["psat_dbm"])
         axis.plot(frequencies, psats, marker="o", label=corner)
     axis.axhline(14, color="k", lw=0.8, ls="--")
     axis.set(xlabel="frequency (GHz)", ylabel="Psat, 3 dB compressed (dBm)",
