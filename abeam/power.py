@@ -174,7 +174,7 @@ def figures(steps):
 
 
 def band_figures(results, drive_max_dbm):
-    """Expansion and 3 dB drive over the sweeps of several frequencies.
+    """Expansion, 3 dB drive and Psat flatness over the sweeps of several frequencies.
 
     results is {tag: figures}. Returns the figures and {figure: tag} for those set by one sweep.
     """
@@ -183,6 +183,8 @@ def band_figures(results, drive_max_dbm):
     expansion = max(results, key=lambda tag: results[tag]["gain_expansion_db"])
     latest = max(results, key=lambda tag: results[tag]["drive_3db_dbm"])
     earliest = min(results, key=lambda tag: results[tag]["drive_3db_dbm"])
+    highest = max(results, key=lambda tag: results[tag]["psat_dbm"])
+    lowest = min(results, key=lambda tag: results[tag]["psat_dbm"])
     drive_max = results[latest]["drive_3db_dbm"]
     drive_min = results[earliest]["drive_3db_dbm"]
     values = {
@@ -191,9 +193,10 @@ def band_figures(results, drive_max_dbm):
         "drive_3db_min_dbm": drive_min,
         "drive_3db_spread_db": drive_max - drive_min,
         "overdrive_db": drive_max_dbm - drive_min,
+        "psat_flatness_db": results[highest]["psat_dbm"] - results[lowest]["psat_dbm"],
     }
     tags = {"gain_expansion_db": expansion, "drive_3db_max_dbm": latest, "drive_3db_min_dbm": earliest,
-            "overdrive_db": earliest}
+            "overdrive_db": earliest, "psat_highest": highest, "psat_lowest": lowest}
     return values, tags
 
 

@@ -85,3 +85,18 @@ def band_peaks(frequency, s21_db, low, high):
     first, second = sorted(peaks[np.argsort(s21_db[peaks])[-2:]])
     dip = min(s21_db[first], s21_db[second]) - s21_db[first:second + 1].min()
     return (float(frequency[first]), float(s21_db[first]), float(frequency[second]), float(s21_db[second]), float(dip))
+
+
+def worst_in_band(frequency, values, low, high):
+    """Largest |Z| from low to high, its phase in degrees and its frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values)
+    if frequency.shape != values.shape:
+        raise ValueError("frequency and impedance must be equal arrays")
+    inside = (frequency >= low) & (frequency <= high)
+    if frequency[0] > low or frequency[-1] < high or not inside.any():
+        raise ValueError(f"the sweep does not reach {low / 1e9:g} to {high / 1e9:g} GHz")
+    if not np.all(np.isfinite(values[inside])):
+        raise ValueError("the impedance is not finite in band")
+    index = np.flatnonzero(inside)[np.argmax(np.abs(values[inside]))]
+    return float(np.abs(values[index])), float(np.degrees(np.angle(values[index]))), float(frequency[index])

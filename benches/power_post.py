@@ -82,7 +82,8 @@ def main(arguments):
     drive_max = drives.pop()
     band, worst = power.band_figures(results, drive_max)
     print(f"power_post: largest gain expansion at {worst['gain_expansion_db']}, 3 dB compression earliest at "
-          f"{worst['drive_3db_min_dbm']} and latest at {worst['drive_3db_max_dbm']}")
+          f"{worst['drive_3db_min_dbm']} and latest at {worst['drive_3db_max_dbm']}, Psat highest at "
+          f"{worst['psat_highest']} and lowest at {worst['psat_lowest']}")
     for name, value in band.items():
         print(f"{name} = {value:.4f}")
 

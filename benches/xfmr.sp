@@ -3,6 +3,7 @@ abeam-drive transformer windings and loaded output network
 .include $ROOT/circuits/balun_in.spice
 .include $ROOT/circuits/xfmr_out.spice
 .include $ROOT/circuits/trap_2f.spice
+.include $ROOT/circuits/tap_decap.spice
 .include $ROOT/circuits/core_leads.spice
 
 * output transformer, primary end to end
@@ -41,15 +42,30 @@ io6b 0 db6 dc 0 ac 1
 rl6 o6 0 1e9
 xo6 da6 db6 0 s16 sm6 o6 0 xfmr_out
 
-* the same with the core's drain capacitance, 1.9 pF a half from its Y22 at typical, and the traps
+* common mode at one drain on the whole output network, both drains driven alike, with the core
+* (its extracted drain capacitance at the fixed bias below), the traps and the centre tap's
+* decoupling, the tap first on the supply and then fed through a 1 nH bond wire
 io7 0 da7 dc 0 ac 1
 io7b 0 db7 dc 0 ac 1
-cd7a da7 0 1.9p
-cd7b db7 0 1.9p
+xcm7 da7 db7 vgdc vgdc vgdc vgdc vddcm s17c sm7 sm7 0 vddcm 0 pa_core
+xleads7 s17c s17 core_leads
+xo7 da7 db7 vddcm s17 sm7 o7 0 xfmr_out
 xt7a da7 0 trap_2f
 xt7b db7 0 trap_2f
-rl7 o7 0 1e9
-xo7 da7 db7 0 s17 sm7 o7 0 xfmr_out
+xd7 vddcm 0 tap_decap
+rl7 o7 0 50
+io8 0 da8 dc 0 ac 1
+io8b 0 db8 dc 0 ac 1
+xcm8 da8 db8 vgdc vgdc vgdc vgdc vddcm s18c sm8 sm8 0 vddcm 0 pa_core
+xleads8 s18c s18 core_leads
+xo8 da8 db8 t8 s18 sm8 o8 0 xfmr_out
+xt8a da8 0 trap_2f
+xt8b db8 0 trap_2f
+xd8 t8 0 tap_decap
+lbond8 vddcm nb8 1n
+rbond8 nb8 t8 0.1
+rl8 o8 0 50
+vsupplycm vddcm 0 {vdd}
 
 * balun primary
 ib1 0 rfb1 dc 0 ac 1
@@ -85,7 +101,7 @@ op
 echo "xfmr: core current at the fixed bias"
 let icore = -1000*i(vsupply)
 echo "core_bias_ma = $&icore"
-ac lin 351 0.5e9 4e9
+ac lin 401 0.5e9 4.5e9
 
 * winding impedances
 let zp = v(a1)-v(db1)
@@ -99,6 +115,7 @@ let zhb_ha = -v(db4)
 let zhb = v(t5)
 let zcm = v(da6)
 let zcm_loaded = v(da7)
+let zcm_bond = v(da8)
 let zb1 = v(rfb1)
 let zb1_s = v(spb1)-v(snb1)
 let zbs = v(spb2)-v(snb2)
@@ -107,7 +124,7 @@ let zbs = v(spb2)-v(snb2)
 let vout = v(outn)
 let pin = 0.5*real(v(dan)*conj(i(vmda))+v(dbn)*conj(i(vmdb)))
 let pout = 0.5*mag(v(outn))^2/50
-wrdata xfmr.txt zp zp_s1 zp_s2 zs1 zs1_s2 zs2 zha zhb_ha zhb zcm zcm_loaded zb1 zb1_s zbs vout pin pout
+wrdata xfmr.txt zp zp_s1 zp_s2 zs1 zs1_s2 zs2 zha zhb_ha zhb zcm zcm_loaded zcm_bond zb1 zb1_s zbs vout pin pout
 .endc
 
 .end

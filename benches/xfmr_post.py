@@ -16,7 +16,7 @@ BAND = (1.4e9, 2.1e9)
 SECOND_HARMONIC = (2.8e9, 4.2e9)
 PEAK_SEARCH = (1.2e9, 2.4e9)
 COLUMNS = ("frequency", "zp", "zp_s1", "zp_s2", "zs1", "zs1_s2", "zs2", "zha", "zhb_ha", "zhb",
-           "zcm", "zcm_loaded", "zb1", "zb1_s", "zbs", "vout", "pin", "pout")
+           "zcm", "zcm_loaded", "zcm_bond", "zb1", "zb1_s", "zbs", "vout", "pin", "pout")
 WINDINGS = {"p": "zp", "s1": "zs1", "s2": "zs2", "bp": "zb1", "bs": "zbs"}
 COUPLINGS = {"p1": ("zp", "zs1", "zp_s1"), "p2": ("zp", "zs2", "zp_s2"), "12": ("zs1", "zs2", "zs1_s2"),
              "h": ("zha", "zhb", "zhb_ha"), "balun": ("zb1", "zbs", "zb1_s")}
@@ -38,11 +38,14 @@ def figures(data):
         result[f"k_{name}"] = winding.at(frequency, k, CENTRE)
 
     # Common-mode impedance at one drain over the second-harmonic band
-    harmonic = (frequency >= SECOND_HARMONIC[0]) & (frequency <= SECOND_HARMONIC[1])
-    if not harmonic.any():
-        raise ValueError("the sweep does not reach the second-harmonic band")
-    result["zcm_2f_ohm"] = float(np.max(np.abs(data["zcm"][harmonic])))
-    result["zcm_2f_loaded_ohm"] = float(np.max(np.abs(data["zcm_loaded"][harmonic])))
+    # The loaded cases carry the core, the traps and the tap decoupling, the tap on the supply or on a bond wire.
+    result["zcm_2f_ohm"], _, _ = winding.worst_in_band(frequency, data["zcm"], *SECOND_HARMONIC)
+    for case in ("loaded", "bond"):
+        magnitude, phase, where = winding.worst_in_band(frequency, data[f"zcm_{case}"], *SECOND_HARMONIC)
+        result[f"zcm_2f_{case}_ohm"] = magnitude
+        result[f"zcm_2f_{case}_deg"] = phase
+        result[f"zcm_2f_{case}_ghz"] = where / 1e9
+    result["zcm_2f_max_ohm"] = max(result["zcm_2f_loaded_ohm"], result["zcm_2f_bond_ohm"])
     result["zcm_3g8_loaded_ohm"] = abs(winding.at(frequency, data["zcm_loaded"], 2 * CENTRE))
 
     # Loaded network, peaks, dip and loss

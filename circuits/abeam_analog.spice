@@ -4,6 +4,7 @@
 .include $ROOT/circuits/balun_in.spice
 .include $ROOT/circuits/xfmr_out.spice
 .include $ROOT/circuits/trap_2f.spice
+.include $ROOT/circuits/tap_decap.spice
 .include $ROOT/circuits/core_leads.spice
 
 .subckt abeam_analog RFIN RFOUT VDDPA VDD VSS IREF D4 D3 D2 D1 D0 DH CMP
@@ -19,9 +20,10 @@ xleads s1c s1 core_leads
 * output transformer, primary centre tap on VDDPA
 xout da db VDDPA s1 sm RFOUT VSS xfmr_out
 
-* second-harmonic traps, one a drain
+* second-harmonic traps, one a drain, and the centre tap's decoupling
 xtrapa da VSS trap_2f
 xtrapb db VSS trap_2f
+xdecap VDDPA VSS tap_decap
 
 * bias generator, and the detector that lowers VG with the drive
 xbias IREF D0 D1 D2 D3 D4 DH vg vgb vsg irf biasn VDD VSS bias_gen

@@ -3,12 +3,14 @@
 .subckt xfmr_out DA DB VDDPA S1 SM RFOUT VSS
 
 * primary halves, DA to the centre tap and the centre tap to DB
-* kh = 0.6 between the halves is what a two-turn interleaved primary reaches, so
-* the whole primary is 2 x 0.993 nH x 1.6 = 3.18 nH and each drain sees
-* 0.993 nH x 0.4 = 0.40 nH in common mode. R sets Q = 10 at 1.9 GHz for the whole primary.
-lpa DA npa 0.993n
+* The two turns of the primary lie one over the other, on TopMetal2 and TopMetal1, so the halves
+* couple by kh = 0.85 where two turns side by side reach 0.6. Each half is 0.8595 nH, which keeps
+* the whole primary at 2 x 0.8595 nH x 1.85 = 3.18 nH, and each drain sees only
+* 0.8595 nH x 0.15 = 0.13 nH in common mode, low enough to short the second harmonic from 2.8
+* to 4.2 GHz against the drain's 3.1 pF. R sets Q = 10 at 1.9 GHz for the whole primary.
+lpa DA npa 0.8595n
 rpa npa VDDPA 1.897
-lpb VDDPA npb 0.993n
+lpb VDDPA npb 0.8595n
 rpb npb DB 1.897
 
 * secondary S1, S1 to SM, tuned by Cs1
@@ -21,22 +23,27 @@ ls2 SM ns2 5.0n
 rs2 ns2 VSS 5.97
 
 * couplings, every winding dotted at its first node
-* kp1 = 0.317 and kp2 = 0.75 to the whole primary, scaled by sqrt((1 + kh)/2) for one half.
+* kp1 = 0.317 and kp2 = 0.75 to the whole primary, scaled by sqrt((1 + kh)/2) for one half, so
+* the differential mode sees the same transformer whatever kh is.
 * kp1 keeps the mutual inductance of the 0.75 nH winding now that its leads sit outside.
 * Both secondaries aid the primary. S1 and S2 sit on opposite sides of the primary,
-* so k12 is taken as zero. S2 lies under the primary on the two top metals, which gives kp2 = 0.75.
+* so k12 is taken as zero. S2 lies beside the primary turns on the same two top metals, which
+* gives kp2 = 0.75.
 * The drawn core adds 1.3 pF of wiring to each drain, and kp2 = 0.70 then lost 2.13 dB at
 * 1.9 GHz at ff_cold. With the extracted core and the traps the loaded network peaks at 1.50 and
 * 1.90 GHz at tt, placed for the least loss at 1.9 GHz at ff_cold, where the peaks move up 5 %.
-kh lpa lpb 0.6
-kp1a lpa ls1 0.284
-kp1b lpb ls1 0.284
-kp2a lpa ls2 0.671
-kp2b lpb ls2 0.671
+kh lpa lpb 0.85
+kp1a lpa ls1 0.3049
+kp1b lpb ls1 0.3049
+kp2a lpa ls2 0.7213
+kp2b lpb ls2 0.7213
 
 * winding capacitance
+* The stacked turns face each other over about 10,000 um2 through 2.8 um of oxide (130 fF),
+* with the whole differential voltage across them at every point, which is 33 fF from DA to DB.
 cwpa DA VDDPA 25f
 cwpb VDDPA DB 25f
+cwp DA DB 33f
 cws1 S1 SM 15f
 cws2 SM VSS 40f
 

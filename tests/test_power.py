@@ -273,18 +273,20 @@ def test_expanded_never_compressed():
 @pytest.mark.parametrize("order", [("1g4", "1g75", "2g1"), ("2g1", "1g75", "1g4")])
 def test_band_figures(order):
     # Give the first tag the most expansion and the earliest 3 dB drive and the last the latest
+    # The middle tag has the highest Psat and the first the lowest.
     print(f"band figures over {order}")
     results = {
-        order[0]: {"gain_expansion_db": 2.5, "drive_3db_dbm": 6.0},
-        order[1]: {"gain_expansion_db": 0.5, "drive_3db_dbm": 7.5},
-        order[2]: {"gain_expansion_db": 1.5, "drive_3db_dbm": 9.5},
+        order[0]: {"gain_expansion_db": 2.5, "drive_3db_dbm": 6.0, "psat_dbm": 15.2},
+        order[1]: {"gain_expansion_db": 0.5, "drive_3db_dbm": 7.5, "psat_dbm": 16.0},
+        order[2]: {"gain_expansion_db": 1.5, "drive_3db_dbm": 9.5, "psat_dbm": 15.9},
     }
     for tags in (order, order[::-1]):
         values, worst = power.band_figures({tag: results[tag] for tag in tags}, 12.0)
         assert values == pytest.approx({"gain_expansion_db": 2.5, "drive_3db_max_dbm": 9.5, "drive_3db_min_dbm": 6.0,
-                                        "drive_3db_spread_db": 3.5, "overdrive_db": 6.0})
+                                        "drive_3db_spread_db": 3.5, "overdrive_db": 6.0, "psat_flatness_db": 0.8})
         assert worst == {"gain_expansion_db": order[0], "drive_3db_max_dbm": order[2],
-                         "drive_3db_min_dbm": order[0], "overdrive_db": order[0]}
+                         "drive_3db_min_dbm": order[0], "overdrive_db": order[0], "psat_highest": order[1],
+                         "psat_lowest": order[0]}
     with pytest.raises(ValueError, match="no sweeps"):
         power.band_figures({}, 12.0)
 
@@ -431,7 +433,7 @@ def test_post_script_one_tag(tmp_path):
     assert set(values) == {"op1db_1g9_dbm", "psat_1g9_dbm", "pae_sat_1g9_pct", "gain_ss_1g9_db", "s21_1g9_db",
                            "op1db_dbm", "psat_dbm", "pae_sat_pct", "psat_band_dbm", "gain_ss_error_db",
                            "gain_expansion_1g9_db", "drive_3db_1g9_dbm", "gain_expansion_db", "drive_3db_max_dbm",
-                           "drive_3db_min_dbm", "drive_3db_spread_db", "overdrive_db",
+                           "drive_3db_min_dbm", "drive_3db_spread_db", "overdrive_db", "psat_flatness_db",
                            "drive_max_dbm", "hv_vds_peak_v", "hv_vdg_peak_v", "hv_vgs_peak_v", "lv_vgs_peak_v",
                            "lv_vgd_peak_v", "lv_vds_peak_v", "id_half_peak_ma", "id_half_mean_ma", "id_half_rms_ma", "id_sum_peak_ma",
                            "id_sum_mean_ma", "id_sum_rms_ma"}
@@ -439,6 +441,7 @@ def test_post_script_one_tag(tmp_path):
     assert values["gain_ss_error_db"] == pytest.approx(0.0, abs=0.01)
     assert values["drive_3db_spread_db"] == pytest.approx(0.0, abs=1e-4)
     assert values["overdrive_db"] == pytest.approx(10.0 - 7.5, abs=0.02)
+    assert values["psat_flatness_db"] == pytest.approx(0.0, abs=1e-4)
 
 
 @pytest.mark.parametrize("order", [("1g4", "1g75", "1g9", "2g1"), ("2g1", "1g9", "1g75", "1g4")])
@@ -459,6 +462,9 @@ def test_post_script_band(tmp_path, order):
     assert values["drive_3db_max_dbm"] == pytest.approx(expected[order[3]], abs=0.01)
     assert values["drive_3db_spread_db"] == pytest.approx(expected[order[3]] - expected[order[1]], abs=0.02)
     assert values["overdrive_db"] == pytest.approx(10.0 - expected[order[1]], abs=0.01)
+    psat = {tag: values[f"psat_{tag}_dbm"] for tag in order}
+    assert max(psat.values()) - min(psat.values()) > 0.1
+    assert values["psat_flatness_db"] == pytest.approx(max(psat.values()) - min(psat.values()), abs=1e-3)
     assert (f"largest gain expansion at {order[0]}, 3 dB compression earliest at {order[1]} "
             f"and latest at {order[3]}") in output
 

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from abeam.wrdata import write_wrdata  # noqa: E402
 
-FREQUENCY = np.linspace(0.5e9, 4e9, 351)
+FREQUENCY = np.linspace(0.5e9, 4.5e9, 401)
 
 
 def coupled(l1, l2, k, q=10.0):
@@ -22,7 +22,7 @@ def coupled(l1, l2, k, q=10.0):
     return r1 + 1j * omega * l1, r2 + 1j * omega * l2, 1j * omega * k * np.sqrt(l1 * l2)
 
 
-def table(loss_db=1.5, peaks=(1.5e9, 2.0e9), kh=0.6, q_s1=10.0):
+def table(loss_db=1.5, peaks=(1.5e9, 2.0e9), kh=0.6, q_s1=10.0, zcm_bond=None):
     zp, zs1, zp_s1 = coupled(3.4e-9, 0.7e-9, 0.31)
     _, zs2, zp_s2 = coupled(3.4e-9, 5.0e-9, -0.74)
     _, _, zs1_s2 = coupled(0.7e-9, 5.0e-9, 0.0)
@@ -37,6 +37,7 @@ def table(loss_db=1.5, peaks=(1.5e9, 2.0e9), kh=0.6, q_s1=10.0):
     data = {"frequency": FREQUENCY}
     columns = dict(zp=zp, zp_s1=zp_s1, zp_s2=zp_s2, zs1=zs1, zs1_s2=zs1_s2, zs2=zs2, zha=zha, zhb_ha=zhb_ha,
                    zhb=zhb, zcm=np.full(FREQUENCY.size, 7.0 + 4.0j), zcm_loaded=np.where(FREQUENCY >= 2.8e9, 20.0, 50.0),
+                   zcm_bond=np.full(FREQUENCY.size, 3.0 + 0j) if zcm_bond is None else zcm_bond,
                    zb1=zb1, zb1_s=zb1_s, zbs=zbs, vout=vout, pin=pout * 10 ** (loss_db / 10), pout=pout)
     for name, values in columns.items():
         values = np.asarray(values)
@@ -84,6 +85,8 @@ def test_known_network(tmp_path):
     assert values["zcm_2f_ohm"] == pytest.approx(np.hypot(7, 4), rel=1e-6)
     assert values["zcm_2f_loaded_ohm"] == pytest.approx(20.0)
     assert values["zcm_3g8_loaded_ohm"] == pytest.approx(20.0)
+    assert values["zcm_2f_bond_ohm"] == pytest.approx(3.0)
+    assert values["zcm_2f_max_ohm"] == pytest.approx(20.0)
     assert values["loss_1g9_db"] == pytest.approx(1.5, abs=1e-6)
     assert values["peak_low_ghz"] == pytest.approx(1.5, abs=0.02)
     assert values["peak_high_ghz"] == pytest.approx(2.0, abs=0.02)
@@ -100,6 +103,21 @@ def test_q_extremes_in_both_orders(tmp_path, low_q):
     assert values["q_max"] == pytest.approx(max(low_q, 10.0), rel=1e-3)
 
 
+@pytest.mark.parametrize("peak_ghz", [2.9, 4.1])
+def test_common_mode_worst_and_phase(tmp_path, peak_ghz):
+    print(f"running xfmr_post with a common-mode peak of 30 ohm at +60 degrees near {peak_ghz} GHz")
+    bump = 4.0 + 26.0 * np.exp(-(((FREQUENCY - peak_ghz * 1e9) / 0.05e9) ** 2))
+    zcm_bond = bump * np.exp(1j * np.radians(60.0))
+    zcm_bond[FREQUENCY > 4.3e9] = 100.0
+    write(tmp_path, table(zcm_bond=zcm_bond))
+    code, values, _ = run(tmp_path)
+    assert code == 0
+    assert values["zcm_2f_bond_ohm"] == pytest.approx(30.0, rel=1e-3)
+    assert values["zcm_2f_bond_deg"] == pytest.approx(60.0, abs=1e-3)
+    assert values["zcm_2f_bond_ghz"] == pytest.approx(peak_ghz, abs=0.01)
+    assert values["zcm_2f_max_ohm"] == pytest.approx(30.0, rel=1e-3)
+
+
 def test_missing_or_one_peak_fails(tmp_path):
     print("running xfmr_post on a missing column, a single peak and no file")
     data = table()
@@ -111,6 +129,13 @@ def test_missing_or_one_peak_fails(tmp_path):
     write(tmp_path, table(peaks=(1.75e9, 1.75e9)))
     code, values, message = run(tmp_path)
     assert code != 0 and not values and "peak" in message
+
+    short = table()
+    for name in short:
+        short[name] = short[name][:351]
+    write(tmp_path, short)
+    code, values, message = run(tmp_path)
+    assert code != 0 and not values and "4.2 GHz" in message
 
     (tmp_path / "xfmr.txt").unlink()
     code, values, message = run(tmp_path)
