@@ -11,7 +11,7 @@
 * input balun, gates biased from VGB through its centre tap
 xbalun RFIN ga gb vgb VSS balun_in
 
-* core with replicas, feedback and tuning capacitors
+* core with replicas, envelope detector, feedback and tuning capacitors
 * The secondaries are in series, so Cs1 sits across S1 and Cs2 from the middle node to VSS.
 xcore da db ga gb vg vsg isns s1c sm sm VSS VDD VSS pa_core
 xleads s1c s1 core_leads
@@ -23,9 +23,8 @@ xout da db VDDPA s1 sm RFOUT VSS xfmr_out
 xtrapa da VSS trap_2f
 xtrapb db VSS trap_2f
 
-* bias generator, and the detector that lowers VG with the drive
+* bias generator
 xbias IREF D0 D1 D2 D3 D4 DH vg vgb vsg irf biasn VDD VSS bias_gen
-xdetect ga gb vg VSS bias_detector
 
 * sense comparator
 xcmp isns irf biasn CMP VDD VSS comparator

@@ -278,6 +278,22 @@ xm4_64 DB vcas xb VSS sg13_hv_nmos w=64u l=0.45u ng=16
 xmr1 VG VG VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
 xmr2 VG VG VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
 
+* envelope detector, one lv device on each gate with its drain on VG beside the bias replica
+* Each rectifies its gate swing like a core slice, so its mean current rises with the drive and pulls
+* VG down against the replica, which flattens the class-AB expansion. At idle the pair draws about an
+* eighth of the replica's current, which the DAC supplies. The width is set by Psat at 1.35 V, where
+* the core expands least and compresses first: at ss_hot with the bcs passives and 1.75 GHz, 2 um
+* leaves 14.3 dBm against 13.9 dBm with 3 um and 13.6 dBm with 4 um.
+xdeta VG GA xd VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xdetb VG GB xd VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* common source on a device gated from VG, which caps the pull
+* At idle it sits in triode with a few mV across it. At high drive it saturates, so VG stops falling
+* and the core keeps the current that Psat needs. The fingers are 10 um wide as drawn, because in
+* the kit's model one wide finger carries far more than the same width in 10 um fingers. It is drawn
+* in two halves of 36 fingers, one beside each gate spine.
+xtail xd VG VSS VSS sg13_lv_nmos w=720u l=0.13u ng=72
+
 * sense replica, 16 slices of the core cells, 1/4 of a half
 * lv W*L is 33 um^2, and the hv drain sits at VDD less the Rsense drop like the core drains
 xms1 xs VSG VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4

@@ -15,6 +15,11 @@ CELLS = ROOT / "build" / "layout"
 GDS = ROOT / "build" / "gds" / "pa_core.gds"
 KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
+# Envelope detector as in the schematic: width (um) and fingers a side, and of the tail device
+# The tail is drawn as two halves, one beside each gate spine, so its finger count must be even.
+DETECTOR_WIDTH, DETECTOR_FINGERS = 2.0, 1
+TAIL_WIDTH, TAIL_FINGERS = 720.0, 72
+
 # Cascode gate feed xrcas (rppd, 52 ohm at 260 ohm/sq) and feedback capacitor Cf (cap_cmim, square)
 RCAS_W, RCAS_L = 20.0, 4.0
 CF = 20.0
@@ -29,6 +34,8 @@ DEVICES = {
     "cf": ("cmim", {"w": f"{CF:g}u", "l": f"{CF:g}u"}),
     "rf": ("rppd", {"w": "4u", "l": "40u", "b": "0"}),
     "rcas": ("rppd", {"w": f"{RCAS_W:g}u", "l": f"{RCAS_L:g}u", "b": "0"}),
+    "det": ("nmos", {"w": f"{DETECTOR_WIDTH:g}u", "l": "0.13u", "ng": str(DETECTOR_FINGERS)}),
+    "tail": ("nmos", {"w": f"{TAIL_WIDTH / 2:g}u", "l": "0.13u", "ng": str(TAIL_FINGERS // 2)}),
 }
 
 # Array: 9 core rows of 8 slices a half, with a ring of dummy slices
@@ -55,6 +62,9 @@ PORT_Y = -6.0
 TUNING_Y = 160.0
 # Cf's bottom plate reaches the gate spine in Metal5 here, above the Rf head stack
 CF_TAP = (160.0, 166.0)
+# Detector corner below the bypass: device bottoms, and the Metal2 tracks to the spines and across
+DET_X, DET_Y = -167.8, -1.6
+DET_TRACK = {"xd": (-5.9, -4.9), "VG": (-4.5, -3.9), "G": (-3.5, -2.9)}
 
 METAL = [None, "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIA = [None, "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
@@ -68,6 +78,9 @@ TRUNK_RMS = 177.0
 # The limits below hold for DC. Every path is sized by the rms current, which exceeds the mean
 # that sets electromigration and also bounds the self-heating of the RF current.
 SLICE_RMS = HALF_RMS / (COLS * ROWS - len(SENSE))
+# The detector's mean current is drawn from VG, whose only DC feed is the DAC: at most 48.5 units
+# of 1.12 IREF/22 with IREF at 0.1 mA. Each detector device and tail half is checked at all of it.
+DETECTOR_MEAN = 48.5 * 1.12 * 0.1 / 22
 
 # SG13G2 Process Specification, section 2.15 (11 years at 105 C): mA/um of width, or mA a cut
 JMAX = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0, "TopMetal2": 16.0}
@@ -279,6 +292,96 @@ def slot(cell, x, y, kind, bias, count):
         lv(cell, x + 10.5, y + LV_Y, track["VG"], track["VG"], [track["VG"]], False, False, Counter())
 
 
+# Envelope detector
+
+def strap(cell, x, y, fingers, height, bands, count, name):
+    """Metal1 over every stripe of a device at (x, y), with Via1 into the band (S even, D odd) of its net."""
+    for k in range(fingers + 1):
+        cx = x + 0.15 + 0.51 * k
+        box(cell, "Metal1", cx - 0.13, y, cx + 0.13, y + height)
+        net = "S" if k % 2 == 0 else "D"
+        b0, b1 = bands[net]
+        c0, c1 = max(b0 + 0.08, 0.05), min(b1 - 0.08, height - 0.05)
+        count[f"{name} Via1 {net}"] += vias(cell, 1, cx - 0.13, y + c0, cx + 0.13, y + c1, mx=0.01, my=0, pitch=0.41)
+
+
+def gate_bar(cell, x, y, fingers):
+    """Poly bar with its contacts below the fingers of a device at (x, y); returns the Metal1 x span."""
+    x0, x1 = x + 0.255, x + 0.555 + 0.51 * (fingers - 1)
+    box(cell, "GatPoly", x0, y - 0.56, x1, y - 0.18)
+    cuts = math.floor((x1 - x0 - 0.3) / 0.34 + 1e-6) + 1
+    first = snap((x0 + x1 - (cuts - 1) * 0.34 - 0.16) / 2)
+    for k in range(cuts):
+        box(cell, "Cont", first + 0.34 * k, y - 0.45, first + 0.34 * k + 0.16, y - 0.29)
+    box(cell, "Metal1", first - 0.05, y - 0.52, first + 0.34 * (cuts - 1) + 0.21, y - 0.22)
+    return first - 0.05, first + 0.34 * (cuts - 1) + 0.21
+
+
+def tap(cell, x, y):
+    """Substrate tap with its origin at (x, y), with Via1 up to a Metal2 band over it."""
+    cell.add(gdstk.Reference(DEV["tap"], (x, y)))
+    vias(cell, 1, x + 0.08, y + 0.29, x + 0.92, y + 0.97, pitch=0.41)
+
+
+def detector(cell, count):
+    """Half A's detector device on GA and tail half on VG, beside the gate spine, wired to the spines."""
+    fingers, tail_fingers = DETECTOR_FINGERS, TAIL_FINGERS // 2
+    width, tail_width = 0.3 + 0.51 * fingers, 0.3 + 0.51 * tail_fingers
+    height, tail_height = DETECTOR_WIDTH / fingers, TAIL_WIDTH / TAIL_FINGERS
+    x, y = DET_X, DET_Y
+    tail_x = x - 3.8 - tail_width
+    track = DET_TRACK
+
+    # Devices, taps at both ends of the tail
+    cell.add(gdstk.Reference(DEV["det"], (x, y)))
+    cell.add(gdstk.Reference(DEV["tail"], (tail_x, y)))
+    tap(cell, tail_x - 1.6, y + 2.0)
+    tap(cell, x - 3.2, y + 2.0)
+
+    # Detector: source band west to the common source, drain band east to VG
+    bands = {"S": (0.05, height / 2 - 0.15), "D": (height / 2 + 0.15, height - 0.05)}
+    strap(cell, x, y, fingers, height, bands, count, "det")
+    box(cell, "Metal2", x - 1.5, y + bands["S"][0], x + width, y + bands["S"][1])
+    box(cell, "Metal2", x, y + bands["D"][0], x + width + 1.5, y + bands["D"][1])
+
+    # Tail: drain band along the bottom to the common source, source band over the rest to VSS
+    tail_bands = {"D": (0.05, 1.45), "S": (1.75, tail_height - 0.05)}
+    strap(cell, tail_x, y, tail_fingers, tail_height, tail_bands, count, "tail")
+    box(cell, "Metal2", tail_x, y + tail_bands["D"][0], x - 0.7, y + tail_bands["D"][1])
+    s0, s1 = y + tail_bands["S"][0], y + tail_bands["S"][1]
+    box(cell, "Metal2", tail_x - 1.7, s0, x - 2.1, s1)
+    count.update({"tail " + key: value for key, value in stack(cell, 2, 5, tail_x, s0, tail_x + tail_width, s1).items()})
+    box(cell, "TopMetal1", tail_x - 2.0, VSS_STRIP[0], -OUTER - 12.0, VSS_STRIP[1])
+    count["tail TopVia1"] += vias(cell, 5, tail_x, max(s0, VSS_STRIP[0] + 0.32), tail_x + tail_width,
+                                  min(s1, VSS_STRIP[1] - 0.32), mx=0.1, my=0.1)
+
+    # Common source down to its track, which crosses the centre line
+    drop = (x - 1.5, x - 0.7)
+    box(cell, "Metal3", drop[0], track["xd"][0], drop[1], y + tail_bands["D"][1])
+    count["Via2 xd"] += vias(cell, 2, drop[0], y + tail_bands["D"][0], drop[1], y + tail_bands["D"][1])
+    vias(cell, 2, drop[0], track["xd"][0], drop[1], track["xd"][1])
+    box(cell, "Metal2", drop[0], track["xd"][0], 0, track["xd"][1])
+
+    # Detector drain down to the VG track, and the tail gate onto it
+    drop = (x + width + 0.7, x + width + 1.5)
+    box(cell, "Metal3", drop[0], track["VG"][0], drop[1], y + bands["D"][1])
+    count["Via2 VG"] += vias(cell, 2, drop[0], y + bands["D"][0], drop[1], y + bands["D"][1])
+    vias(cell, 2, drop[0], track["VG"][0], drop[1], track["VG"][1])
+    gate_bar(cell, tail_x, y, tail_fingers)
+    gate = (tail_x + tail_width - 2.0, tail_x + tail_width - 1.7)
+    box(cell, "Metal1", gate[0], track["VG"][0], gate[1], y - 0.22)
+    vias(cell, 1, gate[0], track["VG"][0], gate[1], track["VG"][1], mx=0.055)
+    box(cell, "Metal2", gate[0], track["VG"][0], SPINE["VG"][1], track["VG"][1])
+    vias(cell, 2, SPINE["VG"][0], track["VG"][0], SPINE["VG"][1], track["VG"][1])
+
+    # Detector gate onto the gate spine
+    g0, _ = gate_bar(cell, x, y, fingers)
+    box(cell, "Metal1", g0, track["G"][0], g0 + 0.3, y - 0.22)
+    vias(cell, 1, g0, track["G"][0], g0 + 0.3, track["G"][1], mx=0.055)
+    box(cell, "Metal2", g0, track["G"][0], SPINE["G"][1], track["G"][1])
+    vias(cell, 2, SPINE["G"][0], track["G"][0], SPINE["G"][1], track["G"][1])
+
+
 # Half A, drawn at negative x; half B is its mirror image
 
 def half(library, count):
@@ -352,6 +455,8 @@ def half(library, count):
     stack(cell, 1, 6, l0 - 2.5, ly0, l1, ly1)
     box(cell, "TopMetal1", -180.0, ly0, l1, ly1)
     stack(cell, 1, 7, r0, ry0, r1 + 2.5, ry1)
+
+    detector(cell, count)
     return cell, plate, tab
 
 
@@ -403,8 +508,19 @@ def sizing(count, plate, tab, trunk_top):
     need("TopMetal1 source trunk", width("TopMetal1", 28.0), TRUNK_RMS)
     need("TopMetal2 source trunk", width("TopMetal2", 20.0), TRUNK_RMS)
 
+    # Detector device and tail half, each at the DAC's whole current
+    need("detector Via1 to the source band", count["det Via1 S"] * CUT["Via1"], DETECTOR_MEAN)
+    need("detector Via1 to the drain band", count["det Via1 D"] * CUT["Via1"], DETECTOR_MEAN)
+    need("detector Metal1 stripe", width("Metal1", 0.26), DETECTOR_MEAN * min(1.0, 2 / DETECTOR_FINGERS))
+    need("detector Via2 onto VG", count["Via2 VG"] * CUT["Via2"], DETECTOR_MEAN)
+    need("detector Via2 onto the common source", count["Via2 xd"] * CUT["Via2"], DETECTOR_MEAN)
+    need("tail Via1 to the drain band", count["tail Via1 D"] * CUT["Via1"], DETECTOR_MEAN)
+    need("tail Via1 to the source band", count["tail Via1 S"] * CUT["Via1"], DETECTOR_MEAN)
+    need("tail TopVia1 source", count["tail TopVia1"] * CUT["TopVia1"], DETECTOR_MEAN)
+    need("detector Metal2 tracks", width("Metal2", min(b - a for a, b in DET_TRACK.values())), DETECTOR_MEAN)
+
     print(f"pa_core: current checks at {HALF_RMS:g} mA rms a half ({SLICE_RMS:.2f} mA a slice), {TRUNK_RMS:g} mA rms in the trunk;"
-          f" the peak is {HALF_PEAK:g} mA and the mean {HALF_MEAN:g} mA a half")
+          f" the peak is {HALF_PEAK:g} mA and the mean {HALF_MEAN:g} mA a half; the detector at {DETECTOR_MEAN:.3f} mA mean")
     for name, capacity, current in checks:
         print(f"  {name:40s} {capacity:8.2f} mA for {current:7.2f} mA")
     failed = [name for name, capacity, current in checks if capacity < current]
@@ -427,7 +543,28 @@ def sizing(count, plate, tab, trunk_top):
     return strap, trunk
 
 
+def detector_netlist():
+    """Stop unless the detector drawn is the one in the schematic, in width and fingers."""
+    text = (ROOT / "circuits" / "pa_core.spice").read_text()
+    drawn = {"xdeta": (DETECTOR_WIDTH, DETECTOR_FINGERS), "xdetb": (DETECTOR_WIDTH, DETECTOR_FINGERS),
+             "xtail": (TAIL_WIDTH, TAIL_FINGERS)}
+    for name, (width, fingers) in drawn.items():
+        match = re.search(rf"(?im)^{name}\s.*\bw=([\d.]+)u\s.*\bng=(\d+)\b", text)
+        if not match:
+            sys.exit(f"pa_core: circuits/pa_core.spice has no {name} with w= in um and ng=")
+        if abs(float(match.group(1)) - width) > 1e-9 or int(match.group(2)) != fingers:
+            sys.exit(f"pa_core: {name} is w={match.group(1)}u ng={match.group(2)} in the schematic,"
+                     f" the script draws w={width:g}u ng={fingers}")
+        print(f"pa_core: {name} w={width:g}u ng={fingers}, {width / fingers:g} um a finger, as in the schematic", flush=True)
+
+    # A finger under 0.3 um must be a multiple of 10 nm, or the PCell draws it without contacts
+    finger = DETECTOR_WIDTH / DETECTOR_FINGERS
+    assert finger >= 0.3 or abs(finger * 100 - round(finger * 100)) < 1e-6, f"detector finger of {finger} um"
+    assert TAIL_FINGERS % 2 == 0, "the tail is drawn in two halves and needs an even finger count"
+
+
 def main():
+    detector_netlist()
     CELLS.mkdir(parents=True, exist_ok=True)
     GDS.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("pa_core", unit=1e-6, precision=5e-9)

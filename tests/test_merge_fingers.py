@@ -94,6 +94,44 @@ def test_refused(tmp_path, about, case, messages):
     assert not out.exists()
 
 
+def test_detector_merge(tmp_path):
+    print("merging a one-finger detector and a tail drawn in two pieces beside two core slices on the same gate")
+    done, out = merge("merge_detector.spice", tmp_path, schematic="merge_detector_schematic.spice", cell="detect")
+    assert done.returncode == 0
+    devices = {tuple(nodes): params for nodes, _, params in transistors(out.read_text())}
+    assert len(transistors(out.read_text())) == 4
+
+    # Check that the fingers of one gate width are kept apart by their nets
+    core = [params for nodes, _, params in transistors(out.read_text()) if nodes == ["D", "G", "VSS", "VSS"]]
+    assert len(core) == 2 and all(params["ng"] == "2" and params["w"] == "4u" for params in core)
+
+    # Check the detector in the schematic's orientation, which Magic wrote the other way round
+    assert devices["VG", "G", "xd", "VSS"] == {"w": "2u", "l": "0.13u", "ng": "1", "as": "0.34p", "ad": "0.3p",
+                                                "ps": "2.68u", "pd": "2.6u", "pre_layout": "0"}
+
+    # Check the tail's two pieces written as one instance with every finger and junction
+    assert devices["xd", "VG", "VSS", "VSS"] == {"w": "40u", "l": "0.13u", "ng": "4", "as": "6.5p", "ad": "6p",
+                                                  "ps": "61.8u", "pd": "42.4u", "pre_layout": "0"}
+
+
+DETECTOR_REFUSED = [
+    ("refusing a detector drawn in two fingers against one in the schematic", "merge_detector_split_finger.spice",
+     ["the layout has no fingers for sg13_lv_nmos w=2u l=0.13u on vg/xd, gate g"]),
+    ("refusing a tail drawn twice over against one instance in the schematic", "merge_detector_double_tail.spice",
+     ["8 fingers of sg13_lv_nmos w=10u", "make 2 slices, the schematic has 1"]),
+]
+
+
+@pytest.mark.parametrize("about, case, messages", DETECTOR_REFUSED, ids=[case for _, case, _ in DETECTOR_REFUSED])
+def test_detector_refused(tmp_path, about, case, messages):
+    print(about)
+    done, out = merge(case, tmp_path, schematic="merge_detector_schematic.spice", cell="detect")
+    assert done.returncode != 0
+    for message in messages:
+        assert message in done.stderr
+    assert not out.exists()
+
+
 def test_missing_schematic_cell(tmp_path):
     print("refusing a cell that the schematic does not hold")
     done, _ = merge("merge_known.spice", tmp_path, cell="nocell")
@@ -108,12 +146,30 @@ def test_missing_netlist(tmp_path):
     assert "cannot read" in done.stderr
 
 
-def test_pa_core_schematic():
-    print("counting the slices of the pa_core schematic")
-    spec = importlib.util.spec_from_file_location("merge_fingers", SCRIPT)
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    slices = module.read_schematic([ROOT / "circuits" / "pa_core.spice", ROOT / "circuits" / "pa_feedback.spice"], "pa_core")
-    kinds = Counter((item["model"], item["ng"], round(item["w"] * 1e12)) for item in slices)
-    assert kinds == {("sg13_lv_nmos", 4, 4_000_000): 146, ("sg13_hv_nmos", 16, 4_000_000): 144}
-    assert Counter(tuple(item["nets"]) for item in slices)[("xa", "ga", "vss", "vss")] == 64
+    return module
+
+
+def test_pa_core_schematic():
+    print("counting the slices of the pa_core schematic, the detector against the layout script's sizes")
+    slices = load("merge_fingers", SCRIPT).read_schematic(
+        [ROOT / "circuits" / "pa_core.spice", ROOT / "circuits" / "pa_feedback.spice"], "pa_core")
+    nets = Counter(tuple(item["nets"]) for item in slices)
+    core = Counter((item["model"], item["ng"], round(item["w"] * 1e12)) for item in slices if "xd" not in item["nets"])
+    assert core == {("sg13_lv_nmos", 4, 4_000_000): 146, ("sg13_hv_nmos", 16, 4_000_000): 144}
+    assert nets["xa", "ga", "vss", "vss"] == 64
+
+    # Check that the detector is one device a gate and one tail, at the sizes that the layout draws
+    layout = load("pa_core_layout", ROOT / "layout" / "pa_core.py")
+    detector = {tuple(item["nets"]): item for item in slices if "xd" in item["nets"]}
+    assert set(detector) == {("vg", "ga", "xd", "vss"), ("vg", "gb", "xd", "vss"), ("xd", "vg", "vss", "vss")}
+    for gate in ("ga", "gb"):
+        item = detector["vg", gate, "xd", "vss"]
+        assert item["ng"] == layout.DETECTOR_FINGERS
+        assert item["w"] * item["ng"] == pytest.approx(layout.DETECTOR_WIDTH * 1e-6)
+    item = detector["xd", "vg", "vss", "vss"]
+    assert item["ng"] == layout.TAIL_FINGERS
+    assert item["w"] * item["ng"] == pytest.approx(layout.TAIL_WIDTH * 1e-6)
