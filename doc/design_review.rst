@@ -459,7 +459,7 @@ Cases and their cover
        compressed, and Psat lay 5.4 dB below the peak gain at tt.
      - serious
      - An envelope detector on the gates pulls VG down under drive, capped
-       by a device gated from VG (circuits/bias_detector.spice). Moving the
+       by a device gated from VG (circuits/pa_core.spice). Moving the
        current density to where a3 changes sign (54 uA/um) would cost
        about 6 dB of gain. The expansion left is about 2.1 dB at tt and
        ff_cold (case 46, doc/failures/gain_expansion.md).

@@ -16,7 +16,7 @@ RFIN ──► P ║ S+ ───────────── GA ─ M1 lv ─
                                          M2, M4 gates at VDD, bypassed
                                          trap_2f on DA and DB, series resonant at 3.8 GHz
 IREF ─► bias_gen: mirror, 5-bit DAC + half step ─► bias replica (diode, in pa_core) ─► VG
-GA, GB ─► bias_detector: 2 µm lv a gate, drains on VG, pull capped by a 720 µm device on VG ─► VG
+GA, GB ─► envelope detector (in pa_core): 2 µm lv a gate, drains on VG, pull capped by a 720 µm device on VG ─► VG
 VDD ── Rsense ── sense replica (16 slices of the core cells) ──┐
 VDD ── Rref ──── IREF copy ────────────────────────────────────┴► comparator ─► CMP
 CLK, RST_N, MANUAL, CODE_IN[4:0], CMP ─► cal_sar ─► D[4:0], DH ─► DAC;  CODE[4:0], DONE, CAL_ERR
@@ -187,10 +187,9 @@ runs it before sign-off). `make extract-check` compares that netlist with Magic'
 
 | Block | File | Contents |
 |---|---|---|
-| pa_core | `circuits/pa_core.spice` | 64 slices a half of sg13_lv_nmos 16 µm / 0.13 µm under sg13_hv_nmos 64 µm / 0.45 µm, the bias replica (two lv slices as a diode), the sense replica (16 slices), two feedback networks, Cs1 (12.3 pF) and Cs2 (1.13 pF), the cascode gate feed of 52 Ω and its 20 pF bypass |
+| pa_core | `circuits/pa_core.spice` | 64 slices a half of sg13_lv_nmos 16 µm / 0.13 µm under sg13_hv_nmos 64 µm / 0.45 µm, the bias replica (two lv slices as a diode), the envelope detector (a 2 µm lv device on each gate with its drain on VG, on a common source xd held by a 720 µm device in 72 fingers gated from VG, which caps the pull), the sense replica (16 slices), two feedback networks, Cs1 (12.3 pF) and Cs2 (1.13 pF), the cascode gate feed of 52 Ω and its 20 pF bypass |
 | pa_feedback | `circuits/pa_feedback.spice` | Rf 2.6 kΩ in rppd and Cf 0.6 pF in cap_cmim, drain to gate |
 | bias_gen | `circuits/bias_gen.spice` | IREF mirror, PMOS unit-current DAC with segmented MSBs (units at 1.12 times IREF/22, the extra feeding the detector's idle current), PMOS switches and a half-step cell, IRF copy with a regulated cascode, 2.7 pF of VG decoupling, rhigh feeds of 125 Ω to the balun centre tap and 8 kΩ to the sense replica |
-| bias_detector | `circuits/bias_detector.spice` | envelope detector: a 2 µm lv device on each gate with its drain on VG, on a common source held by a 720 µm device gated from VG, which caps the pull |
 | comparator | `circuits/comparator.spice` | Rsense and Rref (ratio 22.5 of rppd units), folded-cascode input stage, second stage and output inverter |
 | balun_in | `circuits/balun_in.spice` | lumped 1:2 balun, primary 5.98 nH, secondary 12.0 nH with kh = 0.5, k = 0.75, Q = 10 at 1.9 GHz |
 | xfmr_out | `circuits/xfmr_out.spice` | lumped primary of two 0.993 nH halves with kh = 0.6, S1 0.675 nH with kp1 = 0.317 (0.75 nH with its leads), S2 5.0 nH with kp2 = 0.75, both aiding and in series, Q = 10 at 1.9 GHz, Cb |
@@ -220,7 +219,7 @@ with gm/ID falling from 13 to 7 and the gain by about 6 dB, and the peak current
 fit, so the current density stays.
 
 The expansion is instead flattened by a bias that falls with the drive. Two small lv devices on the gates
-(`circuits/bias_detector.spice`) rectify the swing like core slices and pull VG down against the bias replica,
+(xdeta and xdetb in `circuits/pa_core.spice`) rectify the swing like core slices and pull VG down against the bias replica,
 and a wide device gated from VG caps the pull, so VG stops falling at high drive and the core keeps the current
 that Psat needs. The pull settles with the centre tap's time constant of 2.5 to 2.8 ns, so it is nearly static
 at a 10 MHz envelope. The DAC supplies the detector's idle current, an eighth of the replica's, so the searched
@@ -318,6 +317,15 @@ point-symmetric about the half's centre, and the two bias-replica devices sit in
 of each half. The cascode bypass and
 the feedback networks are at the outer sides, next to the cascode gate spine and the gate spine.
 
+The envelope detector is placed in the two corners below the cascode bypass, beside the gate spines, so GA and GB
+reach their detector devices through mirror-image stubs of about 6 µm of Metal2. Each corner holds the detector device of
+its half, with its drain taken to the VG spine, and one half of the tail device (36 of its 72 fingers) with its
+gate on VG and its source stacked up to the TopMetal1 source strip of the bottom row. The common source xd runs in
+Metal2 below the array and across the centre line, clear of the drain plate, so the drain capacitance is unchanged.
+The detector's width and finger count a side, and the tail's, are set at the top of the script, which stops when
+they differ from xdeta, xdetb and xtail in the schematic. The script checks the detector's cuts and tracks at 0.25 mA,
+the DAC's full-scale current, which is all the DC current that VG can give the detector.
+
 ![Layout of pa_core](doc/layout.png)
 
 The straps are sized by the rms current of the power bench at its worst corner (ff_cold at +12 dBm, on the
@@ -330,17 +338,42 @@ capacitors face the transformer at the drain edge, with Cs1's bottom plate on C1
 | Figure | Value | Source |
 |---|---|---|
 | DRC errors, kit deck (density and antenna rules not run) | 0 | `signoff run signoff/pa_core.toml` |
-| LVS | match, 304 devices and 13 ports | same run |
+| LVS | match, 307 devices and 13 ports | same run |
 | Area | 97,091 µm² (455 µm x 213 µm) | same run |
 | Drain strap, DA and DB each, end to end | 51.8 mΩ | `make layout`, from the drawn geometry |
 | Drain vias of a half, slices in parallel | 16.0 mΩ | `make layout` |
 | Source trunk, end to end | 44.6 mΩ | `make layout` |
 | Wiring capacitance on DA and on DB | 1.28 pF | extracted layout, `make extract` |
 | Wiring capacitance on VSG | 0.72 pF | same extraction |
-| Devices in Magic's netlist | 4,422 (4,408 transistors, one a finger, 1,520 of them in dummy slices) | same extraction |
-| Devices in the merged netlist | 304 (290 transistors, one a slice) | same extraction |
+| Wiring capacitance on GA and on GB | 0.553 pF | same extraction |
+| Wiring capacitance on VG | 0.204 pF | same extraction |
+| Devices in Magic's netlist | 4,496 (4,482 transistors, one a finger, 1,520 of them in dummy slices) | same extraction |
+| Devices in the merged netlist | 307 (293 transistors, one a slice) | same extraction |
 | Drain capacitance of a half at 1.9 GHz, devices and wiring | 2.41 to 2.49 pF against 3.5 pF | core bench, `signoff run signoff/pa_core.toml`, extracted |
 | Transconductance of a half at 9 mA | 114 mS at tt, 104 to 129 mS over the corners | same run, stretch rows against the plan's 135 and 115 mS |
+
+The table comes from `make extract` and one `signoff run signoff/pa_core.toml` at commit e2a33ac, outside CI,
+with the detector at 2 µm a side. Drawing the detector added 1.9 fF of wiring to each gate and 41 fF to VG, in
+place of the 10 fF and 5 fF that its schematic estimated, and left the area, the drain capacitance and the
+transconductance as they were. Two more runs of the same command, with the script and the schematic set to 10 µm
+a side in one finger and to 12 µm a side in two fingers, also ended SIGNOFF PASS on the same area.
+
+The sparam and power benches were run at tt on the extracted core (`signoff sim signoff/abeam_drive.toml BENCH
+--corner tt`, bias_gen and the comparator as schematics) at commit 462acb5, with the detector as a schematic and
+its estimated wire loads, and again at e2a33ac with the detector drawn. Every figure moved by 0.05 dB or less.
+
+| Figure at tt | Detector as a schematic (462acb5) | Detector drawn (e2a33ac) |
+|---|---|---|
+| S21 at 1.9 GHz | 12.98 dB | 13.01 dB |
+| S21 drop, 1.4 to 2.1 GHz | 1.84 dB | 1.79 dB |
+| S11, highest from 1.4 to 2.1 GHz | −3.54 dB | −3.50 dB |
+| K and B1, least | 2.40 and 0.212 | 2.40 and 0.212 |
+| Output P1dB at 1.9 GHz | 18.15 dBm | 18.13 dBm |
+| Psat at 1.9 GHz | 18.64 dBm | 18.63 dBm |
+| Least Psat at 1.4, 1.75, 1.9, 2.1 GHz | 16.82 dBm | 16.81 dBm |
+| PAE at Psat, 1.9 GHz | 35.0 % | 35.1 % |
+| Gain expansion, largest (2.1 GHz) | 2.09 dB | 2.07 dB |
+| lv VGS and VGD peaks at +12 dBm | 2.24 and 2.37 V | 2.24 and 2.38 V |
 
 The planted layout fault `tests/faults/sense_gate_on_core_gate.patch` puts the sense-replica gates on the core
 gate track, and `signoff run signoff/pa_core.toml` expects LVS to fail.
@@ -350,27 +383,29 @@ gate track, and `signoff run signoff/pa_core.toml` expects LVS to fail.
 Magic writes one transistor for every gate finger. `layout/merge_fingers.py` turns that netlist back into the
 schematic's slices and writes `build/extracted/pa_core_merged.spice`, which both configurations name as the
 `extracted` netlist of pa_core, so every bench simulates the drawn core through it. The script drops every device
-whose terminals are all on one net (the dummy slices). It then groups the fingers that share model, w, l and
-nets, with drain and source taken as a pair, and writes exactly as many instances as the schematic has slices on
-those nets, each with its `ng` and an equal share of the group's junction areas and perimeters. Every slice is its
-own instance, so it keeps its own mismatch draw. Capacitors, resistors and the wiring capacitance pass through
-as Magic wrote them. The script stops with a message on a line it cannot parse, on a finger count that is no
-whole multiple of the schematic's fingers a slice, on a slice count that differs from the schematic's, and on a
-merged width that differs from the fingers'.
+whose terminals are all on one net (the dummy slices). It then groups the fingers that share model, w, l and nets,
+with drain and source taken as a pair, and writes exactly as many instances as the schematic has slices on those
+nets, each with its `ng` and an equal share of the group's junction areas and perimeters. The detector's tail,
+drawn in two pieces of 36 fingers, has one set of nets, so it comes out as the schematic's one instance with
+`ng=72`. Every slice is its own instance, so it keeps its own mismatch draw. Capacitors, resistors and the wiring
+capacitance pass through as Magic wrote them. The script stops with a message on a line it cannot parse, on a
+finger count that is no whole multiple of the schematic's fingers a slice, on a slice count that differs from the
+schematic's, and on a merged width that differs from the fingers'.
 
 `make extract-check` runs `signoff sim signoff/abeam_drive.toml sparam --corner tt` on three netlists of the same
 layout: Magic's, the merged one, and the merged one split back into single fingers. The table below is from one
-run of it on the layout as it now stands, with the envelope detector and the DAC of the linear core.
+run of it at commit e2a33ac, with the envelope detector drawn in the core. Its wall times come from a machine
+shared with other runs, so they compare only within the row.
 
 | Figure at tt | Magic, one device a finger | Merged slices | Merged slices split into fingers |
 |---|---|---|---|
-| S21 at 1.9 GHz | 10.96 dB | 12.85 dB | 10.96 dB |
-| S21 peak | 13.06 dB at 1.46 GHz | 13.45 dB at 1.53 GHz | 13.06 dB at 1.46 GHz |
-| S21 drop, 1.4 to 2.1 GHz | 3.70 dB | 1.85 dB | 3.70 dB |
-| S11, highest from 1.4 to 2.1 GHz | −6.28 dB | −3.53 dB | −6.28 dB |
-| K, least | 2.83 | 2.42 | 2.83 |
+| S21 at 1.9 GHz | 11.12 dB | 13.01 dB | 11.12 dB |
+| S21 peak | 13.20 dB at 1.50 GHz | 13.57 dB at 1.53 GHz | 13.20 dB at 1.50 GHz |
+| S21 drop, 1.4 to 2.1 GHz | 3.66 dB | 1.79 dB | 3.66 dB |
+| S11, highest from 1.4 to 2.1 GHz | −6.22 dB | −3.50 dB | −6.22 dB |
+| K, least | 2.79 | 2.40 | 2.79 |
 | B1, least | 0.148 | 0.212 | 0.148 |
-| Wall time | 264 s | 17 s | 146 s |
+| Wall time | 794 s | 28 s | 216 s |
 
 The split netlist gives Magic's S21 within 0.001 dB across the band, so the merge keeps the netlist, and the
 1.9 dB between Magic's netlist and the merged one comes from the kit's models. They treat a slice as one instance
@@ -378,9 +413,9 @@ with `ng` fingers differently from `ng` one-finger instances. The lv model's fri
 one, is divided by `ng`, so a slice written as four one-finger devices carries four times the fringe capacitance
 of the same slice with `ng=4`, about 0.4 pF more on each gate. The kit's maintainers describe a multi-finger
 device as one instance with its `ng` passed to PSP as `nf`, which is how the merged netlist writes the drawn
-slices, so every row is judged on the merged netlist. On Magic's reading the in-band S21 drop at tt is 3.70 dB,
+slices, so every row is judged on the merged netlist. On Magic's reading the in-band S21 drop at tt is 3.66 dB,
 over the 3 dB of the specification, because the input balun resonates with the gate capacitance and the extra
-0.4 pF moves that resonance down to 1.46 GHz. A lower-Q input network would be less sensitive to it, but the
+0.4 pF moves that resonance down to 1.50 GHz. A lower-Q input network would be less sensitive to it, but the
 input network was not changed in this design (see Input match), so the aim of holding Magic's reading within
 3 dB is not met. `make extract-check` therefore ends with an error on its 0.05 dB tolerance between the two, and
 this is recorded here and in case 28 of the review rather than hidden.

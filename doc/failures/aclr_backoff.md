@@ -34,6 +34,6 @@ predistortion ahead of the driver.
 
 ## With the envelope detector
 
-The envelope detector on the gates (circuits/bias_detector.spice) takes about 0.6 dB off the expansion. In the
+The envelope detector on the gates (circuits/pa_core.spice) takes about 0.6 dB off the expansion. In the
 clean-clone CI run of commit 94a193d the model gives −23.6 dBc at 3 dB below its P1dB, and the ACLR bench's search
 finds −33 dBc at 11.6 dBm of output, against 2.1 dBm before, 6.6 dB below P1dB.

@@ -2,7 +2,7 @@
 
 At 18 mA the lv devices sit at 8.4 µA/µm, where a3/gm is about 9 V⁻² (doc/gmid.png), so the transconductance
 rises as (1 + 0.75 (a3/gm) A²) with the gate amplitude A until the devices compress. The power bench measured
-2.4 to 3.0 dB of expansion before any change. An envelope detector on the gates (circuits/bias_detector.spice)
+2.4 to 3.0 dB of expansion before any change. An envelope detector on the gates (circuits/pa_core.spice)
 pulls VG down as the drive rises and is capped by a device gated from VG, so that VG stops falling at high
 drive.
 
