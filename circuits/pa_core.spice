@@ -278,7 +278,7 @@ xm4_64 DB vcas xb VSS sg13_hv_nmos w=64u l=0.45u ng=16
 xmr1 VG VG VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
 xmr2 VG VG VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
 
-* envelope detector, one lv device on each gate with its drain on VG beside the bias replica
+* envelope detector, one lv device on each gate with its drain on VG
 * Each rectifies its gate swing like a core slice, so its mean current rises with the drive and pulls
 * VG down against the replica, which flattens the class-AB expansion. At idle the pair draws about an
 * eighth of the replica's current, which the DAC supplies. The width is set by Psat at 1.35 V, where
@@ -290,8 +290,8 @@ xdetb VG GB xd VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * common source on a device gated from VG, which caps the pull
 * At idle it sits in triode with a few mV across it. At high drive it saturates, so VG stops falling
 * and the core keeps the current that Psat needs. The fingers are 10 um wide as drawn, because in
-* the kit's model one wide finger carries far more than the same width in 10 um fingers. It is drawn
-* in two halves of 36 fingers, one beside each gate spine.
+* the kit's model one 300 um finger carries 2.4 times the current of thirty 10 um fingers at the same
+* bias. It is drawn in two halves of 36 fingers, one beside each gate spine.
 xtail xd VG VSS VSS sg13_lv_nmos w=720u l=0.13u ng=72
 
 * sense replica, 16 slices of the core cells, 1/4 of a half
