@@ -34,10 +34,11 @@ def input_amplitude(pavs_dbm):
     return np.sqrt(2 * Z0 * 1e-3 * 10 ** (np.asarray(pavs_dbm, dtype=float) / 10))
 
 
-def compression_gain(amplitude, expansion, vexp, vsat, knee):
+def compression_gain(amplitude, expansion, vexp, vsat, knee, sharpness=1.0):
     """Gain of the core at an input amplitude, over its small-signal gain, as the Verilog-A model computes it."""
     r2 = np.asarray(amplitude, dtype=float) ** 2
-    expand = 1 + expansion * r2 / (vexp ** 2 + r2)
+    onset = (r2 / vexp ** 2) ** sharpness
+    expand = 1 + expansion * onset / (1 + onset)
     drive = r2 * expand ** 2 / vsat ** 2
     return expand / (1 + drive ** knee) ** (0.5 / knee)
 
@@ -132,7 +133,7 @@ def checked_sweep(pavs_dbm, values, count_name, value_name, fit_name):
 
 
 def fit_compression(pavs_dbm, gain_db):
-    """Expansion, saturation and knee of the model from the gain of a drive sweep.
+    """Expansion, its sharpness, saturation and knee of the model from the gain of a drive sweep.
 
     The gains are taken relative to the lowest drive, which must be small-signal.
     """
@@ -146,22 +147,24 @@ def fit_compression(pavs_dbm, gain_db):
         model = compression_gain(amplitude, *vector)
         return 20 * np.log10(model / model[0]) - relative
 
-    # Start from several knees and expansions, keep the best
+    # Start from several knees, expansions and onsets, keep the best
+    # The sharpness stays at 1 or above, where the gain is smooth in the input at zero drive.
     top = float(amplitude[-1])
-    lower = [0.0, 1e-3 * top, 1e-3 * top, 1.0]
-    upper = [20.0, 10 * top, 10 * top, 10.0]
+    lower = [0.0, 1e-3 * top, 1e-3 * top, 1.0, 1.0]
+    upper = [20.0, 10 * top, 10 * top, 10.0, 4.0]
     best = None
     for expansion in (0.05, 0.3, 1.0):
         for vexp in (0.1 * top, 0.3 * top):
             for knee in (1.5, 3.0):
-                result = least_squares(residual, [expansion, vexp, 0.5 * top, knee], bounds=(lower, upper),
-                                       x_scale=[1.0, top, top, 1.0], max_nfev=2000)
-                if np.all(np.isfinite(result.fun)) and (best is None or result.cost < best.cost):
-                    best = result
+                for sharpness in (1.0, 2.0):
+                    result = least_squares(residual, [expansion, vexp, 0.5 * top, knee, sharpness],
+                                           bounds=(lower, upper), x_scale=[1.0, top, top, 1.0, 1.0], max_nfev=2000)
+                    if np.all(np.isfinite(result.fun)) and (best is None or result.cost < best.cost):
+                        best = result
     if best is None:
         raise ValueError("the compression fit found no finite solution")
-    expansion, vexp, vsat, knee = (float(value) for value in best.x)
-    return {"expansion": expansion, "vexp": vexp, "vsat": vsat, "knee": knee,
+    expansion, vexp, vsat, knee, sharpness = (float(value) for value in best.x)
+    return {"expansion": expansion, "vexp": vexp, "vsat": vsat, "knee": knee, "sharpness": sharpness,
             "rms_db": float(np.sqrt(np.mean(best.fun ** 2))), "max_db": float(np.max(np.abs(best.fun)))}
 
 

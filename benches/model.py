@@ -14,14 +14,16 @@ from scipy.optimize import brentq
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from abeam import aclr, behaviour, power  # noqa: E402
+from abeam import aclr, behaviour, power, twotone  # noqa: E402
 from abeam.wrdata import read_wrdata, write_wrdata  # noqa: E402
 
 FREQUENCY = 1.9e9
 SOURCE = ROOT / "model" / "abeam_drive.va"
 
 # Drive staircase in dBm available, the lowest step small-signal
-DRIVES = (-20.0, -4.0, 0.0, 3.0, 6.0, 9.0, 12.0)
+# The step at -10 dBm fixes the onset of the expansion, which sets the third-order products
+# of a two-tone drive well below P1dB.
+DRIVES = (-20.0, -10.0, -4.0, 0.0, 3.0, 6.0, 9.0, 12.0)
 
 # Bias step from idle to the top drive, for the settling time constant
 IDLE_PERIODS = 2
@@ -55,6 +57,22 @@ ACLR_SETTLE = 20e-9
 ACLR_POINTS_PER_PERIOD = 32
 SPECTRUM_RATE = 8 * FREQUENCY
 SPECTRUM_SPAN = 20e6
+
+# Two-tone check at tt: equal tones either side of the fit frequency, both together at
+# these back-offs from the transistors' P1dB, in rising order. Each level settles for the
+# staircase's settling time and is then measured over one envelope period.
+TONE_SPACING = 10e6
+TWOTONE_BACKOFFS_DB = (15.0, 9.0, 3.0)
+TWOTONE_SETTLE = SETTLE_TAUS * TAU_LIMIT
+
+# At 32 points a period gear moved the transistors' products by up to 2.5 dB against 128 points,
+# and trap at 32 points by 0.5 dB against trap at 64 points, which matched gear at 128.
+TWOTONE_POINTS_PER_PERIOD = 48
+TWOTONE_METHOD = "trap"
+
+# The drive comes from the static fit, so the transistors land near each back-off, not on it.
+# A level further off than this means that the fit does not describe them, and the bench stops.
+TWOTONE_AIM_DB = 0.5
 
 # Search for the output at the stretch ACLR
 # The expansion holds the ACLR near -31 dBc from 6 to 15 dB below P1dB, so the crossing
@@ -125,10 +143,10 @@ def staircase(folder, levels, periods, lead=0):
     return time
 
 
-def transistors(folder, environment, name, stop):
+def transistors(folder, environment, name, stop, drive="drive.inc", points=POINTS_PER_PERIOD, method="gear"):
     fields = {"HEADER": environment["header"], "NETLIST": environment["netlist"], "ANALOG": folder / "analog.spice",
               "ROOT": ROOT, "FREQUENCY": f"{FREQUENCY:g}", "RELTOL": f"{TRANSIENT_RELTOL:g}", "NAME": name,
-              "TMAX": f"{1 / (POINTS_PER_PERIOD * FREQUENCY):.6e}", "TSTOP": f"{stop:.9e}"}
+              "DRIVE": drive, "METHOD": method, "TMAX": f"{1 / (points * FREQUENCY):.6e}", "TSTOP": f"{stop:.9e}"}
     ngspice(folder, name, fill(ROOT / "benches" / "model_transistors.sp", fields))
     s21 = read_wrdata(folder / f"{name}_s21.txt", ("frequency", "s21r", "s21i"))
     return s21, read_wrdata(folder / f"{name}.txt", ("time", "amp", "vout", "vgb", "vcas"))
@@ -138,9 +156,9 @@ def model_line(parameters):
     return " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
 
 
-def behavioural(folder, osdi, parameters, name, stop):
+def behavioural(folder, osdi, parameters, name, stop, drive="drive.inc"):
     fields = {"PARAMETERS": model_line(parameters), "OSDI": osdi, "FREQUENCY": f"{FREQUENCY:g}", "NAME": name,
-              "TMAX": f"{1 / (MODEL_POINTS_PER_PERIOD * FREQUENCY):.6e}", "TSTOP": f"{stop:.9e}"}
+              "DRIVE": drive, "TMAX": f"{1 / (MODEL_POINTS_PER_PERIOD * FREQUENCY):.6e}", "TSTOP": f"{stop:.9e}"}
     ngspice(folder, name, fill(ROOT / "benches" / "model_behaviour.sp", fields))
     s21 = read_wrdata(folder / f"{name}_s21.txt", ("frequency", "s21r", "s21i"))
     return s21, read_wrdata(folder / f"{name}.txt", ("time", "amp", "vout"))
@@ -246,9 +264,9 @@ def fit(folder, environment):
     turn = behaviour.fit_phase(drive, phases)
     say(f"AM-PM fit: rms {turn['rms_deg']:.3f} degrees, largest {turn['max_deg']:.3f} degrees")
     parameters = {"fc": FREQUENCY, "expansion": compression["expansion"], "vexp": compression["vexp"],
-                  "vsat": compression["vsat"], "knee": compression["knee"], "pm1": turn["pm1"], "pm2": turn["pm2"],
-                  "pm3": turn["pm3"], "pm4": turn["pm4"], "vpm": turn["vpm"], "f1": band["f1"], "f2": band["f2"],
-                  "q": band["q"], "k": band["k"], "gain": band["gain"]}
+                  "sharpness": compression["sharpness"], "vsat": compression["vsat"], "knee": compression["knee"],
+                  "pm1": turn["pm1"], "pm2": turn["pm2"], "pm3": turn["pm3"], "pm4": turn["pm4"], "vpm": turn["vpm"],
+                  "f1": band["f1"], "f2": band["f2"], "q": band["q"], "k": band["k"], "gain": band["gain"]}
     (folder / "model_parameters.txt").write_text(f".model abeam abeam_drive {model_line(parameters)}\n")
     say(f"model parameters: {model_line(parameters)}")
 
@@ -294,7 +312,7 @@ def quasi_static_pout(scale, baseband, parameters):
     gain = parameters["gain"] * abs(behaviour.band_response(
         FREQUENCY, parameters["f1"], parameters["f2"], parameters["q"], parameters["k"])[0])
     compression = behaviour.compression_gain(amplitude, parameters["expansion"], parameters["vexp"],
-                                             parameters["vsat"], parameters["knee"])
+                                             parameters["vsat"], parameters["knee"], parameters["sharpness"])
     return aclr.mean_power(gain * compression * amplitude) / (2 * power.Z0)
 
 
@@ -386,6 +404,97 @@ def run_aclr(folder, figures, parameters, osdi):
     figures["pout_aclr33_dbm"] = level
 
 
+def two_tone_powers(level, parameters, samples=1024):
+    """Power in W of one tone and of one third-order product that the fitted static model gives for a tone EMF.
+
+    The complex envelope of the input is level * sin(pi * spacing * t), so over its period
+    of 2 / spacing the tones sit on its first lines and the products on its third.
+    """
+    time = np.arange(2 * samples) / (2 * samples * TONE_SPACING / 2)
+    envelope = level * np.sin(np.pi * TONE_SPACING * time)
+    amplitude = np.abs(envelope)
+    gain = parameters["gain"] * abs(behaviour.band_response(
+        FREQUENCY, parameters["f1"], parameters["f2"], parameters["q"], parameters["k"])[0])
+    compression = behaviour.compression_gain(amplitude, parameters["expansion"], parameters["vexp"],
+                                             parameters["vsat"], parameters["knee"], parameters["sharpness"])
+    turn = behaviour.phase_shift(amplitude, *(parameters[name] for name in ("pm1", "pm2", "pm3", "pm4", "vpm")))
+    lines = np.fft.fft(gain * compression * np.exp(1j * np.radians(turn)) * envelope) / envelope.size
+    return np.abs(lines[1]) ** 2 / (2 * power.Z0), np.abs(lines[3]) ** 2 / (2 * power.Z0)
+
+
+def two_tone_drive(folder, levels, settle, window):
+    """Write twotone_drive.inc, the tone EMF of each level held for settle and window. Returns the stop time."""
+    points = [(0.0, levels[0])]
+    time = 0.0
+    for index, level in enumerate(levels):
+        if index:
+            points += [(time, levels[index - 1]), (time + 1e-12, level)]
+        time += settle + window
+    points.append((time + window, levels[-1]))
+    pairs = " ".join(f"{moment:.12e} {value:.9e}" for moment, value in points)
+    (folder / "twotone_drive.inc").write_text(
+        "* two-tone drive, equal tones at -+ half the spacing from the carrier, each of EMF v(nlevel)\n"
+        f"vlevel nlevel 0 pwl({pairs})\n"
+        f"bamp namp 0 v=2*v(nlevel)*sin(pi*{TONE_SPACING:g}*time)\n")
+    return time
+
+
+def run_twotone(folder, environment, figures, parameters, osdi):
+    lower, upper = FREQUENCY - TONE_SPACING / 2, FREQUENCY + TONE_SPACING / 2
+    window = 1 / TONE_SPACING
+    period = 1 / FREQUENCY
+
+    # Set each level's drive from the fitted static model, aiming at the transistors' P1dB less the back-off
+    levels = []
+    for backoff in TWOTONE_BACKOFFS_DB:
+        target = 1e-3 * 10 ** ((figures["p1db_transistor_dbm"] - backoff) / 10)
+        level = brentq(lambda value: np.log(2 * two_tone_powers(value, parameters)[0] / target), 1e-4, 1e2)
+        levels.append(level)
+        say(f"two tones at {backoff:g} dB below the transistors' P1dB: {10 * np.log10(level ** 2 / 400 / 1e-3):.3f} "
+            f"dBm available a tone")
+    stop = two_tone_drive(folder, levels, TWOTONE_SETTLE, window)
+    starts = [index * (TWOTONE_SETTLE + window) + TWOTONE_SETTLE for index in range(len(levels))]
+
+    # Drive the transistors and the model with the same tones
+    say(f"two tones at {lower / 1e9:g} and {upper / 1e9:g} GHz, {len(levels)} levels, each settling for "
+        f"{TWOTONE_SETTLE * 1e9:g} ns and measured over {window * 1e9:g} ns, {TWOTONE_METHOD} at "
+        f"{TWOTONE_POINTS_PER_PERIOD} points a period")
+    _, sweep = transistors(folder, environment, "twotone_transistors", stop, drive="twotone_drive.inc",
+                           points=TWOTONE_POINTS_PER_PERIOD, method=TWOTONE_METHOD)
+    _, model_sweep = behavioural(folder, osdi, parameters, "twotone_model", stop, drive="twotone_drive.inc")
+
+    # Measure the tones and products of both over each level's window
+    measured, modelled = [], []
+    drift = 0.0
+    for index, (backoff, start) in enumerate(zip(TWOTONE_BACKOFFS_DB, starts), 1):
+        one = twotone.measure(sweep["time"], sweep["vout"], start, window, lower, upper)
+        other = twotone.measure(model_sweep["time"], model_sweep["vout"], start, window, lower, upper)
+        measured.append(one)
+        modelled.append(other)
+        first = np.mean(power.resample(sweep["time"], sweep["vgb"], start, 1, FREQUENCY))
+        last = np.mean(power.resample(sweep["time"], sweep["vgb"], start + window - period, 1, FREQUENCY))
+        drift = max(drift, abs(last - first))
+        say(f"level {index}, {backoff:g} dB back-off: transistors {one.tones_dbm:.3f} dBm in both tones, IM3 "
+            f"{one.dbc('lower'):.2f} / {one.dbc('upper'):.2f} dBc; model {other.tones_dbm:.3f} dBm, IM3 "
+            f"{other.dbc('lower'):.2f} / {other.dbc('upper'):.2f} dBc")
+        achieved = figures["p1db_transistor_dbm"] - one.tones_dbm
+        if abs(achieved - backoff) > TWOTONE_AIM_DB:
+            raise BenchError(f"level {index} lies {achieved:.2f} dB below the transistors' P1dB, more than "
+                             f"{TWOTONE_AIM_DB:g} dB from the {backoff:g} dB aimed at")
+        figures[f"twotone_pavs_{index}_dbm"] = float(10 * np.log10(levels[index - 1] ** 2 / 400 / 1e-3))
+        figures[f"twotone_pout_transistor_{index}_dbm"] = one.tones_dbm
+        figures[f"twotone_pout_model_{index}_dbm"] = other.tones_dbm
+        figures[f"twotone_backoff_{index}_db"] = achieved
+        for side in twotone.SIDES:
+            figures[f"im3_{side}_transistor_{index}_dbc"] = one.dbc(side)
+            figures[f"im3_{side}_model_{index}_dbc"] = other.dbc(side)
+    figures["twotone_bias_drift_mv"] = drift * 1e3
+
+    worst, index, side = twotone.worst_difference(measured, modelled)
+    say(f"the largest difference is on the {side} product at level {index + 1}")
+    figures["im3_error_db"] = worst
+
+
 ORDER = {
     "model": ("p1db_error_db", "p1db_transistor_dbm", "p1db_model_dbm", "s21_transistor_db", "s21_model_db",
               "gain_ss_transistor_db", "psat_transistor_dbm", "psat_model_dbm", "ampm_transistor_deg",
@@ -395,12 +504,20 @@ ORDER = {
               "band_error_rms_db", "compression_fit_max_db", "ampm_fit_max_deg", "band_fit_rms_db"),
     "aclr": ("aclr_dbc", "pout_aclr33_dbm", "aclr_lower_dbc", "aclr_upper_dbc", "crest_factor_db", "aclr_pout_dbm",
              "aclr_pavs_dbm", "p1db_model_dbm", "p1db_transistor_dbm", "p1db_error_db"),
+    "twotone": ("im3_error_db",)
+    + tuple(f"{name}_{index}_{unit}" for index in range(1, len(TWOTONE_BACKOFFS_DB) + 1)
+            for name, unit in (("twotone_pavs", "dbm"), ("twotone_pout_transistor", "dbm"),
+                               ("twotone_pout_model", "dbm"), ("twotone_backoff", "db"),
+                               ("im3_lower_transistor", "dbc"), ("im3_upper_transistor", "dbc"),
+                               ("im3_lower_model", "dbc"), ("im3_upper_model", "dbc")))
+    + ("twotone_bias_drift_mv", "p1db_transistor_dbm", "p1db_error_db", "gain_error_db", "bias_tau_ns"),
 }
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(description="Fit the behavioural model to the transistors and run it.")
-    parser.add_argument("bench", choices=sorted(ORDER), help="model: P1dB against the transistors; aclr: ACLR of the model")
+    parser.add_argument("bench", choices=sorted(ORDER), help="model: P1dB against the transistors; aclr: ACLR of the "
+                        "model; twotone: third-order products of the model against the transistors")
     options = parser.parse_args(arguments)
     try:
         environment = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
@@ -414,6 +531,8 @@ def main(arguments):
         figures, parameters, osdi = fit(folder, environment)
         if options.bench == "aclr":
             run_aclr(folder, figures, parameters, osdi)
+        elif options.bench == "twotone":
+            run_twotone(folder, environment, figures, parameters, osdi)
     except (BenchError, ValueError, OSError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 abeam-drive model bench, behavioural model
 
-* The model bench fills in the @NAME@ fields. drive.inc is the transistors' staircase.
-.include drive.inc
+* The model bench fills in the @NAME@ fields. @DRIVE@ drives namp as in the transistors' run.
+.include @DRIVE@
 
 .model abeam abeam_drive @PARAMETERS@
 .option method=gear reltol=1e-4

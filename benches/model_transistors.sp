@@ -1,11 +1,12 @@
 abeam-drive model bench, transistors at calibrated bias
 
-* The model bench fills in the @NAME@ fields and writes drive.inc, the staircase of namp.
+* The model bench fills in the @NAME@ fields and writes @DRIVE@, which drives namp: the
+* staircase of the fit or the two-tone signal.
 .include @HEADER@
 .include @NETLIST@
 .include @ANALOG@
 .include @ROOT@/benches/sources.inc
-.include drive.inc
+.include @DRIVE@
 
 * drive at the fit frequency from a 50 ohm source into 50 ohm
 bsrc nsrc vss v=v(namp)*sin(2*pi*@FREQUENCY@*time)
@@ -53,8 +54,10 @@ wrdata @NAME@_s21.txt s21r s21i
 
 * run the drive staircase from the calibrated idle state
 * The tolerance is relaxed for the transient alone. At +6 dBm it moves the output by 0.013 dB
-* against reltol 1e-4 and halves the CPU time.
-option reltol=@RELTOL@
+* against reltol 1e-4 and halves the CPU time. The two-tone run integrates with trap, which
+* loses no amplitude in the tanks and so reaches the third-order products at half the
+* points that gear needs.
+option reltol=@RELTOL@ method=@METHOD@
 save v(namp) v(rfout) v(vss) v(xdut.vgb) v(xdut.xcore.vcas)
 tran @TMAX@ @TSTOP@ 0 @TMAX@
 let amp = v(namp)

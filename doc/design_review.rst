@@ -9,11 +9,12 @@ the first transistor-level circuit was built. A review of that circuit and of
 the plan for the drawn core added cases 21 to 27, cases 28 to 33 were found
 while the core was drawn and the corners were closed, cases 34 to 44 while
 the logic, the whole-circuit run and the behavioural model were built, and
-cases 45 to 54 while the expansion of the core was taken out. Every
+cases 45 to 54 while the expansion of the core was taken out, and case 55
+while the model was checked under a two-tone drive. Every
 figure names its run. Cases 1 to 20 were run on the schematic with estimated
 wire loads. From case 21 on, "extracted" means pa_core simulated through its
 merged-finger netlist with the other blocks as schematics. Only cases 40 to 44
-give figures of the behavioural model, and they say so.
+and 55 give figures of the behavioural model, and they say so.
 
 Cases and their cover
 ---------------------
@@ -545,3 +546,20 @@ Cases and their cover
      - The ACLR bench searches the model's output at which ACLR reaches
        -33 dBc, in at most eight runs, and prints it.
      - printed row pout_aclr33 at tt, ACLR bench
+   * - 55
+     - The model is fitted to settled drive steps, but the envelope
+       detector moves VG with a 10 MHz envelope. Under two tones 10 MHz
+       apart the model's third-order products missed the transistors' by
+       2.07 dB 15 dB below P1dB and by 1.89 dB 9 dB below it (extracted,
+       tt, model). The cause was the onset of the expansion, which the
+       staircase did not sample below -4 dBm, not the detector's lag.
+     - moderate
+     - Sharpness term on the expansion and a staircase step at -10 dBm:
+       0.42 dB at worst over three levels and both sides (twotone bench,
+       tt, extracted and model). The model stays quasi-static, because the
+       lag moves the products by a few tenths of a dB
+       (doc/failures/model_expansion_onset.md). The sharper onset moved the
+       model's output at -33 dBc of ACLR from 11.61 to 5.10 dBm (ACLR
+       bench, tt, model).
+     - own row model_im3 at tt, twotone bench; tests/test_twotone.py;
+       model rows at every corner

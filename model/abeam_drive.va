@@ -1,12 +1,12 @@
 // abeam-drive behavioural model
 //
-// The model is quasi-static, so it shows no bias memory. After a drive step the balun
-// centre tap, the slowest bias node, settles with a time constant of 4.8 ns at tt (4.6 to
-// 4.9 ns over the corners, model bench, extracted core). At a 10 MHz envelope it therefore
-// still lags the envelope by 17 degrees and misses its settled value by 0.29 of the kick
-// that a step gives it: about 21 mV at tt and 25 mV at ff_cold for an envelope between idle
-// and +12 dBm available, against a settled shift of 1.5 mV. The compression holds near fc,
-// where the derivative of the input is its quadrature.
+// The model is quasi-static, so it shows no bias memory. After a rise in drive the balun
+// centre tap, the slowest bias node, settles with a time constant of 2.5 to 2.9 ns over the
+// corners, and after a fall in drive with 4 to 6 ns at tt (model bench, extracted core). At
+// a 10 MHz envelope this moves the third-order products of a two-tone drive by a few tenths
+// of a dB (twotone bench, tt). The onset of the expansion has its own sharpness, which sets
+// those products well below P1dB.
+// The compression holds near fc, where the derivative of the input is its quadrature.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -24,6 +24,7 @@ module abeam_drive(rfin, rfout);
     parameter real fc = 1.9e9 from (0:inf);
     parameter real expansion = 0.0 from [0:inf);
     parameter real vexp = 0.1 from (0:inf);
+    parameter real sharpness = 1.0 from [1:inf);
     parameter real vsat = 1.0 from (0:inf);
     parameter real knee = 2.0 from [1:inf);
 
@@ -41,7 +42,7 @@ module abeam_drive(rfin, rfout);
     parameter real k = 0.3 from [0:1);
     parameter real gain = 1.0;
 
-    real x, xq, r2, expand, drive, compression, phase, core, tau1, tau2, mutual;
+    real x, xq, r2, onset, expand, drive, compression, phase, core, tau1, tau2, mutual;
 
     analog begin
         tau1 = 1.0 / (2.0 * `M_PI * f1);
@@ -58,7 +59,8 @@ module abeam_drive(rfin, rfout);
         r2 = x * x + xq * xq;
 
         // class-AB expansion, then saturation with a knee
-        expand = 1.0 + expansion * r2 / (vexp * vexp + r2);
+        onset = pow(r2 / (vexp * vexp), sharpness);
+        expand = 1.0 + expansion * onset / (1.0 + onset);
         drive = r2 * expand * expand / (vsat * vsat);
         compression = expand / pow(1.0 + pow(drive, knee), 0.5 / knee);
 

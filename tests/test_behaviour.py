@@ -13,7 +13,7 @@ from abeam import behaviour, power  # noqa: E402
 
 FREQUENCY = 1.9e9
 DRIVES = np.array([-20.0, -8.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0, 9.0, 12.0])
-SHAPE = {"expansion": 0.8, "vexp": 0.4, "vsat": 0.7, "knee": 1.6}
+SHAPE = {"expansion": 0.8, "vexp": 0.4, "vsat": 0.7, "knee": 1.6, "sharpness": 1.5}
 BAND = {"f1": 1.52e9, "f2": 1.95e9, "q": 2.2, "k": 0.3}
 
 
@@ -48,6 +48,10 @@ def test_compression_gain_limits():
     # Half the expansion at vexp, all of it far above, with saturation out of reach
     gains = behaviour.compression_gain([0.4, 40.0], 0.8, 0.4, 1e6, 2.0)
     assert gains == pytest.approx([1.4, 1.8], rel=1e-3)
+
+    # A sharper onset keeps half the expansion at vexp and takes less of it below
+    gains = behaviour.compression_gain([0.2, 0.4, 0.8], 0.8, 0.4, 1e6, 2.0, sharpness=2.0)
+    assert gains == pytest.approx([1 + 0.8 / 17, 1.4, 1 + 0.8 * 16 / 17], rel=1e-6)
 
 
 def test_band_response_against_closed_form():

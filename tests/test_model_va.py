@@ -14,7 +14,7 @@ from abeam import behaviour, power  # noqa: E402
 from abeam.wrdata import read_wrdata  # noqa: E402
 
 FREQUENCY = 1.9e9
-PARAMETERS = {"fc": FREQUENCY, "expansion": 0.9, "vexp": 0.3, "vsat": 0.5, "knee": 1.4,
+PARAMETERS = {"fc": FREQUENCY, "expansion": 0.9, "vexp": 0.3, "sharpness": 1.6, "vsat": 0.5, "knee": 1.4,
               "pm1": 3.0, "pm2": -8.0, "pm3": 6.0, "pm4": 12.0, "vpm": 1.26,
               "f1": 1.55e9, "f2": 1.95e9, "q": 2.1, "k": 0.33, "gain": 5.0}
 DRIVES = (-20.0, -6.0, 0.0, 4.0, 8.0, 12.0)
@@ -92,7 +92,7 @@ def test_compression_matches_fit_equations(simulated):
     assert len(steps) == len(DRIVES)
     band = {name: PARAMETERS[name] for name in ("f1", "f2", "q", "k")}
     linear = PARAMETERS["gain"] * abs(behaviour.band_response(FREQUENCY, **band)[0])
-    shape = {name: PARAMETERS[name] for name in ("expansion", "vexp", "vsat", "knee")}
+    shape = {name: PARAMETERS[name] for name in ("expansion", "vexp", "vsat", "knee", "sharpness")}
     expected = 20 * np.log10(linear * behaviour.compression_gain(behaviour.input_amplitude(DRIVES), **shape))
     difference = np.array([step.gain_db for step in steps]) - expected
     print(f"model_va: largest gain difference {np.max(np.abs(difference)):.4f} dB")

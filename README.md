@@ -60,7 +60,9 @@ points, because an AC analysis cannot start from a transient, and find the same 
 | Output power at −33 dBc of ACLR, model | reported | | 11.61 dBm | | stretch |
 | Core area | | | 97,091 µm² | | |
 
-The model rows are figures of the behavioural model fitted to the extracted core at each corner. The logic bench
+The model rows are figures of the behavioural model fitted to the extracted core at each corner. The model has
+since gained a sharpness term on its expansion (see Behavioural model), with which one run of the ACLR bench at tt
+gave −23.56 dBc and put the output at −33 dBc at 5.10 dBm. The logic bench
 and the flow figures, which come from RTL in Icarus and from the routed standard cells, are in the table under
 Calibration logic.
 
@@ -172,6 +174,7 @@ of the CPU time is the tests, the Python environment, the extraction, the RTL bu
 | flow, logic | 2 | 1.6 |
 | planted faults (model, transformer, logic) | 3 | 5.6 |
 | sum | | 99.1 |
+| twotone, added since, one run at tt (CPU minutes from `/usr/bin/time -v`) | 1 | 11.6 |
 
 Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos in
 `build/gmid` and redraws `doc/gmid.png`. After a `make ci`, `make plots` redraws the datasheet plots from the run
@@ -267,7 +270,7 @@ lower-Q, wider input network, with the gain it costs made up in the core.
 | whole | `benches/whole.sp`, `benches/whole_post.py`, `benches/logic_sources.inc` | the same power-up and search, then drive at 1.9 GHz in the same transient: gain at −20 dBm, Pout and PAE at +12 dBm |
 | logic | `benches/logic.sh`, `benches/cal_sar_tb.sv`, `benches/cal_sar_reset_tb.sv` | self-checking RTL bench of cal_sar in Icarus, and its reset test |
 | flow | `benches/flow.sh`, `rtl/flow/` | cal_sar through the OpenROAD flow of the sg13g2_stdcell platform: routing violations, setup and hold slack |
-| model, aclr | `benches/model.py` | fit of the behavioural model to the whole amplifier, P1dB of both; ACLR from the model |
+| model, aclr, twotone | `benches/model.py` | fit of the behavioural model to the whole amplifier, P1dB of both; ACLR from the model; third-order products of both under two tones |
 | xfmr | `benches/xfmr.sp`, `benches/xfmr_post.py` | L, Q and k of every winding, half-to-half coupling, common-mode impedance at the second harmonic, loaded network peaks, dip and loss |
 | cmkick | `benches/cmkick.sp` | common-mode ring-down after a VDDPA step |
 | dac | `benches/dac.sp` | DAC range, step error, half step, IRF copy error, supply dependence |
@@ -277,6 +280,7 @@ lower-Q, wider input network, with the gain it costs made up in the core.
 | comparator | `benches/comparator.sp` | trip error, decision time, current, Rsense drop |
 | model | `benches/model.py`, `benches/model_transistors.sp`, `benches/model_behaviour.sp` | behavioural model fitted to the whole amplifier, its P1dB, S21 and AM-PM against the transistors', bias time constant |
 | aclr | `benches/model.py`, `benches/aclr_behaviour.sp` | ACLR of the model with a multicarrier signal at 3 dB below its P1dB, crest factor, spectrum |
+| twotone | `benches/model.py`, `benches/model_transistors.sp`, `benches/model_behaviour.sp`, `abeam/twotone.py` | third-order products of the transistors and the model under two tones 10 MHz apart, tt only |
 
 A planted fault, `tests/faults/xfmr_s2_reversed.patch`, winds the output secondary S2 against the primary.
 `signoff run` applies it to a copy of the project and expects row s21_1g9 to fail.
@@ -395,7 +399,8 @@ mutual inductance M = k·√(τ1·τ2).
 
 ```
 x_q = (dx/dt) / (2π fc)                              r² = x² + x_q²
-E   = 1 + expansion · r² / (vexp² + r²)              class-AB expansion
+u   = (r² / vexp²)^sharpness
+E   = 1 + expansion · u / (1 + u)                     class-AB expansion
 G   = E / (1 + (r² E² / vsat²)^knee)^(1 / (2 knee))  saturation with a knee
 φ   = Σ pm_n · r² / ((vpm / 2^(4−n))² + r²)          AM-PM, four steps an octave apart, n = 1 to 4
 u   = G · (x cos φ + x_q sin φ)                      core output
@@ -412,8 +417,8 @@ and every fault copy simulates the model source as it stands and no build step s
 runs these steps, and exits non-zero when a simulation or a fit fails:
 
 1. An AC sweep from 0.8 to 3 GHz.
-2. One transient at 1.9 GHz from the calibrated idle state, with the drive at −20, +12, 9, 6, 3, 0 and −4 dBm
-   available in that order. The lowest step leaves the bias within 0.03 mV of idle, so it comes first and holds for
+2. One transient at 1.9 GHz from the calibrated idle state, with the drive at −20, +12, 9, 6, 3, 0, −4 and
+   −10 dBm available in that order. The lowest step leaves the bias within 0.03 mV of idle, so it comes first and holds for
    24 periods, which the input and output networks need to ring up. The step to +12 dBm holds for 30 ns, and an
    exponential fitted to one-period averages of the balun centre tap and the cascode gate after it gives each
    node's time constant (bias_tau_ns is the slower). Every later step holds for four time constants of 5.2 ns and
@@ -424,41 +429,97 @@ runs these steps, and exits non-zero when a simulation or a fit fails:
    lowest step, and the AM-PM by linear least squares.
 4. The model on the same staircase, source and load, and its AC sweep.
 
-The table gives the figures of the model bench at each corner in the clean-clone CI run of commit 94a193d.
-The rows model_gain_steps, model_ampm_steps and model_band_fit are the project's own, and hold the model to the
+The table gives the figures of one run of the model bench at each corner
+(`signoff sim signoff/abeam_drive.toml model --corner CORNER`, extracted core), with the sharpness term and the
+−10 dBm step. The model rows of the Results table come from the CI run before that change. The rows model_gain_steps, model_ampm_steps and model_band_fit are the project's own, and hold the model to the
 transistors at each drive step and across the band.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | output P1dB, transistors | | 17.87 dBm | 16.64 dBm | 15.04 dBm | 18.99 dBm |
-| output P1dB, model | ≥ 11 dBm | 18.17 dBm | 16.75 dBm | 15.18 dBm | 19.17 dBm |
-| P1dB difference | ≤ 1 dB | 0.31 dB | 0.11 dB | 0.14 dB | 0.18 dB |
+| output P1dB, model | ≥ 11 dBm | 18.04 dBm | 16.66 dBm | 15.09 dBm | 19.05 dBm |
+| P1dB difference | ≤ 1 dB | 0.17 dB | 0.02 dB | 0.05 dB | 0.07 dB |
 | S21 at 1.9 GHz, transistors and model | | 12.99 dB | 13.93 dB | 11.68 dB | 13.59 dB |
-| Psat, transistors and model | | 18.59, 18.71 dBm | 17.34, 17.61 dBm | 16.02, 16.22 dBm | 19.79, 19.87 dBm |
-| phase change up to Psat, transistors and model | | 1.55°, 1.68° | 3.73°, 4.12° | 7.30°, 7.43° | 5.29°, 4.96° |
-| gain difference, largest over the steps | ≤ 0.5 dB | 0.24 dB | 0.26 dB | 0.22 dB | 0.15 dB |
-| phase difference, largest over the steps | ≤ 2° | 0.30° | 0.33° | 0.25° | 0.52° |
+| Psat, transistors and model | | 18.59, 18.62 dBm | 17.34, 17.49 dBm | 16.02, 16.13 dBm | 19.79, 19.80 dBm |
+| phase change up to Psat, transistors and model | | 1.55°, 1.35° | 3.73°, 4.07° | 7.30°, 7.38° | 5.29°, 5.08° |
+| gain difference, largest over the steps | ≤ 0.5 dB | 0.12 dB | 0.15 dB | 0.12 dB | 0.07 dB |
+| phase difference, largest over the steps | ≤ 2° | 0.44° | 0.34° | 0.26° | 0.73° |
 | S21 difference, 1.2 to 2.4 GHz, rms | ≤ 1 dB | 0.20 dB | 0.20 dB | 0.20 dB | 0.15 dB |
 | bias time constant, centre tap | | 2.56 ns | 2.62 ns | 2.85 ns | 2.46 ns |
 | bias deviation at a 10 MHz envelope | | 16.1 mV | 15.8 mV | 24.3 mV | 17.9 mV |
 
-The four runs of the bench took 9.6 minutes of wall time in that CI run, one thread each.
+Each of these runs took 4.8 to 6.1 CPU minutes (`/usr/bin/time -v`), with up to three of them on the machine at
+once. The four runs of the bench took 9.6 minutes of wall time in the CI run of 94a193d, one step fewer each.
 
 The model is quasi-static. After a step from idle to +12 dBm the envelope detector takes the centre tap 143 to
 170 mV below idle, and the tap approaches that level with the time constant above from a first value 67 to 138 mV
 short of it, so at a 10 MHz envelope it still differs from its settled response by the deviation in the table,
-for an envelope between idle and +12 dBm. The model shows none of it (failure note 'Bias memory at a 10 MHz envelope').
+for an envelope between idle and +12 dBm. After a fall in drive the tap returns more slowly, with 4 to 6 ns at tt.
+The model shows none of it (failure note 'Bias memory at a 10 MHz envelope'), and the two-tone check below finds
+that this moves the third-order products at a 10 MHz envelope by a few tenths of a dB.
 AM-PM is in the model because the transistors turn their phase by more than 5° up to Psat at two corners
 (failure note 'Behavioural model without AM-PM'). The fitted parameters are:
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| expansion, vexp | 1.198, 0.399 V | 0.979, 0.365 V | 0.647, 0.317 V | 0.835, 0.315 V |
-| vsat, knee | 0.657 V, 1.000 | 0.530 V, 1.000 | 0.605 V, 1.000 | 0.715 V, 1.000 |
-| pm1 to pm4 (vpm 1.259 V) | 8.0, −9.7, −10.9, 29.6° | 3.0, −0.9, −7.4, 26.4° | 3.3, −0.2, 3.2, 10.3° | 14.6, −16.4, −27.4, 42.4° |
+| expansion, vexp | 0.745, 0.268 V | 0.596, 0.243 V | 0.449, 0.235 V | 0.617, 0.244 V |
+| sharpness | 1.518 | 1.699 | 1.630 | 1.436 |
+| vsat, knee | 0.666 V, 1.000 | 0.535 V, 1.000 | 0.611 V, 1.000 | 0.722 V, 1.000 |
+| pm1 to pm4 (vpm 1.259 V) | 4.6, −1.0, −21.1, 36.3° | 1.4, 3.2, −12.2, 29.6° | 1.7, 3.8, −1.5, 13.4° | 8.9, −2.0, −44.3, 53.5° |
 | f1, f2 | 1.516, 2.028 GHz | 1.539, 1.936 GHz | 1.561, 1.878 GHz | 1.495, 2.216 GHz |
 | q, k | 1.655, 0.312 | 1.410, 0.318 | 1.387, 0.344 | 1.861, 0.238 |
 | gain | 7.868 | 10.359 | 7.503 | 10.152 |
+
+### Two-tone check
+
+The envelope detector moves VG with the envelope of the drive, so a model fitted to settled steps must also be
+shown to follow the transistors under modulation. The twotone bench (`benches/model.py twotone`, at tt only) fits
+the model exactly as the model bench does. It then drives the whole amplifier (pa_core extracted, the calibrated
+bias from the same search) and the fitted model with the same two equal tones at 1.895 and 1.905 GHz, from 50 Ω
+into 50 Ω. The two tones together sit 15, 9 and 3 dB below the transistors' output P1dB, in that order in one
+transient. The drive of each level comes from the fitted model, and the bench stops when the transistors land more
+than 0.5 dB from the level aimed at. Each level settles for 20.8 ns, four of the 5.2 ns time constants that the
+staircase allows, and is then measured over one envelope period (100 ns).
+
+`abeam/twotone.py` projects the output on both tones and on the third-order products at 1.885 and 1.915 GHz. Every
+sum and difference of two of these lines is a whole multiple of 10 MHz, so they are orthogonal over the window
+although a tone makes 189.5 periods in it. Lines of even order (the envelope and the second harmonic) are not, and
+leak in at about −55 dB of their own level. Each product is given against the tone next to it. Row model_im3 takes
+the largest difference between model and transistors over the three levels and both sides, against 2 dB.
+
+| Both tones below the transistors' P1dB | Drive a tone, available | Both tones out, transistors / model | Lower product, transistors / model | Upper product, transistors / model |
+|---|---|---|---|---|
+| 14.90 dB | −13.46 dBm | 2.97 / 2.87 dBm | −35.28 / −35.42 dBc | −35.27 / −35.51 dBc |
+| 8.97 dB | −8.32 dBm | 8.90 / 8.87 dBm | −28.04 / −27.61 dBc | −28.12 / −27.70 dBc |
+| 2.93 dB | −1.88 dBm | 14.93 / 14.87 dBm | −26.71 / −26.43 dBc | −26.79 / −26.54 dBc |
+
+These figures come from one run of `signoff sim signoff/abeam_drive.toml twotone --corner tt`. The transistors are
+the extracted core (pa_core through its merged-finger netlist) with bias_gen, the detector and the comparator as
+schematics. The largest difference is 0.42 dB, on the lower product 9 dB below P1dB, and the centre tap at the end
+of each window lies within 1.5 mV of its value one envelope period earlier. Before the model's expansion got its
+sharpness term and the staircase its −10 dBm step, the model's products missed the transistors' by 2.07 dB 15 dB
+below P1dB and by 1.89 dB 9 dB below it. The transistors' products follow their own settled gain curve within a
+few tenths of a dB at this envelope, so the model stays quasi-static (failure note 'Expansion onset of the
+behavioural model').
+
+The two-tone transient of the transistors runs with trap at 48 points a carrier period. Gear damps the tanks at
+coarse steps and shifts the products, which sit on a steep slope near the top level. At the top level (then aimed
+at −1.97 dBm a tone) one development run of each setting on the same core gave:
+
+| Integration, points a period | Both tones out | Lower / upper product |
+|---|---|---|
+| gear, 32 | 14.82 dBm | −29.45 / −30.10 dBc |
+| gear, 64 | 14.88 dBm | −27.44 / −27.69 dBc |
+| gear, 128 | 14.88 dBm | −26.94 / −27.04 dBc |
+| trap, 32 | 14.89 dBm | −27.46 / −27.72 dBc |
+| trap, 48 | 14.88 dBm | −27.11 / −27.25 dBc |
+| trap, 64 | 14.88 dBm | −26.99 / −27.09 dBc |
+
+The bench's own two-tone part, run again at 64 points on the fit of the run above, moved the transistors' products
+by 0.16 dB at most (top level) and the row's figure from 0.42 to 0.44 dB. One run of the bench took 11.6 CPU
+minutes (695.8 s user from `/usr/bin/time -v`, with two model benches running beside it), of which the fit takes
+about as long as the model bench. Trap at 32 points would take about a quarter off the two-tone transient and move
+the products by 0.5 dB.
 
 ### ACLR
 
@@ -478,17 +539,23 @@ and ends the bench with an error if −33 dBc is not bracketed by then.
 
 | Figure | Limit | tt |
 |---|---|---|
-| ACLR, worse adjacent channel | ≤ −33 dBc (stretch) | −23.63 dBc (lower), −24.14 dBc (upper) |
+| ACLR, worse adjacent channel | ≤ −33 dBc (stretch) | −23.56 dBc (lower), −24.08 dBc (upper) |
 | crest factor | | 7.40 dB |
-| drive, average available | | 2.25 dBm |
-| output in the main channel | | 15.11 dBm (model P1dB 18.17 dBm) |
-| output in the main channel at −33 dBc, pout_aclr33_dbm | | 11.61 dBm (6 search runs) |
-| time of the bench | | 5.0 minutes of wall time in the CI run, one thread |
+| drive, average available | | 2.12 dBm |
+| output in the main channel | | 14.97 dBm (model P1dB 18.04 dBm) |
+| output in the main channel at −33 dBc, pout_aclr33_dbm | | 5.10 dBm (7 search runs) |
+| time of the bench | | 9.8 CPU minutes (`/usr/bin/time -v`), one thread |
 
-These figures come from the ACLR bench in the clean-clone CI run of commit 94a193d, from the model. The stretch row
-is missed, because the envelope peaks reach 4.4 dB above P1dB and the expansion that the core keeps (up to 2.2 dB)
-makes intermodulation at every drive. The envelope detector moved the output at −33 dBc from 2.13 to 11.61 dBm
-(failure note 'ACLR of the model misses −33 dBc at 3 dB below P1dB').
+These figures come from one run of the ACLR bench (`signoff sim signoff/abeam_drive.toml aclr --corner tt`), from
+the model with the sharpness term, fitted to the extracted core. In the CI run of 94a193d, before that term, the
+bench gave −23.63 dBc and 11.61 dBm. The worse adjacent channel now stays between −32.4 and −32.9 dBc from 5.4 to
+8.1 dBm in the main channel (−30.7 dBc at 12.1 dBm, −34.3 dBc at 3.6 dBm), so a small change in the shape of the
+expansion moves the −33 dBc point by several dB. The sharper onset, which holds the model's two-tone products to
+the transistors' (see Two-tone check), raised the model's products 9 dB below P1dB by about 2 dB, and with them the
+leakage at those drives. The stretch row is missed, because the envelope peaks reach 4.4 dB above P1dB and the
+expansion that the core keeps (up to 2.2 dB) makes intermodulation at every drive. The envelope detector had moved
+the output at −33 dBc from 2.13 to 11.61 dBm on the earlier model (failure note 'ACLR of the model misses −33 dBc
+at 3 dB below P1dB').
 
 The planted fault `tests/faults/xfmr_s2_resistance.patch` puts the decimal point of the output secondary S2's
 series resistance one place off (59.7 Ω for 5.97 Ω), so the output network loses several dB more. The model is
