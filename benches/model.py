@@ -75,8 +75,8 @@ TWOTONE_METHOD = "trap"
 TWOTONE_AIM_DB = 0.5
 
 # Search for the output at the stretch ACLR
-# The expansion holds the ACLR near -31 dBc from 6 to 15 dB below P1dB, so the crossing
-# lies some 14 dB below the drive of the ACLR row and the drive steps down 4 dB at a time.
+# The expansion holds the ACLR within 2.5 dB of -33 dBc from 6 to 13 dB below P1dB, so the
+# crossing lies some 10 dB below the drive of the ACLR row and the drive steps down 4 dB at a time.
 STRETCH_DBC = -33.0
 SEARCH_RUNS = 8
 SEARCH_STEP_DB = 4.0
@@ -404,11 +404,11 @@ def run_aclr(folder, figures, parameters, osdi):
     figures["pout_aclr33_dbm"] = level
 
 
-def two_tone_powers(level, parameters, samples=1024):
-    """Power in W of one tone and of one third-order product that the fitted static model gives for a tone EMF.
+def two_tone_power(level, parameters, samples=1024):
+    """Power in W of one output tone that the fitted static model gives for a tone EMF.
 
     The complex envelope of the input is level * sin(pi * spacing * t), so over its period
-    of 2 / spacing the tones sit on its first lines and the products on its third.
+    of 2 / spacing the tones sit on its first lines.
     """
     time = np.arange(2 * samples) / (2 * samples * TONE_SPACING / 2)
     envelope = level * np.sin(np.pi * TONE_SPACING * time)
@@ -419,7 +419,7 @@ def two_tone_powers(level, parameters, samples=1024):
                                              parameters["vsat"], parameters["knee"], parameters["sharpness"])
     turn = behaviour.phase_shift(amplitude, *(parameters[name] for name in ("pm1", "pm2", "pm3", "pm4", "vpm")))
     lines = np.fft.fft(gain * compression * np.exp(1j * np.radians(turn)) * envelope) / envelope.size
-    return np.abs(lines[1]) ** 2 / (2 * power.Z0), np.abs(lines[3]) ** 2 / (2 * power.Z0)
+    return np.abs(lines[1]) ** 2 / (2 * power.Z0)
 
 
 def two_tone_drive(folder, levels, settle, window):
@@ -448,7 +448,7 @@ def run_twotone(folder, environment, figures, parameters, osdi):
     levels = []
     for backoff in TWOTONE_BACKOFFS_DB:
         target = 1e-3 * 10 ** ((figures["p1db_transistor_dbm"] - backoff) / 10)
-        level = brentq(lambda value: np.log(2 * two_tone_powers(value, parameters)[0] / target), 1e-4, 1e2)
+        level = brentq(lambda value: np.log(2 * two_tone_power(value, parameters) / target), 1e-4, 1e2)
         levels.append(level)
         say(f"two tones at {backoff:g} dB below the transistors' P1dB: {10 * np.log10(level ** 2 / 400 / 1e-3):.3f} "
             f"dBm available a tone")
