@@ -2,6 +2,10 @@
 
 import numpy as np
 
+# Columns that the xfmr bench writes to xfmr.txt
+XFMR_COLUMNS = ("frequency", "zp", "zp_s1", "zp_s2", "zs1", "zs1_s2", "zs2", "zha", "zhb_ha", "zhb", "zcm",
+                "zcm_loaded", "zcm_bond", "zb1", "zb1_s", "zbs", "vout", "pin", "pout")
+
 
 def _omega(frequency):
     return 2 * np.pi * np.asarray(frequency, dtype=float)

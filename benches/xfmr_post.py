@@ -15,8 +15,6 @@ CENTRE = 1.9e9
 BAND = (1.4e9, 2.1e9)
 SECOND_HARMONIC = (2.8e9, 4.2e9)
 PEAK_SEARCH = (1.2e9, 2.4e9)
-COLUMNS = ("frequency", "zp", "zp_s1", "zp_s2", "zs1", "zs1_s2", "zs2", "zha", "zhb_ha", "zhb",
-           "zcm", "zcm_loaded", "zcm_bond", "zb1", "zb1_s", "zbs", "vout", "pin", "pout")
 WINDINGS = {"p": "zp", "s1": "zs1", "s2": "zs2", "bp": "zb1", "bs": "zbs"}
 COUPLINGS = {"p1": ("zp", "zs1", "zp_s1"), "p2": ("zp", "zs2", "zp_s2"), "12": ("zs1", "zs2", "zs1_s2"),
              "h": ("zha", "zhb", "zhb_ha"), "balun": ("zb1", "zbs", "zb1_s")}
@@ -71,7 +69,7 @@ def main(arguments):
     # Measure the windings and the network
     source = folder / "xfmr.txt"
     try:
-        data = read_wrdata(source, COLUMNS)
+        data = read_wrdata(source, winding.XFMR_COLUMNS)
         print(f"xfmr_post: {len(data['frequency'])} points in {source}")
         result = figures(data)
     except Exception as error:

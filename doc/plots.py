@@ -19,7 +19,7 @@ import skrf  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from abeam import power, sparams, stress  # noqa: E402
+from abeam import power, sparams, stress, winding  # noqa: E402
 from abeam.wrdata import read_wrdata  # noqa: E402
 from datasheet import read_values  # noqa: E402
 
@@ -125,19 +125,40 @@ def plot_gate_swing():
 
 
 def plot_band_psat():
-    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
     for corner in corners:
-        frequencies, psats = [], []
-        for tag in TAGS:
-            frequencies.append(power.frequency_from_tag(tag) / 1e9)
-            psats.append(power.figures(sweep(corner, tag)[1])["psat_dbm"])
-        axis.plot(frequencies, psats, marker="o", label=corner)
-    axis.axhline(14, color="k", lw=0.8, ls="--")
-    axis.set(xlabel="frequency (GHz)", ylabel="Psat, 3 dB compressed (dBm)",
-             title=f"Saturated output power across the band, {SOURCE}")
-    axis.grid(True, alpha=0.3)
-    axis.legend(loc="lower center", ncol=4)
+        frequencies = [power.frequency_from_tag(tag) / 1e9 for tag in TAGS]
+        figures = [power.figures(sweep(corner, tag)[1]) for tag in TAGS]
+        left.plot(frequencies, [one["psat_dbm"] for one in figures], marker="o", label=corner)
+        right.plot(frequencies, [one["pae_sat_pct"] for one in figures], marker="o", label=corner)
+    left.axhline(14, color="k", lw=0.8, ls="--")
+    right.axhline(25, color="k", lw=0.8, ls="--")
+    left.set(xlabel="frequency (GHz)", ylabel="Psat, 3 dB compressed (dBm)")
+    right.set(xlabel="frequency (GHz)", ylabel="PAE at Psat (%)")
+    for axis in (left, right):
+        axis.grid(True, alpha=0.3)
+    left.legend(loc="lower right", ncol=2)
+    figure.suptitle(f"Saturated output power and PAE across the band, {SOURCE}", fontsize=10)
     save(figure, "psat_band.png")
+
+
+def plot_common_mode():
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
+    for corner in corners:
+        data = read_wrdata(run / "xfmr" / corner / "xfmr.txt", winding.XFMR_COLUMNS)
+        frequency = np.real(data["frequency"]) / 1e9
+        shown = (frequency >= 2.5) & (frequency <= 4.5)
+        for column, style, feed in (("zcm_loaded", "-", "supply"), ("zcm_bond", "--", "bond wire")):
+            line, = left.plot(frequency[shown], np.abs(data[column][shown]), ls=style, label=f"{corner}, {feed}")
+            right.plot(frequency[shown], np.degrees(np.angle(data[column][shown])), ls=style, color=line.get_color())
+    for axis in (left, right):
+        axis.axvspan(2.8, 4.2, color="0.9", zorder=0)
+        axis.grid(True, alpha=0.3)
+    left.set(xlabel="frequency (GHz)", ylabel="|Z| common mode, one drain (ohm)")
+    right.set(xlabel="frequency (GHz)", ylabel="phase (degrees)")
+    left.legend(loc="upper left", fontsize=6, ncol=2)
+    figure.suptitle(f"Common-mode impedance at the drains, second-harmonic band shaded, {SOURCE}", fontsize=10)
+    save(figure, "common_mode.png")
 
 
 def plot_calibration_spread(values):
@@ -195,6 +216,7 @@ PLOTS = {
     "calibration_spread": lambda: plot_calibration_spread(read_values(run / "values.csv")),
     "calibration": plot_calibration_transient,
     "aclr": plot_aclr,
+    "common_mode": plot_common_mode,
 }
 
 

@@ -20,9 +20,17 @@ ss_hot and 1.4 GHz below 14 dBm.
 
 ## Fix and status
 
-The detector is sized for Psat at 1.35 V. With 4 µm a side Psat at ss_hot and 1.4 GHz held 14.1 dBm, but the
-crossing corner ss_hot with the bcs passives fell to 13.57 dBm at 1.75 GHz (`make crossings`), so the detector
-built is 2 µm a side (14.3 dBm there in probe sweeps), which leaves about 2.1 dB of expansion at tt and ff_cold. The row gain_expansion stays open after three recorded
-attempts in `doc/failures/gain_expansion/`. Meeting it needs more output from the core at 1.35 V and 1.4 GHz (a
-drain load that rises less towards the low band edge, or more headroom for the cascode), so that a stronger
-detector can be afforded there.
+The detector was first sized for Psat at 1.35 V. With 4 µm a side Psat at ss_hot and 1.4 GHz held 14.1 dBm, but
+the crossing corner ss_hot with the bcs passives fell to 13.57 dBm at 1.75 GHz (`make crossings`), so the detector
+built was 2 µm a side (14.3 dBm there in probe sweeps), which left about 2.1 dB of expansion at tt and ff_cold.
+Attempts 1 to 3 in `doc/failures/gain_expansion/` record that design.
+
+Terminating the drains' second harmonic on the chip (note 'Saturated output tilted across the band by the drains'
+second harmonic') raised Psat at the low band edge by about 1 dB, so the least Psat no longer limits the detector.
+The row psat_band_flatness does: at ss_hot the detector moves the 3 dB point at 1.4 GHz, where the drain load is
+inductive and clips first, further than at 2.1 GHz. Attempts 4 to 6 on that core (a wider detector, a pull cap
+that opens with the supply, a capacitor across the drains) found no design that holds the expansion within 1 dB
+at tt and ff_cold and the spread of Psat within 1 dB at ss_hot and ss_cold together. The detector stays at 2 µm a
+side, which keeps the flatness row with the most margin, and the row gain_expansion stays open with attempts 4
+to 6 recorded. Meeting both needs an output network searched again for a drain load whose magnitude and phase
+stay flat across the band.
