@@ -3,14 +3,16 @@
 .subckt xfmr_out DA DB VDDPA S1 SM RFOUT VSS
 
 * primary halves, DA to the centre tap and the centre tap to DB
-* The two turns of the primary lie one over the other, on TopMetal2 and TopMetal1, so the halves
-* couple by kh = 0.85 where two turns side by side reach 0.6. Each half is 0.8595 nH, which keeps
-* the whole primary at 2 x 0.8595 nH x 1.85 = 3.18 nH, and each drain sees only
-* 0.8595 nH x 0.15 = 0.13 nH in common mode, low enough to short the second harmonic from 2.8
-* to 4.2 GHz against the drain's 3.1 pF. R sets Q = 10 at 1.9 GHz for the whole primary.
-lpa DA npa 0.8595n
+* The primary's two turns lie one over the other, 20 um wide on TopMetal2 and TopMetal1, about
+* 5 um apart centre to centre. Coaxial loops of that section and about 100 um radius couple by about
+* 0.9 (geometric mean distances of 5 um within a turn and 7 um between them), where two turns side by
+* side reach 0.6. Each half is 0.8368 nH, which keeps the whole primary at
+* 2 x 0.8368 nH x 1.9 = 3.18 nH, and each drain sees only 0.8368 nH x 0.1 = 0.084 nH in common mode,
+* low enough to short the second harmonic from 2.8 to 4.2 GHz against the drain's capacitance.
+* R sets Q = 10 at 1.9 GHz for the whole primary.
+lpa DA npa 0.8368n
 rpa npa VDDPA 1.897
-lpb VDDPA npb 0.8595n
+lpb VDDPA npb 0.8368n
 rpb npb DB 1.897
 
 * secondary S1, S1 to SM, tuned by Cs1
@@ -32,11 +34,11 @@ rs2 ns2 VSS 5.97
 * The drawn core adds 1.3 pF of wiring to each drain, and kp2 = 0.70 then lost 2.13 dB at
 * 1.9 GHz at ff_cold. With the extracted core and the traps the loaded network peaks at 1.50 and
 * 1.90 GHz at tt, placed for the least loss at 1.9 GHz at ff_cold, where the peaks move up 5 %.
-kh lpa lpb 0.85
-kp1a lpa ls1 0.3049
-kp1b lpb ls1 0.3049
-kp2a lpa ls2 0.7213
-kp2b lpb ls2 0.7213
+kh lpa lpb 0.9
+kp1a lpa ls1 0.3090
+kp1b lpb ls1 0.3090
+kp2a lpa ls2 0.7310
+kp2b lpb ls2 0.7310
 
 * winding capacitance
 * The stacked turns face each other over about 10,000 um2 through 2.8 um of oxide (130 fF),

@@ -15,13 +15,14 @@ for 1.30 V of fundamental and the core saturated early.
 
 ## Fix
 
-The primary's two turns are stacked on TopMetal2 and TopMetal1 (kh = 0.85, same differential inductance and
-same couplings to S1 and S2 for the differential mode), which leaves 0.13 nH a drain in common mode, and the centre
-tap is decoupled on the chip by 40 pF of cap_cmim behind 1 ohm of rppd (`circuits/tap_decap.spice`). The xfmr
-bench gives 4.7 ohm at worst from 2.8 to 4.2 GHz with the tap on the supply and 4.0 ohm through the bond wire
-(tt, extracted core). In probe runs of the power bench on the extracted core the second harmonic at 1.4 GHz fell
-from 0.24 to 0.06 V at tt, Psat at 1.4 GHz rose from 16.82 to 18.17 dBm, and the spread of Psat over the band fell
-from 2.13 to 0.93 dB at tt and from 1.60 to 0.71 dB at ss_hot.
+The primary's two turns are stacked on TopMetal2 and TopMetal1 (kh = 0.9, same differential inductance and
+same couplings to S1 and S2 for the differential mode), which leaves 0.084 nH a drain in common mode, and the
+centre tap is decoupled on the chip by 40 pF of cap_cmim behind 1 ohm of rppd (`circuits/tap_decap.spice`). The
+xfmr bench gives 3.1 ohm at worst from 2.8 to 4.2 GHz with the tap on the supply and 4.0 ohm through the bond wire
+(tt, extracted core). In probe runs of the power bench on the extracted core with kh = 0.85 the second harmonic
+at 1.4 GHz fell from 0.24 to 0.06 V at tt, Psat at 1.4 GHz rose from 16.82 to 18.17 dBm, and the spread of Psat
+over the band fell from 2.13 to 0.93 dB at tt and from 1.60 to 0.71 dB at ss_hot. kh = 0.85 left 0.93 dB at tt and
+0.95 dB at ss_cold, so the turns are 20 µm wide for kh = 0.9, which gave 0.78 and 0.90 dB there.
 
 A differential choke between the drains was weighed first. With Q = 10 for the whole winding its series
 resistance is ωL(1 + k)/10 a half, so a choke light enough to leave the fundamental alone (8 to 16 nH across the
