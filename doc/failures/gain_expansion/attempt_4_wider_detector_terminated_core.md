@@ -1,5 +1,7 @@
 # Attempt 4: a wider detector on the core with the terminated second harmonic
 
+These probes ran on the first terminated core, whose stacked primary had kh = 0.85; the core built has kh = 0.9.
+
 With the drains' second harmonic terminated (stacked primary, centre tap decoupled on the chip) Psat at ss_hot and
 1.4 GHz rose by about 1 dB, so the detector was widened again. Probe sweeps of the power bench on the extracted
 core, the detector a schematic with its wire loads, the cap device 720 µm in 72 fingers; Psat and expansion at

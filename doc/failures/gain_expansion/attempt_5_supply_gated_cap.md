@@ -1,5 +1,7 @@
 # Attempt 5: a pull cap that opens with the supply
 
+These probes ran on the first terminated core, whose stacked primary had kh = 0.85; the core built has kh = 0.9.
+
 The cases that need the pull sit at 1.5 and 1.65 V (tt, ff_cold), those that cannot afford it at 1.35 V (ss_hot,
 ss_cold). A second 720 µm device in series with the cap device, gated from a fraction of VDD by a resistive
 divider, was meant to cut the pull at 1.35 V, where its gate sits lower and its threshold at the ss corners is

@@ -1,5 +1,7 @@
 # Attempt 6: a stiffer drain load at the low band edge
 
+These probes ran on the first terminated core, whose stacked primary had kh = 0.85; the core built has kh = 0.9.
+
 Attempt 4 traced the spread of Psat at ss_hot to the drain load at 1.4 GHz, which is inductive (38°) and higher
 than at 2.1 GHz, so the drain clips at a lower output. A capacitor across the drains makes the load less reactive
 across the band. Probe runs on the terminated core, the capacitor ideal, sparam at four corners and power at the
