@@ -9,8 +9,9 @@ the first transistor-level circuit was built. A review of that circuit and of
 the plan for the drawn core added cases 21 to 27, cases 28 to 33 were found
 while the core was drawn and the corners were closed, cases 34 to 44 while
 the logic, the whole-circuit run and the behavioural model were built, and
-cases 45 to 54 while the expansion of the core was taken out, and case 55
-while the model was checked under a two-tone drive. Every
+cases 45 to 54 while the expansion of the core was taken out, case 55
+while the model was checked under a two-tone drive, and cases 56 to 63 while
+the saturated output was held across the band. Every
 figure names its run. Cases 1 to 20 were run on the schematic with estimated
 wire loads. From case 21 on, "extracted" means pa_core simulated through its
 merged-finger netlist with the other blocks as schematics. Only cases 40 to 44
@@ -563,3 +564,91 @@ Cases and their cover
        bench, tt, model).
      - own row model_im3 at tt, twotone bench; tests/test_twotone.py;
        model rows at every corner
+   * - 56
+     - Psat rose across the band by 1.6 to 2.2 dB at every corner (CI
+       run of 462acb5: 16.82 dBm at 1.4 GHz against 18.95 dBm at 2.1 GHz
+       at tt, 14.72 against 16.32 dBm at ss_hot). Drain DA carried 0.24 V
+       of common-mode second harmonic at 1.4 GHz against 0.02 V at
+       1.9 GHz (tt, +12 dBm, extracted): trap_2f is resonant at 3.8 GHz
+       only, and the primary's halves at kh = 0.6 left 0.40 nH a drain,
+       up to 28 ohm of common mode from 2.8 to 4.2 GHz.
+     - serious
+     - Primary turns stacked on the two top metals (kh = 0.9, the same
+       transformer for the differential mode), 0.084 nH a drain in common
+       mode; centre tap decoupled on the chip by 40 pF behind 1 ohm
+       (doc/failures/psat_band_tilt.md). Spread of Psat over the band
+       @FLAT@ (CI, extracted).
+     - own row psat_band_flatness at every corner, power bench; own row
+       zcm_2f, xfmr bench; crossing record
+   * - 57
+     - A waveform alone does not show that the second harmonic sets the
+       tilt.
+     - note
+     - An ideal common-mode short at the drains (two 100 nH windings
+       coupled by 0.99999 to a node on 1 nF) added to the extracted core
+       at the plan's review raised Psat at 1.4 GHz from 16.82 to
+       18.45 dBm at tt and from 14.72 to 15.94 dBm at ss_hot, moved
+       1.9 GHz by 0.1 to 0.2 dB and left S21 within 0.03 dB. The built
+       termination reaches 18.24 dBm at 1.4 GHz at tt (@TT14@ in CI).
+     - probe at the plan's review; power bench
+   * - 58
+     - A stronger detector, which the freed headroom was to pay for,
+       spreads Psat over the band at ss_hot: 1.06 dB with 4 um a side,
+       1.22 dB with 6 um (probes on the terminated core with kh = 0.85,
+       extracted). The output at +12 dBm is the same with every
+       detector; the 1.4 GHz drain load (22.5 + j17.6 ohm against
+       27.1 + j11.3 ohm at 2.1 GHz) clips first, so a falling bias puts
+       its 3 dB point earlier.
+     - moderate
+     - Detector kept at 2 um a side. gain_expansion stays open after
+       three attempts on this core: a wider detector, a supply-gated pull
+       cap, a capacitor across the drains
+       (doc/failures/gain_expansion/attempt_4 to 6).
+     - rows gain_expansion (pending) and psat_band_flatness, power bench
+   * - 59
+     - The termination rests on whatever feeds the centre tap: with the
+       1 nH bond wire the tap rose to about 45 ohm at 4.2 GHz, Psat at
+       2.1 GHz fell to 15.62 dBm at ss_hot (crossing record of 462acb5).
+     - serious
+     - 40 pF on the chip at the tap, damped by 1 ohm so that the 0.8 GHz
+       resonance with the bond wire has a Q of about 4.5. Common mode at
+       one drain @ZCM@ (xfmr bench, CI).
+     - own row zcm_2f, both feeds, every corner; bond-wire corners of
+       the crossing record (psat_band_flatness held at all three)
+   * - 60
+     - The means listed first could not hold the termination low over
+       2.8 to 4.2 GHz: staggered traps leave about 16 ohm near 3.5 GHz,
+       a centre-tap capacitor alone leaves 29 to 50 ohm at 3.8 to
+       4.2 GHz.
+     - serious
+     - A differential choke was weighed and not built: with Q = 10 for
+       the whole winding its series resistance per half is
+       omega L (1 + k) / 10, 5 to 10 ohm for a choke light enough to
+       leave the fundamental alone. The tighter primary adds no element
+       to the differential path.
+     - xfmr bench with the core's own drain capacitance at its bias
+   * - 61
+     - The least Psat was first shown only at 1.4 GHz, not at ss_hot with
+       the bcs passives and 1.75 GHz, which set the detector last time
+       (14.32 dBm).
+     - serious
+     - That crossing now gives @BCS@ as its least Psat over the band
+       with the 2 um detector, and 14.95 dBm with 6 um in a probe
+       (crossing record, attempt 4).
+     - crossing record (make crossings), rows main and psat_band_flatness
+   * - 62
+     - A stronger detector would overrun the DAC: its idle current comes
+       from the DAC units, and 10 um a side took the search at ss_hot to
+       code 31 (probe on the terminated core).
+     - moderate
+     - The detector stays at 2 um, so the DAC units stay at 1.12 times
+       IREF/22 and the searched codes where they were (10, 17, 14 and 6);
+       the 80 calibration samples were run again in CI on the new core.
+     - rows iq_core_mismatch, dac_range_low, dac_range_high
+   * - 63
+     - A two-tone check at a spacing of the project's own choice could
+       pass a static model by construction.
+     - moderate
+     - Tones 10 MHz apart, as in case 55.
+     - own row model_im3 at tt, twotone bench
+

@@ -15,6 +15,7 @@ RFIN ──► P ║ S+ ───────────── GA ─ M1 lv ─
            ║ S− ───────────── GB ─ M3 lv ─ M4 hv ─ DB ─ P− ║ S2 ‖ Cs2 ─┘
                                          M2, M4 gates at VDD, bypassed
                                          trap_2f on DA and DB, series resonant at 3.8 GHz
+                                         primary halves stacked (kh = 0.9), centre tap decoupled by tap_decap
 IREF ─► bias_gen: mirror, 5-bit DAC + half step ─► bias replica (diode, in pa_core) ─► VG
 GA, GB ─► envelope detector (in pa_core): 2 µm lv a gate, drains on VG, pull capped by a 720 µm device on VG ─► VG
 VDD ── Rsense ── sense replica (16 slices of the core cells) ──┐
@@ -195,9 +196,10 @@ runs it before sign-off). `make extract-check` compares that netlist with Magic'
 | bias_gen | `circuits/bias_gen.spice` | IREF mirror, PMOS unit-current DAC with segmented MSBs (units at 1.12 times IREF/22, the extra feeding the detector's idle current), PMOS switches and a half-step cell, IRF copy with a regulated cascode, 2.7 pF of VG decoupling, rhigh feeds of 125 Ω to the balun centre tap and 8 kΩ to the sense replica |
 | comparator | `circuits/comparator.spice` | Rsense and Rref (ratio 22.5 of rppd units), folded-cascode input stage, second stage and output inverter |
 | balun_in | `circuits/balun_in.spice` | lumped 1:2 balun, primary 5.98 nH, secondary 12.0 nH with kh = 0.5, k = 0.75, Q = 10 at 1.9 GHz |
-| xfmr_out | `circuits/xfmr_out.spice` | lumped primary of two 0.993 nH halves with kh = 0.6, S1 0.675 nH with kp1 = 0.317 (0.75 nH with its leads), S2 5.0 nH with kp2 = 0.75, both aiding and in series, Q = 10 at 1.9 GHz, Cb |
+| xfmr_out | `circuits/xfmr_out.spice` | lumped primary of two 0.8368 nH halves stacked on the two top metals with kh = 0.9, S1 0.675 nH with kp1 = 0.317 (0.75 nH with its leads), S2 5.0 nH with kp2 = 0.75, both aiding and in series, Q = 10 at 1.9 GHz, Cb |
 | core_leads | `circuits/core_leads.spice` | 75 pH of lead from the core's Cs1 to S1, which a capacitance-only extraction does not see |
-| trap_2f | `circuits/trap_2f.spice` | lumped series trap at 3.8 GHz on each drain (2.5 nH and a 0.70 pF cap_cmim), which shorts the common mode at the second harmonic |
+| trap_2f | `circuits/trap_2f.spice` | lumped series trap at 3.8 GHz on each drain (2.5 nH and a 0.70 pF cap_cmim) |
+| tap_decap | `circuits/tap_decap.spice` | 40 pF of cap_cmim behind 1 Ω of rppd from the primary's centre tap to VSS, which holds the drains' common-mode termination on the chip |
 | cal_sar | `rtl/cal_sar.sv` | five-bit search in SystemVerilog, reset synchroniser, two-flop synchronisers on CMP and MANUAL, six cycles a bit |
 | abeam_drive | `circuits/abeam_drive.spice` | top level: the analog part, cal_sar through d_cosim with bridges at VDD/2, and the kit's buffers between the logic and the DAC and pins |
 | abeam_analog | `circuits/abeam_analog.spice` | analog part of the top level with the DAC code pins, which includes the lumped balun, transformer, leads and traps, included by the RF benches |
