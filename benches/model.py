@@ -503,21 +503,20 @@ ORDER = {
               "bias_shift_vgb_mv", "bias_shift_vcas_mv", "bias_memory_mv", "bias_window_drift_mv",
               "band_error_rms_db", "compression_fit_max_db", "ampm_fit_max_deg", "band_fit_rms_db"),
     "aclr": ("aclr_dbc", "pout_aclr33_dbm", "aclr_lower_dbc", "aclr_upper_dbc", "crest_factor_db", "aclr_pout_dbm",
-             "aclr_pavs_dbm", "p1db_model_dbm", "p1db_transistor_dbm", "p1db_error_db"),
-    "twotone": ("im3_error_db",)
+             "aclr_pavs_dbm", "p1db_model_dbm", "p1db_transistor_dbm", "p1db_error_db", "im3_error_db")
     + tuple(f"{name}_{index}_{unit}" for index in range(1, len(TWOTONE_BACKOFFS_DB) + 1)
             for name, unit in (("twotone_pavs", "dbm"), ("twotone_pout_transistor", "dbm"),
                                ("twotone_pout_model", "dbm"), ("twotone_backoff", "db"),
                                ("im3_lower_transistor", "dbc"), ("im3_upper_transistor", "dbc"),
                                ("im3_lower_model", "dbc"), ("im3_upper_model", "dbc")))
-    + ("twotone_bias_drift_mv", "p1db_transistor_dbm", "p1db_error_db", "gain_error_db", "bias_tau_ns"),
+    + ("twotone_bias_drift_mv", "gain_error_db", "bias_tau_ns"),
 }
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(description="Fit the behavioural model to the transistors and run it.")
     parser.add_argument("bench", choices=sorted(ORDER), help="model: P1dB against the transistors; aclr: ACLR of the "
-                        "model; twotone: third-order products of the model against the transistors")
+                        "model, and its third-order products under two tones against the transistors'")
     options = parser.parse_args(arguments)
     try:
         environment = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
@@ -527,11 +526,11 @@ def main(arguments):
         return 2
 
     # Fit, then run the model's own bench
+    # The two-tone check shares the ACLR bench's fit at tt, which takes as long as the check itself.
     try:
         figures, parameters, osdi = fit(folder, environment)
         if options.bench == "aclr":
             run_aclr(folder, figures, parameters, osdi)
-        elif options.bench == "twotone":
             run_twotone(folder, environment, figures, parameters, osdi)
     except (BenchError, ValueError, OSError) as error:
         print(f"error: model: {error}", file=sys.stderr)

@@ -73,8 +73,8 @@ VIA_EDGE = {1: 0.05, 2: 0.05, 3: 0.05, 4: 0.05, 5: 0.42, 6: 0.5}
 
 # Currents at the worst corner (ff_cold, 1.65 V, +12 dBm available) from the power bench on the
 # extracted core, in mA
-HALF_PEAK, HALF_MEAN, HALF_RMS = 188.0, 88.0, 126.0
-TRUNK_RMS = 177.0
+HALF_PEAK, HALF_MEAN, HALF_RMS = 213.0, 83.0, 125.0
+TRUNK_RMS = 179.0
 # The limits below hold for DC. Every path is sized by the rms current, which exceeds the mean
 # that sets electromigration and also bounds the self-heating of the RF current.
 SLICE_RMS = HALF_RMS / (COLS * ROWS - len(SENSE))
