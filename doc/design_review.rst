@@ -556,13 +556,13 @@ Cases and their cover
        staircase did not sample below -4 dBm, not the detector's lag.
      - moderate
      - Sharpness term on the expansion and a staircase step at -10 dBm:
-       0.42 dB at worst over three levels and both sides (twotone bench,
+       0.42 dB at worst over three levels and both sides (two-tone check of the ACLR bench,
        tt, extracted and model). The model stays quasi-static, because the
        lag moves the products by a few tenths of a dB
        (doc/failures/model_expansion_onset.md). The sharper onset moved the
        model's output at -33 dBc of ACLR from 11.61 to 5.10 dBm (ACLR
        bench, tt, model).
-     - own row model_im3 at tt, twotone bench; tests/test_twotone.py;
+     - own row model_im3 at tt, two-tone check of the ACLR bench; tests/test_twotone.py;
        model rows at every corner
    * - 56
      - Psat rose across the band by 1.6 to 2.2 dB at every corner (CI
@@ -577,7 +577,7 @@ Cases and their cover
        transformer for the differential mode), 0.084 nH a drain in common
        mode; centre tap decoupled on the chip by 40 pF behind 1 ohm
        (doc/failures/psat_band_tilt.md). Spread of Psat over the band
-       @FLAT@ (CI, extracted).
+       0.64 to 0.90 dB over the corners, 0.59 to 0.84 dB at the crossings, against 1.6 to 2.2 dB before (CI, extracted).
      - own row psat_band_flatness at every corner, power bench; own row
        zcm_2f, xfmr bench; crossing record
    * - 57
@@ -589,7 +589,7 @@ Cases and their cover
        at the plan's review raised Psat at 1.4 GHz from 16.82 to
        18.45 dBm at tt and from 14.72 to 15.94 dBm at ss_hot, moved
        1.9 GHz by 0.1 to 0.2 dB and left S21 within 0.03 dB. The built
-       termination reaches 18.24 dBm at 1.4 GHz at tt (@TT14@ in CI).
+       termination reaches 18.24 dBm at 1.4 GHz at tt (18.24 dBm in CI).
      - probe at the plan's review; power bench
    * - 58
      - A stronger detector, which the freed headroom was to pay for,
@@ -612,7 +612,7 @@ Cases and their cover
      - serious
      - 40 pF on the chip at the tap, damped by 1 ohm so that the 0.8 GHz
        resonance with the bond wire has a Q of about 4.5. Common mode at
-       one drain @ZCM@ (xfmr bench, CI).
+       one drain at most 3.28 ohm with the tap on the supply and 4.11 ohm through the bond wire over the four corners (xfmr bench, CI).
      - own row zcm_2f, both feeds, every corner; bond-wire corners of
        the crossing record (psat_band_flatness held at all three)
    * - 60
@@ -632,7 +632,7 @@ Cases and their cover
        the bcs passives and 1.75 GHz, which set the detector last time
        (14.32 dBm).
      - serious
-     - That crossing now gives @BCS@ as its least Psat over the band
+     - That crossing now gives 15.62 dBm as its least Psat over the band
        with the 2 um detector, and 14.95 dBm with 6 um in a probe
        (crossing record, attempt 4).
      - crossing record (make crossings), rows main and psat_band_flatness
@@ -650,5 +650,5 @@ Cases and their cover
        pass a static model by construction.
      - moderate
      - Tones 10 MHz apart, as in case 55.
-     - own row model_im3 at tt, twotone bench
+     - own row model_im3 at tt, two-tone check of the ACLR bench
 

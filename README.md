@@ -25,72 +25,84 @@ CLK, RST_N, MANUAL, CODE_IN[4:0], CMP ─► cal_sar ─► D[4:0], DH ─► DA
 
 ## Results
 
-The figures below come from `signoff run signoff/abeam_drive.toml` in the clean-clone CI run of commit 94a193d,
+The figures below come from `signoff run signoff/abeam_drive.toml` in the clean-clone CI run of commit @COMMIT@,
 which runs each bench at the four corners of the specification (tt 1.5 V 27 °C, ss_cold 1.35 V −40 °C, ss_hot
-1.35 V 105 °C, ff_cold 1.65 V −40 °C). In that run pa_core is simulated through the merged-finger netlist of its
-drawn layout (see Drawn core), and bias_gen, the envelope detector and the comparator are schematics, so signoff
-words every row "on the schematic". The schematic column is one `signoff sim signoff/abeam_drive.toml BENCH
---corner tt --schematic` run of sparam, power and calibration on the same circuit, with pa_core as a schematic
-(without wire loads, which the core lost when it was drawn). In the calibration and whole benches cal_sar itself
-sets the code, through d_cosim. The RF benches run the same five-bit search with the half step over operating
-points, because an AC analysis cannot start from a transient, and find the same code at every corner.
+1.35 V 105 °C, ff_cold 1.65 V −40 °C). In that run pa_core, with the envelope detector inside it, is simulated
+through the merged-finger netlist of its drawn layout (see Drawn core), and bias_gen and the comparator are
+schematics, so signoff words every row "on the schematic". The schematic column is one `signoff sim
+signoff/abeam_drive.toml BENCH --corner tt --schematic` run of sparam, power and calibration on the same circuit,
+with pa_core as a schematic (without wire loads, which the core lost when it was drawn). In the calibration and
+whole benches cal_sar itself sets the code, through d_cosim. The RF benches run the same five-bit search with the
+half step over operating points, because an AC analysis cannot start from a transient, and find the same code at
+every corner.
 
 | Figure | Limit | Schematic, tt | Extracted core, tt | Extracted core, worst corner | Status |
 |---|---|---|---|---|---|
-| S21 at 1.9 GHz | ≥ 10 dB | 13.10 dB | 12.98 dB | 11.68 dB (ss_hot) | met |
-| S21 drop, 1.4 to 2.1 GHz | ≤ 3 dB | 0.92 dB | 1.84 dB | 2.04 dB (ss_cold) | met |
-| K, 0.1 to 6 GHz | > 1 | 2.61 | 2.40 | 2.06 (ff_cold) | met |
-| B1, 0.1 to 6 GHz | > 0 | 0.231 | 0.212 | 0.188 (ss_cold) | met |
-| S11, highest from 1.4 to 2.1 GHz | ≤ −10 dB (own row) | −3.23 dB | −3.54 dB | −3.45 dB (ss_hot) | stretch, missed |
-| Output P1dB at 1.9 GHz | ≥ 11 dBm | 17.38 dBm | 18.15 dBm | 15.45 dBm (ss_hot) | met |
-| Psat at 1.9 GHz | ≥ 14 dBm | 18.09 dBm | 18.64 dBm | 16.25 dBm (ss_hot) | met |
-| Least Psat at 1.4, 1.75, 1.9, 2.1 GHz | ≥ 14 dBm | 16.84 dBm | 16.82 dBm | 14.72 dBm (ss_hot) | met |
-| PAE at Psat, 1.9 GHz | ≥ 25 % | 35.0 % | 35.0 % | 28.1 % (ss_hot) | met |
-| Gain expansion, largest at 1.4, 1.75, 1.9, 2.1 GHz | ≤ 1 dB (own row) | 1.74 dB | 2.09 dB | 2.18 dB (ff_cold) | open, three attempts |
-| Core current after calibration | 16.2 to 19.8 mA | 18.50 mA | 18.50 mA | 17.65 to 19.03 mA (80 mismatch samples) | met |
+| S21 at 1.9 GHz | ≥ 10 dB | 13.15 dB | 13.02 dB | 11.71 dB (ss_hot) | met |
+| S21 drop, 1.4 to 2.1 GHz | ≤ 3 dB | 0.95 dB | 1.82 dB | 2.01 dB (ss_cold) | met |
+| K, 0.1 to 6 GHz | > 1 | 2.59 | 2.38 | 2.05 (ff_cold) | met |
+| B1, 0.1 to 6 GHz | > 0 | 0.239 | 0.224 | 0.200 (ss_cold) | met |
+| S11, highest from 1.4 to 2.1 GHz | ≤ −10 dB (own row) | −3.20 dB | −3.50 dB | −3.42 dB (ss_hot) | stretch, missed |
+| Output P1dB at 1.9 GHz | ≥ 11 dBm | 17.66 dBm | 18.22 dBm | 15.49 dBm (ss_hot) | met |
+| Psat at 1.9 GHz | ≥ 14 dBm | 18.32 dBm | 18.70 dBm | 16.31 dBm (ss_hot) | met |
+| Least Psat at 1.4, 1.75, 1.9, 2.1 GHz | ≥ 14 dBm | 17.91 dBm | 18.23 dBm | 15.76 dBm (ss_hot) | met |
+| Psat, highest less lowest of 1.4, 1.75, 1.9, 2.1 GHz | ≤ 1 dB (own row) | 0.99 dB | 0.78 dB | 0.90 dB (ss_cold) | met |
+| PAE at Psat, 1.9 GHz | ≥ 25 % | 36.5 % | 35.3 % | 28.4 % (ss_hot) | met |
+| Gain expansion, largest at 1.4, 1.75, 1.9, 2.1 GHz | ≤ 1 dB (own row) | 2.03 dB | 2.11 dB | 2.56 dB (ff_cold) | open, three attempts |
+| Common mode at one drain, 2.8 to 4.2 GHz, supply or bond-wire feed | ≤ 8 Ω (own row) | | 3.97 Ω | 4.11 Ω (ss_cold) | met |
+| Core current after calibration | 16.2 to 19.8 mA | 18.50 mA | 18.50 mA | 17.72 to 18.96 mA (80 mismatch samples) | met |
 | Total quiescent current | ≤ 40 mA | 21.78 mA | 21.78 mA | | met |
-| Core current at code 16, before trim | reported | 21.92 mA | 21.92 mA | 17.47 to 25.46 mA (80 samples) | stretch |
+| Core current at code 16, before trim | reported | 21.92 mA | 21.92 mA | 16.92 to 25.51 mA (80 samples) | stretch |
 | Clock cycles from reset release to DONE | ≤ 40 | | 33.8 | 33.8 (84 runs) | met |
-| Gain at 1.9 GHz, −20 dBm, after cal_sar in the same transient | ≥ 10 dB (own row) | | 12.99 dB | 11.73 dB (ss_hot) | met |
-| Pout at 1.9 GHz, +12 dBm, after cal_sar in the same transient | ≥ 14 dBm (own row) | | 19.11 dBm | 16.95 dBm (ss_hot) | met |
-| Winding Q at 1.9 GHz | 9.5 to 10.5 | | 9.63 to 10.09 | | met |
-| 3 dB band 1.0 to 2.3 GHz | ≤ 3 dB drop | 6.69 dB | 6.52 dB | 6.88 dB (ff_cold) | stretch, missed |
-| Model against transistors, output P1dB at 1.9 GHz | ≤ 1 dB | | 0.31 dB | 0.31 dB (tt) | met |
-| Model output P1dB at 1.9 GHz | ≥ 11 dBm (own row) | | 18.17 dBm | 15.18 dBm (ss_hot) | met |
-| ACLR, 10 MHz multicarrier, 3 dB below P1dB, model | ≤ −33 dBc | | −23.63 dBc | | stretch, missed |
-| Output power at −33 dBc of ACLR, model | reported | | 11.61 dBm | | stretch |
+| Gain at 1.9 GHz, −20 dBm, after cal_sar in the same transient | ≥ 10 dB (own row) | | 13.03 dB | 11.77 dB (ss_hot) | met |
+| Pout at 1.9 GHz, +12 dBm, after cal_sar in the same transient | ≥ 14 dBm (own row) | | 19.11 dBm | 16.98 dBm (ss_hot) | met |
+| Winding Q at 1.9 GHz | 9.5 to 10.5 | | 9.67 to 10.01 | | met |
+| 3 dB band 1.0 to 2.3 GHz | ≤ 3 dB drop | 6.72 dB | 6.51 dB | 6.89 dB (ff_cold) | stretch, missed |
+| Model against transistors, output P1dB at 1.9 GHz | ≤ 1 dB | | 0.16 dB | 0.16 dB (tt) | met |
+| Model output P1dB at 1.9 GHz | ≥ 11 dBm (own row) | | 18.11 dBm | 15.13 dBm (ss_hot) | met |
+| Model against transistors, third-order products under two tones 10 MHz apart | ≤ 2 dB (own row) | | 0.28 dB | | met |
+| ACLR, 10 MHz multicarrier, 3 dB below P1dB, model | ≤ −33 dBc | | −23.52 dBc | | stretch, missed |
+| Output power at −33 dBc of ACLR, model | reported | | 5.03 dBm | | stretch |
 | Core area | | | 97,091 µm² | | |
 
-The model rows are figures of the behavioural model fitted to the extracted core at each corner. The model has
-since gained a sharpness term on its expansion (see Behavioural model), with which one run of the ACLR bench at tt
-gave −23.56 dBc and put the output at −33 dBc at 5.10 dBm. The logic bench
+The model rows are figures of the behavioural model fitted to the extracted core at each corner. The logic bench
 and the flow figures, which come from RTL in Icarus and from the routed standard cells, are in the table under
 Calibration logic.
 
+The margins of the power rows at the worst corner are 1.76 dB on the least Psat over the band (ss_hot, against
+0.72 dB before the drains' second harmonic was terminated), 2.31 dB on Psat at 1.9 GHz, 4.49 dB on P1dB and
+3.4 points on PAE, and the flatness row holds with 0.10 dB to spare at ss_cold.
+On the schematic core the flatness at tt is 0.99 dB (17.91 dBm at 1.4 GHz against 18.90 dBm at 2.1 GHz, one
+`signoff sim signoff/abeam_drive.toml power --corner tt --schematic` run): its drains carry about 1.9 pF each
+against the 3.1 pF of the extracted core, which the output network and the common-mode termination are tuned to
+absorb. The row is judged on the extracted core, the one that is built.
+
 The project adds its own rows for the budgets that these rest on, all met at every corner on the extracted core:
-output network loss (1.83 dB at 1.9 GHz and 2.37 dB at worst in band), common-mode ring-down after a supply kick
+output network loss (1.93 dB at 1.9 GHz and 2.37 dB at worst in band), common-mode ring-down after a supply kick
 (0.05 % of the first peak at worst), comparator decision time (45 ns against 200 ns) and current (79 µA), the DAC
 range, step error (0.037 LSB over 20 mismatch samples) and monotonicity, the centre-tap and sense-gate settling
 after a full-scale code step (29 and 71 ns against 150 ns), the cascode gate's recovery after a drive step from +8
-to −20 dBm (0.24 mV against 1 mV), the centre tap's deviation after that step from its own level at −20 dBm
-(0.84 mV at worst against 1 mV), and the gain of the lowest drive step against S21 (0.09 dB against 0.2 dB). The
+to −20 dBm (0.23 mV against 1 mV), the centre tap's deviation after that step from its own level at −20 dBm
+(0.80 mV at worst against 1 mV), and the gain of the lowest drive step against S21 (0.09 dB against 0.2 dB). The
 searched code is 10 at tt, 17 at ss_cold, 14 at ss_hot and 6 at ff_cold. What is not met yet, and every part not
 built yet, is listed in `signoff/pending` with its figure and reason: the gain expansion, the two lv gate rows, and
-the centre tap's recovery against idle at ss_hot (1.14 mV against 1 mV, 0.83 to 0.96 mV at the other corners),
-which the envelope detector holds 0.30 to 0.38 mV below idle at −20 dBm by design.
+the centre tap's recovery against idle at ss_hot (1.11 mV against 1 mV, 0.79 to 0.92 mV at the other corners),
+which the envelope detector holds 0.30 to 0.39 mV below idle at −20 dBm by design.
 
 Each drive sweep starts from the calibrated idle state in its own transient, with 14 periods at −20 dBm
 available, followed by 2 dB steps from −6 to +12 dBm, seven periods each. P1dB and Psat are judged against the
 gain of the lowest step. The maximum input power is +12 dBm available, the top of the sweep, the least drive on
 its grid at which every corner and frequency is compressed 3 dB: the latest case is ff_cold at 2.1 GHz, at
-+10.59 dBm. The earliest is ss_cold at 1.4 GHz, at +4.35 dBm, so across the corners the 3-dB drive spreads over
-6.2 dB, and within one corner over 3.1 to 4.0 dB.
++10.61 dBm. The earliest is ss_cold at 1.75 GHz, at +5.66 dBm (+4.35 dBm at 1.4 GHz before the termination), so
+across the corners the 3-dB drive spreads over 4.9 dB, and within one corner over 1.8 to 2.8 dB.
 
 | Figure at 1.4 / 1.75 / 1.9 / 2.1 GHz | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| gain expansion (dB) | 1.87 / 1.64 / 1.80 / 2.09 | 1.09 / 1.12 / 1.08 / 1.37 | 0.98 / 1.09 / 1.02 / 1.24 | 2.17 / 1.24 / 1.76 / 2.06 |
-| drive at 3 dB of compression (dBm available) | 6.82 / 7.64 / 8.66 / 10.25 | 4.35 / 5.50 / 6.62 / 8.34 | 5.85 / 6.58 / 7.59 / 9.14 | 7.53 / 7.81 / 9.13 / 10.59 |
-| Psat (dBm) | 16.82 / 17.72 / 18.64 / 18.95 | 15.55 / 16.97 / 17.52 / 17.72 | 14.72 / 15.76 / 16.25 / 16.32 | 18.18 / 18.52 / 19.75 / 20.21 |
+| gain expansion (dB) | 2.11 / 1.96 / 1.81 / 2.11 | 1.27 / 1.19 / 1.08 / 1.44 | 1.09 / 1.13 / 1.02 / 1.29 | 2.56 / 2.15 / 1.85 / 2.05 |
+| drive at 3 dB of compression (dBm available) | 8.22 / 8.10 / 8.68 / 10.28 | 5.78 / 5.66 / 6.68 / 8.46 | 6.88 / 6.70 / 7.62 / 9.18 | 8.89 / 8.77 / 9.10 / 10.61 |
+| Psat (dBm) | 18.24 / 18.23 / 18.70 / 19.01 | 16.98 / 17.17 / 17.62 / 17.89 | 15.76 / 15.91 / 16.31 / 16.40 | 19.56 / 19.52 / 19.78 / 20.28 |
+| PAE at Psat (%) | 36.6 / 34.9 / 35.3 / 30.2 | 36.4 / 37.4 / 36.2 / 31.3 | 29.0 / 29.4 / 28.4 / 23.7 | 38.8 / 35.8 / 36.0 / 31.5 |
+| Psat, highest less lowest (dB) | 0.78 | 0.90 | 0.64 | 0.75 |
 
 The next table gives the device stress over the top step (the worst of both halves and the four frequencies) and
 the drain current of each half at the DA and DB ports at 1.9 GHz, on the extracted core. The limits are the kit's
@@ -98,29 +110,36 @@ safe operating area.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| hv VDS peak | ≤ 3.0 V | 2.29 V | 2.15 V | 1.83 V | 2.56 V |
-| hv VDG peak | ≤ 3.0 V | 1.66 V | 1.45 V | 1.16 V | 2.02 V |
-| hv VGS peak | ≤ 3.0 V | 1.44 V | 1.31 V | 1.29 V | 1.58 V |
-| lv VGS peak | ≤ 1.6 V | 2.24 V | 2.41 V | 2.28 V | 2.17 V |
-| lv VGD peak | ≤ 1.6 V | 2.37 V | 2.36 V | 2.23 V | 2.53 V |
-| lv VDS peak | ≤ 1.6 V | 0.96 V | 0.74 V | 0.77 V | 1.21 V |
-| drain current a half, peak, mean, rms | reported | 162, 71, 103 mA | 150, 64, 93 mA | 134, 55, 80 mA | 184, 83, 120 mA |
-| drain current of both halves, rms | reported | 142 mA | 129 mA | 111 mA | 165 mA |
+| hv VDS peak | ≤ 3.0 V | 2.30 V | 2.06 V | 1.78 V | 2.76 V |
+| hv VDG peak | ≤ 3.0 V | 1.60 V | 1.28 V | 1.07 V | 2.13 V |
+| hv VGS peak | ≤ 3.0 V | 1.44 V | 1.31 V | 1.29 V | 1.60 V |
+| lv VGS peak | ≤ 1.6 V | 2.25 V | 2.42 V | 2.29 V | 2.18 V |
+| lv VGD peak | ≤ 1.6 V | 2.36 V | 2.37 V | 2.23 V | 2.52 V |
+| lv VDS peak | ≤ 1.6 V | 0.93 V | 0.73 V | 0.76 V | 1.13 V |
+| drain current a half, peak, mean, rms | reported | 183, 71, 105 mA | 165, 64, 94 mA | 141, 56, 80 mA | 213, 83, 124 mA |
+| drain current of both halves, rms | reported | 149 mA | 132 mA | 113 mA | 178 mA |
 
-The thin-oxide gate exceeds the kit's 1.6 V at every corner, because past its own compression point each case is
-driven up to 7.7 dB further to reach the maximum input power. Three attempts on the linear core (the falling bias,
-a substrate diode on each gate, those diodes with the cascode gates held at 1.3 V) are recorded in
+With the second harmonic shorted the drains swing with less peaking, so the hv VDS rises by 0.2 V at ff_cold
+(2.76 V against the kit's 3.0 V) and each half's peak current by 20 to 30 mA, while the rms current that sizes the
+straps (124 mA a half and 178 mA in the source trunk at ff_cold) stays far inside what they carry (416 mA for each
+drain tab and 320 mA for the TopMetal2 trunk). The thin-oxide gate exceeds the kit's 1.6 V at
+every corner, because past its own compression point each case is driven up to 6.3 dB further to reach the
+maximum input power (7.7 dB before the termination). Three attempts on the linear core (the falling bias, a
+substrate diode on each gate, those diodes with the cascode gates held at 1.3 V) are recorded in
 `doc/failures/lv_gate_stress.md` after the three on the earlier core, and none holds both the stress and the Psat
 rows, so both lv rows stand as out of reach in `signoff/pending`.
 
 Before the corners were counted as closed, every bench was also run at the corners that the specification's
 ranges allow but its four corners do not cross: fast and hot at 1.35 V, slow and cold at 1.65 V, the passives
 against the transistors both ways, and the amplifier fed through bond wires (VDDPA through 1 nH and 0.1 Ω, VDD
-through 1 nH, VSS through 0.25 nH). `make crossings` runs them outside CI and writes `doc/crossings.md`.
-Every locked row held there, the least Psat over the band being 14.32 dBm at ss_hot with the bcs passives
-(1.75 GHz). The rows that stay open missed there too: the gain expansion (up to 2.35 dB, ff_cold with the wcs
-passives), the two lv gate rows (up to 2.64 V), and the centre tap's recovery against idle (1.36 mV at ff_cold
-with the wcs passives), whose deviation from its own level at −20 dBm held (0.97 mV at worst).
+through 1 nH, VSS through 0.25 nH). `make crossings` runs them outside CI and writes `doc/crossings.md`, last run
+on commit 8b3d3ad, whose circuits are those of the CI run above. Every locked row held there, the least Psat over
+the band being 15.62 dBm at ss_hot with the bcs passives (14.32 dBm before the termination), and the flatness row
+held at every crossing: 0.71, 0.59 and 0.73 dB at tt, ss_hot and ff_cold through bond wires, 0.84 dB at worst
+elsewhere (ss_hot with the bcs passives). The rows that stay open missed there too: the gain expansion (up to
+2.53 dB, ff_cold through bond wires), the two lv gate rows (up to 2.59 V), and the centre tap's recovery against
+idle (1.29 mV at ff_cold with the wcs passives), whose deviation from its own level at −20 dBm held (0.90 mV at
+worst).
 
 ![S21 and S11 at each corner](doc/sparam.png)
 
@@ -230,20 +249,61 @@ that Psat needs. The pull settles with the centre tap's time constant of 2.5 to 
 at a 10 MHz envelope. The DAC supplies the detector's idle current, an eighth of the replica's, so the searched
 codes stay where they were.
 
-The detector's width is set by one case. At 1.35 V and 1.4 GHz the core compresses first and expands least
-(1.37 dB at ss_hot without the detector), and what it has of Psat includes that expansion: without it the core
-reaches only about 14 dBm at 3 dB of compression there. In probe sweeps of the extracted core a detector of 10 µm
-a side held the expansion within 0.62 dB at every corner and frequency but put Psat at ss_hot and 1.4 GHz at
-13.74 dBm, against the 14 dBm of the row main, and 4 µm, which keeps 14.1 dBm there, still took the crossing
-corner ss_hot with the bcs passives to 13.57 dBm at 1.75 GHz (`make crossings`). The detector built, 2 µm a side,
-keeps 14.32 dBm at that crossing and leaves 2.09 dB of expansion at tt and 2.18 dB at ff_cold (CI run) against
-2.7 to 3.0 dB without it, so the row gain_expansion stays open with three attempts recorded in `doc/failures/gain_expansion/`.
+The detector's width was first set by the least Psat at 1.35 V. In probe sweeps of the core of the previous
+design a detector of 10 µm a side held the expansion within 0.62 dB at every corner and frequency but put Psat at
+ss_hot and 1.4 GHz at 13.74 dBm, and 4 µm took the crossing corner ss_hot with the bcs passives to 13.57 dBm at
+1.75 GHz, so 2 µm was built. Once the drains' second harmonic was terminated (see Saturated output across the band)
+Psat at the low band edge rose by about 1 dB and every width tried kept the least Psat above 14 dBm, the bcs
+crossing included (14.95 dBm with 6 µm). The width is now set by the flatness row: at ss_hot the output at +12 dBm
+is the same with every detector, but the 1.4 GHz drain load is inductive (22.5 + j17.6 Ω against 27.1 + j11.3 Ω at
+2.1 GHz, xfmr bench at tt) and clips first, so a bias that falls with the drive puts the 3 dB point there earlier.
+With 4 µm the spread of Psat at ss_hot was 1.06 dB and with 6 µm 1.22 dB, while tt and ff_cold needed 6 µm to
+come near 1 dB of expansion. The detector stays at 2 µm a side, which leaves 2.11 dB of expansion at tt and
+2.56 dB at ff_cold (CI run), and the row gain_expansion stays open with three attempts on the terminated core
+recorded in `doc/failures/gain_expansion/` (a wider detector, a pull cap that opens with the supply, a capacitor
+across the drains).
 
-The maximum input power is the least drive at which every corner and band frequency is compressed 3 dB. With the
-detector the latest case is ff_cold at 2.1 GHz near +10.6 dBm, so the sweep still ends at +12 dBm, and the power
-bench prints the 3-dB drive of every frequency, their spread and the overdrive of the earliest case. The spread
-stays near 6 dB (+4.35 to +10.59 dBm in the CI run), because Psat and the small-signal gain both fall towards
-1.4 GHz and with the supply, so the thin-oxide gate still swings past the kit's 1.6 V at the maximum input power (see Results).
+The maximum input power is the least drive at which every corner and band frequency is compressed 3 dB. The
+latest case is ff_cold at 2.1 GHz near +10.6 dBm, so the sweep still ends at +12 dBm, and the power bench prints
+the 3-dB drive of every frequency, their spread and the overdrive of the earliest case. With the low band edge
+compressing later the spread fell from 6.2 to 4.9 dB (+5.66 to +10.61 dBm in the CI run), because Psat and the
+small-signal gain still fall with the supply, so the thin-oxide gate still swings past the kit's 1.6 V at the
+maximum input power (see Results).
+
+### Saturated output across the band
+
+Psat depends on how every harmonic of the drain current is terminated, and the second harmonic is common mode.
+With one trap resonant at 3.8 GHz and the primary's halves side by side (kh = 0.6, 0.40 nH a drain in common mode)
+each drain saw up to 28 Ω of common mode between 2.8 and 4.2 GHz, so below about 1.8 GHz the second harmonic found
+no low path, the drains peaked higher for the same fundamental and Psat rose across the band by 1.6 to 2.2 dB at
+every corner (CI run of 462acb5). The primary's two turns now lie one over the other on TopMetal2 and TopMetal1,
+20 µm wide, which couples the halves by kh = 0.9. The halves are rescaled to 0.8368 nH and their couplings to S1
+and S2 by sqrt((1 + kh)/2), so the differential mode sees the same transformer and S21 moved by less than 0.05 dB,
+while each drain sees 0.084 nH in common mode. Because the centre tap also sits in that path, it is decoupled on
+the chip by 40 pF of cap_cmim (`circuits/tap_decap.spice`), damped by 1 Ω of rppd so that its resonance with a
+1 nH bond wire near 0.8 GHz has a Q of about 4.5. A differential choke between the drains was weighed and not
+built (failure note 'Saturated output tilted across the band by the drains' second harmonic').
+
+The xfmr bench drives both drains of the whole output network alike, with a copy of the extracted core at a fixed
+bias for the drain capacitance, the traps and the decoupling, once with the centre tap on the supply and once fed
+through 1 nH and 0.1 Ω, and prints the largest common-mode impedance at one drain from 2.8 to 4.2 GHz with its
+phase. Own row zcm_2f holds the larger of the two within 8 Ω at every corner.
+
+| Common mode at one drain, 2.8 to 4.2 GHz, largest | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| centre tap on the supply | 3.13 Ω at +21°, 3.50 GHz | 3.01 Ω at +20°, 3.33 GHz | 3.01 Ω at +20°, 3.33 GHz | 3.28 Ω at +21°, 3.71 GHz |
+| centre tap through the bond wire | 3.97 Ω at -33°, 2.80 GHz | 4.11 Ω at +5°, 4.20 GHz | 4.07 Ω at +5°, 4.20 GHz | 4.01 Ω at -37°, 2.80 GHz |
+
+![Common-mode impedance at the drains](doc/common_mode.png)
+
+In the power bench at tt and +12 dBm the second harmonic on drain DA at 1.4 GHz fell from 0.24 to 0.06 V, and
+Psat at 1.4 GHz rose from 16.82 to 18.24 dBm (18.45 dBm with an ideal common-mode short at the review), which
+leaves the spread of Psat over the band at 0.64 to 0.90 dB over the corners (own row psat_band_flatness, CI run)
+and 0.59 to 0.84 dB at the crossings (`make crossings`). What is left is the drain load and the network's mid-band
+dip: at ss_hot the output at +12 dBm differs by only 0.17 dB between 1.4 and 2.1 GHz, but the 1.4 GHz load is
+more reactive and its gain falls earlier.
+
+![Saturated output power and PAE across the band](doc/psat_band.png)
 
 ### Input match
 
@@ -271,7 +331,7 @@ lower-Q, wider input network, with the gain it costs made up in the core.
 | whole | `benches/whole.sp`, `benches/whole_post.py`, `benches/logic_sources.inc` | the same power-up and search, then drive at 1.9 GHz in the same transient: gain at −20 dBm, Pout and PAE at +12 dBm |
 | logic | `benches/logic.sh`, `benches/cal_sar_tb.sv`, `benches/cal_sar_reset_tb.sv` | self-checking RTL bench of cal_sar in Icarus, and its reset test |
 | flow | `benches/flow.sh`, `rtl/flow/` | cal_sar through the OpenROAD flow of the sg13g2_stdcell platform: routing violations, setup and hold slack |
-| model, aclr, twotone | `benches/model.py` | fit of the behavioural model to the whole amplifier, P1dB of both; ACLR from the model; third-order products of both under two tones |
+| model, aclr | `benches/model.py` | fit of the behavioural model to the whole amplifier, P1dB of both; ACLR from the model and third-order products of both under two tones |
 | xfmr | `benches/xfmr.sp`, `benches/xfmr_post.py` | L, Q and k of every winding, half-to-half coupling, common-mode impedance at the second harmonic, loaded network peaks, dip and loss |
 | cmkick | `benches/cmkick.sp` | common-mode ring-down after a VDDPA step |
 | dac | `benches/dac.sp` | DAC range, step error, half step, IRF copy error, supply dependence |
@@ -280,8 +340,7 @@ lower-Q, wider input network, with the gain it costs made up in the core.
 | core | `benches/core_gm.sp` | transconductance and drain capacitance of each half at 9 mA, pa_core alone (`signoff/pa_core.toml`) |
 | comparator | `benches/comparator.sp` | trip error, decision time, current, Rsense drop |
 | model | `benches/model.py`, `benches/model_transistors.sp`, `benches/model_behaviour.sp` | behavioural model fitted to the whole amplifier, its P1dB, S21 and AM-PM against the transistors', bias time constant |
-| aclr | `benches/model.py`, `benches/aclr_behaviour.sp` | ACLR of the model with a multicarrier signal at 3 dB below its P1dB, crest factor, spectrum |
-| twotone | `benches/model.py`, `benches/model_transistors.sp`, `benches/model_behaviour.sp`, `abeam/twotone.py` | third-order products of the transistors and the model under two tones 10 MHz apart, tt only |
+| aclr | `benches/model.py`, `benches/aclr_behaviour.sp`, `benches/model_transistors.sp`, `abeam/twotone.py` | ACLR of the model with a multicarrier signal at 3 dB below its P1dB, crest factor, spectrum; third-order products of the transistors and the model under two tones 10 MHz apart, tt only |
 
 A planted fault, `tests/faults/xfmr_s2_reversed.patch`, winds the output secondary S2 against the primary.
 `signoff run` applies it to a copy of the project and expects row s21_1g9 to fail.
@@ -335,7 +394,8 @@ the DAC's full-scale current, which is all the DC current that VG can give the d
 ![Layout of pa_core](doc/layout.png)
 
 The straps are sized by the rms current of the power bench at its worst corner (ff_cold at +12 dBm, on the
-extracted core: 126 mA a half and 177 mA in the source trunk, with 188 mA peak and 88 mA mean a half) against the
+extracted core: 124 mA a half and 178 mA in the source trunk, with 213 mA peak and 83 mA mean a half, checked at
+125 and 179 mA) against the
 current densities of the SG13G2 Process Specification (section 2.15), which hold for DC. The rms exceeds the mean
 that sets electromigration and bounds the self-heating. The script asserts every cut count and width on the path
 from a finger to a port, and prints the resistances from the sheet resistances of section 2.13. The tuning
@@ -466,27 +526,25 @@ runs these steps, and exits non-zero when a simulation or a fit fails:
    lowest step, and the AM-PM by linear least squares.
 4. The model on the same staircase, source and load, and its AC sweep.
 
-The table gives the figures of one run of the model bench at each corner
-(`signoff sim signoff/abeam_drive.toml model --corner CORNER`, extracted core), with the sharpness term and the
-−10 dBm step. The model rows of the Results table come from the CI run before that change. The rows model_gain_steps, model_ampm_steps and model_band_fit are the project's own, and hold the model to the
-transistors at each drive step and across the band.
+The table gives the figures of the model bench at each corner in the clean-clone CI run of commit @COMMIT@
+(extracted core). The rows model_gain_steps, model_ampm_steps and model_band_fit are the project's own, and hold
+the model to the transistors at each drive step and across the band.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| output P1dB, transistors | | 17.87 dBm | 16.64 dBm | 15.04 dBm | 18.99 dBm |
-| output P1dB, model | ≥ 11 dBm | 18.04 dBm | 16.66 dBm | 15.09 dBm | 19.05 dBm |
-| P1dB difference | ≤ 1 dB | 0.17 dB | 0.02 dB | 0.05 dB | 0.07 dB |
-| S21 at 1.9 GHz, transistors and model | | 12.99 dB | 13.93 dB | 11.68 dB | 13.59 dB |
-| Psat, transistors and model | | 18.59, 18.62 dBm | 17.34, 17.49 dBm | 16.02, 16.13 dBm | 19.79, 19.80 dBm |
-| phase change up to Psat, transistors and model | | 1.55°, 1.35° | 3.73°, 4.07° | 7.30°, 7.38° | 5.29°, 5.08° |
-| gain difference, largest over the steps | ≤ 0.5 dB | 0.12 dB | 0.15 dB | 0.12 dB | 0.07 dB |
-| phase difference, largest over the steps | ≤ 2° | 0.44° | 0.34° | 0.26° | 0.73° |
+| output P1dB, transistors |  | 17.95 dBm | 16.72 dBm | 15.07 dBm | 19.03 dBm |
+| output P1dB, model | ≥ 11 dBm | 18.11 dBm | 16.74 dBm | 15.13 dBm | 19.10 dBm |
+| P1dB difference | ≤ 1 dB | 0.16 dB | 0.02 dB | 0.06 dB | 0.07 dB |
+| S21 at 1.9 GHz, transistors and model |  | 13.02 dB | 13.97 dB | 11.72 dB | 13.63 dB |
+| Psat, transistors and model |  | 18.66, 18.68 dBm | 17.44, 17.57 dBm | 16.08, 16.18 dBm | 19.82, 19.80 dBm |
+| phase change up to Psat, transistors and model |  | 1.68°, 1.49° | 5.07°, 5.27° | 8.37°, 8.43° | 7.32°, 7.08° |
+| gain difference, largest over the steps | ≤ 0.5 dB | 0.11 dB | 0.13 dB | 0.12 dB | 0.07 dB |
+| phase difference, largest over the steps | ≤ 2° | 0.34° | 0.18° | 0.17° | 0.67° |
 | S21 difference, 1.2 to 2.4 GHz, rms | ≤ 1 dB | 0.20 dB | 0.20 dB | 0.20 dB | 0.15 dB |
-| bias time constant, centre tap | | 2.56 ns | 2.62 ns | 2.85 ns | 2.46 ns |
-| bias deviation at a 10 MHz envelope | | 16.1 mV | 15.8 mV | 24.3 mV | 17.9 mV |
+| bias time constant, centre tap |  | 2.47 ns | 2.55 ns | 2.78 ns | 2.31 ns |
+| bias deviation at a 10 MHz envelope |  | 15.4 mV | 15.2 mV | 23.6 mV | 18.1 mV |
 
-Each of these runs took 4.8 to 6.1 CPU minutes (`/usr/bin/time -v`), with up to three of them on the machine at
-once. The four runs of the bench took 9.6 minutes of wall time in the CI run of 94a193d, one step fewer each.
+The four runs of the bench took @MODELMIN@ minutes of wall time in that CI run, one ngspice thread each.
 
 The model is quasi-static. After a step from idle to +12 dBm the envelope detector takes the centre tap 143 to
 170 mV below idle, and the tap approaches that level with the time constant above from a first value 67 to 138 mV
@@ -494,24 +552,24 @@ short of it, so at a 10 MHz envelope it still differs from its settled response 
 for an envelope between idle and +12 dBm. After a fall in drive the tap returns more slowly, with 4 to 6 ns at tt.
 The model shows none of it (failure note 'Bias memory at a 10 MHz envelope'), and the two-tone check below finds
 that this moves the third-order products at a 10 MHz envelope by a few tenths of a dB.
-AM-PM is in the model because the transistors turn their phase by more than 5° up to Psat at two corners
+AM-PM is in the model because the transistors turn their phase by more than 5° up to Psat at three corners
 (failure note 'Behavioural model without AM-PM'). The fitted parameters are:
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| expansion, vexp | 0.745, 0.268 V | 0.596, 0.243 V | 0.449, 0.235 V | 0.617, 0.244 V |
-| sharpness | 1.518 | 1.699 | 1.630 | 1.436 |
-| vsat, knee | 0.666 V, 1.000 | 0.535 V, 1.000 | 0.611 V, 1.000 | 0.722 V, 1.000 |
-| pm1 to pm4 (vpm 1.259 V) | 4.6, −1.0, −21.1, 36.3° | 1.4, 3.2, −12.2, 29.6° | 1.7, 3.8, −1.5, 13.4° | 8.9, −2.0, −44.3, 53.5° |
-| f1, f2 | 1.516, 2.028 GHz | 1.539, 1.936 GHz | 1.561, 1.878 GHz | 1.495, 2.216 GHz |
-| q, k | 1.655, 0.312 | 1.410, 0.318 | 1.387, 0.344 | 1.861, 0.238 |
-| gain | 7.868 | 10.359 | 7.503 | 10.152 |
+| expansion, vexp | 0.776, 0.272 V | 0.608, 0.245 V | 0.443, 0.233 V | 0.663, 0.244 V |
+| sharpness | 1.471 | 1.647 | 1.615 | 1.391 |
+| vsat, knee | 0.665 V, 1.000 | 0.537 V, 1.000 | 0.613 V, 1.000 | 0.714 V, 1.000 |
+| pm1 to pm4 (vpm 1.259 V) | 3.1, 4.8, −32.7, 48.8° | 0.5, 9.6, −20.8, 35.8° | 1.6, 5.2, 0.1, 9.8° | 7.7, −1.3, −58.3, 80.3° |
+| f1, f2 | 1.519, 2.020 GHz | 1.547, 1.925 GHz | 1.571, 1.865 GHz | 1.497, 2.208 GHz |
+| q, k | 1.647, 0.315 | 1.399, 0.321 | 1.376, 0.346 | 1.856, 0.243 |
+| gain | 7.839 | 10.364 | 7.518 | 9.991 |
 
 ### Two-tone check
 
 The envelope detector moves VG with the envelope of the drive, so a model fitted to settled steps must also be
-shown to follow the transistors under modulation. The twotone bench (`benches/model.py twotone`, at tt only) fits
-the model exactly as the model bench does. It then drives the whole amplifier (pa_core extracted, the calibrated
+shown to follow the transistors under modulation. The ACLR bench (`benches/model.py aclr`, at tt only) fits the
+model exactly as the model bench does, and after its ACLR runs it drives the whole amplifier (pa_core extracted, the calibrated
 bias from the same search) and the fitted model with the same two equal tones at 1.895 and 1.905 GHz, from 50 Ω
 into 50 Ω. The two tones together sit 15, 9 and 3 dB below the transistors' output P1dB, in that order in one
 transient. The drive of each level comes from the fitted model, and the bench stops when the transistors land more
@@ -526,14 +584,14 @@ the largest difference between model and transistors over the three levels and b
 
 | Both tones below the transistors' P1dB | Drive a tone, available | Both tones out, transistors / model | Lower product, transistors / model | Upper product, transistors / model |
 |---|---|---|---|---|
-| 14.90 dB | −13.46 dBm | 2.97 / 2.87 dBm | −35.28 / −35.42 dBc | −35.27 / −35.51 dBc |
-| 8.97 dB | −8.32 dBm | 8.90 / 8.87 dBm | −28.04 / −27.61 dBc | −28.12 / −27.70 dBc |
-| 2.93 dB | −1.88 dBm | 14.93 / 14.87 dBm | −26.71 / −26.43 dBc | −26.79 / −26.54 dBc |
+| 14.90 dB | −13.44 dBm | 3.05 / 2.95 dBm | −34.95 / −34.99 dBc | −34.97 / −35.08 dBc |
+| 8.97 dB | −8.31 dBm | 8.99 / 8.95 dBm | −27.88 / −27.62 dBc | −27.99 / −27.71 dBc |
+| 2.94 dB | −1.86 dBm | 15.01 / 14.95 dBm | −26.51 / −26.33 dBc | −26.63 / −26.44 dBc |
 
-These figures come from one run of `signoff sim signoff/abeam_drive.toml twotone --corner tt`. The transistors are
-the extracted core (pa_core through its merged-finger netlist) with bias_gen, the detector and the comparator as
-schematics. The largest difference is 0.42 dB, on the lower product 9 dB below P1dB, and the centre tap at the end
-of each window lies within 1.5 mV of its value one envelope period earlier. Before the model's expansion got its
+These figures come from the ACLR bench in the clean-clone CI run of commit @COMMIT@. The transistors are the
+extracted core (pa_core through its merged-finger netlist, the detector inside it) with bias_gen and the
+comparator as schematics. The largest difference is 0.28 dB, on the upper product 9 dB below P1dB, and the centre
+tap at the end of each window lies within 1.5 mV of its value one envelope period earlier. Before the model's expansion got its
 sharpness term and the staircase its −10 dBm step, the model's products missed the transistors' by 2.07 dB 15 dB
 below P1dB and by 1.89 dB 9 dB below it. The transistors' products follow their own settled gain curve within a
 few tenths of a dB at this envelope, so the model stays quasi-static (failure note 'Expansion onset of the
@@ -541,7 +599,8 @@ behavioural model').
 
 The two-tone transient of the transistors runs with trap at 48 points a carrier period. Gear damps the tanks at
 coarse steps and shifts the products, which sit on a steep slope near the top level. At the top level (then aimed
-at −1.97 dBm a tone) one development run of each setting on the same core gave:
+at −1.97 dBm a tone) one development run of each setting on the core before the second harmonic was terminated
+gave:
 
 | Integration, points a period | Both tones out | Lower / upper product |
 |---|---|---|
@@ -552,10 +611,9 @@ at −1.97 dBm a tone) one development run of each setting on the same core gave
 | trap, 48 | 14.88 dBm | −27.11 / −27.25 dBc |
 | trap, 64 | 14.88 dBm | −26.99 / −27.09 dBc |
 
-The bench's own two-tone part, run again at 64 points on the fit of the run above, moved the transistors' products
-by 0.16 dB at most (top level) and the row's figure from 0.42 to 0.44 dB. One run of the bench took 11.6 CPU
-minutes (695.8 s user from `/usr/bin/time -v`, with two model benches running beside it), of which the fit takes
-about as long as the model bench. Trap at 32 points would take about a quarter off the two-tone transient and move
+On that core the bench's own two-tone part, run again at 64 points on the same fit, moved the transistors'
+products by 0.16 dB at most (top level) and the row's figure from 0.42 to 0.44 dB. The bench's CPU time is in the
+table under Getting started, and the fit takes about as long as the model bench. Trap at 32 points would take about a quarter off the two-tone transient and move
 the products by 0.5 dB.
 
 ### ACLR
@@ -576,21 +634,21 @@ and ends the bench with an error if −33 dBc is not bracketed by then.
 
 | Figure | Limit | tt |
 |---|---|---|
-| ACLR, worse adjacent channel | ≤ −33 dBc (stretch) | −23.56 dBc (lower), −24.08 dBc (upper) |
+| ACLR, worse adjacent channel | ≤ −33 dBc (stretch) | −23.52 dBc (lower), −24.06 dBc (upper) |
 | crest factor | | 7.40 dB |
-| drive, average available | | 2.12 dBm |
-| output in the main channel | | 14.97 dBm (model P1dB 18.04 dBm) |
-| output in the main channel at −33 dBc, pout_aclr33_dbm | | 5.10 dBm (7 search runs) |
+| drive, average available | | 2.13 dBm |
+| output in the main channel | | 15.04 dBm (model P1dB 18.11 dBm) |
+| output in the main channel at −33 dBc, pout_aclr33_dbm | | 5.03 dBm (7 search runs) |
 | time of the bench | | 9.8 CPU minutes (`/usr/bin/time -v`), one thread |
 
-These figures come from one run of the ACLR bench (`signoff sim signoff/abeam_drive.toml aclr --corner tt`), from
-the model with the sharpness term, fitted to the extracted core. In the CI run of 94a193d, before that term, the
-bench gave −23.63 dBc and 11.61 dBm. The worse adjacent channel now stays between −32.4 and −32.9 dBc from 5.4 to
-8.1 dBm in the main channel (−30.7 dBc at 12.1 dBm, −34.3 dBc at 3.6 dBm), so a small change in the shape of the
+These figures come from the ACLR bench in the clean-clone CI run of commit @COMMIT@, from the model with the
+sharpness term, fitted to the extracted core. In the CI run of 94a193d, before that term, the bench gave
+−23.63 dBc and 11.61 dBm. The worse adjacent channel now stays between −32.4 and −32.9 dBc from 5.3 to
+8.2 dBm in the main channel (−30.7 dBc at 12.2 dBm, −34.2 dBc at 3.6 dBm), so a small change in the shape of the
 expansion moves the −33 dBc point by several dB. The sharper onset, which holds the model's two-tone products to
 the transistors' (see Two-tone check), raised the model's products 9 dB below P1dB by about 2 dB, and with them the
 leakage at those drives. The stretch row is missed, because the envelope peaks reach 4.4 dB above P1dB and the
-expansion that the core keeps (up to 2.2 dB) makes intermodulation at every drive. The envelope detector had moved
+expansion that the core keeps (up to 2.6 dB) makes intermodulation at every drive. The envelope detector had moved
 the output at −33 dBc from 2.13 to 11.61 dBm on the earlier model (failure note 'ACLR of the model misses −33 dBc
 at 3 dB below P1dB').
 

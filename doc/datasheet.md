@@ -56,9 +56,9 @@ at any time. If IREF is missing, CMP stays low, the search ends on code 31 and C
 | Ambient temperature | −40 to 105 °C |
 | Available input power | +12 dBm, the top of the drive sweep, the least drive on its grid at which every corner and band frequency is 3 dB compressed (the latest, ff_cold at 2.1 GHz, at +10.6 dBm) |
 
-At +12 dBm available the thick-oxide cascode stays within 2.56 V VDS, 2.02 V VDG and 1.58 V VGS at every corner,
-against the kit's 3.0 V, and the thin-oxide drain within 1.21 V. The thin-oxide gate swings up to 2.41 V against
-its source (ss_cold) and 2.53 V against its drain (ff_cold), beyond the kit's 1.6 V. This stands as an open item
+At +12 dBm available the thick-oxide cascode stays within 2.76 V VDS, 2.13 V VDG and 1.60 V VGS at every corner,
+against the kit's 3.0 V, and the thin-oxide drain within 1.13 V. The thin-oxide gate swings up to 2.42 V against
+its source (ss_cold) and 2.52 V against its drain (ff_cold), beyond the kit's 1.6 V. This stands as an open item
 (see Limitations). The gate stays within 1.6 V up to about +9 dBm available at every corner at 1.9 GHz (see the
 gate-swing curve).
 
@@ -66,8 +66,9 @@ gate-swing curve).
 
 Conditions: 50 Ω source and load, calibrated bias, at the four corners of the specification (tt 1.5 V 27 °C,
 ss_cold 1.35 V −40 °C, ss_hot 1.35 V 105 °C, ff_cold 1.65 V −40 °C, with the passives at their wcs corner at ss
-and bcs at ff). Every figure comes from one `signoff run signoff/abeam_drive.toml`, the clean-clone CI run of commit 94a193d, on the extracted core (pa_core
-through the merged-finger netlist of its layout, bias_gen and the comparator as schematics), unless the Source
+and bcs at ff). Every figure comes from one `signoff run signoff/abeam_drive.toml`, the clean-clone CI run of commit @COMMIT@, on the extracted core (pa_core
+through the merged-finger netlist of its layout with the envelope detector inside it, bias_gen and the comparator
+as schematics), unless the Source
 column says otherwise. The typical column is the tt corner, and minimum and maximum are taken over the corners
 (and the mismatch samples where the Where column names them). Gain is transducer gain against the available
 source power. Psat is the output power at 3 dB of compression against the gain of the lowest drive step.
@@ -126,7 +127,9 @@ source power. Psat is the output power at 3 dB of compression against the gain o
 
 ![Thin-oxide gate swing against available drive at 1.9 GHz at each corner](gate_swing.png)
 
-![Saturated output power across the band](psat_band.png)
+![Saturated output power and PAE across the band](psat_band.png)
+
+![Common-mode impedance at the drains, centre tap on the supply and through a bond wire](common_mode.png)
 
 ![Core current before and after calibration over mismatch](calibration_spread.png)
 
@@ -151,24 +154,25 @@ transistors. Its core multiplies the input by a gain that follows the envelope (
 saturation with a knee), turns its phase by an AM-PM term, and drives two coupled tanks that give the band its two
 resonances. The model bench fits its parameters at each corner to the whole amplifier with the extracted core
 (an AC sweep and a drive sweep at 1.9 GHz from the calibrated idle state), then runs the compiled model on the same
-bench. Its output P1dB lies within 0.31 dB of the transistors' at every corner, and its S21 within 0.20 dB rms from
-1.2 to 2.4 GHz. The README gives the equations and the fitted parameters at each corner.
+bench. Its output P1dB lies within 0.16 dB of the transistors' at every corner, and its S21 within 0.20 dB rms from
+1.2 to 2.4 GHz. Under two tones 10 MHz apart at 3, 9 and 15 dB below P1dB its third-order products lie within
+0.28 dB of the transistors' at tt. The README gives the equations and the fitted parameters at each corner.
 
 The model is quasi-static. After a drive step the balun centre tap, the slowest bias node, settles with a time
-constant of 2.5 to 2.8 ns, so at a 10 MHz envelope between idle and +12 dBm available it differs from its settled
-response by 16 to 24 mV (model bench, extracted core). The model shows none of this memory, and its compression is
+constant of 2.3 to 2.8 ns, so at a 10 MHz envelope between idle and +12 dBm available it differs from its settled
+response by 15 to 24 mV (model bench, extracted core). The model shows none of this memory, and its compression is
 fitted only from drive steps at which the bias has settled.
 
 At tt, a 10 MHz multicarrier signal (145 16-QAM subcarriers across 9 MHz, seed 1, crest factor 7.4 dB) at 3 dB
-below the model's output P1dB gives −23.6 dBc of ACLR in the worse adjacent channel, from the model, and −33 dBc
-is reached at 11.6 dBm of output, 6.6 dB below P1dB. The envelope peaks reach 4.4 dB above P1dB, and the
-expansion left in the core (up to 2.2 dB) still makes intermodulation at every drive.
+below the model's output P1dB gives −23.5 dBc of ACLR in the worse adjacent channel, from the model, and −33 dBc
+is reached at 5.0 dBm of output, 13.1 dB below P1dB. The envelope peaks reach 4.4 dB above P1dB, and the
+expansion left in the core (up to 2.6 dB) still makes intermodulation at every drive.
 
 ## Layout
 
-pa_core is drawn by `layout/pa_core.py` on 455 µm by 213 µm (97,091 µm²), DRC and LVS clean. The transformers,
-the input balun and the second-harmonic traps are lumped models outside the drawn core, because the kit has no
-inductor model.
+pa_core is drawn by `layout/pa_core.py` on 455 µm by 213 µm (97,091 µm²), DRC and LVS clean, with the envelope
+detector inside it. The transformers, the input balun, the second-harmonic traps and the centre tap's decoupling
+are lumped models outside the drawn core, because the kit has no inductor model.
 
 ![pa_core layout](layout.png)
 
@@ -179,11 +183,11 @@ open rows with their three recorded attempts each.
 
 | Item | Status |
 |---|---|
-| Thin-oxide gate swing at +12 dBm available | 2.41 V VGS (ss_cold) and 2.53 V VGD (ff_cold), beyond the kit's 1.6 V. The 3-dB drive spreads over 6.2 dB of corners and band, so the early cases are overdriven by up to 7.7 dB there. Three attempts on the linear core (the falling bias, a substrate diode on each gate, those diodes with the cascode gates at 1.3 V) and three on the earlier core failed to hold both the stress and the Psat rows. |
-| Gain expansion before compression | up to 2.2 dB (ff_cold) against the 1 dB of the project's row, from 2.7 to 3.0 dB without the envelope detector. A detector that holds 1 dB everywhere takes Psat at 1.35 V below 14 dBm. |
-| Centre-tap recovery after a drive step, against idle | 1.14 mV at ss_hot against 1 mV, because the envelope detector holds the tap 0.3 to 0.4 mV below idle at −20 dBm by design; against its own level at −20 dBm the tap is within 0.84 mV |
+| Thin-oxide gate swing at +12 dBm available | 2.42 V VGS (ss_cold) and 2.52 V VGD (ff_cold), beyond the kit's 1.6 V. The 3-dB drive spreads over 4.9 dB of corners and band, so the early cases are overdriven by up to 6.3 dB there. Three attempts on the linear core (the falling bias, a substrate diode on each gate, those diodes with the cascode gates at 1.3 V) and three on the earlier core failed to hold both the stress and the Psat rows. |
+| Gain expansion before compression | up to 2.6 dB (ff_cold, 1.4 GHz) against the 1 dB of the project's row. A detector strong enough to hold tt and ff_cold near 1 dB spreads Psat over the band at 1.35 V by more than 1 dB. |
+| Centre-tap recovery after a drive step, against idle | 1.11 mV at ss_hot against 1 mV, because the envelope detector holds the tap 0.3 to 0.4 mV below idle at −20 dBm by design; against its own level at −20 dBm the tap is within 0.80 mV |
 | Input match | S11 −3.5 dB at 1.4 GHz, highest in band, against the −10 dB stretch row; matched at 1.9 and 2.1 GHz |
-| ACLR at 3 dB below P1dB | −23.6 dBc from the model against −33 dBc (stretch); −33 dBc at 11.6 dBm of output |
+| ACLR at 3 dB below P1dB | −23.5 dBc from the model against −33 dBc (stretch); −33 dBc at 5.0 dBm of output |
 | 3 dB band from 1.0 to 2.3 GHz | 6.0 to 6.9 dB of drop (stretch); the specified 1.4 to 2.1 GHz band holds |
 | Transconductance of a core half | 114 mS at tt against the plan's 135 mS (stretch); the input balun's resonance with the gates makes up the gain |
 | Extraction | capacitance only, with the fingers of each slice merged. Magic's one-device-a-finger netlist gives 1.9 dB less S21 at tt, because the kit's model divides its fringe capacitance by `ng` |

@@ -1,6 +1,6 @@
 # Expansion onset of the behavioural model
 
-The twotone bench drives the whole amplifier and the fitted model with two equal tones at 1.895 and 1.905 GHz and
+The two-tone check of the ACLR bench drives the whole amplifier and the fitted model with two equal tones at 1.895 and 1.905 GHz and
 compares their third-order products, each against the tone next to it. With the model as it stood (expansion
 E = 1 + expansion · r² / (vexp² + r²), fitted to a staircase of −20, −4, 0, 3, 6, 9 and 12 dBm available), the
 products at tt were:
@@ -37,9 +37,9 @@ the transistors' at −4 dBm, and a fit to the 13-step staircase with the same f
 
 The onset of the expansion got its own sharpness, u = (r² / vexp²)^sharpness and E = 1 + expansion · u / (1 + u),
 which is the old form at sharpness 1, and the staircase a step at −10 dBm. The fit gives a sharpness of 1.52 at tt
-and 1.44 to 1.70 at the other corners. The twotone bench then gives 0.42 dB at worst (README, Two-tone check), and
+and 1.44 to 1.70 at the other corners. The two-tone check then gave 0.42 dB at worst (README, Two-tone check), and
 the model rows hold at every corner. The model stays quasi-static, because no envelope state is needed to meet the
-row. The extra step costs the model, ACLR and twotone benches 43 periods of the transistor transient each.
+row. The extra step costs the model and ACLR benches 43 periods of the transistor transient each.
 
 The sharper onset also raised the model's leakage between 5 and 8 dBm of output, where its ACLR lies within
 1 dB of −33 dBc, so the ACLR bench's output at −33 dBc moved from 11.61 to 5.10 dBm at tt (README, ACLR).
