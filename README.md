@@ -25,7 +25,7 @@ CLK, RST_N, MANUAL, CODE_IN[4:0], CMP ─► cal_sar ─► D[4:0], DH ─► DA
 
 ## Results
 
-The figures below come from `signoff run signoff/abeam_drive.toml` in the clean-clone CI run of commit @COMMIT@,
+The figures below come from `signoff run signoff/abeam_drive.toml` in the clean-clone CI run of commit cb7134b,
 which runs each bench at the four corners of the specification (tt 1.5 V 27 °C, ss_cold 1.35 V −40 °C, ss_hot
 1.35 V 105 °C, ff_cold 1.65 V −40 °C). In that run pa_core, with the envelope detector inside it, is simulated
 through the merged-finger netlist of its drawn layout (see Drawn core), and bias_gen and the comparator are
@@ -172,29 +172,42 @@ Two commands do all the set-up:
 
 The test command that CI runs is `make ci`. It runs the tests and then `signoff run` on every configuration in
 `signoff/`. `.ci/run` installs the system packages, builds the Python environment and calls `make ci` with an
-empty home folder and prints the open items of `signoff/pending` at the end. A whole CI run from a clean clone of commit 94a193d,
-with the drawn core simulated through its merged netlist and the calibration logic through d_cosim, took
-105.8 CPU minutes (6,274 s user and 74 s system, from `/usr/bin/time -v` around `.ci/run`) and 19 minutes 8 seconds
-of wall time on 8 cores. The amplifier's specification rows took 12.9 minutes of that wall time and its three
-planted faults 5.2 minutes, and the drawn core's sign-off ran beside them. The table splits the benches' share
-by the wall time of each of their runs in that CI run, one ngspice thread a run, summed over its runs; the rest
-of the CPU time is the tests, the Python environment, the extraction, the RTL build and pa_core's sign-off.
+empty home folder and prints the open items of `signoff/pending` at the end.
+A whole CI run from a clean clone of commit cb7134b, held to two cores with `taskset -c 0,1` as on a two-core CI
+machine (signoff runs as many simulations at once as it is given cores), took 127.9 CPU minutes (7,590 s user
+and 86 s system, from `/usr/bin/time -v` around `.ci/run`) and 71 minutes 0 seconds of wall time. The amplifier's
+specification rows took 57.2 minutes of that wall time and its three planted faults, which signoff runs one
+simulation at a time, 12.4 minutes; the drawn core's sign-off ran beside them. The table splits the benches' share
+by the wall time of each of their runs in that CI run, from the times of the files in each run's folder, one
+ngspice thread a run, summed over its runs; the rest of the CPU time is the tests, the Python environment, the
+extraction, the RTL build and pa_core's sign-off.
+
+The same CI on all eight cores of this machine, run from a clean clone of commit 4529793 (the same circuits, with
+the two-tone check in a bench of its own and its own fit), took 253 CPU minutes and 52 minutes 14 seconds. With
+eight simulations at once each ran about twice as slowly as with two (a calibration run about 54 s against 26 s),
+so the CPU time of a run on many cores overstates what a two-core machine spends. The record before this one,
+105.8 CPU minutes for commit 94a193d on eight cores, does not compare run for run: its calibration runs took about
+23 s each with eight at once, against 54 s in the eight-core run of 4529793, while on one idle machine
+`signoff sim signoff/abeam_drive.toml calibration --corner tt`, which extracts the core before its one run, took
+41 s for 462acb5 and 46 s for cb7134b (the tap decoupling and the drawn detector). The rest of that difference is
+the machine's speed under load on the two days, which was not measured further.
 
 | Bench | Runs | Minutes, summed over the runs |
 |---|---|---|
-| calibration | 84 | 32.3 |
-| power | 4 | 20.1 |
-| model | 4 | 9.6 |
+| calibration | 84 | 36.3 |
+| power | 4 | 23.6 |
+| model | 4 | 12.6 |
+| aclr, with the two-tone check (fit 3.1, ACLR 3.1, two-tone transients 4.2) | 1 | 10.4 |
 | recovery | 4 | 8.5 |
-| whole | 4 | 6.6 |
-| aclr | 1 | 5.0 |
-| comparator | 4 | 3.1 |
-| dac | 24 | 2.8 |
-| settle, cmkick, sparam, xfmr | 16 | 3.9 |
-| flow, logic | 2 | 1.6 |
-| planted faults (model, transformer, logic) | 3 | 5.6 |
-| sum | | 99.1 |
-| twotone, added since, one run at tt (CPU minutes from `/usr/bin/time -v`) | 1 | 11.6 |
+| whole | 4 | 7.1 |
+| comparator | 4 | 3.2 |
+| dac | 24 | 3.1 |
+| flow, logic | 2 | 2.6 |
+| cmkick | 4 | 2.0 |
+| settle | 4 | 1.9 |
+| sparam, xfmr | 8 | 1.4 |
+| planted faults (model, transformer, logic), one at a time | 3 | 12.4 |
+| sum | | 125.1 |
 
 Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos in
 `build/gmid` and redraws `doc/gmid.png`. After a `make ci`, `make plots` redraws the datasheet plots from the run
@@ -526,7 +539,7 @@ runs these steps, and exits non-zero when a simulation or a fit fails:
    lowest step, and the AM-PM by linear least squares.
 4. The model on the same staircase, source and load, and its AC sweep.
 
-The table gives the figures of the model bench at each corner in the clean-clone CI run of commit @COMMIT@
+The table gives the figures of the model bench at each corner in the clean-clone CI run of commit cb7134b
 (extracted core). The rows model_gain_steps, model_ampm_steps and model_band_fit are the project's own, and hold
 the model to the transistors at each drive step and across the band.
 
@@ -544,7 +557,7 @@ the model to the transistors at each drive step and across the band.
 | bias time constant, centre tap |  | 2.47 ns | 2.55 ns | 2.78 ns | 2.31 ns |
 | bias deviation at a 10 MHz envelope |  | 15.4 mV | 15.2 mV | 23.6 mV | 18.1 mV |
 
-The four runs of the bench took @MODELMIN@ minutes of wall time in that CI run, one ngspice thread each.
+The four runs of the bench took 12.6 minutes of wall time in that CI run, one ngspice thread each.
 
 The model is quasi-static. After a step from idle to +12 dBm the envelope detector takes the centre tap 143 to
 170 mV below idle, and the tap approaches that level with the time constant above from a first value 67 to 138 mV
@@ -588,7 +601,7 @@ the largest difference between model and transistors over the three levels and b
 | 8.97 dB | −8.31 dBm | 8.99 / 8.95 dBm | −27.88 / −27.62 dBc | −27.99 / −27.71 dBc |
 | 2.94 dB | −1.86 dBm | 15.01 / 14.95 dBm | −26.51 / −26.33 dBc | −26.63 / −26.44 dBc |
 
-These figures come from the ACLR bench in the clean-clone CI run of commit @COMMIT@. The transistors are the
+These figures come from the ACLR bench in the clean-clone CI run of commit cb7134b. The transistors are the
 extracted core (pa_core through its merged-finger netlist, the detector inside it) with bias_gen and the
 comparator as schematics. The largest difference is 0.28 dB, on the upper product 9 dB below P1dB, and the centre
 tap at the end of each window lies within 1.5 mV of its value one envelope period earlier. Before the model's expansion got its
@@ -612,9 +625,11 @@ gave:
 | trap, 64 | 14.88 dBm | −26.99 / −27.09 dBc |
 
 On that core the bench's own two-tone part, run again at 64 points on the same fit, moved the transistors'
-products by 0.16 dB at most (top level) and the row's figure from 0.42 to 0.44 dB. The bench's CPU time is in the
-table under Getting started, and the fit takes about as long as the model bench. Trap at 32 points would take about a quarter off the two-tone transient and move
-the products by 0.5 dB.
+products by 0.16 dB at most (top level) and the row's figure from 0.42 to 0.44 dB. Trap at 32 points would take
+about a quarter off the two-tone transient and move the products by 0.5 dB. The check runs in the ACLR bench on
+that bench's fit at tt, because a bench of its own repeated the fit, which takes about as long as one run of the
+model bench. In the CI run of cb7134b its two transients took 4.2 of the bench's 10.4 minutes of wall time (table
+under Getting started).
 
 ### ACLR
 
@@ -639,9 +654,9 @@ and ends the bench with an error if −33 dBc is not bracketed by then.
 | drive, average available | | 2.13 dBm |
 | output in the main channel | | 15.04 dBm (model P1dB 18.11 dBm) |
 | output in the main channel at −33 dBc, pout_aclr33_dbm | | 5.03 dBm (7 search runs) |
-| time of the bench | | 9.8 CPU minutes (`/usr/bin/time -v`), one thread |
+| time of the bench, one thread | | 6.2 minutes of wall time for the fit and the ACLR runs, 10.4 with the two-tone check (CI run of cb7134b) |
 
-These figures come from the ACLR bench in the clean-clone CI run of commit @COMMIT@, from the model with the
+These figures come from the ACLR bench in the clean-clone CI run of commit cb7134b, from the model with the
 sharpness term, fitted to the extracted core. In the CI run of 94a193d, before that term, the bench gave
 −23.63 dBc and 11.61 dBm. The worse adjacent channel now stays between −32.4 and −32.9 dBc from 5.3 to
 8.2 dBm in the main channel (−30.7 dBc at 12.2 dBm, −34.2 dBc at 3.6 dBm), so a small change in the shape of the
