@@ -526,7 +526,7 @@ def main(arguments):
         return 2
 
     # Fit, then run the model's own bench
-    # The two-tone check shares the ACLR bench's fit at tt, which takes as long as the check itself.
+    # The two-tone check shares the ACLR bench's fit at tt, which takes about three quarters as long as the check.
     try:
         figures, parameters, osdi = fit(folder, environment)
         if options.bench == "aclr":

@@ -344,7 +344,6 @@ lower-Q, wider input network, with the gain it costs made up in the core.
 | whole | `benches/whole.sp`, `benches/whole_post.py`, `benches/logic_sources.inc` | the same power-up and search, then drive at 1.9 GHz in the same transient: gain at −20 dBm, Pout and PAE at +12 dBm |
 | logic | `benches/logic.sh`, `benches/cal_sar_tb.sv`, `benches/cal_sar_reset_tb.sv` | self-checking RTL bench of cal_sar in Icarus, and its reset test |
 | flow | `benches/flow.sh`, `rtl/flow/` | cal_sar through the OpenROAD flow of the sg13g2_stdcell platform: routing violations, setup and hold slack |
-| model, aclr | `benches/model.py` | fit of the behavioural model to the whole amplifier, P1dB of both; ACLR from the model and third-order products of both under two tones |
 | xfmr | `benches/xfmr.sp`, `benches/xfmr_post.py` | L, Q and k of every winding, half-to-half coupling, common-mode impedance at the second harmonic, loaded network peaks, dip and loss |
 | cmkick | `benches/cmkick.sp` | common-mode ring-down after a VDDPA step |
 | dac | `benches/dac.sp` | DAC range, step error, half step, IRF copy error, supply dependence |
