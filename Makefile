@@ -6,8 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/abeam_drive.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/abeam_drive.sim
-MAGIC := build/extracted/magic/pa_core.spice
-MERGED := build/extracted/pa_core_merged.spice
+BLOCKS := pa_core bias_gen comparator
 
 export OPENBLAS_NUM_THREADS := 1
 
@@ -44,20 +43,25 @@ build/rtl/cal_sar.vvp: rtl/cal_sar.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-# Drawn core: the PCells run in $PYTHON_EXE (KLayout), the script itself in the environment
+# Drawn blocks: the PCells run in $PYTHON_EXE (KLayout), the scripts themselves in the environment
 layout: venv
-	$(PY) layout/pa_core.py
+	for block in $(BLOCKS); do $(PY) layout/$$block.py || exit 1; done
 
-# Picture of the drawn core for the documents
+# Pictures of the drawn blocks for the documents
 layout-plot: layout
-	$(PY) layout/plot_layout.py
+	for block in $(BLOCKS); do $(PY) layout/plot_layout.py $$block || exit 1; done
 
-# Netlist of the drawn core with its fingers merged into slices
-# The empty pa_core_netlist makes signoff write Magic's own netlist, which the merge reads.
+# Netlists of the drawn blocks with their fingers merged into the schematic's devices
+# An empty BLOCK_netlist makes signoff write Magic's own netlist, which the merge reads.
+define extract_block
+signoff extract signoff/$(1).toml $(1) -D $(1)_netlist= --to build/extracted/magic/
+$(PY) layout/merge_fingers.py build/extracted/magic/$(1).spice build/extracted/$(1)_merged.spice --cell $(1) --schematic $(2)
+endef
+
 extract: layout
-	signoff extract signoff/pa_core.toml pa_core -D pa_core_netlist= --to $(dir $(MAGIC))
-	$(PY) layout/merge_fingers.py $(MAGIC) $(MERGED) --cell pa_core \
-		--schematic circuits/pa_core.spice circuits/pa_feedback.spice
+	$(call extract_block,pa_core,circuits/pa_core.spice circuits/pa_feedback.spice)
+	$(call extract_block,bias_gen,circuits/bias_gen.spice)
+	$(call extract_block,comparator,circuits/comparator.spice)
 
 # sparam at tt on Magic's netlist and on the merged one, outside CI
 extract-check: extract
@@ -86,23 +90,24 @@ crossings: extract
 	$(PY) doc/crossings.py
 
 # Everything that CI runs
-# The drawn blocks' configurations run beside the amplifier's, whose benches take most of the time,
-# and their logs are printed when it ends. Every run must end with a zero exit.
+# The drawn blocks' configurations run first, side by side, while the build folder is small, because
+# each planted fault copies the whole project. Their logs are printed when they end, and every run
+# must end with a zero exit.
 ci: check extract rtl
 	@mkdir -p build/ci
 	@status=0; \
 	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
 		name=$$(basename $$config .toml); \
-		echo "signoff run $$config, beside the next run, log in build/ci/$$name.log"; \
+		echo "signoff run $$config, log in build/ci/$$name.log"; \
 		( signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status ) & \
 	done; \
-	echo "signoff run $(CONFIG)"; signoff run $(CONFIG) || status=1; \
 	wait; \
 	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config:"; cat build/ci/$$name.log; \
 		[ "$$(cat build/ci/$$name.status 2>/dev/null)" = 0 ] || { echo "ci: signoff run $$config failed"; status=1; }; \
 	done; \
+	echo "signoff run $(CONFIG)"; signoff run $(CONFIG) || status=1; \
 	echo "Open items in signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

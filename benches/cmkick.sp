@@ -18,29 +18,11 @@ ccmp cmp 0 10f
 set num_threads=1
 option numdgt=9
 
-* search the bias code, MSB first, then add the half step
-* The search runs over operating points in place of cal_sar, whose 3.4 us search at an RF time
-* step would take about 500,000 steps. It finds the code that cal_sar finds in the calibration
-* bench (10 at tt, 17 at ss_cold, 15 at ss_hot and 6 at ff_cold).
-op
-let vh = v(vdd)
-set vhigh = "$&vh"
-set code = 0
-set weight = 16
-foreach pin vc4 vc3 vc2 vc1 vc0
-  alter $pin dc=$vhigh
-  op
-  let trial = $code+$weight
-  let half = $weight/2
-  if v(cmp) < 0.5*$vhigh
-    set code = "$&trial"
-  else
-    alter $pin dc=0
-  end
-  set weight = "$&half"
-end
-alter vdh dc=$vhigh
-echo "cal_code = $code"
+.endc
+
+.include $ROOT/benches/code_search.inc
+
+.control
 
 * kick and watch the drains
 save v(xdut.da) v(xdut.db) v(rfout) i(vpa)

@@ -24,26 +24,11 @@ set wr_vecnames
 * Times print to 12 digits, because steps of a few fs near the top drive print as one time at 9.
 option numdgt=12
 
-* search the bias code, MSB first, then add the half step
-op
-let vh = v(vdd)
-set vhigh = "$&vh"
-set code = 0
-set weight = 16
-foreach pin vc4 vc3 vc2 vc1 vc0
-  alter $pin dc=$vhigh
-  op
-  let trial = $code+$weight
-  let half = $weight/2
-  if v(cmp) < 0.5*$vhigh
-    set code = "$&trial"
-  else
-    alter $pin dc=0
-  end
-  set weight = "$&half"
-end
-alter vdh dc=$vhigh
-echo "cal_code = $code"
+.endc
+
+.include @ROOT@/benches/code_search.inc
+
+.control
 
 * take S21 at calibrated bias for the band fit
 ac lin 111 0.8e9 3.0e9

@@ -39,31 +39,11 @@ set pstep = 2
 set ptop = 12
 set nsteps = 10
 
-* search the bias code, MSB first, then add the half step
-* The search runs over operating points in place of cal_sar, whose 3.4 us search at an RF time
-* step would take about 500,000 steps. It finds the code that cal_sar finds in the calibration
-* bench (10 at tt, 17 at ss_cold, 15 at ss_hot and 6 at ff_cold).
-op
-let vh = v(vdd)
-set vhigh = "$&vh"
-set code = 0
-set weight = 16
-set pins = ( vdh )
-foreach pin vc4 vc3 vc2 vc1 vc0
-  alter $pin dc=$vhigh
-  op
-  let trial = $code+$weight
-  let half = $weight/2
-  if v(cmp) < 0.5*$vhigh
-    set code = "$&trial"
-    set pins = ( $pins $pin )
-  else
-    alter $pin dc=0
-  end
-  set weight = "$&half"
-end
-alter vdh dc=$vhigh
-echo "cal_code = $code"
+.endc
+
+.include $ROOT/benches/code_search.inc
+
+.control
 
 * take S21 at calibrated bias on a grid that holds the four drive frequencies
 echo "power: S21 from 1.4 to 2.1 GHz for the small-signal reference"

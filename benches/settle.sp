@@ -2,31 +2,18 @@ abeam-drive gate bias settling after a full-scale code step
 
 .include $ROOT/circuits/abeam_analog.spice
 
-* supplies
-vpa vddpa 0 {vdd}
-vdd vdd 0 {vdd}
+.include $ROOT/benches/sources.inc
 
-* reference current with 1 Mohm source resistance
-iref vdd nref 100u
-rref vdd nref 1meg
-vref nref iref 0
-
-* every code pin and DH from one source through 1 kohm, up at 100 ns and down at 500 ns
+* every code pin and DH from one source, up at 100 ns and down at 500 ns
 * Each code holds for 400 ns, over five times the slowest settling (72 ns, sense gate at ss_cold).
-vstep nstep 0 pwl(0 0 100n 0 101n {vdd} 500n {vdd} 501n 0)
-rc4 nstep c4 1k
-rc3 nstep c3 1k
-rc2 nstep c2 1k
-rc1 nstep c1 1k
-rc0 nstep c0 1k
-rdh nstep dh 1k
+.param code_step=1
 
 * 50 ohm terminations, no drive
-rs rfin 0 50
-rl rfout 0 50
+rs rfin vss 50
+rl rfout vss 50
 
 * the balun centre tap carries both gates and both feedback networks, as in use
-xdut rfin rfout vddpa vdd 0 iref c4 c3 c2 c1 c0 dh cmp abeam_analog
+xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp abeam_analog
 ccmp cmp 0 10f
 
 .control

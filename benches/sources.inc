@@ -24,6 +24,17 @@ rref vdd nref 1meg
 vref nref iref 0
 
 * code pins driven through 1 kohm
+* code_step = 1 drives every code pin and DH from one source, up at 100 ns and down at 500 ns.
+.param code_step=0
+.if (code_step == 1)
+vstep nstep 0 pwl(0 0 100n 0 101n {vdd} 500n {vdd} 501n 0)
+rc4 nstep c4 1k
+rc3 nstep c3 1k
+rc2 nstep c2 1k
+rc1 nstep c1 1k
+rc0 nstep c0 1k
+rdh nstep dh 1k
+.else
 vc4 nc4 0 0
 vc3 nc3 0 0
 vc2 nc2 0 0
@@ -36,3 +47,4 @@ rc2 nc2 c2 1k
 rc1 nc1 c1 1k
 rc0 nc0 c0 1k
 rdh ndh dh 1k
+.endif

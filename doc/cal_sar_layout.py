@@ -28,7 +28,9 @@ def tag_generator(path):
 def main():
     if not GDS.is_file():
         sys.exit(f"cal_sar_layout: {GDS.relative_to(ROOT)} is missing, run make flow first")
-    colours = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "sg13g2.lyp"
+    if not os.environ.get("FLOW_HOME"):
+        sys.exit("cal_sar_layout: FLOW_HOME must name OpenROAD-flow-scripts' flow folder")
+    colours = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "sg13g2.lyp"
     print(f"cal_sar_layout: reading {GDS.relative_to(ROOT)} with the colours of {colours}", flush=True)
 
     # Show every level of the standard cells

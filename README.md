@@ -214,9 +214,9 @@ Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos
 folders of `signoff run signoff/abeam_drive.toml`, and `make datasheet` rewrites the datasheet's table of
 electrical characteristics from the same run. `make flow` takes cal_sar through the OpenROAD flow in `build/flow`,
 and `make flow-plot` redraws `doc/cal_sar_layout.png` from it.
-`make layout` draws the core into `build/gds/pa_core.gds`, and `make layout-plot` redraws `doc/layout.png` from
-it. `make extract` draws the core, extracts it and writes the merged-finger netlist that the benches simulate (CI
-runs it before sign-off). `make extract-check` compares that netlist with Magic's at tt, which takes about
+`make layout` draws the three analog blocks into `build/gds/BLOCK.gds` (pa_core, bias_gen and comparator), and
+`make layout-plot` redraws `doc/layout_BLOCK.png` from them. `make extract` draws the blocks, extracts each and
+writes the merged-finger netlists that the benches simulate (CI runs it before sign-off). `make extract-check` compares that netlist with Magic's at tt, which takes about
 9 minutes and is not part of CI.
 
 ## Design
@@ -403,7 +403,7 @@ The detector's width and finger count a side, and the tail's, are set at the top
 they differ from xdeta, xdetb and xtail in the schematic. The script checks the detector's cuts and tracks at 0.25 mA,
 the DAC's full-scale current, which is all the DC current that VG can give the detector.
 
-![Layout of pa_core](doc/layout.png)
+![Layout of pa_core](doc/layout_pa_core.png)
 
 The straps are sized by the rms current of the power bench at its worst corner (ff_cold at +12 dBm, on the
 extracted core: 124 mA a half and 178 mA in the source trunk, with 213 mA peak and 83 mA mean a half, checked at

@@ -177,7 +177,7 @@ pa_core is drawn by `layout/pa_core.py` on 455 µm by 213 µm (97,091 µm²), DR
 detector inside it. The transformers, the input balun, the second-harmonic traps and the centre tap's decoupling
 are lumped models outside the drawn core, because the kit has no inductor model.
 
-![pa_core layout](layout.png)
+![pa_core layout](layout_pa_core.png)
 
 ## Limitations
 
