@@ -10,11 +10,13 @@ the plan for the drawn core added cases 21 to 27, cases 28 to 33 were found
 while the core was drawn and the corners were closed, cases 34 to 44 while
 the logic, the whole-circuit run and the behavioural model were built, and
 cases 45 to 54 while the expansion of the core was taken out, case 55
-while the model was checked under a two-tone drive, and cases 56 to 63 while
-the saturated output was held across the band. Every
+while the model was checked under a two-tone drive, cases 56 to 63 while
+the saturated output was held across the band, and cases 64 to 71 while
+bias_gen and the comparator were drawn. Every
 figure names its run. Cases 1 to 20 were run on the schematic with estimated
-wire loads. From case 21 on, "extracted" means pa_core simulated through its
-merged-finger netlist with the other blocks as schematics. Only cases 40 to 44
+wire loads. From case 21 to case 63, "extracted" means pa_core simulated
+through its merged-finger netlist with the other blocks as schematics, and
+from case 64 on, all three analog blocks through their merged netlists. Only cases 40 to 44
 and 55 give figures of the behavioural model, and they say so.
 
 Cases and their cover
@@ -651,4 +653,72 @@ Cases and their cover
      - moderate
      - Tones 10 MHz apart, as in case 55.
      - own row model_im3 at tt, two-tone check of the ACLR bench
-
+   * - 64
+     - A gradient across the DAC would weight its segments unequally. With
+       each group in a block of its own, a 16-unit segment whose units run
+       g apart from the rest is 16 g LSB off, so 1.6 % between the centres
+       of two blocks takes the whole 0.25 LSB of DNL.
+     - serious
+     - One array of the 97 units with the reference and BIASN units in
+       it, in a point-symmetric letter table, so every group's centroid is
+       the array centre (the half unit half a row off), with a dummy ring.
+     - bias_gen.toml row dac_dnl_mismatch (20 samples at tt, extracted):
+       0.0049 to 0.044 LSB, monotonic in every sample; abeam_drive rows dac_dnl and dac_monotonic at every corner
+   * - 65
+     - The IRF copy and the DAC feed set the comparator's reference and the
+       DAC's full scale. Drawn apart from the input diodes they copy, a
+       gradient would move both at once and shift the calibrated current.
+     - moderate
+     - The input units and their copies are interdigitated in two rows that
+       are point images of each other, with dummies at both ends.
+     - abeam_drive rows iq_core_mismatch (80 samples) and iq_core at every
+       corner, extracted
+   * - 66
+     - Rref over Rsense must hold 22.5 to well under 1 %, since the
+       comparator and the ratio share 2 % at 3 sigma. Two separate
+       resistor blocks would take any gradient of the rppd sheet straight
+       into the ratio.
+     - serious
+     - Both from one row of 21 units of one rppd resistor, Rref and Rsense
+       alternating, the two Rref strings alternating, a dummy at each end;
+       the heads that carry 2.25 mA get 3 um tracks in three metals.
+     - comparator.toml row cmp_trip_error_mismatch (50 samples at tt,
+       extracted): −1.22 to +1.15 % against ±2 %, and 0.05 to 0.16 % at the four corners
+   * - 67
+     - The comparator's input pair sets its offset, about half the 2 %
+       budget, and the folding sources and mirror loads add to it.
+     - moderate
+     - The pair is a cross-coupled quad, the folding sources run A B B A A
+       B between dummies, the mirror loads sit side by side between
+       dummies.
+     - same row as case 66
+   * - 68
+     - A DAC unit whose drain misses its group track leaves the DAC one
+       unit short, a step error that no corner of a schematic run shows.
+     - moderate
+     - Planted fault bias_gen_unit_drain_open (unit xmt2_7 without its
+       drain via).
+     - bias_gen.toml, caught by lvs
+   * - 69
+     - A metal strap left across one Rref unit takes the ratio from 22.5
+       to 20 and the calibrated current 11 % low.
+     - serious
+     - Planted fault comparator_rref_unit_shorted.
+     - comparator.toml, caught by lvs
+   * - 70
+     - The calibration and the RF rows were judged with bias_gen and the
+       comparator as schematics, which carry no wiring capacitance and no
+       layout-dependent matching.
+     - moderate
+     - Every bench of the amplifier now simulates all three blocks
+       extracted. @EXTRACTED@
+     - every row of abeam_drive.toml at every corner, CI
+   * - 71
+     - Two PCell processes at once race for the kit's preprocessed module
+       files in the temporary folder, and one of them stops. A CI run lost
+       pa_core's planted-fault build to it.
+     - moderate
+     - Each PCell process gets its own temporary folder (failure note
+       'Layout build lost a kit PCell when two blocks were drawn at once').
+     - 64 PCell calls eight at a time, all drawn; the three blocks'
+       fault builds side by side in CI

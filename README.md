@@ -498,6 +498,58 @@ input network was not changed in this design (see Input match), so the aim of ho
 3 dB is not met. `make extract-check` therefore ends with an error on its 0.05 dB tolerance between the two, and
 this is recorded here and in case 28 of the review rather than hidden.
 
+## Drawn bias generator and comparator
+
+bias_gen and the comparator are drawn like the core, by `layout/bias_gen.py` and `layout/comparator.py`, from the
+kit's PCells with the helpers that all three scripts share in `layout/kit.py`. Both scripts place devices in rows,
+take their stripes up to Metal2 tracks over each row and join the tracks through Metal3 spines beside the rows.
+`layout/bias_gen.py` reads every instance's nets and sizes from `circuits/bias_gen.spice` and stops when an
+instance is drawn twice or left out.
+
+In bias_gen the 97 DAC units (6.74 µm by 2 µm PMOS) lie in one array of 10 rows of 11, together with the eleven
+reference units of the PMOS mirror and the two BIASN units, which the DAC units copy. A ring of dummy units, every
+terminal on VDD, closes each row and column. The order is a table of group letters that is point-symmetric about
+the array centre, so every binary weight, every MSB segment and the fixed part have their centroid at the centre.
+Only the half-LSB unit, which has no partner, sits half a row off, and the reference sits 0.05 rows off. Each row
+carries all ten drain tracks across its whole width, so every unit sees the same wiring over it. The n-well ties
+sit under two column gaps, because ties at the row ends alone leave the centre units more than 20 µm from one
+(rule LU.a). The IREF input mirror and its copies (the IRF copy, the DAC feed and the cascode replicas) are 8 µm by
+4 µm NMOS units interdigitated in two rows that are point images of each other, with dummies at both ends. The VG
+decoupling and the two rhigh feeds of VGB and VSG lie along the edge that faces pa_core, where VG, VGB and VSG
+are labelled.
+
+In the comparator, Rsense (nine units in parallel) and Rref (two strings of five) are 21 units of one rppd
+resistor, 4 µm by 8.97 µm, in one row with a dummy at each end. Rref and Rsense units alternate, and the two Rref
+strings alternate in turn, so both resistors share the middle unit as their centroid and a linear gradient moves
+them alike. The ISNS and VDD tracks are 3 µm wide in Metal2 to Metal4, and the IRF pin is taken between its two
+heads, so the wires to the input gates carry no current. The input pair is a cross-coupled quad of four 8 µm by
+4 µm halves, the folding sources run A B B A A B between dummies, and the mirror loads sit side by side between
+dummies.
+
+![Layout of bias_gen](doc/layout_bias_gen.png) ![Layout of the comparator](doc/layout_comparator.png)
+
+Each block has its own configuration, `signoff/bias_gen.toml` and `signoff/comparator.toml`, with DRC, LVS, the
+extraction, one row on the block alone and a planted layout fault. `make extract` merges the fingers of both
+netlists like the core's, and `signoff/abeam_drive.toml` names the three merged netlists, so every bench of the
+amplifier simulates all three analog blocks extracted. The DAC bench loads IRF with the comparator's schematic,
+and the comparator bench takes IRF and BIASN from bias_gen's schematic, so each configuration judges its own block
+drawn.
+
+| Figure | bias_gen | comparator |
+|---|---|---|
+| Area (bounding box) | 22,943 µm² (82.6 µm x 277.6 µm) | 13,964 µm² (122.6 µm x 113.9 µm) |
+| DRC errors, kit deck (density and antenna rules not run) | 0 | 0 |
+| LVS | match, 191 devices and 14 ports | match, 43 devices and 6 ports |
+| Transistors in Magic's netlist, merged netlist | 295, 185 (50 dummies dropped) | 30, 24 (6 dummies dropped, and 2 dummy resistors) |
+| Own row | DAC step error, largest of 64 settings, 20 mismatch samples at tt: 0.0049 to 0.044 LSB against 0.25, monotonic in every sample | Trip point against 22.5 times IRF, 50 mismatch samples at tt: −1.22 to +1.15 % against ±2 % |
+| Planted layout fault | `tests/faults/bias_gen_unit_drain_open.patch`, unit xmt2_7 without its drain via, caught by LVS | `tests/faults/comparator_rref_unit_shorted.patch`, Metal1 across Rref unit xrr1_3, caught by LVS |
+
+The figures come from `signoff run signoff/bias_gen.toml` and `signoff run signoff/comparator.toml` in the
+clean-clone CI run of commit 1d8f57b, on the extracted blocks. At the four corners without mismatch the comparator's
+trip point lies 0.05 to 0.16 % from 22.5 times IRF. Each fault is a patch that a test applies to a copy of the
+project, and in each configuration LVS finds it: one PMOS and one net more in bias_gen's layout than in its
+schematic, and one rppd more in the comparator's, with ends on IRF and VDD that the schematic lacks.
+
 ## Behavioural model
 
 `model/abeam_drive.va` is a behavioural model of the amplifier for OpenVAF, with 50 Ω at both ports. Its core

@@ -179,6 +179,15 @@ are lumped models outside the drawn core, because the kit has no inductor model.
 
 ![pa_core layout](layout_pa_core.png)
 
+bias_gen is drawn by `layout/bias_gen.py` on 82.6 µm by 277.6 µm (22,943 µm²) and the comparator by
+`layout/comparator.py` on 122.6 µm by 113.9 µm (13,964 µm²), both DRC and LVS clean. bias_gen holds its 97 DAC
+units and their reference in one common-centroid array with a dummy ring, and puts the VG decoupling and the VGB
+and VSG feeds on the edge that faces pa_core. The comparator takes Rsense and Rref from one row of interleaved units
+of one rppd resistor, with its input pair as a cross-coupled quad. Every characteristic above is simulated with all
+three blocks extracted.
+
+![bias_gen layout](layout_bias_gen.png) ![comparator layout](layout_comparator.png)
+
 ## Limitations
 
 The items below are open items or missed stretch rows. CI prints each of them, and `signoff/pending` lists the four
