@@ -11,6 +11,8 @@ module cal_sar_reset_tb;
     logic       rst_n;
     logic       manual;
     logic [4:0] code_in;
+    logic       en;
+    logic       mode;
     logic       cmp;
     logic       cmp_driven = 1'b0;
     logic       model_cmp;
@@ -30,6 +32,8 @@ module cal_sar_reset_tb;
         .manual,
         .cmp,
         .code_in,
+        .en,
+        .mode,
         .code,
         .dh,
         .done,
@@ -39,6 +43,8 @@ module cal_sar_reset_tb;
     cal_sar_analog analog (
         .code,
         .dh,
+        .en,
+        .mode,
         .cmp(model_cmp)
     );
 
@@ -90,12 +96,14 @@ module cal_sar_reset_tb;
         #(2.5 * PERIOD_NS + 3);
         rst_n = 1'b0;
         armed = 1'b1;
-        $display("cal_sar_reset_tb: reset asserted at %0d ns with CMP, MANUAL and CODE_IN unknown", $time);
+        $display("cal_sar_reset_tb: reset asserted at %0d ns with CMP, MANUAL, EN, MODE and CODE_IN unknown", $time);
 
-        // Drive MANUAL and CMP before the release
+        // Drive MANUAL, EN, MODE and CMP before the release
         // CODE_IN stays unknown, because it is read only while MANUAL is high.
         repeat (4) @(negedge clk);
         manual = 1'b0;
+        en = 1'b1;
+        mode = 1'b0;
         cmp_driven = 1'b1;
         #13 rst_n = 1'b1;
         start_edge = edges;

@@ -16,6 +16,9 @@ module cal_sar_tb;
     logic       rst_n = 1'b1;
     logic       manual = 1'b0;
     logic [4:0] code_in = 5'd0;
+    logic       en = 1'b1;
+    logic       mode = 1'b0;
+    logic       clock_on = 1'b1;
     logic       cmp;
     logic [4:0] code;
     logic       dh;
@@ -40,6 +43,8 @@ module cal_sar_tb;
         .manual,
         .cmp,
         .code_in,
+        .en,
+        .mode,
         .code,
         .dh,
         .done,
@@ -49,12 +54,15 @@ module cal_sar_tb;
     cal_sar_analog analog (
         .code,
         .dh,
+        .en,
+        .mode,
         .cmp
     );
 
     assign outputs = {code, dh, done, cal_err};
 
-    always #(PERIOD_NS / 2) clk = !clk;
+    // The clock stops low while clock_on is low
+    always #(PERIOD_NS / 2) clk = clock_on ? !clk : 1'b0;
 
     always @(posedge clk) edges++;
 
@@ -206,6 +214,69 @@ module cal_sar_tb;
         finish_search(want, want);
     endtask
 
+    // Sleep for some cycles between edges, with every output held, then wake
+    task sleep(input int cycles);
+        logic [7:0] held;
+
+        @(negedge clk);
+        #7 en = 1'b0;
+        held = outputs;
+        repeat (cycles) begin
+            @(negedge clk);
+            if (outputs !== held)
+                fail($sformatf("CODE %0d DH %b DONE %b CAL_ERR %b held asleep expected, seen CODE %0d DH %b DONE %b CAL_ERR %b",
+                               held[7:3], held[2], held[1], held[0], code, dh, done, cal_err));
+        end
+        #7 en = 1'b1;
+        start_edge = edges;
+    endtask
+
+    // Change MODE between edges and expect the held code of that mode within four edges, with
+    // DONE never low
+    task load_mode(input logic new_mode, input int want);
+        @(negedge clk);
+        #7 mode = new_mode;
+        start_edge = edges;
+        while (edges - start_edge < 4) begin
+            @(negedge clk);
+            if (done !== 1'b1) fail($sformatf("DONE held high across a change to a searched mode, seen %b", done));
+        end
+        check_value("CODE loaded for the mode", code, want);
+        check_value("DH with a loaded code", dh, 1'b1);
+        repeat (WAIT_CYCLES) begin
+            @(negedge clk);
+            if (code !== want || done !== 1'b1)
+                fail($sformatf("CODE %0d with DONE held after a load expected, seen CODE %0d DONE %b", want, code, done));
+        end
+    endtask
+
+    // After a change that starts a search (a first entry into a mode, or a wake across one), DONE
+    // must fall within six edges and rise with the searched code within DONE_CYCLES more
+    task search_after_change(input int want);
+        int cycles;
+
+        while (done !== 1'b0 && edges - start_edge < 6) @(negedge clk);
+        if (done !== 1'b0) fail("DONE low within six edges of the change expected");
+        while (done !== 1'b1 && edges - start_edge < WAIT_CYCLES) begin
+            @(negedge clk);
+            check_known;
+        end
+        searches++;
+        cycles = edges - start_edge;
+        if (cycles > longest) longest = cycles;
+        if (done !== 1'b1 || cycles > DONE_CYCLES + 2)
+            fail($sformatf("DONE expected within %0d cycles of the change, seen %b after %0d", DONE_CYCLES + 2, done, cycles));
+        check_value("CODE after the search", code, want);
+        check_value("DH after the search", dh, 1'b1);
+    endtask
+
+    task first_entry(input logic new_mode, input int want);
+        @(negedge clk);
+        #7 mode = new_mode;
+        start_edge = edges;
+        search_after_change(want);
+    endtask
+
     task report(input string finished);
         $display("cal_sar_tb: %s, %0d searches, %0d failures so far", finished, searches, failures);
     endtask
@@ -308,6 +379,100 @@ module cal_sar_tb;
         end
         analog.near_ns = analog.settle_ns;
         report("CMP changing near the sampling edge");
+
+        // EN falling in mid-search: the outputs hold asleep, and DONE rises only after a whole new
+        // search from the MSB
+        for (int cut = 2; cut <= 26; cut += 6) begin
+            step = $sformatf("EN low %0d cycles after release", cut);
+            analog.configure(13.25, NORMAL);
+            reset_pulse(3);
+            repeat (cut) @(negedge clk);
+            sleep(12);
+            finish_search(13, 13);
+        end
+
+        // EN low in hold keeps the code and DONE
+        step = "EN low in hold";
+        sleep(20);
+        repeat (WAIT_CYCLES) begin
+            @(negedge clk);
+            if (code !== 5'd13 || done !== 1'b1)
+                fail($sformatf("CODE 13 with DONE kept over a sleep expected, seen CODE %0d DONE %b", code, done));
+        end
+        report("EN in mid-search and in hold");
+
+        // First and later entries into each mode
+        step = "first entry into the full mode";
+        analog.configure(20.75, NORMAL);
+        analog.configure_low(8.25);
+        mode = 1'b0;
+        reset_pulse(3);
+        finish_search(20, 20);
+        step = "first entry into the low-power mode";
+        first_entry(1'b1, 8);
+        step = "later entry into the full mode";
+        load_mode(1'b0, 20);
+        step = "later entry into the low-power mode";
+        load_mode(1'b1, 8);
+        step = "low-power mode at reset release";
+        analog.configure_low(11.25);
+        reset_pulse(3);
+        finish_search(11, 11);
+        step = "first entry into the full mode after a low-power start";
+        first_entry(1'b0, 20);
+
+        // EN low across a change of MODE: a searched mode loads its code on the wake, an unsearched
+        // one is searched
+        step = "EN low across a change to a searched mode";
+        @(negedge clk);
+        #7 en = 1'b0;
+        repeat (5) @(negedge clk);
+        mode = 1'b1;
+        repeat (5) @(negedge clk);
+        #7 en = 1'b1;
+        repeat (6) @(negedge clk);
+        check_value("CODE loaded on the wake", code, 5'd11);
+        check_value("DONE after the wake", done, 1'b1);
+        step = "EN low across a first entry";
+        analog.configure(26.75, NORMAL);
+        analog.configure_low(5.25);
+        mode = 1'b0;
+        reset_pulse(3);
+        finish_search(26, 26);
+        @(negedge clk);
+        #7 en = 1'b0;
+        repeat (5) @(negedge clk);
+        mode = 1'b1;
+        repeat (5) @(negedge clk);
+        #7 en = 1'b1;
+        start_edge = edges;
+        search_after_change(5);
+        report("first and later entries into each mode");
+
+        // Stop the clock in the cycle in which EN falls, in mid-search; the search starts again
+        // from the MSB once EN is high and the clock runs
+        step = "clock stopped as EN falls in mid-search";
+        analog.configure(17.25, NORMAL);
+        mode = 1'b0;
+        reset_pulse(3);
+        repeat (14) @(negedge clk);
+        #7 clock_on = 1'b0;
+        #5 en = 1'b0;
+        #2000 en = 1'b1;
+        #2000 clock_on = 1'b1;
+        start_edge = edges;
+        finish_search(17, 17);
+        step = "clock stopped as EN falls in hold";
+        #7 clock_on = 1'b0;
+        #5 en = 1'b0;
+        #3000 en = 1'b1;
+        #3000 clock_on = 1'b1;
+        repeat (WAIT_CYCLES) begin
+            @(negedge clk);
+            if (code !== 5'd17 || done !== 1'b1)
+                fail($sformatf("CODE 17 with DONE kept over a stopped clock expected, seen CODE %0d DONE %b", code, done));
+        end
+        report("clock stopped as EN falls");
 
         $display("cal_sar_tb: %0d searches, longest %0d cycles from release to DONE", searches, longest);
         $display("failures = %0d", failures);

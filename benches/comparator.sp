@@ -95,7 +95,7 @@ let ilo = trip-iod
 let ihi = trip+iod
 alter @isns[pwl] = [ 0 $&ilo 199.5n $&ilo 200.5n $&ihi 1199.5n $&ihi 1200.5n $&ilo 2200n $&ilo ]
 echo "comparator: decision transient"
-tran 0.1n 2200n
+tran 1n 2200n
 let vs = v(vdd)[0]
 let dvt = v(cmp)-0.5*v(vdd)
 let cmp_before_up = -1

@@ -23,9 +23,10 @@ xin_code0 code_in0_a CODE_IN0 VDD VSS sg13g2_buf_1
 * search logic, cal_sar compiled by Icarus
 * The input bridge has one threshold at VDD/2, as a CMOS input has, so it never reports an unknown
 * level. Bridges and logic each add 10 ps, so the real delays are those of the cells around them.
-ain [CLK rst_a manual_a cmp_a code_in4_a code_in3_a code_in2_a code_in1_a code_in0_a]
-+ [clk_d rst_d manual_d cmp_d code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d] cal_sar_input
-acal [clk_d rst_d manual_d cmp_d code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d]
+* EN and MODE are tied on, in the full mode, until the analog blocks take them.
+ain [CLK rst_a manual_a cmp_a code_in4_a code_in3_a code_in2_a code_in1_a code_in0_a VDD VSS]
++ [clk_d rst_d manual_d cmp_d code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d en_d mode_d] cal_sar_input
+acal [clk_d rst_d manual_d cmp_d code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d en_d mode_d]
 + [code4_d code3_d code2_d code1_d code0_d dh_d done_d cal_err_d] cal_sar_logic
 aout [code4_d code3_d code2_d code1_d code0_d dh_d done_d cal_err_d]
 + [code4_a code3_a code2_a code1_a code0_a dh_a done_a cal_err_a] cal_sar_output

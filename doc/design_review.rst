@@ -11,8 +11,9 @@ while the core was drawn and the corners were closed, cases 34 to 44 while
 the logic, the whole-circuit run and the behavioural model were built, and
 cases 45 to 54 while the expansion of the core was taken out, case 55
 while the model was checked under a two-tone drive, cases 56 to 63 while
-the saturated output was held across the band, and cases 64 to 71 while
-bias_gen and the comparator were drawn. Every
+the saturated output was held across the band, cases 64 to 71 while
+bias_gen and the comparator were drawn, and cases 72 to 74 while the
+logic took EN and MODE. Every
 figure names its run. Cases 1 to 20 were run on the schematic with estimated
 wire loads. From case 21 to case 63, "extracted" means pa_core simulated
 through its merged-finger netlist with the other blocks as schematics, and
@@ -722,3 +723,31 @@ Cases and their cover
        'Layout build lost a kit PCell when two blocks were drawn at once').
      - 64 PCell calls eight at a time, all drawn; the three blocks'
        fault builds side by side in CI
+   * - 72
+     - A search that runs while the bias is off compares a sense drop of
+       zero and walks the code to 31, so the first burst after a wake
+       would start at the DAC's top.
+     - serious
+     - cal_sar freezes on a two-stage synchronised copy of EN; a search
+       that EN cuts goes back to START and runs whole from the MSB once
+       EN is high again, and DONE stays low until then.
+     - logic bench, EN cut after 2 to 26 cycles of a search and in hold
+       (Icarus, RTL); no planted fault guards it yet
+   * - 73
+     - A clock that stops in the cycle in which EN falls would leave the
+       freeze unlatched, and the logic would run on its old state at the
+       next edge after the wake.
+     - moderate
+     - EN clears its synchroniser asynchronously, so the freeze holds
+       without a clock edge; the release takes two edges.
+     - logic bench, clock stopped as EN falls (Icarus, RTL)
+   * - 74
+     - A MODE change inside a burst that started a search would move the
+       bias under RF, against a sense drop that the RF itself offsets.
+     - serious
+     - cal_sar keeps a code for each mode; only the first entry into a
+       mode after reset searches, and each later entry loads the held
+       code with DONE high.
+     - logic bench, first and later entries into each mode and EN low
+       across a MODE change (Icarus, RTL); planted fault
+       cal_sar_mode_change_searches

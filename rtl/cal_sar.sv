@@ -7,6 +7,8 @@ module cal_sar (
     input  logic       manual,
     input  logic       cmp,
     input  logic [4:0] code_in,
+    input  logic       en,
+    input  logic       mode,
     output logic [4:0] code,
     output logic       dh,
     output logic       done,
@@ -30,6 +32,13 @@ module cal_sar (
     logic       reset_n;
     logic [1:0] cmp_sync;
     logic [1:0] manual_sync;
+    logic [1:0] mode_sync;
+    logic [1:0] en_sync;
+    logic       en_reset_n;
+    logic       awake;
+    logic       mode_now;
+    logic [4:0] held [2];
+    logic [1:0] held_valid;
     logic [2:0] phase;
     logic [2:0] bit_index;
 
@@ -40,6 +49,23 @@ module cal_sar (
     end
 
     assign reset_n = reset_sync[1];
+
+    // EN clears its synchroniser at once, so a sleep is seen even when the clock stops as EN falls.
+    // It is released on the same edges as the reset, and MODE is taken during the release, so the
+    // first search starts on the third edge in either mode.
+    assign en_reset_n = en && rst_n;
+
+    always_ff @(posedge clk or negedge en_reset_n) begin
+        if (!en_reset_n) en_sync <= 2'b00;
+        else en_sync <= {en_sync[0], 1'b1};
+    end
+
+    assign awake = en_sync[1];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) mode_sync <= 2'b00;
+        else mode_sync <= {mode_sync[0], mode};
+    end
 
     // synchronise the comparator and the test mode
     always_ff @(posedge clk or negedge reset_n) begin
@@ -53,15 +79,24 @@ module cal_sar (
     end
 
     // search from the MSB down, keep a bit while the replica carries less than its reference
+    // Each bias mode keeps its own code. A mode is searched on its first entry after reset and
+    // loads its held code on every later entry. Asleep, everything holds, and a search that the
+    // sleep cut short starts again from the MSB.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state     <= START;
-            code      <= 5'd0;
-            dh        <= 1'b0;
-            done      <= 1'b0;
-            cal_err   <= 1'b0;
-            phase     <= 3'd0;
-            bit_index <= 3'd4;
+            state      <= START;
+            code       <= 5'd0;
+            dh         <= 1'b0;
+            done       <= 1'b0;
+            cal_err    <= 1'b0;
+            phase      <= 3'd0;
+            bit_index  <= 3'd4;
+            mode_now   <= 1'b0;
+            held[0]    <= 5'd0;
+            held[1]    <= 5'd0;
+            held_valid <= 2'b00;
+        end else if (!awake) begin
+            if (state == SEARCH) state <= START;
         end else if (manual_sync[1]) begin
             // manual code with the half step, as a searched code would have
             state   <= MANUAL_CODE;
@@ -69,9 +104,21 @@ module cal_sar (
             dh      <= 1'b1;
             done    <= 1'b0;
             cal_err <= 1'b0;
+        end else if (mode_sync[1] != mode_now && held_valid[mode_sync[1]] && state != MANUAL_CODE) begin
+            // later entry into a bias mode: load its held code
+            mode_now <= mode_sync[1];
+            code     <= held[mode_sync[1]];
+            dh       <= 1'b1;
+            done     <= 1'b1;
+            cal_err  <= (held[mode_sync[1]] == 5'd0) || (held[mode_sync[1]] == 5'd31);
+            state    <= HOLD;
+        end else if (mode_sync[1] != mode_now && state != MANUAL_CODE && state != START) begin
+            // first entry: search it
+            state <= START;
         end else begin
             case (state)
                 START, MANUAL_CODE: begin
+                    mode_now  <= mode_sync[1];
                     code      <= 5'b10000;
                     dh        <= 1'b0;
                     done      <= 1'b0;
@@ -98,9 +145,11 @@ module cal_sar (
                 end
 
                 FINISH: begin
-                    done    <= 1'b1;
-                    cal_err <= (code == 5'd0) || (code == 5'd31);
-                    state   <= HOLD;
+                    done                 <= 1'b1;
+                    cal_err              <= (code == 5'd0) || (code == 5'd31);
+                    held[mode_now]       <= code;
+                    held_valid[mode_now] <= 1'b1;
+                    state                <= HOLD;
                 end
 
                 default: state <= HOLD;

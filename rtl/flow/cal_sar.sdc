@@ -13,16 +13,17 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drivers and loads
-set data_inputs [get_ports {rst_n manual cmp code_in[*]}]
+set data_inputs [get_ports {rst_n manual cmp en mode code_in[*]}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $data_inputs
 set_load 0.01 [all_outputs]
 
 # Asynchronous inputs
-# RST_N, MANUAL and CMP change at any time and each meets a two-flop synchroniser (RST_N at its
-# clear pins). A quarter of the period is left to bound their wiring, and their hold and removal
-# checks are cut because the synchroniser, not the timing, takes care of a late or early edge.
-set asynchronous [get_ports {rst_n manual cmp}]
+# RST_N, MANUAL, CMP, EN and MODE change at any time and each meets a two-flop synchroniser (RST_N
+# and EN at its clear pins). A quarter of the period is left to bound their wiring, and their hold
+# and removal checks are cut because the synchroniser, not the timing, takes care of a late or
+# early edge.
+set asynchronous [get_ports {rst_n manual cmp en mode}]
 set_input_delay -clock clk -max [expr {0.75 * $clk_period}] $asynchronous
 set_input_delay -clock clk -min 0.0 $asynchronous
 set_false_path -hold -from $asynchronous

@@ -365,22 +365,57 @@ settling cycles, two for the CMP synchroniser and the sample edge, which keeps t
 the next trial bit. After the last bit it raises DH, then DONE, and CAL_ERR when the code is 0 or 31. With MANUAL
 high the DAC takes CODE_IN with DH high and DONE low, and a new search starts when MANUAL falls.
 
+cal_sar also takes EN and MODE, for the shutdown and the low-power bias. EN clears its own two-flop synchroniser
+at once, so a sleep is seen even when the clock stops in the cycle in which EN falls, and it is released on the
+clock like the reset. Asleep, cal_sar holds its code, DH and DONE. A search that a sleep cut short starts again from
+the MSB once EN is high and two edges have passed, so DONE rises only after a whole search. MODE passes a two-flop
+synchroniser too. cal_sar keeps one code for each mode: a mode is searched on its first entry after reset, and every
+later entry loads that mode's held code with DONE high, so that no search runs inside a transmit burst. A MANUAL
+pulse searches the present mode again and replaces its held code. Until the analog blocks take EN and MODE, the
+top level ties EN high and MODE low at cal_sar's bridges, so the amplifier runs in the full mode as before.
+
 | Figure | Value | Source |
 |---|---|---|
 | Clock cycles from reset release to DONE | 33.8 at every corner and sample | calibration bench, d_cosim with the extracted core |
-| Self-checking bench failures | 0 | logic bench: every one of the 64 targets, reset in mid-search, MANUAL raised and dropped, CMP stuck low (IREF missing) and high, CMP changing within 300 ps of a sampling edge |
-| Output bits unknown from the first reset | 0 | logic bench, reset test with CMP, MANUAL and CODE_IN unknown |
-| Cells, die | 149 cells (24 flops), 95 µm by 95 µm | flow bench |
+| Self-checking bench failures | 0 in 163 searches | logic bench: every one of the 64 targets, reset in mid-search, MANUAL raised and dropped, CMP stuck low (IREF missing) and high, CMP changing within 300 ps of a sampling edge, EN falling at five points of a search and in hold, the first and a later entry into each mode, MODE high at reset release, EN low across a change to a searched and to an unsearched mode, the clock stopped as EN falls in mid-search and in hold |
+| Clock cycles from a first entry into a mode to DONE | 35 | logic bench |
+| Output bits unknown from the first reset | 0 | logic bench, reset test with CMP, MANUAL, EN, MODE and CODE_IN unknown |
+| Cells, die | 260 cells, 117 µm by 117 µm (13,725 µm²) | flow bench |
 | Routing and DRC violations | 0 (router, antenna, the kit's KLayout DRC without density) | flow bench |
-| Setup and hold slack, 5 % derate | 24.79 ns and 0.270 ns at slow (1.35 V, 125 °C), 24.80 ns and 0.097 ns at fast (1.65 V, −40 °C) | flow bench, each corner timed alone on the routed SPEF |
+| Setup and hold slack, 5 % derate | 24.64 ns and 0.261 ns at slow (1.35 V, 125 °C), 24.73 ns and 0.098 ns at fast (1.65 V, −40 °C) | flow bench, each corner timed alone on the routed SPEF |
 
 In the calibration bench the logic runs in Icarus through d_cosim. Its inputs pass through the kit's sg13g2_buf_1
 cells (CLK straight from its 1 ns-edged source) into bridges with one threshold at VDD/2, and its outputs through
 bridges with 100 ps edges into sg13g2_buf_1 cells at the DAC and sg13g2_buf_2 cells at the pins, so the DAC sees
 the edges of real gates. The planted fault `tests/faults/cal_sar_no_restart.patch` leaves the search idle when
-MANUAL falls, and `signoff run` expects row logic_bench to fail.
+MANUAL falls, and `tests/faults/cal_sar_mode_change_searches.patch` never marks a searched code as held, so every
+later change of MODE searches again. `signoff run` expects row logic_bench to fail with either.
 
 ![cal_sar routed](doc/cal_sar_layout.png)
+
+### Calibration accuracy in a low-power mode
+
+A low-power mode at 9 mA halves the current in the core, in the sense replica and, if the comparator's reference
+follows the mode, in Rref, so the drop across Rsense falls from 150 mV to 75 mV. The table below scales the plan's
+full-mode budget to that mode, term by term, before any reference scheme is chosen. The core's lv devices move from
+gm/ID = 13.1 at 8.8 µA/µm to 16.6 at 4.4 µA/µm (gm/ID table of sg13_lv_nmos at tt, L = 0.13 µm, VDS = 0.9 V, from
+`make gmid`), so the threshold term of the replica's mismatch grows by 1.27. The comparator's input pair gives about
+1 % of its 2 % at 3σ (0.5 mV against 150 mV), and the rest is the ratio of the rppd units, which does not scale. The
+50 mismatch samples of `signoff run signoff/comparator.toml` in CI spread from −1.22 % to +1.15 %, so the offset is
+the larger part there too.
+
+| Error | Full mode, plan | Low power, reference halved | Low power, Rsense doubled and reference kept |
+|---|---|---|---|
+| DAC step, largest, with the DAC's reference following the mode | ±2.9 % | ±2.9 % | ±2.9 % |
+| sense replica against core, 3σ | ±4.5 % | ±5.7 % | ±5.7 % |
+| comparator offset and Rsense to Rref mismatch, 3σ | ±2 % | ±4 % | ±2 % and the switch's on-resistance |
+| systematic | ±1 % | ±1 % | ±1 % |
+| total (random terms root-sum-square, others added) | ±8.8 % | ±10.9 % | ±9.9 % |
+
+With the comparator's reference halved, as the plan of the modes has it, the low-power mode misses its ±10 % by
+about a point. Keeping the drop at 150 mV by doubling Rsense in the low-power mode keeps the comparator's term, but
+puts a switch in series with Rsense whose on-resistance, about 1 Ω against 133 Ω, must be matched by a switch of the
+same kind in the Rref string. The choice is open, and `signoff/pending` lists the low-power mode as not built.
 
 ## Drawn core
 
