@@ -11,7 +11,7 @@ abeam-drive common-mode kick at calibrated bias
 rs rfin vss 50
 rl rfout vss 50
 
-xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp abeam_analog
+xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp vdd abeam_analog
 ccmp cmp 0 10f
 
 .control

@@ -21,7 +21,7 @@ rd3 ndl d3 1k
 rd4 nd4 d4 1k
 
 * bias generator: IRF copy and BIASN for the comparator
-xbias iref d0 d1 d2 d3 d4 dh vg vgb vsg irf biasn vddbg 0 bias_gen
+xbias iref d0 d1 d2 d3 d4 dh vddbg vg vgb vsg irf biasn vcs vddbg 0 bias_gen
 
 * PA core bias replica on VG, balun centre tap and sense replica gate loads
 vvg vg vgl 0
@@ -31,7 +31,7 @@ cvgb vgb 0 6p
 cvsg vsg 0 1p
 
 * device under test; virf reads the IRF copy that flows through Rref
-xcmp isns irfc biasn cmp vddcmp 0 comparator
+xcmp isns irfc biasn vddcmp cmp vddcmp 0 comparator
 virf irfc irf 0
 ccmp cmp 0 10f
 

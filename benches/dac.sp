@@ -26,7 +26,7 @@ rd3 nd3 d3 1k
 rd4 nd4 d4 1k
 
 * device under test
-xbias iref d0 d1 d2 d3 d4 dh vg vgb vsg irf biasn vddbg 0 bias_gen
+xbias iref d0 d1 d2 d3 d4 dh vddbg vg vgb vsg irf biasn vcs vddbg 0 bias_gen
 
 * PA core bias replica on VG
 vvg vg vgl 0
@@ -34,7 +34,7 @@ xload1 vgl vgl 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
 xload2 vgl vgl 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
 
 * comparator as the IRF load, sense replica near its target
-xcmp isns irfc biasn cmp vddcmp 0 comparator
+xcmp isns irfc biasn vddcmp cmp vddcmp 0 comparator
 virf irfc irf 0
 isns isns 0 2.25m
 rsns isns 0 20k

@@ -28,9 +28,15 @@ rci2 ci2 0 1k
 rci1 ci1 0 1k
 rci0 ci0 0 1k
 
+* EN low from ten_fall to ten_rise, through 1 kohm with 2 ns edges
+* With both times at 1 s the pin stays high in every run and adds no breakpoint.
+.param ten_fall=1 ten_rise=1.5
+ven nen 0 pwl(0 0 200n {vdd} {ten_fall} {vdd} {ten_fall+2n} 0 {ten_rise} 0 {ten_rise+2n} {vdd})
+ren nen en 1k
+
 * whole chip, outputs loaded by a pad each
 xdut rfin rfout vddpa vdd 0 iref clk rst_n manual ci4 ci3 ci2 ci1 ci0
-+ co4 co3 co2 co1 co0 cmp done cal_err abeam_drive
++ co4 co3 co2 co1 co0 cmp done cal_err en abeam_drive
 cco4 co4 0 50f
 cco3 co3 0 50f
 cco2 co2 0 50f

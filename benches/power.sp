@@ -20,7 +20,7 @@ vac nin nsrc dc 0 ac 1
 rs nin rfin 50
 rl rfout vss 50
 
-xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp abeam_analog
+xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp vdd abeam_analog
 ccmp cmp 0 10f
 
 .control

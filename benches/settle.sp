@@ -13,7 +13,7 @@ rs rfin vss 50
 rl rfout vss 50
 
 * the balun centre tap carries both gates and both feedback networks, as in use
-xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp abeam_analog
+xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp vdd abeam_analog
 ccmp cmp 0 10f
 
 .control

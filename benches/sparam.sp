@@ -11,7 +11,7 @@ rs1 ns1 rfin 50
 vs2 ns2 vss dc 0 ac 0
 rs2 ns2 rfout 50
 
-xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp abeam_analog
+xdut rfin rfout vddpa vdd vss iref c4 c3 c2 c1 c0 dh cmp vdd abeam_analog
 ccmp cmp 0 10f
 
 .control

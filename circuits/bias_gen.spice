@@ -1,18 +1,46 @@
 * abeam-drive bias generator and VG DAC
 
-.subckt bias_gen IREF D0 D1 D2 D3 D4 DH VG VGB VSG IRF BIASN VDD VSS
+.subckt bias_gen IREF D0 D1 D2 D3 D4 DH EN VG VGB VSG IRF BIASN VCAS VDD VSS
+
+* enable
+* The pin reaches the input diodes through a transmission gate, so with EN low it draws no current
+* and every mirror is held off from iin. The gate sits outside the diode loop, so its few mV of drop
+* move the pin only, never a mirror ratio.
+xenn enb EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xenp enb EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xsrn IREF EN iin VSS sg13_lv_nmos w=20u l=0.13u ng=2
+xsrp IREF enb iin VDD sg13_lv_pmos w=20u l=0.13u ng=2
+
+* shutdown clamps, pull-ups on EN and pull-downs on its inverse
+xpnrf nrf EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xplb load_bias EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xpvbp vbp EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xpvbc vbc EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xdiin iin enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xdvbnc vbnc enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xdirfg irf_gate enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xdfdg feed_gate enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xdbn BIASN enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* VG carries the balun centre tap through 125 ohm while RF may still be present, so its clamp is wide.
+xdvg VG enb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+
+* cascode gate supply
+* With EN low the cascode gates go to VSS, so an RF input still present cannot put about 2 V
+* across the lv gate against its floating drain. The switch adds about 4 ohm to the 52 ohm feed.
+xcsp VCAS enb VDD VDD sg13_lv_pmos w=400u l=0.13u ng=40
+xcsn VCAS enb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * input mirror, four 25 uA units
-xmin1 IREF IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
-xmin2 IREF IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
-xmin3 IREF IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
-xmin4 IREF IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmin1 iin iin VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmin2 iin iin VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmin3 iin iin VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmin4 iin iin VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 
 * NMOS cascode bias, replica of the input diode
 * The replica runs from its own PMOS mirror so that vbnc has no loop through the DAC reference
 * and cannot rest at zero. vbnc biases only the cascodes of the load copy and the two amplifiers,
 * where its few mV of error do not reach an output.
-xmrf nrf IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmrf nrf iin VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 xmrp nrf nrf VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 xmrm vbnc nrf VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 xmrc vbnc vbnc nrd VSS sg13_lv_nmos w=8u l=0.5u ng=1
@@ -22,18 +50,18 @@ xmrd nrd nrd VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 * xmrf has its drain near VDD-Vsg and runs up to 9 % high, so the amplifier loads are set from this
 * copy instead. Its cascode on vbnc keeps it within 0.6 % of IREF/4. Because vbnc comes from xmrf
 * alone, the copy has no zero-current state.
-xmla load_copy IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmla load_copy iin VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 xmlac load_bias vbnc load_copy VSS sg13_lv_nmos w=8u l=0.5u ng=1
 xmlap load_bias load_bias VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 
 * IRF copy, 1:1, regulated cascode
-* With its gate on vbnc the cascode left nirf 7-35 mV above V(IREF), because its source follows
+* With its gate on vbnc the cascode left nirf 7-35 mV above V(iin), because its source follows
 * the 0.7-1.1 V across it. xmirfa, one input unit at 25 uA, drives the gate instead and holds nirf
 * at the input diode's Vgs at every corner and supply.
-xmirf1 nirf IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
-xmirf2 nirf IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
-xmirf3 nirf IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
-xmirf4 nirf IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmirf1 nirf iin VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmirf2 nirf iin VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmirf3 nirf iin VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmirf4 nirf iin VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 xmirfc IRF irf_gate nirf VSS sg13_lv_nmos w=32u l=0.5u ng=4
 xmirfa irf_sense nirf VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 xmirfac irf_gate vbnc irf_sense VSS sg13_lv_nmos w=8u l=0.5u ng=1
@@ -42,8 +70,8 @@ xmirfal irf_gate load_bias VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 xcirfg irf_gate VSS cap_cmim w=26u l=26u
 
 * DAC reference feed, 50 uA, regulated cascode like the IRF copy
-xmfd1 nfd IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
-xmfd2 nfd IREF VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmfd1 nfd iin VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+xmfd2 nfd iin VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 xmfdc vbp feed_gate nfd VSS sg13_lv_nmos w=16u l=0.5u ng=2
 xmfda feed_sense nfd VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 xmfdac feed_gate vbnc feed_sense VSS sg13_lv_nmos w=8u l=0.5u ng=1
@@ -66,7 +94,7 @@ xmprc vbp vbc npr VDD sg13_lv_pmos w=44u l=0.5u ng=11
 
 * PMOS cascode bias
 * The diode is sized for about 0.3 V across the unit sources at every corner.
-xmbcn vbc IREF VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+xmbcn vbc iin VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 xmbcp vbc vbc VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 
 * BIASN, NMOS diode carrying IREF/11

@@ -1,6 +1,6 @@
 * abeam-drive sense comparator
 
-.subckt comparator ISNS IRF BIASN CMP VDD VSS
+.subckt comparator ISNS IRF BIASN EN CMP VDD VSS
 
 * sense and reference resistors from one 600 ohm rppd unit
 * Rsense is nine units in parallel and Rref two strings of five, so Rref/Rsense = 22.5 exactly.
@@ -64,6 +64,15 @@ xml2 x2 x2 VSS VSS sg13_lv_nmos w=4u l=8u ng=1
 * so x1 = x2 at the trip and the stage adds no systematic offset
 xms2n y x1 VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1
 xms2p y vbf VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+
+* shutdown clamps
+* With EN low the PMOS bias diodes are pulled up and y down, so CMP rests high. A pull-up on y
+* would fight xms2n, whose gate floats.
+xenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xpvbf vbf EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xpvbpc vbpc EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xdy y enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * output inverter, minimum length for a fast edge
 xmon CMP y VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
