@@ -13,7 +13,7 @@ from kit import ROOT, box, label, stack, vias  # noqa: E402
 
 GDS = kit.GDS_DIR / "bias_gen.gds"
 SCHEMATIC = ROOT / "circuits" / "bias_gen.spice"
-PORTS = "IREF D0 D1 D2 D3 D4 DH VG VGB VSG IRF BIASN VDD VSS".split()
+PORTS = "IREF D0 D1 D2 D3 D4 DH EN VG VGB VSG IRF BIASN VCAS VDD VSS".split()
 
 # DAC units by letter: instance prefix and drain net
 GROUPS = {"X": ("xmfx", "nfx"), "H": ("xmh_", "nh"), "B": ("xmb0_", "nb0"), "D": ("xmb1_", "nb1"),
@@ -49,12 +49,14 @@ MIRROR_TIES = (3, 6)
 NMOS_ROWS = [
     ["tap", "xmrd", "xmrc", "xmlac", "xmirfac", "xmfdac", "tap", "xmirfc", "xmfdc", "xmbcn", "xmbnd", "tap",
      "xid0n", "xid1n", "xid2n", "xid4n", "xidhn", "xnor1", "xnor2", "xit1n", "xnand1", "xnand2", "xit3n", "tap"],
+    ["tap", "xenn", "xsrn", "xdiin", "xdvbnc", "xdirfg", "xdfdg", "xdbn", "xdvg", "tap"],
 ]
 PMOS_ROWS = [
     ["tap", "xid0p", "xid1p", "xid2p", "xid4p", "xidhp", "xnor3", "xnor4", "xit1p", "xnand3", "xnand4", "xit3p", "tap",
      "xmhon", "xmhoff", "xmb0on", "xmb0off", "xmb1on", "xmb1off", "xmb2on", "xmb2off",
-     "xmt1on", "xmt1off", "xmt2on", "xmt2off", "xmt3on", "xmt3off", "tap"],
-    ["tap", "xmrp", "xmrm", "xmlap", "xmirfal", "xmfdal", "xmbcp", "tap", "xmbnc", "xmprc", "tap"],
+     "xmt1on", "xmt1off", "xmt2on", "xmt2off", "xmt3on", "xmt3off", "tap",
+     "xenp", "xpnrf", "xplb", "xpvbp", "xpvbc", "tap"],
+    ["tap", "xmrp", "xmrm", "xmlap", "xmirfal", "xmfdal", "xmbcp", "tap", "xmbnc", "xmprc", "tap", "xsrp", "tap"],
     ["tap", "xmfxc", "tap", "xmhc", "xmb0c", "xmb1c", "xmb2c", "tap"],
     ["tap", "xmt1c", "tap", "xmt2c", "tap", "xmt3c", "tap"],
 ]
@@ -138,6 +140,19 @@ class Block:
         box(self.cell, "Via1", x - 0.095, (y0 + y1) / 2 - 0.095, x + 0.095, (y0 + y1) / 2 + 0.095)
         self.track(net, y0, y1, x)
 
+    def gate_bar(self, x, y, fingers, length):
+        """Join the gate fingers of a device at (x, y) by a contacted poly bar below them; returns its ends."""
+        pitch = length + 0.38
+        first, last = x + 0.34, x + 0.34 + pitch * (fingers - 1) + length
+        x0, x1 = min(first, first + length / 2 - 0.15), max(last, last - length / 2 + 0.15)
+        box(self.cell, "GatPoly", x0, y - 0.56, x1, y - 0.18)
+        cuts = int((x1 - x0 - 0.3) / 0.34 + 1e-6) + 1
+        start = (x0 + x1 - (cuts - 1) * 0.34 - 0.16) / 2
+        for k in range(cuts):
+            box(self.cell, "Cont", start + 0.34 * k, y - 0.45, start + 0.34 * k + 0.16, y - 0.29)
+        box(self.cell, "Metal1", start - 0.05, y - 0.52, start + 0.34 * (cuts - 1) + 0.21, y - 0.22)
+        return x0, x1
+
     def row(self, base, items, pmos, over=None, ties=()):
         """Place items left to right above the gate tracks that start at base; returns the row's top.
 
@@ -181,15 +196,7 @@ class Block:
             # Gate bar below the fingers, dropped onto its track
             if gate:
                 net, length = gate
-                pitch = length + 0.38
-                first, last = x + 0.34, x + 0.34 + pitch * (len(centres) - 2) + length
-                x0, x1 = min(first, first + length / 2 - 0.15), max(last, last - length / 2 + 0.15)
-                box(self.cell, "GatPoly", x0, y - 0.56, x1, y - 0.18)
-                cuts = int((x1 - x0 - 0.3) / 0.34 + 1e-6) + 1
-                start = (x0 + x1 - (cuts - 1) * 0.34 - 0.16) / 2
-                for k in range(cuts):
-                    box(self.cell, "Cont", start + 0.34 * k, y - 0.45, start + 0.34 * k + 0.16, y - 0.29)
-                box(self.cell, "Metal1", start - 0.05, y - 0.52, start + 0.34 * (cuts - 1) + 0.21, y - 0.22)
+                x0, x1 = self.gate_bar(x, y, len(centres) - 1, length)
                 y0, y1 = lower[net]
                 box(self.cell, "Metal1", (x0 + x1) / 2 - 0.13, y0, (x0 + x1) / 2 + 0.13, y - 0.22)
                 self.via(net, y0, y1, (x0 + x1) / 2)
@@ -211,6 +218,75 @@ class Block:
             box(self.cell, "NWell", -0.31, y - 0.62, x - GAP + 0.31, y + height + 0.31)
         self.width = max(self.width, x - GAP)
         return top
+
+    def cascode_supply(self, x, edge, bar):
+        """Draw xcsp and xcsn against the top edge, their wide plates reaching it; returns the VCAS plate."""
+        top = self.cell
+        _, cell, width, height, centres, stripes, (_, length) = self.resolve("xcsp", True)
+        drain, _, source = self.parts["xcsp"][1][:3]
+        y = edge - height - 1.5
+        split = y + height / 2
+        top.add(gdstk.Reference(cell, (x, y)))
+
+        # N-well ties at both ends, under the VDD plate
+        ntap = self.device("ntap", "ntap1", {"w": "1u", "l": "1u"})
+        ties = (x - 1.7, x + width + 0.7)
+        for tie in ties:
+            top.add(gdstk.Reference(ntap, (tie, y + 1.0)))
+            vias(top, 1, tie + 0.08, y + 1.03, tie + 0.92, y + 1.97)
+        box(top, "NWell", ties[0] - 0.31, y - 0.62, ties[1] + 1.31, y + height + 0.31)
+
+        # Sources to the VDD plate on the lower half, drains to the VCAS plate on the upper half
+        for centre, net in zip(centres, stripes):
+            cx = x + centre
+            box(top, "Metal1", cx - 0.13, y + 0.5, cx + 0.13, y + height)
+            y0, y1 = (y + 0.5, split - 0.5) if net == source else (split + 0.5, y + height)
+            vias(top, 1, cx - 0.13, y0, cx + 0.13, y1, mx=0.035)
+
+        # Pull-down beside it, with its substrate tie
+        _, switch, _, _, switch_centres, switch_stripes, _ = self.resolve("xcsn", False)
+        tap = ties[1] + 2.6
+        xn = tap + 1.7
+        top.add(gdstk.Reference(switch, (xn, y)))
+        top.add(gdstk.Reference(self.device("ptap", "ptap1", {"w": "1u", "l": "1u"}), (tap, y + 1.0)))
+        for centre, net in zip(switch_centres, switch_stripes):
+            cx = xn + centre
+            if net == drain:
+                box(top, "Metal1", cx - 0.13, y + 0.5, cx + 0.13, split + 1.5)
+                vias(top, 1, cx - 0.13, split + 0.5, cx + 0.13, split + 1.5, mx=0.035)
+            else:
+                box(top, "Metal1", tap + 0.5, y + 1.2, cx + 0.08, y + 1.8)
+
+        # Wide plates in Metal2 to Metal4, the VDD one with a strap up to the edge at its left
+        # VDD is labelled on that strap as well as on its spine, because the spine is 0.3 um wide
+        # and VCAS feeds the core's cascode gates through only 52 ohm.
+        plate = (x - 1.2, split + 0.5, xn + 1.2, edge)
+        stack(top, 2, 4, *plate)
+        stack(top, 2, 4, x - 5.2, y + 0.3, ties[1] + 1.0, split - 0.5)
+        for level in (2, 3, 4):
+            box(top, kit.METAL[level], x - 5.2, split - 0.5, x - 2.2, edge)
+        for level in (2, 3):
+            vias(top, level, x - 5.2, split - 0.2, x - 2.2, edge)
+        label(top, "Metal3", drain, x + width / 2, edge - 0.5)
+        label(top, "Metal3", source, x - 3.7, edge - 0.5)
+
+        # Gates on one Metal2 line, dropped to the enb bar
+        gate = self.parts["xcsp"][1][1]
+        x0, x1 = self.gate_bar(x, y, len(centres) - 1, length)
+        vias(top, 1, x + 1.0, y - 0.52, x + width - 1.0, y - 0.22, my=0.055)
+        s0, s1 = self.gate_bar(xn, y, len(switch_centres) - 1, length)
+        box(top, "Via1", (s0 + s1) / 2 - 0.095, y - 0.465, (s0 + s1) / 2 + 0.095, y - 0.275)
+        box(top, "Metal1", (s0 + s1) / 2 - 0.13, y - 0.9, (s0 + s1) / 2 + 0.13, y - 0.22)
+        box(top, "Metal2", x0, y - 0.52, s1, y - 0.22)
+
+        # Link the gates, the VDD plate and the substrate tie down to their bars in Metal3
+        stack(top, 1, 3, tap, y + 1.0, tap + 1.0, y + 2.0)
+        vias(top, 2, x + 0.5, y - 0.52, x + 1.1, y - 0.22, my=0.055)
+        links = [(gate, x + 0.5, x + 1.1, y - 0.22), (source, x - 5.2, x - 2.2, y + 0.3), ("VSS", tap, tap + 1.0, y + 1.0)]
+        for net, x0, x1, y1 in links:
+            box(top, "Metal3", x0, bar[net][0], x1, y1)
+            vias(top, 3, x0, bar[net][0], x1, bar[net][1])
+        return plate
 
     def capacitor(self, name, x, y):
         """Place a MIM capacitor of the schematic; returns its size and nets (top plate, bottom plate)."""
@@ -310,14 +386,14 @@ def main():
 
     # Metal4 bars above the rows
     bar = {}
-    for k, net in enumerate(("VSS", "VG")):
+    for k, net in enumerate(("VSS", "VG", "VDD", "enb")):
         bar[net] = (rows_top + 1.0 + BAR_PITCH * k, rows_top + 1.0 + BAR_PITCH * k + BAR_WIDTH)
         box(top, "Metal4", 0.0, bar[net][0], right, bar[net][1])
         vias(top, 3, spine[net][0], bar[net][0], spine[net][1], bar[net][1])
         ends[net] += bar[net]
 
     # VG decoupling along the top edge
-    line = bar["VG"][1] + 5.0
+    line = max(b1 for _, b1 in bar.values()) + 5.0
     x = 0.0
     for name in ("xcdec1", "xcdec2"):
         size, (plate, ground) = block.capacitor(name, x, line)
@@ -338,6 +414,9 @@ def main():
         vias(top, 4, x + 4.5, b0, x + 5.5, b1)
         label(top, "TopMetal1", plate, x + size / 2, edge - 1.0)
         x += size + 3.0
+
+    # Cascode gate supply under the first capacitor, whose bottom plate leaves Metal2 to Metal4 free
+    plate = block.cascode_supply(5.6, edge, bar)
 
     # Feed resistors beside them, the VG head down to its bar and the port head at the top edge
     for name in ("xrgb", "xrsg"):
@@ -365,6 +444,7 @@ def main():
     missing = sorted(set(block.parts) - block.drawn)
     assert not missing, f"not drawn: {missing}"
     (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"bias_gen: VCAS plate {plate[2] - plate[0]:.1f} x {plate[3] - plate[1]:.1f} um in Metal2 to Metal4", flush=True)
     print(f"bias_gen: {len(block.drawn)} devices, {len(spine)} spines, {x1 - x0:.1f} x {y1 - y0:.1f} um,"
           f" {(x1 - x0) * (y1 - y0):.0f} um2", flush=True)
     library.write_gds(str(GDS))
