@@ -19,6 +19,7 @@ DEVICES = {
     "load": ("nmos", {"w": "4u", "l": "8u", "ng": "1"}),
     "stage": ("nmos", {"w": "1.5u", "l": "2u", "ng": "1"}),
     "invn": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
+    "clamp": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     "source": ("pmos", {"w": "4u", "l": "4u", "ng": "1"}),
     "diode": ("pmos", {"w": "3u", "l": "4u", "ng": "1"}),
     "cascode": ("pmos", {"w": "4u", "l": "0.5u", "ng": "1"}),
@@ -37,8 +38,10 @@ ROWS = [
     ("ptap", [("input", "tail f2 tail", "IRF"), ("input", "tail f1 tail", "ISNS")]),
     ("ptap", [("input", "tail f1 tail", "ISNS"), ("input", "tail f2 tail", "IRF")]),
     ("ptap", [("load", "VSS VSS", "VSS"), ("load", "VSS x1", "x2"), ("load", "VSS x2", "x2"),
-              ("load", "VSS VSS", "VSS"), ("stage", "VSS y", "x1"), ("invn", "VSS CMP", "y")]),
-    ("ntap", [("cascode", "f1 x1", "vbpc"), ("cascode", "f2 x2", "vbpc"), ("invp", "VDD CMP", "y")]),
+              ("load", "VSS VSS", "VSS"), ("stage", "VSS y", "x1"), ("invn", "VSS CMP", "y"),
+              ("clamp", "VSS y", "enb"), ("invn", "VSS enb", "EN")]),
+    ("ntap", [("cascode", "f1 x1", "vbpc"), ("cascode", "f2 x2", "vbpc"), ("invp", "VDD CMP", "y"),
+              ("invp", "VDD enb", "EN"), ("invp", "VDD vbf", "EN"), ("invp", "VDD vbpc", "EN")]),
     ("ntap", [("source", "VDD VDD", "VDD"), ("source", "VDD f1", "vbf"), ("source", "VDD f2", "vbf"),
               ("source", "VDD f2", "vbf"), ("ntap", None, None), ("source", "VDD f1", "vbf"), ("source", "VDD f1", "vbf"),
               ("source", "VDD f2", "vbf"), ("source", "VDD VDD", "VDD"), ("ntap", None, None), ("source", "VDD vbf", "vbf"),
@@ -55,8 +58,8 @@ ARRAY_WIDE = {"VDD": 3.0, "ISNS": 3.0, "IRF": 1.6, "VSS": 1.0}
 GAP = 1.0
 LANE_STEP = 0.4
 WIDE = {"VDD": 1.0, "VSS": 1.0}
-SPINES = ["VDD", "VSS", "ISNS", "IRF", "BIASN", "CMP", "tail", "vbf", "vbpc", "f1", "f2", "x1", "x2", "y"]
-PORTS = ["ISNS", "IRF", "BIASN", "CMP", "VDD", "VSS"]
+SPINES = ["VDD", "VSS", "ISNS", "IRF", "BIASN", "CMP", "tail", "vbf", "vbpc", "f1", "f2", "x1", "x2", "y", "EN", "enb"]
+PORTS = ["ISNS", "IRF", "BIASN", "EN", "CMP", "VDD", "VSS"]
 
 
 def size(text):
