@@ -19,7 +19,14 @@ vss vss 0 0
 .endif
 
 * reference current with 1 Mohm source resistance
+* ref_limit = 1 lets the current fold back within about 0.1 V of VDD, as a mirror's output does, for
+* a bench in which the pin stops drawing.
+.param ref_limit=0
+.if (ref_limit == 1)
+bref vdd nref i=100u*tanh(max(v(vdd,nref),0)/50m)
+.else
 iref vdd nref 100u
+.endif
 rref vdd nref 1meg
 vref nref iref 0
 

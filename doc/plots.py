@@ -207,6 +207,23 @@ def plot_aclr():
     save(figure, "aclr.png")
 
 
+def plot_enable():
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    for corner in corners:
+        data = read_wrdata(run / "shutdown" / corner / "enable_transient.txt", ("time", "en_v", "icore_ma"))
+        microseconds = data["time"] * 1e6
+        top.plot(microseconds, data["en_v"], label=corner)
+        bottom.plot(microseconds, data["icore_ma"], label=corner)
+    bottom.axhspan(16.2, 19.8, color="grey", alpha=0.15, label="18 mA ± 10 %")
+    top.set(ylabel="EN (V)")
+    bottom.set(ylabel="core current (mA)", xlabel="time (µs)", ylim=(-1, 25))
+    bottom.legend(loc="center left", fontsize=8)
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+    figure.suptitle("Sleep and wake with the searched code held, extracted blocks")
+    save(figure, "enable.png")
+
+
 PLOTS = {
     "sparam": plot_sparams,
     "power": plot_power,
@@ -217,6 +234,7 @@ PLOTS = {
     "calibration": plot_calibration_transient,
     "aclr": plot_aclr,
     "common_mode": plot_common_mode,
+    "enable": plot_enable,
 }
 
 
