@@ -18,7 +18,7 @@ pre_osdi @OSDI@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 
 * keep one whole period of the baseband signal after the tanks have settled
 save v(rfout)

@@ -58,37 +58,8 @@ if v(held) > -0.5
   echo "shutdown: code $&code held in place of the searched one"
 end
 
-* sleep and wake without drive
-echo "shutdown: EN low from 100 to 700 ns, then 1.2 us awake"
-save i(vpa) i(vdd) i(vref) v(en)
-tran 0.5n 1.9u 0 0.5n
-let icore = -i(vpa)
-let isupply = -i(vpa)-i(vdd)
-meas tran icore_on avg icore from=60n to=100n
-meas tran iq_off avg isupply from=500n to=700n
-meas tran iref_off avg i(vref) from=500n to=700n
-let iq_off_ua = 1e6*iq_off
-let iref_off_ua = 1e6*iref_off
-let icore_on_ma = 1000*icore_on
-echo "icore_awake_ma = $&icore_on_ma"
-echo "iq_off_ua = $&iq_off_ua"
-echo "iref_off_ua = $&iref_off_ua"
-
-* wake, the last time the core current leaves the band, from EN at half swing
-let band = abs(icore-18m)/1.8m
-let near = abs(icore-icore_on)/(0.01*icore_on)
-let vmid = 0.5*$vhigh
-set vmid = "$&vmid"
-meas tran ten when v(en)=$vmid rise=1 from=650n
-meas tran tband when band=1 cross=last from=650n to=1.9u
-meas tran tnear when near=1 cross=last from=650n to=1.9u
-let wake_ns = 1e9*(tband-ten)
-let wake_near_ns = 1e9*(tnear-ten)
-echo "wake_ns = $&wake_ns"
-echo "wake_1pct_ns = $&wake_near_ns"
-let en_v = v(en)
-let icore_ma = 1000*icore
-wrdata enable_transient.txt en_v icore_ma
+* The ac run and both transients start from operating points, and an operating point taken after a
+* transient may land on a false solution with the bias on, so the runs with EN low come first.
 
 * S21 at 1.9 GHz asleep
 echo "shutdown: S21 with EN low"
@@ -144,6 +115,42 @@ foreach name lv_vgs lv_vgd lv_vds hv_vds hv_vdg hv_vgs
   end
   echo "{$name}_off_peak_v = $&worst"
 end
+
+* awake again, no drive
+alter vrfamp dc=0
+alter venset dc=1
+
+* sleep and wake without drive
+echo "shutdown: EN low from 100 to 700 ns, then 1.2 us awake"
+save i(vpa) i(vdd) i(vref) v(en)
+tran 0.5n 1.9u 0 0.5n
+let icore = -i(vpa)
+let isupply = -i(vpa)-i(vdd)
+meas tran icore_on avg icore from=60n to=100n
+meas tran iq_off avg isupply from=500n to=700n
+meas tran iref_off avg i(vref) from=500n to=700n
+let iq_off_ua = 1e6*iq_off
+let iref_off_ua = 1e6*iref_off
+let icore_on_ma = 1000*icore_on
+echo "icore_awake_ma = $&icore_on_ma"
+echo "iq_off_ua = $&iq_off_ua"
+echo "iref_off_ua = $&iref_off_ua"
+
+* wake, the last time the core current leaves the band, from EN at half swing
+let band = abs(icore-18m)/1.8m
+let near = abs(icore-icore_on)/(0.01*icore_on)
+let vmid = 0.5*$vhigh
+set vmid = "$&vmid"
+meas tran ten when v(en)=$vmid rise=1 from=650n
+meas tran tband when band=1 cross=last from=650n to=1.9u
+meas tran tnear when near=1 cross=last from=650n to=1.9u
+let wake_ns = 1e9*(tband-ten)
+let wake_near_ns = 1e9*(tnear-ten)
+echo "wake_ns = $&wake_ns"
+echo "wake_1pct_ns = $&wake_near_ns"
+let en_v = v(en)
+let icore_ma = 1000*icore
+wrdata enable_transient.txt en_v icore_ma
 
 .endc
 
