@@ -12,8 +12,9 @@ the logic, the whole-circuit run and the behavioural model were built, and
 cases 45 to 54 while the expansion of the core was taken out, case 55
 while the model was checked under a two-tone drive, cases 56 to 63 while
 the saturated output was held across the band, cases 64 to 71 while
-bias_gen and the comparator were drawn, and cases 72 to 74 while the
-logic took EN and MODE. Every
+bias_gen and the comparator were drawn, cases 72 to 74 while the
+logic took EN and MODE, and cases 75 to 81 while the analog blocks took
+EN. Every
 figure names its run. Cases 1 to 20 were run on the schematic with estimated
 wire loads. From case 21 to case 63, "extracted" means pa_core simulated
 through its merged-finger netlist with the other blocks as schematics, and
@@ -712,7 +713,12 @@ Cases and their cover
        layout-dependent matching.
      - moderate
      - Every bench of the amplifier now simulates all three blocks
-       extracted. @EXTRACTED@
+       extracted. In the CI run of bf075a3, against that of cb7134b
+       with both blocks as schematics, every RF figure of the README's
+       results table moved by 0.02 dB or less and PAE at ss_hot by 0.1
+       point. The calibrated core current over 80 samples spread from
+       17.74 to 18.84 mA against 17.72 to 18.96 mA, and the centre
+       tap's recovery at ss_hot fell from 1.11 to 1.07 mV.
      - every row of abeam_drive.toml at every corner, CI
    * - 71
      - Two PCell processes at once race for the kit's preprocessed module
@@ -751,3 +757,62 @@ Cases and their cover
      - logic bench, first and later entries into each mode and EN low
        across a MODE change (Icarus, RTL); planted fault
        cal_sar_mode_change_searches
+   * - 75
+     - A bias node left floating with EN low lets a mirror or the DAC
+       conduct in sleep, and the supply current stays far above the
+       10 µA that a handset allows between slots.
+     - serious
+     - Every bias node of bias_gen and the comparator has a clamp on EN
+       or its inverse, which turns its mirror off. VG, BIASN and the
+       cascode gate supply go to VSS.
+     - row iq_off at every corner, extracted blocks, CI; once at
+       ff_hot_low; planted fault bias_enable_tied_high
+   * - 76
+     - With EN low the input diodes would still take IREF from the
+       reference, and a clamp on their gate would short the reference.
+     - moderate
+     - A transmission gate between the IREF pin and the diodes, outside
+       the diode loop, opens with EN low, so the pin draws nothing and no
+       mirror ratio moves.
+     - shutdown bench, iref_off_ua printed at every corner, CI
+   * - 77
+     - With EN low the comparator's second stage floats, so an
+       operating point can leave CMP at mid-rail with its output
+       inverter conducting.
+     - moderate
+     - y is pulled to VSS with EN low, so CMP rests high, and cal_sar is
+       frozen on EN.
+     - shutdown bench, the drive transient with EN low starts from its
+       own operating point at every corner, and its supply current is
+       printed (iq_off_drive_ua), CI
+   * - 78
+     - An RF input still present in sleep gives the lv gate about 2 V
+       against its floating drain.
+     - serious
+     - The cascode gate feed runs from a switched supply in bias_gen,
+       which goes to VSS with EN low.
+     - rows hv and lv stress asleep at +12 dBm available, every corner,
+       CI; lv_vgs_stress_off and lv_vgd_stress_off unmet and listed in
+       signoff/pending
+   * - 79
+     - The switch in the cascode gate feed adds to the 52 Ω that keeps
+       the cascode gate within 1 mV 25 ns after a drive step.
+     - moderate
+     - The switch is 400 µm of lv PMOS, about 4 Ω, and drawn with
+       wide plates to the VCAS pin.
+     - row bias_recovery_cascode, every corner, extracted blocks, CI:
+       0.26 mV at worst (ss_hot)
+   * - 80
+     - The wake must finish within a slot's edge, but VG, its decoupling
+       and the tap's 8 pF are charged by the DAC alone.
+     - moderate
+     - None needed. The DAC's current charges them in about 150 ns.
+     - row wake at every corner, CI
+   * - 81
+     - In the low-power mode the DAC could leave its range if its
+       reference does not follow MODE.
+     - serious
+     - Not built. A tried bias that halves both references kept the
+       codes at 3 to 15 but missed S21 and the current row (failure
+       note 'Low-power mode tried and not landed').
+     - signoff/pending, low_power_mode

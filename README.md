@@ -25,18 +25,20 @@ CLK, RST_N, MANUAL, CODE_IN[4:0], CMP ─► cal_sar ─► D[4:0], DH ─► DA
 
 ## Results
 
-The figures below come from `signoff run signoff/abeam_drive.toml` in the clean-clone CI run of commit cb7134b,
+The figures below come from `signoff run signoff/abeam_drive.toml` in the clean-clone CI run of commit bf075a3,
 which runs each bench at the four corners of the specification (tt 1.5 V 27 °C, ss_cold 1.35 V −40 °C, ss_hot
-1.35 V 105 °C, ff_cold 1.65 V −40 °C). In that run pa_core, with the envelope detector inside it, is simulated
-through the merged-finger netlist of its drawn layout (see Drawn core), and bias_gen and the comparator are
-schematics, so signoff words every row "on the schematic". The schematic column is one `signoff sim
+1.35 V 105 °C, ff_cold 1.65 V −40 °C). In that run all three analog blocks are extracted: pa_core, with the
+envelope detector inside it, bias_gen and the comparator are each simulated through the merged-finger netlist of
+their drawn layouts (see Drawn core and Drawn bias generator and comparator). Only the kit's standard cells at the
+logic's pins stay schematics, so signoff words the rows of the calibration and whole benches "on the schematic".
+The schematic column is one `signoff sim
 signoff/abeam_drive.toml BENCH --corner tt --schematic` run of sparam, power and calibration on the same circuit,
 with pa_core as a schematic (without wire loads, which the core lost when it was drawn). In the calibration and
 whole benches cal_sar itself sets the code, through d_cosim. The RF benches run the same five-bit search with the
 half step over operating points, because an AC analysis cannot start from a transient, and find the same code at
 every corner.
 
-| Figure | Limit | Schematic, tt | Extracted core, tt | Extracted core, worst corner | Status |
+| Figure | Limit | Schematic, tt | Extracted blocks, tt | Extracted blocks, worst corner | Status |
 |---|---|---|---|---|---|
 | S21 at 1.9 GHz | ≥ 10 dB | 13.15 dB | 13.02 dB | 11.71 dB (ss_hot) | met |
 | S21 drop, 1.4 to 2.1 GHz | ≤ 3 dB | 0.95 dB | 1.82 dB | 2.01 dB (ss_cold) | met |
@@ -47,22 +49,26 @@ every corner.
 | Psat at 1.9 GHz | ≥ 14 dBm | 18.32 dBm | 18.70 dBm | 16.31 dBm (ss_hot) | met |
 | Least Psat at 1.4, 1.75, 1.9, 2.1 GHz | ≥ 14 dBm | 17.91 dBm | 18.23 dBm | 15.76 dBm (ss_hot) | met |
 | Psat, highest less lowest of 1.4, 1.75, 1.9, 2.1 GHz | ≤ 1 dB (own row) | 0.99 dB | 0.78 dB | 0.90 dB (ss_cold) | met |
-| PAE at Psat, 1.9 GHz | ≥ 25 % | 36.5 % | 35.3 % | 28.4 % (ss_hot) | met |
+| PAE at Psat, 1.9 GHz | ≥ 25 % | 36.5 % | 35.3 % | 28.3 % (ss_hot) | met |
 | Gain expansion, largest at 1.4, 1.75, 1.9, 2.1 GHz | ≤ 1 dB (own row) | 2.03 dB | 2.11 dB | 2.56 dB (ff_cold) | open, three attempts |
 | Common mode at one drain, 2.8 to 4.2 GHz, supply or bond-wire feed | ≤ 8 Ω (own row) | | 3.97 Ω | 4.11 Ω (ss_cold) | met |
-| Core current after calibration | 16.2 to 19.8 mA | 18.50 mA | 18.50 mA | 17.72 to 18.96 mA (80 mismatch samples) | met |
+| Core current after calibration | 16.2 to 19.8 mA | 18.50 mA | 18.50 mA | 17.74 to 18.84 mA (80 mismatch samples) | met |
 | Total quiescent current | ≤ 40 mA | 21.78 mA | 21.78 mA | | met |
-| Core current at code 16, before trim | reported | 21.92 mA | 21.92 mA | 16.92 to 25.51 mA (80 samples) | stretch |
+| Core current at code 16, before trim | reported | 21.92 mA | 21.92 mA | 16.86 to 25.29 mA (80 samples) | stretch |
 | Clock cycles from reset release to DONE | ≤ 40 | | 33.8 | 33.8 (84 runs) | met |
 | Gain at 1.9 GHz, −20 dBm, after cal_sar in the same transient | ≥ 10 dB (own row) | | 13.03 dB | 11.77 dB (ss_hot) | met |
-| Pout at 1.9 GHz, +12 dBm, after cal_sar in the same transient | ≥ 14 dBm (own row) | | 19.11 dBm | 16.98 dBm (ss_hot) | met |
+| Pout at 1.9 GHz, +12 dBm, after cal_sar in the same transient | ≥ 14 dBm (own row) | | 19.11 dBm | 16.96 dBm (ss_hot) | met |
 | Winding Q at 1.9 GHz | 9.5 to 10.5 | | 9.67 to 10.01 | | met |
 | 3 dB band 1.0 to 2.3 GHz | ≤ 3 dB drop | 6.72 dB | 6.51 dB | 6.89 dB (ff_cold) | stretch, missed |
 | Model against transistors, output P1dB at 1.9 GHz | ≤ 1 dB | | 0.16 dB | 0.16 dB (tt) | met |
 | Model output P1dB at 1.9 GHz | ≥ 11 dBm (own row) | | 18.11 dBm | 15.13 dBm (ss_hot) | met |
-| Model against transistors, third-order products under two tones 10 MHz apart | ≤ 2 dB (own row) | | 0.28 dB | | met |
+| Model against transistors, third-order products under two tones 10 MHz apart | ≤ 2 dB (own row) | | 0.30 dB | | met |
 | ACLR, 10 MHz multicarrier, 3 dB below P1dB, model | ≤ −33 dBc | | −23.52 dBc | | stretch, missed |
-| Output power at −33 dBc of ACLR, model | reported | | 5.03 dBm | | stretch |
+| Output power at −33 dBc of ACLR, model | reported | | 5.02 dBm | | stretch |
+| Supply current with EN low, VDDPA and VDD | ≤ 10 µA (own row) | | 0.089 µA | 0.26 µA (ss_hot) | met |
+| Wake, EN rising to 18 mA ± 10 % | ≤ 1 µs (own row) | | 145 ns | 163 ns (ss_hot) | met |
+| S21 at 1.9 GHz with EN low | ≤ −15 dB (own row) | | −28.4 dB | −27.9 dB (ff_cold) | met |
+| lv gate against source and drain with EN low, +12 dBm available | ≤ 1.6 V (own rows) | | 2.01 V and 1.83 V | 2.05 V (ss_cold) and 1.84 V (ss_hot) | open |
 | Core area | | | 97,091 µm² | | |
 
 The model rows are figures of the behavioural model fitted to the extracted core at each corner. The logic bench
@@ -71,23 +77,24 @@ Calibration logic.
 
 The margins of the power rows at the worst corner are 1.76 dB on the least Psat over the band (ss_hot, against
 0.72 dB before the drains' second harmonic was terminated), 2.31 dB on Psat at 1.9 GHz, 4.49 dB on P1dB and
-3.4 points on PAE, and the flatness row holds with 0.10 dB to spare at ss_cold.
+3.3 points on PAE, and the flatness row holds with 0.10 dB to spare at ss_cold.
 On the schematic core the flatness at tt is 0.99 dB (17.91 dBm at 1.4 GHz against 18.90 dBm at 2.1 GHz, one
 `signoff sim signoff/abeam_drive.toml power --corner tt --schematic` run): its drains carry about 1.9 pF each
 against the 3.1 pF of the extracted core, which the output network and the common-mode termination are tuned to
 absorb. The row is judged on the extracted core, the one that is built.
 
-The project adds its own rows for the budgets that these rest on, all met at every corner on the extracted core:
+The project adds its own rows for the budgets that these rest on, all met at every corner on the extracted blocks:
 output network loss (1.93 dB at 1.9 GHz and 2.37 dB at worst in band), common-mode ring-down after a supply kick
-(0.05 % of the first peak at worst), comparator decision time (45 ns against 200 ns) and current (79 µA), the DAC
-range, step error (0.037 LSB over 20 mismatch samples) and monotonicity, the centre-tap and sense-gate settling
-after a full-scale code step (29 and 71 ns against 150 ns), the cascode gate's recovery after a drive step from +8
-to −20 dBm (0.23 mV against 1 mV), the centre tap's deviation after that step from its own level at −20 dBm
-(0.80 mV at worst against 1 mV), and the gain of the lowest drive step against S21 (0.09 dB against 0.2 dB). The
-searched code is 10 at tt, 17 at ss_cold, 14 at ss_hot and 6 at ff_cold. What is not met yet, and every part not
-built yet, is listed in `signoff/pending` with its figure and reason: the gain expansion, the two lv gate rows, and
-the centre tap's recovery against idle at ss_hot (1.11 mV against 1 mV, 0.79 to 0.92 mV at the other corners),
-which the envelope detector holds 0.30 to 0.39 mV below idle at −20 dBm by design.
+(0.06 % of the first peak at worst), comparator decision time (85 ns against 200 ns) and current (79 µA), the DAC
+range, step error (0.038 LSB over 20 mismatch samples) and monotonicity, the centre-tap and sense-gate settling
+after a full-scale code step (29 and 72 ns against 150 ns), the cascode gate's recovery after a drive step from +8
+to −20 dBm (0.26 mV against 1 mV, through the cascode gate supply switch), the centre tap's deviation after that
+step from its own level at −20 dBm (0.76 mV at worst against 1 mV), and the gain of the lowest drive step against
+S21 (0.09 dB against 0.2 dB). The searched code is 10 at tt, 17 at ss_cold, 14 at ss_hot and 6 at ff_cold. What
+is not met yet, and every part not built yet, is listed in `signoff/pending` with its figure and reason: the gain
+expansion, the two lv gate rows awake and the same two asleep, and the centre tap's recovery against idle at ss_hot
+(1.07 mV against 1 mV, 0.76 to 0.88 mV at the other corners), which the envelope detector holds 0.31 to 0.39 mV
+below idle at −20 dBm by design.
 
 Each drive sweep starts from the calibrated idle state in its own transient, with 14 periods at −20 dBm
 available, followed by 2 dB steps from −6 to +12 dBm, seven periods each. P1dB and Psat are judged against the
@@ -173,41 +180,36 @@ Two commands do all the set-up:
 The test command that CI runs is `make ci`. It runs the tests and then `signoff run` on every configuration in
 `signoff/`. `.ci/run` installs the system packages, builds the Python environment and calls `make ci` with an
 empty home folder and prints the open items of `signoff/pending` at the end.
-A whole CI run from a clean clone of commit cb7134b, held to two cores with `taskset -c 0,1` as on a two-core CI
-machine (signoff runs as many simulations at once as it is given cores), took 127.9 CPU minutes (7,590 s user
-and 86 s system, from `/usr/bin/time -v` around `.ci/run`) and 71 minutes 0 seconds of wall time. The amplifier's
-specification rows took 57.2 minutes of that wall time and its three planted faults, which signoff runs one
-simulation at a time, 12.4 minutes; the drawn core's sign-off ran beside them. The table splits the benches' share
-by the wall time of each of their runs in that CI run, from the times of the files in each run's folder, one
-ngspice thread a run, summed over its runs; the rest of the CPU time is the tests, the Python environment, the
-extraction, the RTL build and pa_core's sign-off.
-
-The same CI on all eight cores of this machine, run from a clean clone of commit 4529793 (the same circuits, with
-the two-tone check in a bench of its own and its own fit), took 253 CPU minutes and 52 minutes 14 seconds. With
-eight simulations at once each ran about twice as slowly as with two (a calibration run about 54 s against 26 s),
-so the CPU time of a run on many cores overstates what a two-core machine spends. The record before this one,
-105.8 CPU minutes for commit 94a193d on eight cores, does not compare run for run: its calibration runs took about
-23 s each with eight at once, against 54 s in the eight-core run of 4529793, while on one idle machine
-`signoff sim signoff/abeam_drive.toml calibration --corner tt`, which extracts the core before its one run, took
-41 s for 462acb5 and 46 s for cb7134b (the tap decoupling and the drawn detector). The rest of that difference is
-the machine's speed under load on the two days, which was not measured further.
+A whole CI run from a clean clone of commit bf075a3, held to two cores with `taskset -c 0,1` as on a two-core CI
+machine (signoff runs as many simulations at once as it is given cores), took 183.5 CPU minutes (10,891 s user
+and 120 s system, from `/usr/bin/time -v` around `.ci/run`) and 97 minutes 47 seconds of wall time. The
+amplifier's specification rows took 70.4 minutes of that wall time and its five planted faults, which signoff runs
+one simulation at a time, 17.2 minutes; the three drawn blocks' sign-offs ran before them. That run shared the
+machine with a second CI run on two other cores for all of its time, and its runs were slower than alone: a
+recovery run took 3.4 minutes against 2.1 in the run of 57b05a5 two hours earlier, which shared the machine only
+with shorter simulations and took 138.5 CPU minutes up to its stop in the ACLR bench. The 180 CPU minutes of
+the budget are therefore exceeded by 3.5 minutes in the one record taken, and a run alone was not measured. The
+table splits the benches' share by the wall time of each of their runs in the run of bf075a3, from the times of
+the files in each run's folder, one ngspice thread a run, summed over its runs; the rest of the CPU time is the
+tests, the Python environment, the extraction, the RTL build and the three blocks' sign-offs.
 
 | Bench | Runs | Minutes, summed over the runs |
 |---|---|---|
-| calibration | 84 | 36.3 |
-| power | 4 | 23.6 |
-| model | 4 | 12.6 |
-| aclr, with the two-tone check (fit 3.1, ACLR 3.1, two-tone transients 4.2) | 1 | 10.4 |
-| recovery | 4 | 8.5 |
-| whole | 4 | 7.1 |
-| comparator | 4 | 3.2 |
-| dac | 24 | 3.1 |
-| flow, logic | 2 | 2.6 |
-| cmkick | 4 | 2.0 |
-| settle | 4 | 1.9 |
-| sparam, xfmr | 8 | 1.4 |
-| planted faults (model, transformer, logic), one at a time | 3 | 12.4 |
-| sum | | 125.1 |
+| calibration | 84 | 40.4 |
+| power | 4 | 23.0 |
+| model | 4 | 14.6 |
+| aclr, with the two-tone check | 1 | 14.0 |
+| recovery | 4 | 13.4 |
+| shutdown | 4 | 10.0 |
+| whole | 4 | 9.3 |
+| dac | 24 | 4.4 |
+| flow, logic | 2 | 3.5 |
+| settle | 4 | 2.8 |
+| cmkick | 4 | 2.7 |
+| comparator | 4 | 1.0 |
+| sparam, xfmr | 8 | 0.7 |
+| planted faults (two in the transformer, two in the logic, the enable), one at a time | 5 | 17.2 |
+| sum | | 157.0 |
 
 Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos in
 `build/gmid` and redraws `doc/gmid.png`. After a `make ci`, `make plots` redraws the datasheet plots from the run
@@ -349,6 +351,7 @@ lower-Q, wider input network, with the gain it costs made up in the core.
 | dac | `benches/dac.sp` | DAC range, step error, half step, IRF copy error, supply dependence |
 | settle | `benches/settle.sp` | centre-tap and sense-gate settling after a full-scale code step, on the whole amplifier |
 | recovery | `benches/recovery.sp` | centre-tap and cascode-gate deviation from idle and from their level at −20 dBm before the step, after a drive step from +8 to −20 dBm, and the shift at −20 dBm |
+| shutdown | `benches/shutdown.sp` | S21 and device stress at +12 dBm available with EN low, then the supply current over a 600 ns sleep and the wake to 18 mA ± 10 % with the searched code held |
 | core | `benches/core_gm.sp` | transconductance and drain capacitance of each half at 9 mA, pa_core alone (`signoff/pa_core.toml`) |
 | comparator | `benches/comparator.sp` | trip error, decision time, current, Rsense drop |
 | model | `benches/model.py`, `benches/model_transistors.sp`, `benches/model_behaviour.sp` | behavioural model fitted to the whole amplifier, its P1dB, S21 and AM-PM against the transistors', bias time constant |
@@ -371,8 +374,8 @@ clock like the reset. Asleep, cal_sar holds its code, DH and DONE. A search that
 the MSB once EN is high and two edges have passed, so DONE rises only after a whole search. MODE passes a two-flop
 synchroniser too. cal_sar keeps one code for each mode: a mode is searched on its first entry after reset, and every
 later entry loads that mode's held code with DONE high, so that no search runs inside a transmit burst. A MANUAL
-pulse searches the present mode again and replaces its held code. Until the analog blocks take EN and MODE, the
-top level ties EN high and MODE low at cal_sar's bridges, so the amplifier runs in the full mode as before.
+pulse searches the present mode again and replaces its held code. EN is a pin of the chip (see Shutdown). Until
+the analog blocks take MODE, the top level ties it low at cal_sar's bridge, so the amplifier runs in the full mode.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -401,7 +404,7 @@ full-mode budget to that mode, term by term, before any reference scheme is chos
 gm/ID = 13.1 at 8.8 µA/µm to 16.6 at 4.4 µA/µm (gm/ID table of sg13_lv_nmos at tt, L = 0.13 µm, VDS = 0.9 V, from
 `make gmid`), so the threshold term of the replica's mismatch grows by 1.27. The comparator's input pair gives about
 1 % of its 2 % at 3σ (0.5 mV against 150 mV), and the rest is the ratio of the rppd units, which does not scale. The
-50 mismatch samples of `signoff run signoff/comparator.toml` in CI spread from −1.22 % to +1.15 %, so the offset is
+50 mismatch samples of `signoff run signoff/comparator.toml` in CI spread from −1.35 % to +1.78 %, so the offset is
 the larger part there too.
 
 | Error | Full mode, plan | Low power, reference halved | Low power, Rsense doubled and reference kept |
@@ -415,7 +418,17 @@ the larger part there too.
 With the comparator's reference halved, as the plan of the modes has it, the low-power mode misses its ±10 % by
 about a point. Keeping the drop at 150 mV by doubling Rsense in the low-power mode keeps the comparator's term, but
 puts a switch in series with Rsense whose on-resistance, about 1 Ω against 133 Ω, must be matched by a switch of the
-same kind in the Rref string. The choice is open, and `signoff/pending` lists the low-power mode as not built.
+same kind in the Rref string.
+
+A low-power bias with the reference halved was built and simulated on the extracted blocks, and not taken into the
+product (failure note 'Low-power mode tried and not landed'). MODE took two of the four IRF copy units and one of
+the two DAC feed units off the reference through a gate switch, so that IRF, the DAC's unit current and BIASN
+halved. cal_sar then trimmed the core to 9.02 to 9.20 mA at the four corners and to 8.84 to 9.44 mA over 20
+mismatch samples at tt and 20 at ss_cold, in 33.8 cycles, with codes 3 to 15 against the full mode's 6 to 17. Its
+S21 at 1.9 GHz fell to 6.72 dB at ss_hot against the 7 dB that the mode asks, and at +4 dBm output it drew 0.81 to
+0.85 of the full mode's supply current against 0.75, because its class-AB core is in expansion there. Its two
+benches would have added about 34 CPU minutes to CI (44 calibration runs of about 25 s and four runs of about
+3 minutes, timed in `signoff sim` runs), past the 180 that CI may take. `signoff/pending` lists the low-power mode as not built.
 
 ## Drawn core
 
@@ -551,7 +564,10 @@ sit under two column gaps, because ties at the row ends alone leave the centre u
 (rule LU.a). The IREF input mirror and its copies (the IRF copy, the DAC feed and the cascode replicas) are 8 µm by
 4 µm NMOS units interdigitated in two rows that are point images of each other, with dummies at both ends. The VG
 decoupling and the two rhigh feeds of VGB and VSG lie along the edge that faces pa_core, where VG, VGB and VSG
-are labelled.
+are labelled. The enable switches sit in one short NMOS row and at the end of the PMOS logic row. The cascode gate
+supply switch, 400 µm of PMOS in 40 fingers, lies under the first VG decoupling capacitor on the same edge, with
+28 µm wide plates in Metal2 to Metal4 from VDD and to the VCAS pin. In the comparator the enable switches sit at
+the ends of the output inverter's rows.
 
 In the comparator, Rsense (nine units in parallel) and Rref (two strings of five) are 21 units of one rppd
 resistor, 4 µm by 8.97 µm, in one row with a dummy at each end. Rref and Rsense units alternate, and the two Rref
@@ -572,18 +588,72 @@ drawn.
 
 | Figure | bias_gen | comparator |
 |---|---|---|
-| Area (bounding box) | 22,943 µm² (82.6 µm x 277.6 µm) | 13,964 µm² (122.6 µm x 113.9 µm) |
+| Area (bounding box) | 26,214 µm² (86.1 µm x 304.3 µm) | 15,001 µm² (124.8 µm x 120.2 µm) |
 | DRC errors, kit deck (density and antenna rules not run) | 0 | 0 |
-| LVS | match, 191 devices and 14 ports | match, 43 devices and 6 ports |
-| Transistors in Magic's netlist, merged netlist | 295, 185 (50 dummies dropped) | 30, 24 (6 dummies dropped, and 2 dummy resistors) |
-| Own row | DAC step error, largest of 64 settings, 20 mismatch samples at tt: 0.0049 to 0.044 LSB against 0.25, monotonic in every sample | Trip point against 22.5 times IRF, 50 mismatch samples at tt: −1.22 to +1.15 % against ±2 % |
+| LVS | match, 207 devices and 16 ports | match, 48 devices and 7 ports |
+| Transistors in Magic's netlist, merged netlist | 352, 201 (50 dummies dropped) | 35, 29 (6 dummies dropped, and 2 dummy resistors) |
+| Own row | DAC step error, largest of 64 settings, 20 mismatch samples at tt: 0.0094 to 0.038 LSB against 0.25, monotonic in every sample | Trip point against 22.5 times IRF, 50 mismatch samples at tt: −1.35 to +1.78 % against ±2 % |
 | Planted layout fault | `tests/faults/bias_gen_unit_drain_open.patch`, unit xmt2_7 without its drain via, caught by LVS | `tests/faults/comparator_rref_unit_shorted.patch`, Metal1 across Rref unit xrr1_3, caught by LVS |
 
 The figures come from `signoff run signoff/bias_gen.toml` and `signoff run signoff/comparator.toml` in the
-clean-clone CI run of commit 1d8f57b, on the extracted blocks. At the four corners without mismatch the comparator's
+clean-clone CI run of commit bf075a3, on the extracted blocks. At the four corners without mismatch the comparator's
 trip point lies 0.05 to 0.16 % from 22.5 times IRF. Each fault is a patch that a test applies to a copy of the
 project, and in each configuration LVS finds it: one PMOS and one net more in bias_gen's layout than in its
 schematic, and one rppd more in the comparator's, with ends on IRF and VDD that the schematic lacks.
+
+## Shutdown
+
+EN, high active, switches bias_gen and the comparator directly from its input cell, so neither the sleep nor the
+wake waits for the clock. With EN low the following happens:
+
+- A transmission gate between the IREF pin and the input diodes opens, and a clamp holds the diodes' gate at VSS,
+  so every mirror in bias_gen is off and the pin draws nothing. The gate sits outside the diode loop, so its drop
+  moves the pin's voltage and no mirror ratio.
+- PMOS clamps pull the PMOS bias lines (vbp, vbc, nrf, load_bias) to VDD, and NMOS clamps pull the NMOS ones, VG
+  and BIASN to VSS. The DAC, the core, the bias and sense replicas and the comparator's tail are then off.
+- The cascode gate supply VCAS, which a 400 µm PMOS switch in bias_gen feeds from VDD, falls to VSS, so the core's
+  cascode gates go down through their 52 Ω feed.
+- In the comparator the two PMOS bias diodes are pulled up and the second stage's output is pulled down, so CMP
+  rests high and no gate is left at mid-rail.
+
+cal_sar freezes on its synchronised copy of EN and keeps its code, so a wake needs no search. The shutdown bench
+(`benches/shutdown.sp`) searches the code over operating points. With EN low an ac run then gives S21, and a
+transient of 40 periods at +12 dBm available, 1.9 GHz, from its own operating point gives the device stress asleep
+over its last 30 periods. Last, one transient without drive holds EN low from 100 to 700 ns, and the bench takes
+the supply current from VDDPA and VDD together over the last 200 ns of the sleep and the wake time to the last time
+the core current leaves 18 mA ± 10 %. The runs with EN low come first, because an operating point taken after a
+transient with the bias on was seen to land on a false solution, with the drains below VSS. The sleep current
+covers the analog blocks only: the logic runs in d_cosim and its cells' leakage is not simulated. The bench's IREF source folds back within about 0.1 V of VDD, as a
+mirror's output does, so that a pin that draws nothing does not drive it to an unbounded voltage.
+
+The figures come from the clean-clone CI run of bf075a3, on the extracted blocks.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit | Bench |
+|---|---|---|---|---|---|---|
+| Supply current with EN low, VDDPA and VDD (µA) | 0.089 | 0.021 | 0.261 | 0.061 | ≤ 10 | shutdown |
+| Wake, EN rising to 18 mA ± 10 % (ns) | 145 | 153 | 163 | 134 | ≤ 1000 | shutdown |
+| S21 at 1.9 GHz with EN low (dB) | −28.4 | −28.9 | −29.2 | −27.9 | ≤ −15 | shutdown |
+| hv VDS asleep, +12 dBm available (V) | 1.75 | 1.61 | 1.59 | 1.91 | ≤ 3.0 | shutdown |
+| hv VDG asleep (V) | 1.53 | 1.38 | 1.38 | 1.69 | ≤ 3.0 | shutdown |
+| hv VGS asleep (V) | 0.25 | 0.26 | 0.24 | 0.26 | ≤ 3.0 | shutdown |
+| lv VGS asleep (V) | 2.01 | 2.05 | 2.04 | 1.96 | ≤ 1.6 | shutdown |
+| lv VGD asleep (V) | 1.83 | 1.83 | 1.84 | 1.82 | ≤ 1.6 | shutdown |
+| lv VDS asleep (V) | 0.25 | 0.26 | 0.24 | 0.26 | ≤ 1.6 | shutdown |
+
+The limit on the sleep current rests on the thin-oxide leakage at the fast corner when hot. At the crossing
+ff_hot_low (ff, 1.35 V, 105 °C) the sleep current is 4.16 µA (`signoff sim signoff/crossings/crossings.toml
+shutdown --corner ff_hot_low` on the extracted blocks, outside CI). With EN low and +12 dBm available the lv gate
+still swings to about 2.0 V against its source and 1.8 V against its drain, as it does awake, and those two rows
+are listed in `signoff/pending`. The planted fault `tests/faults/bias_enable_tied_high.patch` ties bias_gen's EN to
+VDD in the top level, and row iq_off must fail on it.
+
+The held code was searched at the die temperature before the sleep. If the die cools or heats during a long sleep,
+the code no longer fits. Searched at 27 °C (code 10 at tt, 1.5 V), held code 10 gives 19.59 mA at 105 °C and
+17.68 mA at −40 °C, where a search would find codes 8 and 11 (`signoff sim signoff/abeam_drive.toml shutdown
+--corner tt --at temp=105 --at held_code=10`, and the same at −40 °C, on the extracted blocks). The held current
+moves by about 0.07 % a kelvin, and at tt it stays within 18 mA ± 10 % over the whole temperature range. After a sleep
+across a large change of temperature, raise and drop MANUAL with CODE_IN at any value, once the wake is complete,
+to search the present mode again. The search takes 3.4 µs and must finish before RF is applied.
 
 ## Behavioural model
 
