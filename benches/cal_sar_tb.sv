@@ -195,49 +195,14 @@ module cal_sar_tb;
             check_value("DH after the search", dh, 1'b1);
             check_value("CAL_ERR after the search", cal_err, code == 5'd0 || code == 5'd31);
 
-            expect_held(HOLD_CYCLES, "held");
+            held = outputs;
+            repeat (HOLD_CYCLES) begin
+                @(negedge clk);
+                if (outputs !== held)
+                    fail($sformatf("CODE %0d DH %b DONE %b CAL_ERR %b held expected, seen CODE %0d DH %b DONE %b CAL_ERR %b",
+                                   held[7:3], held[2], held[1], held[0], code, dh, done, cal_err));
+            end
         end
-    endtask
-
-    // Expect every output to keep its value for some cycles
-    task expect_held(input int cycles, input string state);
-        logic [7:0] held;
-
-        held = outputs;
-        repeat (cycles) begin
-            @(negedge clk);
-            if (outputs !== held)
-                fail($sformatf("CODE %0d DH %b DONE %b CAL_ERR %b %s expected, seen CODE %0d DH %b DONE %b CAL_ERR %b",
-                               held[7:3], held[2], held[1], held[0], state, code, dh, done, cal_err));
-        end
-    endtask
-
-    // Expect a code with DONE high for the whole wait
-    task expect_kept(input logic [4:0] want, input string when);
-        repeat (WAIT_CYCLES) begin
-            @(negedge clk);
-            if (code !== want || done !== 1'b1)
-                fail($sformatf("CODE %0d with DONE kept %s expected, seen CODE %0d DONE %b", want, when, code, done));
-        end
-    endtask
-
-    // Change MODE while EN is low, five edges into the sleep, and wake five edges later
-    task mode_change_asleep(input logic to_mode);
-        @(negedge clk);
-        #7 en = 1'b0;
-        repeat (5) @(negedge clk);
-        mode = to_mode;
-        repeat (5) @(negedge clk);
-        #7 en = 1'b1;
-    endtask
-
-    // Search the full mode from a reset, with a target for each mode
-    task search_full(input real target, input real target_low, input int want);
-        analog.configure(target, NORMAL);
-        analog.configure_low(target_low);
-        mode = 1'b0;
-        reset_pulse(3);
-        finish_search(want, want);
     endtask
 
     // Search for a target from a reset
@@ -251,9 +216,17 @@ module cal_sar_tb;
 
     // Sleep for some cycles between edges, with every output held, then wake
     task sleep(input int cycles);
+        logic [7:0] held;
+
         @(negedge clk);
         #7 en = 1'b0;
-        expect_held(cycles, "held asleep");
+        held = outputs;
+        repeat (cycles) begin
+            @(negedge clk);
+            if (outputs !== held)
+                fail($sformatf("CODE %0d DH %b DONE %b CAL_ERR %b held asleep expected, seen CODE %0d DH %b DONE %b CAL_ERR %b",
+                               held[7:3], held[2], held[1], held[0], code, dh, done, cal_err));
+        end
         #7 en = 1'b1;
         start_edge = edges;
     endtask
@@ -421,12 +394,20 @@ module cal_sar_tb;
         // EN low in hold keeps the code and DONE
         step = "EN low in hold";
         sleep(20);
-        expect_kept(5'd13, "over a sleep");
+        repeat (WAIT_CYCLES) begin
+            @(negedge clk);
+            if (code !== 5'd13 || done !== 1'b1)
+                fail($sformatf("CODE 13 with DONE kept over a sleep expected, seen CODE %0d DONE %b", code, done));
+        end
         report("EN in mid-search and in hold");
 
         // First and later entries into each mode
         step = "first entry into the full mode";
-        search_full(20.75, 8.25, 20);
+        analog.configure(20.75, NORMAL);
+        analog.configure_low(8.25);
+        mode = 1'b0;
+        reset_pulse(3);
+        finish_search(20, 20);
         step = "first entry into the low-power mode";
         first_entry(1'b1, 8);
         step = "later entry into the full mode";
@@ -443,13 +424,27 @@ module cal_sar_tb;
         // EN low across a change of MODE: a searched mode loads its code on the wake, an unsearched
         // one is searched
         step = "EN low across a change to a searched mode";
-        mode_change_asleep(1'b1);
+        @(negedge clk);
+        #7 en = 1'b0;
+        repeat (5) @(negedge clk);
+        mode = 1'b1;
+        repeat (5) @(negedge clk);
+        #7 en = 1'b1;
         repeat (6) @(negedge clk);
         check_value("CODE loaded on the wake", code, 5'd11);
         check_value("DONE after the wake", done, 1'b1);
         step = "EN low across a first entry";
-        search_full(26.75, 5.25, 26);
-        mode_change_asleep(1'b1);
+        analog.configure(26.75, NORMAL);
+        analog.configure_low(5.25);
+        mode = 1'b0;
+        reset_pulse(3);
+        finish_search(26, 26);
+        @(negedge clk);
+        #7 en = 1'b0;
+        repeat (5) @(negedge clk);
+        mode = 1'b1;
+        repeat (5) @(negedge clk);
+        #7 en = 1'b1;
         start_edge = edges;
         search_after_change(5);
         report("first and later entries into each mode");
@@ -472,7 +467,11 @@ module cal_sar_tb;
         #5 en = 1'b0;
         #3000 en = 1'b1;
         #3000 clock_on = 1'b1;
-        expect_kept(5'd17, "over a stopped clock");
+        repeat (WAIT_CYCLES) begin
+            @(negedge clk);
+            if (code !== 5'd17 || done !== 1'b1)
+                fail($sformatf("CODE 17 with DONE kept over a stopped clock expected, seen CODE %0d DONE %b", code, done));
+        end
         report("clock stopped as EN falls");
 
         $display("cal_sar_tb: %0d searches, longest %0d cycles from release to DONE", searches, longest);
