@@ -4,8 +4,9 @@
 
 * enable
 * The pin reaches the input diodes through a transmission gate, so with EN low it draws no current
-* and every mirror is held off from iin. The gate sits outside the diode loop, so its few mV of drop
-* move the pin only, never a mirror ratio.
+* from a source that stops at VDD and every mirror is held off from iin. A source that rises above
+* VDD turns xsrp on into the clamped iin and sinks its whole current to VSS. The gate sits outside
+* the diode loop, so its few mV of drop move the pin only, never a mirror ratio.
 xenn enb EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xenp enb EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 xsrn IREF EN iin VSS sg13_lv_nmos w=20u l=0.13u ng=2

@@ -13,8 +13,8 @@ cases 45 to 54 while the expansion of the core was taken out, case 55
 while the model was checked under a two-tone drive, cases 56 to 63 while
 the saturated output was held across the band, cases 64 to 71 while
 bias_gen and the comparator were drawn, cases 72 to 74 while the
-logic took EN and MODE, and cases 75 to 81 while the analog blocks took
-EN. Every
+logic took EN and MODE, cases 75 to 81 while the analog blocks took
+EN, and case 82 while the datasheet's conditions were checked. Every
 figure names its run. Cases 1 to 20 were run on the schematic with estimated
 wire loads. From case 21 to case 63, "extracted" means pa_core simulated
 through its merged-finger netlist with the other blocks as schematics, and
@@ -772,8 +772,8 @@ Cases and their cover
        reference, and a clamp on their gate would short the reference.
      - moderate
      - A transmission gate between the IREF pin and the diodes, outside
-       the diode loop, opens with EN low, so the pin draws nothing and no
-       mirror ratio moves.
+       the diode loop, opens with EN low, so the pin draws nothing from a
+       source that stops at VDD and no mirror ratio moves.
      - shutdown bench, iref_off_ua printed at every corner, CI
    * - 77
      - With EN low the comparator's second stage floats, so an
@@ -816,3 +816,10 @@ Cases and their cover
        codes at 3 to 15 but missed S21 and the current row (failure
        note 'Low-power mode tried and not landed').
      - signoff/pending, low_power_mode
+   * - 82
+     - An IREF source that rises above VDD sinks 100 µA through xsrp
+       asleep, and a code held across a supply change can leave
+       18 mA ± 10 %.
+     - moderate
+     - None in the circuit. The datasheet states both conditions.
+     - no bench

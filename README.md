@@ -607,8 +607,11 @@ EN, high active, switches bias_gen and the comparator directly from its input ce
 wake waits for the clock. With EN low the following happens:
 
 - A transmission gate between the IREF pin and the input diodes opens, and a clamp holds the diodes' gate at VSS,
-  so every mirror in bias_gen is off and the pin draws nothing. The gate sits outside the diode loop, so its drop
-  moves the pin's voltage and no mirror ratio.
+  so every mirror in bias_gen is off and the pin stops drawing from a source whose output stays at or below VDD (a
+  PMOS mirror from VDD, for one). A source that can rise above VDD drives the pin above VDD, and the chip then sinks
+  its whole current to VSS, because the gate's PMOS (gate at VDD) conducts from the pin into the clamped diode node.
+  The gate's lv NMOS then has more than VDD from its drain, the pin, to its grounded gate. The gate sits outside the
+  diode loop, so its drop moves the pin's voltage and no mirror ratio.
 - PMOS clamps pull the PMOS bias lines (vbp, vbc, nrf, load_bias) to VDD, and NMOS clamps pull the NMOS ones, VG
   and BIASN to VSS. The DAC, the core, the bias and sense replicas and the comparator's tail are then off.
 - The cascode gate supply VCAS, which a 400 µm PMOS switch in bias_gen feeds from VDD, falls to VSS, so the core's
@@ -624,7 +627,7 @@ the supply current from VDDPA and VDD together over the last 200 ns of the sleep
 the core current leaves 18 mA ± 10 %. The runs with EN low come first, because an operating point taken after a
 transient with the bias on was seen to land on a false solution, with the drains below VSS. The sleep current
 covers the analog blocks only: the logic runs in d_cosim and its cells' leakage is not simulated. The bench's IREF source folds back within about 0.1 V of VDD, as a
-mirror's output does, so that a pin that draws nothing does not drive it to an unbounded voltage.
+mirror's output does, so the bench does not run a source that can rise above VDD.
 
 The figures come from the clean-clone CI run of bf075a3, on the extracted blocks.
 
@@ -647,13 +650,17 @@ still swings to about 2.0 V against its source and 1.8 V against its drain, as i
 are listed in `signoff/pending`. The planted fault `tests/faults/bias_enable_tied_high.patch` ties bias_gen's EN to
 VDD in the top level, and row iq_off must fail on it.
 
-The held code was searched at the die temperature before the sleep. If the die cools or heats during a long sleep,
-the code no longer fits. Searched at 27 °C (code 10 at tt, 1.5 V), held code 10 gives 19.59 mA at 105 °C and
-17.68 mA at −40 °C, where a search would find codes 8 and 11 (`signoff sim signoff/abeam_drive.toml shutdown
---corner tt --at temp=105 --at held_code=10`, and the same at −40 °C, on the extracted blocks). The held current
-moves by about 0.07 % a kelvin, and at tt it stays within 18 mA ± 10 % over the whole temperature range. After a sleep
-across a large change of temperature, raise and drop MANUAL with CODE_IN at any value, once the wake is complete,
-to search the present mode again. The search takes 3.4 µs and must finish before RF is applied.
+The held code fits the supply and the die temperature at which it was searched. The core's lv drains sit one hv
+gate-source voltage below the cascode gates, which are at VDD, so with a held code the core current follows VDD,
+while the bias replica's drain sits on VG and does not. The search corrects the ratio at one supply only. If the
+die cools or heats during a long sleep, the code no longer fits either. Searched at 27 °C (code 10 at tt, 1.5 V),
+held code 10 gives 19.59 mA at 105 °C and 17.68 mA at −40 °C, where a search would find codes 8 and 11 (`signoff
+sim signoff/abeam_drive.toml shutdown --corner tt --at temp=105 --at held_code=10`, and the same at −40 °C, on the
+extracted blocks). The held current moves by about 0.07 % a kelvin, and at tt it stays within 18 mA ± 10 % over the
+whole temperature range. Run the search at the supply that the amplifier will run from. After the supply has
+changed, or after a sleep across a large change of temperature, raise and drop MANUAL with CODE_IN at any value,
+once the wake is complete, to search the present mode again. The search takes 3.4 µs and must finish before RF is
+applied.
 
 ## Behavioural model
 

@@ -24,7 +24,7 @@ IREF ─► bias_gen (5-bit DAC + half step) ◄── D[4:0], DH ◄── cal_
 | VDDPA | supply | 1.35 to 1.65 V | core drains through the output primary's centre tap, and nothing else |
 | VDD | supply | the same value as VDDPA | cascode gates, bias generator, sense replica, comparator and logic |
 | VSS | ground | 0 V | the RF ports need ground pads of their own in the package |
-| IREF | input | 100 µA into the pin | reference current, which must be present before RST_N is released |
+| IREF | input | 100 µA into the pin, from a source whose output stays at or below VDD (a PMOS mirror from VDD, for one) | reference current, which must be present before RST_N is released |
 | EN | input | high active, rail to rail | enable: low turns the core, the bias and the comparator off and holds the code; acts on both edges without the clock |
 | CLK | input | 10 MHz, rail to rail | calibration clock |
 | RST_N | input | low active | asynchronous reset, released on the clock; a search starts on release |
@@ -46,11 +46,14 @@ release, 3.4 µs at 10 MHz. Apply RF only after DONE, because a search with driv
 The code is held until the next reset or the next fall of MANUAL.
 
 Pull EN low between transmit slots. The core, the replicas, bias_gen and the comparator turn off at once, VG and
-the cascode gates go to VSS, the IREF pin stops drawing and cal_sar holds its code and DONE while the clock may
-stop. When EN rises, the core current is back within 10 % of 18 mA in about 150 ns with the held code, and no
-search runs. A search that EN cut short starts again from the MSB when EN rises, and DONE rises only after it.
-The held code fits the die temperature at which it was searched. It moves the current by about 0.07 % a kelvin,
-so after a sleep across a large change of temperature, pulse MANUAL before RF is applied to search again.
+the cascode gates go to VSS, the IREF pin stops drawing from such a source and cal_sar holds its code and DONE
+while the clock may stop. A source that can rise above VDD drives the pin above VDD, and the chip then sinks its
+whole current to VSS. When EN rises, the core current is back within 10 % of 18 mA in about 150 ns with the held
+code, and no search runs. A search that EN cut short starts again from the MSB when EN rises, and DONE rises only
+after it. The held code fits the supply and the die temperature at which it was searched. With a held code the
+current moves by about 0.07 % a kelvin. Run the search at the supply that the amplifier will run from. After the
+supply has changed, or after a sleep across a large change of temperature, pulse MANUAL before RF is applied to
+search again.
 
 | Mode | EN | Core current | S21, 1.9 GHz | Output P1dB, 1.9 GHz | Supply current | Wake |
 |---|---|---|---|---|---|---|
