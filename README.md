@@ -180,36 +180,38 @@ Two commands do all the set-up:
 The test command that CI runs is `make ci`. It runs the tests and then `signoff run` on every configuration in
 `signoff/`. `.ci/run` installs the system packages, builds the Python environment and calls `make ci` with an
 empty home folder and prints the open items of `signoff/pending` at the end.
-A whole CI run from a clean clone of commit bf075a3, held to two cores with `taskset -c 0,1` as on a two-core CI
-machine (signoff runs as many simulations at once as it is given cores), took 183.5 CPU minutes (10,891 s user
-and 120 s system, from `/usr/bin/time -v` around `.ci/run`) and 97 minutes 47 seconds of wall time. The
-amplifier's specification rows took 70.4 minutes of that wall time and its five planted faults, which signoff runs
-one simulation at a time, 17.2 minutes; the three drawn blocks' sign-offs ran before them. That run shared the
-machine with a second CI run on two other cores for all of its time, and its runs were slower than alone: a
-recovery run took 3.4 minutes against 2.1 in the run of 57b05a5 two hours earlier, which shared the machine only
-with shorter simulations and took 138.5 CPU minutes up to its stop in the ACLR bench. The 180 CPU minutes of
-the budget are therefore exceeded by 3.5 minutes in the one record taken, and a run alone was not measured. The
-table splits the benches' share by the wall time of each of their runs in the run of bf075a3, from the times of
-the files in each run's folder, one ngspice thread a run, summed over its runs; the rest of the CPU time is the
-tests, the Python environment, the extraction, the RTL build and the three blocks' sign-offs.
+A whole CI run from a clean clone of commit 4551d39, held to two cores with `taskset -c 0,1` as on a two-core CI
+machine (signoff runs as many simulations at once as it is given cores), took 221.1 CPU minutes (13,126 s user and
+139 s system, from `/usr/bin/time -v` around `.ci/run`) and 116 minutes 46 seconds of wall time, alone on the
+machine. That is 41.1 CPU minutes over the budget of 180, and 3.2 minutes inside CI's 120 minutes of wall time. The
+amplifier's specification rows took 85.0 minutes of that wall time and its five planted faults, which signoff runs
+one simulation at a time, 18.1 minutes. The circuits and benches of that run are those of bf075a3, whose
+clean-clone run took 183.5 CPU minutes and 97 minutes 47 seconds while a second CI run shared the machine, and the
+values.csv of the run of 4551d39 rewrites the datasheet's characteristics table without a change (`make
+datasheet`). The extra time lies in two benches: the calibration runs took 54.4 minutes against 40.4 and the power
+runs 36.1 against 23.0, while recovery, shutdown and dac took as long as before or less. The cause of the slower
+runs was not looked into beyond these times. The table splits the benches' share by the wall time of each of their
+runs in the run of 4551d39, from the times of the files in each run's folder, one ngspice thread a run, summed over
+its runs. The rest of the CPU time is the tests, the Python environment, the extraction, the RTL build and the
+three blocks' sign-offs.
 
 | Bench | Runs | Minutes, summed over the runs |
 |---|---|---|
-| calibration | 84 | 40.4 |
-| power | 4 | 23.0 |
-| model | 4 | 14.6 |
-| aclr, with the two-tone check | 1 | 14.0 |
-| recovery | 4 | 13.4 |
-| shutdown | 4 | 10.0 |
-| whole | 4 | 9.3 |
+| calibration | 84 | 54.4 |
+| power | 4 | 36.1 |
+| model | 4 | 16.9 |
+| aclr, with the two-tone check | 1 | 13.5 |
+| recovery | 4 | 12.1 |
+| whole | 4 | 10.4 |
+| shutdown | 4 | 9.7 |
 | dac | 24 | 4.4 |
-| flow, logic | 2 | 3.5 |
-| settle | 4 | 2.8 |
+| flow, logic | 2 | 3.4 |
 | cmkick | 4 | 2.7 |
-| comparator | 4 | 1.0 |
-| sparam, xfmr | 8 | 0.7 |
-| planted faults (two in the transformer, two in the logic, the enable), one at a time | 5 | 17.2 |
-| sum | | 157.0 |
+| settle | 4 | 2.5 |
+| comparator | 4 | 0.9 |
+| sparam, xfmr | 8 | 1.0 |
+| planted faults (two in the transformer, two in the logic, the enable), one at a time | 5 | 18.1 |
+| sum | | 186.1 |
 
 Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos in
 `build/gmid` and redraws `doc/gmid.png`. After a `make ci`, `make plots` redraws the datasheet plots from the run
