@@ -324,7 +324,8 @@ def half(library, count):
     plates = [(-227.1, 16.0 + 60.4 * k) for k in range(2)]
     for x, y in plates:
         cell.add(gdstk.Reference(DEV["cbyp"], (x, y)))
-    box(cell, "Metal5", -169.0, 15.4, -164.5, 135.0)
+    # Metal5 bus from the first VSS strip's foot to the upper plate's edge, under every strip's TopVia1
+    box(cell, "Metal5", -169.0, PITCH_Y + VSS_STRIP[0], -164.5, 135.0)
     for i in range(1, ROWS + 1):
         y = PITCH_Y * i
         vias(cell, 5, -167.45, y + VSS_STRIP[0], -164.5, y + VSS_STRIP[1], mx=0.42, my=0.42)
