@@ -180,38 +180,41 @@ Two commands do all the set-up:
 The test command that CI runs is `make ci`. It runs the tests and then `signoff run` on every configuration in
 `signoff/`. `.ci/run` installs the system packages, builds the Python environment and calls `make ci` with an
 empty home folder and prints the open items of `signoff/pending` at the end.
-A whole CI run from a clean clone of commit 4551d39, held to two cores with `taskset -c 0,1` as on a two-core CI
-machine (signoff runs as many simulations at once as it is given cores), took 221.1 CPU minutes (13,126 s user and
-139 s system, from `/usr/bin/time -v` around `.ci/run`) and 116 minutes 46 seconds of wall time, alone on the
-machine. That is 41.1 CPU minutes over the budget of 180, and 3.2 minutes inside CI's 120 minutes of wall time. The
-amplifier's specification rows took 85.0 minutes of that wall time and its five planted faults, which signoff runs
-one simulation at a time, 18.1 minutes. The circuits and benches of that run are those of bf075a3, whose
-clean-clone run took 183.5 CPU minutes and 97 minutes 47 seconds while a second CI run shared the machine, and the
-values.csv of the run of 4551d39 rewrites the datasheet's characteristics table without a change (`make
-datasheet`). The extra time lies in two benches: the calibration runs took 54.4 minutes against 40.4 and the power
-runs 36.1 against 23.0, while recovery, shutdown and dac took as long as before or less. The cause of the slower
-runs was not looked into beyond these times. The table splits the benches' share by the wall time of each of their
-runs in the run of 4551d39, from the times of the files in each run's folder, one ngspice thread a run, summed over
-its runs. The rest of the CPU time is the tests, the Python environment, the extraction, the RTL build and the
-three blocks' sign-offs.
+A whole CI run from a clean clone of commit 163aba0, held to two cores with `taskset -c 0,1` as on a two-core CI
+machine (signoff runs as many simulations at once as it is given cores), took 309.5 CPU minutes (18,392 s user and
+178 s system, from `/usr/bin/time -v` around `.ci/run`) and 163 minutes 36 seconds of wall time, alone on a
+machine whose cores are Intel Xeon at 2.0 GHz. That is 129.5 CPU minutes over the budget of 180 and 43.6 minutes
+over CI's 120 minutes of wall time: on two such cores CI does not end in time. The amplifier's specification rows
+took 117.5 minutes of that wall time and its five planted faults, which signoff runs one simulation at a time,
+26.6 minutes. The clean-clone run of 4551d39, whose circuits and benches differ from those of 163aba0 only by the
+Metal5 piece under the first VSS strip of pa_core (which moves two of the extracted core's capacitors by 0.02 fF),
+took 221.1 CPU minutes and 116 minutes 46 seconds on two AMD EPYC cores, alone on that machine. Every bench took 1.26
+to 1.58 times as long on the Xeon cores, as the table shows. The tables and plots of the figures keep the run of
+bf075a3: the values.csv of the run of 163aba0 rewrites the datasheet's characteristics table (`make datasheet`)
+with changes in the fourth digit, except the three rows of the balun's centre tap after the step from +8 to
+−20 dBm, whose least and greatest corners move by up to 0.012 mV (the least deviation from idle is 0.749 mV against
+0.760 mV, at ff_cold); their worst, 1.067 mV from idle at ss_hot, is unchanged. The table
+splits the benches' share by the wall time of each of their runs, from the times of the files in each run's
+folder, one ngspice thread a run, summed over its runs. The rest of the CPU time is the tests, the Python
+environment, the extraction, the RTL build and the three blocks' sign-offs.
 
-| Bench | Runs | Minutes, summed over the runs |
-|---|---|---|
-| calibration | 84 | 54.4 |
-| power | 4 | 36.1 |
-| model | 4 | 16.9 |
-| aclr, with the two-tone check | 1 | 13.5 |
-| recovery | 4 | 12.1 |
-| whole | 4 | 10.4 |
-| shutdown | 4 | 9.7 |
-| dac | 24 | 4.4 |
-| flow, logic | 2 | 3.4 |
-| cmkick | 4 | 2.7 |
-| settle | 4 | 2.5 |
-| comparator | 4 | 0.9 |
-| sparam, xfmr | 8 | 1.0 |
-| planted faults (two in the transformer, two in the logic, the enable), one at a time | 5 | 18.1 |
-| sum | | 186.1 |
+| Bench | Runs | Minutes, run of 163aba0 (Xeon) | Minutes, run of 4551d39 (EPYC) |
+|---|---|---|---|
+| calibration | 84 | 72.4 | 54.4 |
+| power | 4 | 47.0 | 36.1 |
+| model | 4 | 25.9 | 16.9 |
+| aclr, with the two-tone check | 1 | 20.8 | 13.5 |
+| recovery | 4 | 16.7 | 12.1 |
+| whole | 4 | 13.4 | 10.4 |
+| shutdown | 4 | 15.3 | 9.7 |
+| dac | 24 | 6.4 | 4.4 |
+| flow, logic | 2 | 4.3 | 3.4 |
+| cmkick | 4 | 3.9 | 2.7 |
+| settle | 4 | 3.7 | 2.5 |
+| comparator | 4 | 1.4 | 0.9 |
+| sparam, xfmr | 8 | 1.5 | 1.0 |
+| planted faults (two in the transformer, two in the logic, the enable), one at a time | 5 | 26.6 | 18.1 |
+| sum | | 259.3 | 186.1 |
 
 Other targets: `make gmid` builds the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos in
 `build/gmid` and redraws `doc/gmid.png`. After a `make ci`, `make plots` redraws the datasheet plots from the run
